@@ -109,9 +109,24 @@ XML1P s1p s1cm vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
 XML1N s1n s1cm vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
 *   stage-1 loads, separate instances (matching); wide so Vsg is low and the
 *   stage-1 output CM (0.72 V typ, 0.60 V slow_cold) leaves room for the cascode
-XRCP s1p s1cm vss rppd w=0.5u l=384u b=0
-XRCN s1n s1cm vss rppd w=0.5u l=384u b=0
-*   local CMFB sense, 200 kOhm each: large beside ro of the loads
+XRCP_1 s1p rcp_1 vss rppd w=0.5u l=48u b=0
+XRCP_2 rcp_1 rcp_2 vss rppd w=0.5u l=48u b=0
+XRCP_3 rcp_2 rcp_3 vss rppd w=0.5u l=48u b=0
+XRCP_4 rcp_3 rcp_4 vss rppd w=0.5u l=48u b=0
+XRCP_5 rcp_4 rcp_5 vss rppd w=0.5u l=48u b=0
+XRCP_6 rcp_5 rcp_6 vss rppd w=0.5u l=48u b=0
+XRCP_7 rcp_6 rcp_7 vss rppd w=0.5u l=48u b=0
+XRCP_8 rcp_7 s1cm vss rppd w=0.5u l=48u b=0
+XRCN_1 s1n rcn_1 vss rppd w=0.5u l=48u b=0
+XRCN_2 rcn_1 rcn_2 vss rppd w=0.5u l=48u b=0
+XRCN_3 rcn_2 rcn_3 vss rppd w=0.5u l=48u b=0
+XRCN_4 rcn_3 rcn_4 vss rppd w=0.5u l=48u b=0
+XRCN_5 rcn_4 rcn_5 vss rppd w=0.5u l=48u b=0
+XRCN_6 rcn_5 rcn_6 vss rppd w=0.5u l=48u b=0
+XRCN_7 rcn_6 rcn_7 vss rppd w=0.5u l=48u b=0
+XRCN_8 rcn_7 s1cm vss rppd w=0.5u l=48u b=0
+*   local CMFB sense, 200 kOhm each: large beside ro of the loads;
+*   eight straight 48 um segments, as drawn
 * ---- stage 2 with FF1 merged (Version 3)
 XM2P outp s1n vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20
 XM2N outn s1p vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20
@@ -129,9 +144,12 @@ XMF1N outn gf1n vss vss sg13_lv_nmos w=80u l=0.5u ng=20
 XCA1P inp gf1p cap_cmim w=36.5u l=36.5u
 XCA1N inn gf1n cap_cmim w=36.5u l=36.5u
 *   CAC1 of FF1, 2 pF: about 6 x MF1's gate, so 85 % of the input reaches it
-XRF1P ib2 gf1p vss rppd w=0.5u l=96u b=0
-XRF1N ib2 gf1n vss rppd w=0.5u l=96u b=0
-*   50 kOhm DC bias from the ib2 diode: tau about 0.12 us (1.4 MHz)
+XRF1P_1 ib2 rf1p_1 vss rppd w=0.5u l=48u b=0
+XRF1P_2 rf1p_1 gf1p vss rppd w=0.5u l=48u b=0
+XRF1N_1 ib2 rf1n_1 vss rppd w=0.5u l=48u b=0
+XRF1N_2 rf1n_1 gf1n vss rppd w=0.5u l=48u b=0
+*   50 kOhm DC bias from the ib2 diode: tau about 0.12 us (1.4 MHz);
+*   two straight 48 um segments, as drawn (likewise XRNP/N and XRPP/N)
 * ---- FF2: current-reuse inverter behind CAC2
 XMF2NP f2p gnp vss vss sg13_lv_nmos w=20u l=0.5u ng=10
 XMF2NN f2n gnn vss vss sg13_lv_nmos w=20u l=0.5u ng=10
@@ -145,11 +163,15 @@ XCANN inn gnn cap_cmim w=25.8u l=25.8u
 XCAPP inp gpp cap_cmim w=25.8u l=25.8u
 XCAPN inn gpn cap_cmim w=25.8u l=25.8u
 *   CAC1 of FF2, 1 pF each: 5 x the gates
-XRNP ibff gnp vss rppd w=0.5u l=96u b=0
-XRNN ibff gnn vss rppd w=0.5u l=96u b=0
+XRNP_1 ibff rnp_1 vss rppd w=0.5u l=48u b=0
+XRNP_2 rnp_1 gnp vss rppd w=0.5u l=48u b=0
+XRNN_1 ibff rnn_1 vss rppd w=0.5u l=48u b=0
+XRNN_2 rnn_1 gnn vss rppd w=0.5u l=48u b=0
 *   50 kOhm NMOS gate bias from the ibff diode: tau about 0.06 us
-XRPP f2p gpp vss rppd w=0.5u l=96u b=0
-XRPN f2n gpn vss rppd w=0.5u l=96u b=0
+XRPP_1 f2p rpp_1 vss rppd w=0.5u l=48u b=0
+XRPP_2 rpp_1 gpp vss rppd w=0.5u l=48u b=0
+XRPN_1 f2n rpn_1 vss rppd w=0.5u l=48u b=0
+XRPN_2 rpn_1 gpn vss rppd w=0.5u l=48u b=0
 *   50 kOhm DC path of the inverter output to its PMOS gate
 XCA2P f2p outp cap_cmim w=36.5u l=36.5u
 XCA2N f2n outn cap_cmim w=36.5u l=36.5u
