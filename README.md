@@ -97,15 +97,16 @@ failed is listed in `signoff/pending`, which `make test` prints.
 
 `signoff/pending` lists every row that is not met or whose part is not built
 yet: the Verilog-A model, the logic's self-checking bench, its reset test and
-OpenROAD flow, the OTA core's layout, two of the three planted faults, and
-the datasheet. One planted circuit fault is in place (the DAC's MSB pair with
-its drains exchanged, caught by dac_span).
+OpenROAD flow, the OTA core's layout, three of the four planted faults (a
+second circuit fault that moves a figure of the model, the layout fault and
+the logic fault), and the datasheet. One planted circuit fault is in place
+(the DAC's MSB pair with its drains exchanged, caught by dac_span).
 
 ## Layout of the project
 
 `spice/` cells, `benches/` ngspice decks (and their fixtures tb_lib.spice and
 tb_sar.spice), `rtl/` SystemVerilog, `scripts/` Tcl sweeps, `tests/` tcltest
 (`tests/cases/` the project's own inputs, `tests/faults/` planted patches),
-`signoff/` the configuration, the locked limits and the pending list, `docs/`
-review table and design notes, `doc/` the second design review's record,
-`runs/` recorded corner tables.
+`signoff/` the configuration, the locked limits and the pending list
+(`signoff/crossed/` the crossed corners, run outside CI), `doc/` the design
+review record and the design notes, `runs/` recorded corner tables.

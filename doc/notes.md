@@ -1,9 +1,9 @@
-# Design notes: failures met on the way, with cause and fix
+# Design notes
 
-Each entry is a failure seen in a simulation while the first cut was built
-(the issue "The whole britia channel at typical"), its cause, and the fix now
-in the netlist or bench. Figures before a fix come from first-cut design runs
-kept outside the project; figures after a fix are the project's benches'
+Each entry is a failure seen in a simulation, its cause, and the fix now in
+the netlist or bench. Entries 1 to 24 were met while the first channel was
+built; figures before a fix there come from first-cut design runs kept
+outside the project, and figures after a fix are the project's benches'
 unless said otherwise.
 
 ## OTA and CMFB (britia_ota, britia_cmfb)
