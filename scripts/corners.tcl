@@ -1,31 +1,136 @@
 #!/usr/bin/env tclsh
-# corners.tcl: run benches of signoff/britia.toml at every corner through
-# `signoff sim` and record the figures, failures too, as a table in runs/.
+# ----------------------------------------------------------------------------
+# corners.tcl: benches over a configuration's corners, tabled in runs/
+# ----------------------------------------------------------------------------
 #
-#   tclsh scripts/corners.tcl ?-config FILE? ?-samples N? ?-out DIR? BENCH ?BENCH ...?
+#   tclsh scripts/corners.tcl ?-config FILE? ?-corners A,B? ?-samples N? ?-jobs N? ?-out DIR? BENCH ...
 #
-# For each bench it writes DIR/BENCH.md (a Markdown table: one row for each
-# corner or sample, one column for each figure, and a last column with what
-# failed) and DIR/BENCH.csv, each headed by the command that made it and the
-# date. A run that printed no figure, a line that can't be read, or a missing
-# corner is written as a failure, never skipped. The exit code is 0 when the
-# tables were written, whatever the figures; 1 when signoff could not run.
+# The corners are those of the configuration and the files it includes, or
+# the ones named by -corners. For each bench it writes DIR/BENCH.md (one row
+# for each corner or sample, one column for each figure, a last column with
+# what failed, and the row lines that signoff printed) and DIR/BENCH.csv. A
+# run that printed no figure, a line that can't be read, or a missing corner
+# is written as a failure, never skipped. Exit code 0 when the tables were
+# written, whatever the figures; 1 when signoff could not run; 2 on a usage
+# error or a configuration without corners.
 
-namespace eval corners {
-    variable corners {typ slow_cold slow_hot fast_cold}
+namespace eval corners {}
+
+# ---- configuration ----------------------------------------------------------
+
+# A TOML value on one line, as a list of its strings: the first string, or
+# each string of an array.
+proc corners::strings {value} {
+    if {[string index $value 0] eq "\["} {
+        set value [lindex [split $value \]] 0]
+        set pattern {"([^"]*)"|'([^']*)'}
+        set found {}
+        foreach {- double single} [regexp -all -inline $pattern $value] {
+            lappend found [expr {$double ne "" ? $double : $single}]
+        }
+        return $found
+    }
+    if {[regexp {^"([^"]*)"} $value -> string] || [regexp {^'([^']*)'} $value -> string]} {
+        return [list $string]
+    }
+    return {}
 }
+
+# The corners and rows of configuration PATH and of the files it includes
+# (an include's first), paths taken from ROOT as signoff takes them. Returns
+# a dict: corners, a list of names; rows, row name -> bench of its figure.
+proc corners::config {path {root .} {visiting {}}} {
+    set full [file normalize [file join $root $path]]
+    if {$full in $visiting} {
+        error "configuration $path includes itself"
+    }
+    if {![file readable $full]} {
+        error "no configuration $path"
+    }
+    set f [open $full]
+    set text [read $f]
+    close $f
+
+    # own tables
+    set includes {}
+    set corners {}
+    set specs {}
+    set table ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {[regexp {^\[\[\s*([\w.-]+)\s*\]\]} $line -> table]} {
+            if {$table eq "corner"} { lappend corners "" }
+            if {$table eq "spec"} { lappend specs {} }
+            continue
+        }
+        if {[regexp {^\[\s*([\w.-]+)\s*\]} $line -> table]} continue
+        if {![regexp {^([\w-]+)\s*=\s*(.*)$} $line -> key value]} continue
+        set names [strings $value]
+        if {$table eq "" && $key eq "include"} {
+            if {[llength $names] == 0} {
+                error "$path:$number: include is not a string or a list of strings"
+            }
+            lappend includes {*}$names
+        } elseif {$table eq "corner" && $key eq "name"} {
+            if {[llength $names] != 1} {
+                error "$path:$number: a corner's name is not a string"
+            }
+            lset corners end [lindex $names 0]
+        } elseif {$table eq "spec" && $key in {name figure} && [llength $names] == 1} {
+            lset specs end [dict merge [lindex $specs end] [list $key [lindex $names 0]]]
+        }
+    }
+    if {"" in $corners} {
+        error "$path: a \[\[corner\]\] has no name"
+    }
+
+    # includes first
+    set all {}
+    set rows [dict create]
+    foreach include $includes {
+        set sub [config $include $root [linsert $visiting end $full]]
+        lappend all {*}[dict get $sub corners]
+        set rows [dict merge $rows [dict get $sub rows]]
+    }
+    lappend all {*}$corners
+    foreach spec $specs {
+        if {[dict exists $spec name] && [dict exists $spec figure]} {
+            dict set rows [dict get $spec name] [lindex [split [dict get $spec figure] .] 0]
+        }
+    }
+    foreach name $all {
+        if {[llength [lsearch -all -exact $all $name]] > 1} {
+            error "corner $name is named twice in $path and its includes"
+        }
+    }
+    if {[llength $visiting] == 0 && [llength $all] == 0} {
+        error "no \[\[corner\]\] in $path or its includes"
+    }
+    return [dict create corners $all rows $rows]
+}
+
+# ---- signoff's output --------------------------------------------------------
 
 # Parse the output of `signoff sim`. Returns a dict: key "runs", a list of
 # {bench label figures error} where figures is a dict name -> value and error
 # is "" or the reason a run gave no figure; key "unread", lines that looked
-# like a run's result but could not be read.
+# like a run's result but could not be read; key "rows", row name -> the
+# line signoff printed for that row.
 proc corners::parse {text} {
     set runs {}
     set unread {}
+    set rows [dict create]
     foreach line [split $text \n] {
         set line [string trimright $line]
         if {$line eq ""} continue
-        if {[regexp {^(row |Not a sign-off|Schematic|note:)} $line]} continue
+        if {[regexp {^row ([\w.-]+)} $line -> row]} {
+            dict set rows $row $line
+            continue
+        }
+        if {[regexp {^(Not a sign-off|Schematic|note:)} $line]} continue
         if {![regexp {^(\S+) ([^:]+): (.*)$} $line -> bench label rest]} {
             continue
         }
@@ -60,7 +165,7 @@ proc corners::parse {text} {
             lappend unread $line
         }
     }
-    return [dict create runs $runs unread $unread]
+    return [dict create runs $runs unread $unread rows $rows]
 }
 
 # The figures a run's log printed ("name = number" lines, what follows the
@@ -111,8 +216,9 @@ proc corners::complete {parsed dir} {
 }
 
 # The table of one bench, as Markdown rows. Every expected corner appears;
-# one with no run is marked missing.
-proc corners::table {bench parsed expected} {
+# one with no run is marked missing. OWNERS maps the configuration's rows to
+# their benches; the lines signoff printed for this bench's rows follow.
+proc corners::table {bench parsed expected {owners {}}} {
     set runs [lsearch -all -inline -index 0 [dict get $parsed runs] $bench]
     set names {}
     foreach run $runs {
@@ -144,6 +250,15 @@ proc corners::table {bench parsed expected} {
             lappend rows "| unread | [join [lrepeat [llength $names] -] { | }] | line not read: [string map {| /} $line] |"
         }
     }
+    set printed {}
+    dict for {row line} [dict get $parsed rows] {
+        if {[dict exists $owners $row] && [dict get $owners $row] eq $bench} {
+            lappend printed "    $line"
+        }
+    }
+    if {[llength $printed]} {
+        lappend rows "" "The rows on this bench, as signoff printed them:" "" {*}$printed
+    }
     return $rows
 }
 
@@ -171,29 +286,54 @@ proc corners::write {path header lines} {
 }
 
 proc corners::main {argv} {
-    variable corners
+    set usage "usage: corners.tcl ?-config FILE? ?-corners A,B? ?-samples N? ?-jobs N? ?-out DIR? BENCH ?BENCH ...?"
     set config signoff/britia.toml
+    set chosen {}
     set samples 0
+    set jobs 2
     set out runs
     set benches {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
         switch -- $a {
             -config  { set config [lindex $argv [incr i]] }
+            -corners { set chosen [split [lindex $argv [incr i]] ,] }
             -samples { set samples [lindex $argv [incr i]] }
+            -jobs    { set jobs [lindex $argv [incr i]] }
             -out     { set out [lindex $argv [incr i]] }
             default  { lappend benches $a }
         }
     }
     if {[llength $benches] == 0} {
-        puts stderr "usage: corners.tcl ?-config FILE? ?-samples N? ?-out DIR? BENCH ?BENCH ...?"
+        puts stderr $usage
         return 2
     }
     if {![string is integer -strict $samples] || $samples < 0} {
         puts stderr "corners.tcl: -samples takes a count, not '$samples'"
         return 2
     }
-    set cmd [list signoff sim $config {*}$benches --corner [join $corners ,] --samples $samples]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        puts stderr "corners.tcl: -jobs takes a count of at least 1, not '$jobs'"
+        return 2
+    }
+
+    # corners of the configuration
+    if {[catch {config $config} known]} {
+        puts stderr "corners.tcl: $known"
+        return 2
+    }
+    set corners [dict get $known corners]
+    if {[llength $chosen]} {
+        foreach corner $chosen {
+            if {$corner ni $corners} {
+                puts stderr "corners.tcl: no corner $corner in $config (it has [join $corners {, }])"
+                return 2
+            }
+        }
+        set corners $chosen
+    }
+
+    set cmd [list signoff sim $config {*}$benches --corner [join $corners ,] --samples $samples -j $jobs]
     if {[catch {exec {*}$cmd 2>@1} text opts]} {
         # signoff sim exits non-zero on a configuration it can't read; a bench
         # that fails still prints its line, which is recorded below
@@ -211,13 +351,16 @@ proc corners::main {argv} {
     set parsed [parse $text]
     if {![regexp -line {runs in (\S+)\s*$} $text -> dir]} { set dir "" }
     set parsed [complete $parsed $dir]
+
+    # tables
     file mkdir $out
     set stamp [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    set command "tclsh scripts/corners.tcl [join $argv { }]"
     foreach bench $benches {
-        set header "# $bench over the corners\n\nMade by scripts/corners.tcl on $stamp: `[join $cmd { }]`.\nGenerated file; failures are recorded, not dropped.\n"
+        set header "# $bench over the corners\n\nMade by `$command` on $stamp, which ran `[join $cmd { }]`.\nGenerated file; failures are recorded, not dropped.\n"
         set expected [expr {$samples == 0 ? $corners : {}}]
-        write [file join $out $bench.md] $header [table $bench $parsed $expected]
-        write [file join $out $bench.csv] "# made by scripts/corners.tcl on $stamp: [join $cmd { }]" [csv $bench $parsed]
+        write [file join $out $bench.md] $header [table $bench $parsed $expected [dict get $known rows]]
+        write [file join $out $bench.csv] "# made by $command on $stamp: [join $cmd { }]" [csv $bench $parsed]
         puts "corners.tcl: wrote [file join $out $bench.md]"
     }
     return 0

@@ -1,5 +1,6 @@
-# corners.test: the sweep script scripts/corners.tcl, on outputs of
-# `signoff sim` kept in tests/cases/ and on its own argument checks.
+# ----------------------------------------------------------------------------
+# corners.test: tcltest suite of scripts/corners.tcl
+# ----------------------------------------------------------------------------
 package require tcltest 2
 namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -46,7 +47,7 @@ test corners-7 {the CSV has one line a figure and one for each failure} -body {
 
 test corners-8 {no bench: usage and exit code 2} -body {
     corners::main {}
-} -result 2 -errorOutput "usage: corners.tcl ?-config FILE? ?-samples N? ?-out DIR? BENCH ?BENCH ...?\n"
+} -result 2 -errorOutput "usage: corners.tcl ?-config FILE? ?-corners A,B? ?-samples N? ?-jobs N? ?-out DIR? BENCH ?BENCH ...?\n"
 
 test corners-9 {a sample count that is not a count is refused} -body {
     corners::main {-samples many span}
@@ -55,7 +56,7 @@ test corners-9 {a sample count that is not a count is refused} -body {
 test corners-10 {a configuration signoff can't read: exit code 1, no table} -setup {
     set out [makeDirectory corners_out]
 } -body {
-    set code [corners::main [list -config tests/cases/nokit.toml -out $out span]]
+    set code [corners::main [list -config [file join $root tests cases nokit_corner.toml] -out $out span]]
     list $code [file exists [file join $out span.md]]
 } -cleanup {
     removeDirectory corners_out
@@ -73,5 +74,57 @@ test corners-12 {a shortened line with no log becomes a failure, not a short row
     set run [lindex [dict get $done runs] 3]
     list [lindex $run 1] [dict size [lindex $run 2]] [string match "figures cut short and no log*" [lindex $run 3]]
 } -result {slow_cold 0 1}
+
+# ---- corners of a configuration ------------------------------------------
+
+test corners-13 {a configuration's corners, an include's first} -body {
+    dict get [corners::config tests/cases/corners_more.toml $root] corners
+} -result {base_slow base_fast more_typ}
+
+test corners-14 {rows map to the bench of their figure, through an include} -body {
+    dict get [corners::config tests/cases/corners_more.toml $root] rows
+} -result {dac_span span}
+
+test corners-15 {the locked configuration's four corners come through its include} -body {
+    dict get [corners::config signoff/britia.toml $root] corners
+} -result {typ slow_cold slow_hot fast_cold}
+
+test corners-16 {a configuration that is not there is an error} -body {
+    corners::config tests/cases/no_such_file.toml $root
+} -returnCodes error -result {no configuration tests/cases/no_such_file.toml}
+
+test corners-17 {an include that is not there is an error} -body {
+    corners::config tests/cases/corners_lost.toml $root
+} -returnCodes error -result {no configuration tests/cases/no_such_file.toml}
+
+test corners-18 {a configuration without corners is an error} -body {
+    corners::config tests/cases/nokit.toml $root
+} -returnCodes error -result {no [[corner]] in tests/cases/nokit.toml or its includes}
+
+test corners-19 {a corner without a name is an error} -body {
+    corners::config tests/cases/corners_unnamed.toml $root
+} -returnCodes error -result {tests/cases/corners_unnamed.toml: a [[corner]] has no name}
+
+test corners-20 {a corner-less configuration stops the sweep with exit code 2} -body {
+    corners::main [list -config [file join $root tests cases nokit.toml] span]
+} -result 2 -match glob -errorOutput "corners.tcl: no *corner* in */tests/cases/nokit.toml or its includes\n"
+
+test corners-21 {a corner that the configuration lacks is refused} -body {
+    corners::main [list -config [file join $root tests cases corners_more.toml] -corners more_typ,nokit_corner span]
+} -result 2 -match glob -errorOutput "corners.tcl: no corner nokit_corner in *"
+
+test corners-22 {a job count that is not a count is refused} -body {
+    corners::main {-jobs 0 span}
+} -result 2 -errorOutput "corners.tcl: -jobs takes a count of at least 1, not '0'\n"
+
+test corners-23 {an array of strings gives each, a string the first only} -body {
+    list [corners::strings {["a.toml", 'b.toml'] # "c"}] [corners::strings {"a" # "b"}] [corners::strings {12}]
+} -result {{a.toml b.toml} a {}}
+
+test corners-24 {the table ends with the lines signoff printed for its own rows} -body {
+    set rows [corners::table span $parsed {typ slow_cold slow_hot fast_cold} {dac_span span noise noise}]
+    list [llength [lsearch -all $rows "    row dac_span, met*"]] [llength [lsearch -all $rows "*row noise*"]] \
+        [llength [lsearch -all [corners::table noise $parsed {} {dac_span span}] "*row dac_span*"]]
+} -result {1 0 0}
 
 cleanupTests
