@@ -67,6 +67,8 @@ foreach code 0 32 63
     echo "ibd_ua = $&ibd_ua"
     let vincm = 0.5*(v(inp)+v(inn))
     echo "vin_cm = $&vincm"
+    let vhi = v(xana.xdac.vhi)
+    echo "vhi = $&vhi"
   end
 
 * ---- unit and on-switch headroom -----------------------------------------
