@@ -1,4 +1,7 @@
 * channel: the whole britia channel does its job, from power-up to the wanted tone
+* ----------------------------------------------------------------------------
+* channel.sp: whole channel from power-up through trim to the tone
+* ----------------------------------------------------------------------------
 * britia_ana (all five blocks as transistors) with its source (tb_mixer), the
 * next stage's 0.5 pF per side, and the SAR trim logic (rtl/britia_sar.sv)
 * running through d_cosim and Verilator on a 10 MHz bench clock. Sequence:
@@ -15,11 +18,18 @@
 *             judged up to the release; nothing if not settled by then
 *   done_us   time from the release until done rose
 *   offset_mv v(outp) - v(outn) 200 ns after done
-*   spur_dbc  the largest output component, 0.5 to 250 MHz, that is not the
-*             tone or one of its harmonics, against the tone
+*   spur_dbc  the largest output component in any 0.5 MHz bin from 0.5 to
+*             249.5 MHz but the tone's own, against the tone (the tone's
+*             harmonics are counted; they are far below -40 dBc)
+*   rest_dbc  the largest remainder of v(outp,outn) on the simulator's own
+*             time points after the tone and the DC level are taken out,
+*             against the tone. It catches what the 2 ns grid folds, above
+*             all a ring near the loop's 220 to 310 MHz crossover. No single
+*             component can exceed it.
 *   zt_dbohm  |v(outp,outn)| over the differential input current at 1 MHz;
-*             printed only if done rose, |offset_mv| <= 20 and spur_dbc <= -40
-*             (DR-7: a failed trim or an oscillating channel loses the figure)
+*             printed only if done rose, |offset_mv| <= 20, spur_dbc <= -40
+*             and rest_dbc <= -40 (DR-7: a failed trim or an oscillating
+*             channel loses the figure)
 *   p_mw      supply power (vdd times the mean supply current, the reference
 *             included) over the two tone periods; printed only if done rose
 *   vout_vpp, vin_cm, code (the trimmed code)
@@ -78,6 +88,7 @@ else
   set trimdone = 0
 end
 * uniform grid, 2 ns, over the whole run
+set rawplot = $curplot
 linearize v(outp) v(outn) v(inp) v(inn) i(vdd) v(vdd) i(v.xmix.vip) i(v.xmix.vin)
 let dt = 2e-9
 let t1 = 1e-6
@@ -102,21 +113,42 @@ let i1m = sqrt(ic*ic + isn*isn)
 let vout_vpp = 2*v1
 echo "vout_vpp = $&vout_vpp"
 let ztdb = 20*log10(v1/i1m)
-* spurs: every bin of 0.5 MHz that is not a harmonic of 1 MHz, up to 250 MHz
+* ---- spurs, every bin on the grid but the tone's ------------------------
+let vdc = mean(vs)
 let w0 = 2*pi*0.5e6*(ts - ts[0])
 let sp = 0
 let k = 1
 while k < 500
+  if k = 2
+    let k = k + 1
+    continue
+  end
   let a = 2*mean(vs*cos(k*w0))
   let b = 2*mean(vs*sin(k*w0))
   let m = sqrt(a*a + b*b)
   if m > sp
     let sp = m
   end
-  let k = k + 2
+  let k = k + 1
 end
 let spur_dbc = 20*log10(sp/v1 + 1e-12)
 echo "spur_dbc = $&spur_dbc"
+
+* ---- remainder on the raw time points ----------------------------------
+* The grid's fit of the tone is evaluated at the simulator's own time
+* points, so nothing is interpolated or folded there.
+set linplot = $curplot
+setplot $rawplot
+let traw = time
+let window = (traw ge 9e-6)*(traw le 11e-6)
+let phase = 2*pi*1e6*(traw - 9e-6)
+let fit = {$linplot}.vdc + {$linplot}.vc*cos(phase) + {$linplot}.vsn*sin(phase)
+let rest = abs(v(outp) - v(outn) - fit)*window
+let restmax = vecmax(rest)
+setplot $linplot
+let rest_dbc = 20*log10({$rawplot}.restmax/v1 + 1e-12)
+echo "rest_dbc = $&rest_dbc"
+
 * power over the tone window
 let ids = idd[i0,i1]
 let vddv = v(vdd)
@@ -148,15 +180,15 @@ else
   let start_us = (last + dt)*1e6
   echo "start_us = $&start_us"
 end
-let ok = 1
+* ---- zt only for a trimmed, clean channel ------------------------------
+* each test passes only on a number that meets it, so a NaN fails
 let offa = abs($offs)
-if offa > 20
-  let ok = 0
+let ok = (offa le 20)*(spur_dbc le -40)*(rest_dbc le -40)
+if offa gt 20
   echo "channel: no trim, or an offset after trim above 20 mV; no zt_dbohm"
 end
-if spur_dbc > -40
-  let ok = 0
-  echo "channel: a spur above -40 dBc beside the tone; no zt_dbohm"
+if (spur_dbc gt -40) + (rest_dbc gt -40)
+  echo "channel: a spur or a remainder above -40 dBc beside the tone; no zt_dbohm"
 end
 if ok > 0
   let zt_dbohm = ztdb
