@@ -1,21 +1,19 @@
-* britia_ana: one differential channel of the britia baseband TIA, the level
-* above the five leaf cells. Included by the benches, never listed as a cell
-* in the sign-off configuration (a listed parent would hide its children).
+* ----------------------------------------------------------------------------
+* britia_ana.spice: one channel, the five leaves with Rf and Cf
+* ----------------------------------------------------------------------------
 *
-* Mixer current enters the summing nodes inp/inn; Rf || Cf from each summing
-* node to the output of its own side closes the loop (inp is the inverting
-* input for outp). Transimpedance 2 x Rf = 4 kOhm differential (72.0 dBohm),
-* pole 1 / (2 pi Rf Cf) = 9.9 MHz.
+* Included by the benches and never listed as a cell in the sign-off
+* configuration, because a listed parent would hide its children.
 *
-* The offset DAC sinks its 63 units from the summing nodes: a set bit draws
-* its units from inn, a clear bit from inp, so raising the code lowers
-* v(outp) - v(outn) (architecture, Calibration; design review DR-2). The
-* StrongARM comparator reads the outputs: q = 1 when v(outp) > v(outn).
+* Mixer current enters the summing nodes inp and inn. Rf || Cf from each
+* summing node to its own side's output closes the loop (inp is the
+* inverting input for outp): 2 Rf = 4 kOhm differential (72.0 dBohm), pole
+* 1 / (2 pi Rf Cf) = 9.9 MHz. Raising the DAC's code lowers
+* v(outp) - v(outn), and the comparator's q = 1 when v(outp) > v(outn).
 *
-* Rf and Cf sizes were set from the bench passives at typ, 27 C
-* (signoff sim signoff/britia.toml passives --corner typ): rppd w=2u l=15.2u measured 1999 Ohm,
-* cap_cmim 73u x 73u measured 8.005 pF.
-
+* Rf and Cf were sized from the passives bench at typ, 27 C (signoff sim
+* signoff/britia.toml passives --corner typ, 2026-12-20): rppd w=2u l=15.2u
+* measured 1999 Ohm, cap_cmim 73u x 73u measured 8.005 pF.
 .subckt britia_ana vdd vss iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb
 Xota  vdd vss inp inn outp outn cmc ib1 ib2 ibff  britia_ota
 Xcmfb vdd vss outp outn vcm cmc ibc               britia_cmfb
