@@ -12,15 +12,14 @@
 * (MN1C by up to 108 mV, MP1C by up to 70 mV at ff, 1.14 V, 85 C). That is
 * harmless for the diodes themselves but lowers MN1's Vds below MN2's, so
 * the outputs run high: at most 1.1 % over their ratio at the crossings and
-* 0.64 % at the locked corners. MN1 is kept in moderate inversion (8u/4u)
-* because its current then depends little on that Vds step (16u/2u in weak
-* inversion gave 4.7 % at the same crossing). A tighter RN would saturate
-* MN1C but starve MN1 or MN2C, since at 1.14 V the NMOS copy stack shares
-* what the PMOS diode leaves.
+* 0.65 % at the locked corners. MN1 is kept in moderate inversion (8u/4u)
+* because its current then depends little on that Vds step (design notes).
+* A smaller RN would saturate MN1C but starve MN1 or MN2C, since at 1.14 V
+* the NMOS copy stack shares what the PMOS diode leaves.
 *
 * Figures (tclsh scripts/corners.tcl bias, runs/bias.md, and the crossings
 * in runs/crossed/bias.md, 2026-12-20):
-*   ratio error of the five outputs       0.06 to 0.64 %, 1.08 % worst crossing
+*   ratio error of the five outputs       0.07 to 0.65 %, 1.08 % worst crossing
 *   smallest Vds - Vdsat of the mirrors   51 mV (MN2C, slow_hot), 50 mV (MN1, ss 85 C bcs)
 *   vcm / vdd                             0.5999 at every corner
 .subckt britia_bias vdd vss iref ib1 ib2 ibff ibc ibd vcm
