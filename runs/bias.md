@@ -1,6 +1,6 @@
 # bias over the corners
 
-Made by `tclsh scripts/corners.tcl bias dac comp` on 2026-12-20 05:50 UTC, which ran `signoff sim signoff/britia.toml bias dac comp --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 2`.
+Made by `tclsh scripts/corners.tcl ota_ol loop cmloop hd3 noise span railstart channel trim bias dac comp` on 2026-12-20 06:13 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop hd3 noise span railstart channel trim bias dac comp --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 2`.
 Generated file; failures are recorded, not dropped.
 
 | run | ib1_ua | ib2_ua | ibff_ua | ibc_ua | ibd_ua | ib_err_pct | bias_margin_mv | out_margin_mv | mn1c_margin_mv | mp1c_margin_mv | dvn_mv | dvp_mv | vcm_ratio | vin_cm | failure |

@@ -1,6 +1,6 @@
 # comp over the corners
 
-Made by `tclsh scripts/corners.tcl bias dac comp` on 2026-12-20 05:50 UTC, which ran `signoff sim signoff/britia.toml bias dac comp --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 2`.
+Made by `tclsh scripts/corners.tcl ota_ol loop cmloop hd3 noise span railstart channel trim bias dac comp` on 2026-12-20 06:13 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop hd3 noise span railstart channel trim bias dac comp --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 2`.
 Generated file; failures are recorded, not dropped.
 
 | run | vin_cm | vneg | vpos | vin_neg_mv | vin_pos_mv | q1 | q2 | q3 | q4 | q5 | comp_errors | tr2 | tf3 | tr4 | tf5 | delay_pos_ns | delay_neg_ns | comp_delay_ns | failure |

@@ -1,6 +1,6 @@
 # dac over the corners
 
-Made by `tclsh scripts/corners.tcl bias dac comp` on 2026-12-20 05:50 UTC, which ran `signoff sim signoff/britia.toml bias dac comp --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 2`.
+Made by `tclsh scripts/corners.tcl ota_ol loop cmloop hd3 noise span railstart channel trim bias dac comp` on 2026-12-20 06:13 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop hd3 noise span railstart channel trim bias dac comp --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 2`.
 Generated file; failures are recorded, not dropped.
 
 | run | iu_ua | ibd_ua | vin_cm | vhi | dac_ratio_pct | unit_margin_mv | switch_margin_mv | dac_margin_mv | replica_margin_mv | yd_mv | failure |
