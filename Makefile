@@ -5,6 +5,7 @@
 #   make channel  the whole channel at typical, printing its figures
 #   make sweep    channel and trim over the four corners, recorded in runs/
 #   make corners  every transistor bench over the four corners, in runs/
+#   make crossed  the blocks' short benches over the crossed corners, in runs/crossed/
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
@@ -13,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/britia_sar_cosim.so
 RTL := rtl/britia_sar.sv rtl/britia_sar_cosim.v
 
-.PHONY: all test channel sweep corners clean
+.PHONY: all test channel sweep corners crossed clean
 all: $(COSIM)
 
 # ngspice's vlnggen script runs Verilator and names the library after the
@@ -37,11 +38,16 @@ test: all
 channel: all
 	$(SIGNOFF) sim signoff/britia.toml channel --corner typ
 
+SHORT := ota_ol loop cmloop hd3 noise span railstart bias dac comp
+
 sweep: all
-	tclsh scripts/corners.tcl channel trim
+	tclsh scripts/corners.tcl -jobs $(JOBS) channel trim
 
 corners: all
-	tclsh scripts/corners.tcl ota_ol loop cmloop hd3 noise span railstart channel trim
+	tclsh scripts/corners.tcl -jobs $(JOBS) $(SHORT) channel trim
+
+crossed: all
+	tclsh scripts/corners.tcl -jobs $(JOBS) -config signoff/crossed/britia_crossed.toml -out runs/crossed $(SHORT)
 
 clean:
 	rm -rf build
