@@ -126,3 +126,22 @@ unless said otherwise.
     slow_hot. The cause was estimated, not probed: a mirror Vsg near 0.95 V
     and tails near triode.
 
+
+## Repairs after the review of the first channel
+
+25. **Bias outputs 4.7 % over their ratio at ff, 1.14 V, 85 C** (1.3 % at
+    the locked corners; bias bench over the crossed corners). Cause: MN1C in
+    triode put MN1's Vds up to 78 mV below MN2's, and MN1 in weak inversion
+    (16u/2u, entry 7) is sensitive to that step. Fix: MN1 and MN2 8u/4u
+    with RN 62 squares, MN1C 32u/0.5u, the PMOS cascodes 64u/0.2u with RP 80
+    squares. The worst ratio error is now 1.08 % over the locked and crossed
+    corners (`make crossed`, runs/crossed/bias.md).
+26. **The bias bench printed 0 for its worst-case figures.** Cause: ngspice's
+    `vector()` makes an index vector, not a list of values. Fix: `compose`
+    with the values.
+27. **The comparator bench lost its offset correction.** Cause: a vector
+    made before a second `op` is out of scope afterwards (as in entry 16).
+    Fix: carried in a `set` variable.
+28. **A sweep-script table dropped its row lines.** Cause: a parameter had
+    the same name as the output list. Fix: renamed; tcltest case corners-24
+    holds it.
