@@ -6,13 +6,8 @@
 * last two (after three periods for the feedforward coupling corners to
 * settle) are read by a discrete Fourier sum on a uniform grid of 256 points a
 * period, whole periods only. Figures: hd3_dbc, vout_vpp (the fundamental's
-* peak-to-peak; hd3_dbc is printed only if it is 600 mVpp within 3 %), vin_cm,
-* and vds_margin_mv
-* (design review DR-5): the smallest Vds - Vdsat of the OTA's output devices
-* (gm2 M2, the cmc device MC, the FF1 load MF1, both sides) over the two
-* periods, Vds from the output's waveform and Vdsat (PSP's vdss) from the
-* operating point. The devices are named as in the OTA's schematic, so this
-* figure reads the schematic.
+* peak-to-peak; hd3_dbc is printed only if it is 600 mVpp within 3 %) and
+* vin_cm. The output devices' headroom at this tone is the headroom bench's.
 .include benches/tb_lib.spice
 .include spice/britia_ana.spice
 .param f0=1.9e6
@@ -35,19 +30,6 @@ CLn outn 0 0.5p
 op
 let vincm = 0.5*(v(inp)+v(inn))
 echo "vin_cm = $&vincm"
-* Vdsat of the output devices at the operating point
-let vsm2p = abs(@n.xana.xota.xm2p.nsg13_lv_pmos[vdss])
-let vsm2n = abs(@n.xana.xota.xm2n.nsg13_lv_pmos[vdss])
-let vsmcp = abs(@n.xana.xota.xmcp.nsg13_lv_pmos[vdss])
-let vsmcn = abs(@n.xana.xota.xmcn.nsg13_lv_pmos[vdss])
-let vsf1p = abs(@n.xana.xota.xmf1p.nsg13_lv_nmos[vdss])
-let vsf1n = abs(@n.xana.xota.xmf1n.nsg13_lv_nmos[vdss])
-set dsm2p = "$&vsm2p"
-set dsm2n = "$&vsm2n"
-set dsmcp = "$&vsmcp"
-set dsmcn = "$&vsmcn"
-set dsf1p = "$&vsf1p"
-set dsf1n = "$&vsf1n"
 ac lin 1 1.9e6 1.9e6
 let h = mag(v(outp)-v(outn))
 let amp = 0.15/h
@@ -59,7 +41,7 @@ let tstep = tper/256
 let tstop = 5*tper
 let tstart = 3*tper
 tran $&tstep $&tstop $&tstart $&tstep
-linearize v(outp) v(outn) v(vdd)
+linearize v(outp) v(outn)
 let vd = v(outp)-v(outn)
 let nn = length(vd)
 let vs = vd[0,511]
@@ -81,36 +63,5 @@ if abs(vout_vpp - 0.6) < 0.018
 else
   echo "hd3: the fundamental is not 600 mVpp within 3 %; no hd3_dbc"
 end
-* output devices' headroom over the two periods: PMOS from vdd, NMOS from vss
-let vop = v(outp)
-let von = v(outn)
-let vdv = v(vdd)
-let op2 = vop[0,511]
-let on2 = von[0,511]
-let vd2 = vdv[0,511]
-let m1 = vecmin(vd2 - op2) - $dsm2p
-let m2 = vecmin(vd2 - on2) - $dsm2n
-let m3 = vecmin(vd2 - op2) - $dsmcp
-let m4 = vecmin(vd2 - on2) - $dsmcn
-let m5 = vecmin(op2) - $dsf1p
-let m6 = vecmin(on2) - $dsf1n
-let mm = m1
-if m2 < mm
-  let mm = m2
-end
-if m3 < mm
-  let mm = m3
-end
-if m4 < mm
-  let mm = m4
-end
-if m5 < mm
-  let mm = m5
-end
-if m6 < mm
-  let mm = m6
-end
-let vds_margin_mv = 1000*mm
-echo "vds_margin_mv = $&vds_margin_mv"
 .endc
 .end

@@ -12,6 +12,18 @@
 * own (cm_err_lo_mv, ...); vin_cm at the end of the ramp start (DR-4). A start whose hold did not bring the outputs
 * within 50 mV of its rail at 1.9 us voids both worst-case figures, so a bench
 * switch that fails can't pass the rows.
+* Ripple on the ramp (design review R-5): while vdd passes 0.9 to 1.14 V
+* (1.14 V is the ramp's end at the low-supply corners) the outputs' common
+* mode and difference are compared with their own 1 us moving averages, which
+* follow the ramp's straight slope exactly; cm_ripple_mv and diff_ripple_mv
+* are the largest deviations there. The step is fine only in that window:
+* from 2 us before it, a bench sine on a bench capacitor makes the step
+* control take about 28 points a period (2 MHz, 18 ns), and a second sine of
+* opposite sign ends it a whole number of periods later. Both figures are lost
+* if the window is not covered.
+* Fast start (R-5): cm_fall_fast_mv, the largest fall of the output common
+* mode below its running maximum, from when vdd passes 0.9 V on a 1 us ramp
+* to 6 us.
 .include benches/tb_lib.spice
 .include spice/britia_ana.spice
 .param tramp=1m
@@ -41,6 +53,11 @@ S5 outp vdd vhi 0 swrail
 S6 outn vdd vhi 0 swrail
 S7 inp vdd vhi 0 swrail
 S8 inn vdd vhi 0 swrail
+.save v(outp) v(outn) v(inp) v(inn) v(vdd) v(xana.vcm)
+* step forcing for the ripple window, off until the ramp start
+Vfine1 fine mid1 0
+Vfine2 mid1 0 0
+Cfine fine 0 1p
 .model swrail sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .control
 set worstcm = 0
@@ -67,7 +84,18 @@ foreach k 1 2 3
     alter @vhi[pwl] = [ 0 0 1 0 ]
     alter @vdd[pwl] = [ 0 0 1m $vnom ]
     alter @iref[pwl] = [ 0 0 1m 10u ]
-    tran 100n 1.02m 0 1u
+    let vtop = $vnom
+    if vtop > 1.14
+      let vtop = 1.14
+    end
+    set vtop = "$&vtop"
+    let tlo = 0.9/$vnom*1m
+    let thi = $vtop/$vnom*1m
+    let tf1 = tlo - 2u
+    let tf2 = tf1 + 0.5e-6*ceil((thi - tf1 + 1u)/0.5e-6)
+    alter @vfine1[sin] = [ 0 1 2e6 $&tf1 ]
+    alter @vfine2[sin] = [ 0 -1 2e6 $&tf2 ]
+    tran 10n 1.02m $&tf1 1u
   end
   let n = length(time)
   if $k < 3
@@ -107,6 +135,66 @@ foreach k 1 2 3
     set worstdf = "$&df"
   end
 end
+* ramp start: ripple about the 1 us moving average (running sums, 10 ns grid)
+linearize v(outp) v(outn) v(vdd)
+let cmw = 0.5*(v(outp) + v(outn))
+let dfw = v(outp) - v(outn)
+let vdw = v(vdd)
+let nw = length(cmw)
+let half = 50
+let span = 2*half + 1
+if nw > 4*span
+  let count = vector(nw) + 1
+  let cms = avg(cmw)*count
+  let dfs = avg(dfw)*count
+  let last = nw - 1
+  let cmavg = (cms[span,last] - cms[0,last-span])/span
+  let dfavg = (dfs[span,last] - dfs[0,last-span])/span
+  let cmmid = cmw[half+1,last-half]
+  let dfmid = dfw[half+1,last-half]
+  let vdmid = vdw[half+1,last-half]
+  let inside = (vdmid ge 0.9)*(vdmid le $vtop - 1m)
+  let covered = vecmax(inside)
+  let cm_ripple_mv = 1000*vecmax(abs(cmmid - cmavg)*inside)
+  let diff_ripple_mv = 1000*vecmax(abs(dfmid - dfavg)*inside)
+  if covered > 0.5
+    echo "cm_ripple_mv = $&cm_ripple_mv"
+    echo "diff_ripple_mv = $&diff_ripple_mv"
+  else
+    echo "railstart: vdd never passed 0.9 V in the saved window; no ripple figures"
+  end
+else
+  echo "railstart: the ripple window holds too few points; no ripple figures"
+end
+* fast start (R-5): a 1 us supply ramp, as the channel bench has it, and the
+* largest fall of the output common mode below its running maximum from when
+* vdd passes 0.9 V; a start that rises without ringing falls by millivolts
+alter @vfine1[sin] = [ 0 0 2e6 0 ]
+alter @vfine2[sin] = [ 0 0 2e6 0 ]
+alter @vdd[pwl] = [ 0 0 1u $vnom ]
+alter @iref[pwl] = [ 0 0 1u 10u ]
+tran 2n 6u 0 2n
+linearize v(outp) v(outn) v(vdd)
+let cmf = 0.5*(v(outp) + v(outn))
+let vdf = v(vdd)
+let nf = length(cmf)
+let j = 0
+while vdf[j] < 0.9
+  let j = j + 1
+end
+let peak = cmf[j]
+let fall = 0
+while j < nf
+  if cmf[j] > peak
+    let peak = cmf[j]
+  end
+  if peak - cmf[j] > fall
+    let fall = peak - cmf[j]
+  end
+  let j = j + 1
+end
+let cm_fall_fast_mv = 1000*fall
+echo "cm_fall_fast_mv = $&cm_fall_fast_mv"
 if $held = 1
   echo "cm_err_mv = $worstcm"
   echo "diff_mv = $worstdf"

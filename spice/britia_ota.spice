@@ -1,183 +1,239 @@
-* britia_ota: dual-feedforward-compensated two-stage OTA, no Miller capacitor
-* (Yun et al., "A 2.4/5 GHz dual-band low-noise and highly linear receiver with a
-* new power-efficient feedforward OPAMP for WiFi-6", section II, Version 4,
-* eq. 14-17). outp = -A (v(inp) - v(inn)).
+* ----------------------------------------------------------------------------
+* britia_ota.spice: dual-feedforward two-stage OTA, no Miller capacitor
+* ----------------------------------------------------------------------------
+* Yun et al., "A 2.4/5 GHz dual-band low-noise and highly linear receiver with
+* a new power-efficient feedforward OPAMP for WiFi-6", section II, Version 4,
+* eq. 14-17. outp = -A (v(inp) - v(inn)).
 *
-* Topology
-*   Stage 1: NMOS pair M1 (L = 1u) with NMOS cascodes MC1, PMOS loads ML1 whose
-*     gates sit on the rppd midpoint of the two stage-1 outputs (local CMFB: the
-*     loads are diodes for the common mode, current sources for the difference).
-*   Stage 2 (Version 3, FF1 merged): PMOS gm2 (M2, gate on stage 1) against the
-*     NMOS load MF1, whose gate is driven from the input through CAC1 (gmFF1),
-*     DC-biased from ib2 through 100 kOhm rppd (DR-1). PMOS MC (gate cmc) at
-*     each output is the DC-coupled device of the global CM loop.
-*   FF2: current-reuse inverter MF2N/MF2P, both gates from the input through
-*     CAC1; NMOS biased from ibff through rppd, PMOS gate tied to the inverter's
-*     own output through rppd (its DC path); output to the OTA output via CAC2.
-*   Each FF gate bias RC: 50 kOhm x (CAC1 + gate), tau about 0.12 us (FF1) and
-*     0.06 us (FF2) at typ, high-pass corner 1.4 and 2.8 MHz, near two decades
-*     below the zero. 100 kOhm (tau 0.23 us) was tried first: on a 1 us supply
-*     ramp the rising input CM lifts every FF gate through CAC1 and the supply
-*     current then settled 2.8 us after the ramp began at slow_cold; 50 kOhm
-*     settles in 1.9 us.
+* Stage 1 is an NMOS pair M1 with NMOS cascodes MC1 and PMOS loads ML1. Each
+* stage-1 output reaches its gm2 gate (g2p, g2n) through a level shift: rppd
+* RB with cap_cmim CB across it, and a degenerated sink MS that pulls the gate
+* 0.12 to 0.17 V below the output. The loads' gates sit on s1cm, the midpoint of
+* rppd between the two gm2 gates (local CMFB: a diode for the common mode, a
+* current source for the difference). Loads and gm2 see the same Vsg, so the
+* gm2 current stays a ratio of the tail, while the stage-1 outputs sit high
+* enough for the NMOS stack below them.
+* Stage 2 (Version 3, FF1 merged) is PMOS gm2 M2 against NMOS MF1, whose gate
+* is driven from the input through CAC1 (gmFF1) and biased from ib2 (DR-1).
+* PMOS MC at each output, gate cmc, is the DC-coupled device of the global CM
+* loop. FF2 is a current-reuse inverter MF2N/MF2P behind CAC2, its NMOS gate
+* biased from ibff and its PMOS gate tied to its own output through rppd.
 *
-* vcm and input pair (DR-2, DR-5). vcm = 0.6 vdd as planned. The DAC sinks, so
-*   vin_cm = vcm - 48 to 53 mV: 0.671 V typ, 0.628 V slow_cold (measured).
-*   A PMOS pair cannot work there (Vsg 0.53 V at slow_cold: 0.63 + 0.53 > 1.14),
-*   so the pair is NMOS. slow_cold: tail at 0.23 V (Vgs of the pair 0.40 V),
-*   stage-1 output CM 0.60 V (vdd - Vsg of the PMOS loads), 0.37 V shared by
-*   pair and cascode. Vds - Vdsat measured at the channel's DC point
-*   (scratch deck dc.sp):
-*              pair   tail   cascode  | output devices at the 150 mV peak
-*                                     |   M2     MC     MF1
-*   typ         57    187      56     |  171    121    414   mV
-*   slow_cold   57    112      97     |  181    125    404   mV
-*   slow_hot    39    116       3     |  127     73    354   mV
-*   fast_cold   76    258     125     |  219    175    477   mV
-*   (transient at 600 mVpp, scratch deck hd3.sp, M2/MC/MF1 at the peaks: slow_hot
-*   126/72/355 mV, Vdsat taken from the operating point)
-*   The DR-5 rows (pair/tail at slow_cold, outputs at slow_hot) hold >= 50 mV;
-*   the cascode at slow_hot (3 mV) and the pair at slow_hot (39 mV) do not: open.
+* Headroom (DR-5, R-1). The pair sits at vin_cm = 0.6 vdd - 49 mV (the DAC
+* sinks), so the tail node is vin_cm - Vgs1. Between it and vdd the pair,
+* cascode and load each need Vdsat + 50 mV; the loads' Vsd is their Vsg less
+* the shift. Where the stack is tightest (1.14 V, 85 C, fast NMOS) the tail
+* node is highest, so the shift is set by a Vgs difference over rppd (the
+* ratio RB/RS holds it against the rppd corners), and the pair's Vds by the
+* replica MK at five times the pair's density plus 5 uA in one rppd segment.
+* At slow_hot the tail node is at 0.304 V, and the pair, cascode and loads
+* take 0.239, 0.257 and 0.340 V: 95, 121 and 156 mV above Vdsat (tail 123).
 *
-* Branch currents per side, uA (scratch deck dc.sp, ideal bias):
-*              tail   M2 (gm2)  MC (cmc)  MF1 (FF1)  MF2 (FF2)  OTA+CMFB mA
-*   typ         292     282       215       473        114        1.62
-*   slow_cold   256     244       230       450        104        1.52
-*   slow_hot    280     269       210       455        108        1.56
-*   fast_cold   304     296       221       493        122        1.69
-*   Stage 2 carries >= 450 uA per side at every corner (>= 4 x 77 uA).
+* The figures below are the schematic's, from the project's benches of
+* 2026-12-20: `signoff sim signoff/britia.toml headroom s1loop ff2loop ota_ol
+* loop cmloop --samples 0` at the four corners, and the same benches of
+* signoff/crossed/britia_crossed.toml at its 13 crossings.
 *
-* Transconductances, typ (mS): gm1 2.44, gm2 3.56, gmFF1 5.74,
-*   gmFF2 = gmn + gmp = 2.48 (slow_hot: 1.99, 3.06, 4.74, 2.08).
-*   Zero (eq. 17): wz = wp1 (1 + gm1 Ro1 gm2 / (gmFF1 + gmFF2)). From the
-*   stage-1 response in the ota_ol bench (scratch deck zero.sp):
-*   gm1 Ro1 = 36.7 dB, Ro1 = 28 kOhm, fp1 = 3.9 MHz (C1 = 1.46 pF), so
-*   fz = 3.9 MHz x (1 + 68.5 x 3.56 / 8.22) = 120 MHz typ (105 MHz slow_hot),
-*   below the loop's unity-gain frequency: 254 MHz typ, 217 MHz slow_hot.
+* Stack nodes and branch currents at the channel's operating point (headroom
+* bench; tail in all, the others a side):
+*              vin_cm  tail   c1p    s1p    g2p   | MT   M2P  MCP  MF1P  MF2NP
+*              V       V      V      V      V     | uA   uA   uA   uA    uA
+*   typ        0.674   0.347  0.571  0.858  0.710 | 296  311  192  478   122
+*   slow_cold  0.632   0.234  0.430  0.719  0.595 | 256  262  214  452   106
+*   slow_hot   0.634   0.304  0.543  0.800  0.632 | 285  298  187  461   114
+*   fast_cold  0.714   0.387  0.594  0.921  0.795 | 308  325  198  499   130
+* Stage 2 carries 450 uA a side or more at every corner (4 x 77 uA needed).
 *
-* Measured with britia_cmfb and ideal bias (scratch decks:
-* ol.sp, loop.sp, cmloop.sp, hd3.sp, noise.sp; Tian injection for the loops):
-*               gain@10MHz  DC     loop UGF/PM     T@5.7MHz  HD3     noise    I
-*   typ         38.6 dB    50.1   254 MHz/63.4    34.4 dB   -87.8   4.58 pA  1.62 mA
-*   slow_cold   39.7       52.4   286 MHz/64.6    34.9      -89.6   3.75     1.52
-*   slow_hot    35.8       48.5   217 MHz/65.3    31.8      -78.8   5.41     1.56
-*   fast_cold   41.3       51.4   304 MHz/61.1    37.1      -93.0   3.73     1.69
-*   (HD3 in dBc at 600 mVpp differential, 1.9 MHz; noise input-referred at
-*   5 MHz with Rf, source resistors noiseless; I = OTA + CMFB incl. bias pins)
-*
-* Start-up (second design review, case 2): with inputs and outputs at 0 V the pair is
-*   off and M2 off; the global CMFB then pulls cmc low and MC (60u/0.5u, mA at
-*   full drive) overcomes MF1's 470 uA, lifting the outputs until the pair
-*   turns on. At the high rail the CMFB turns MC off and MF1 > M2 pulls the
-*   outputs down. Shown from both rails at all four corners and on 1 us and
-*   100 us supply ramps (scratch decks su_lo.sp, su_hi.sp, su_1us.sp, su_ramp.sp).
-*
-* Scratch decks named in this header (*.sp) are the first cut's design runs
-* with ideal stand-ins where said, run outside the project and not kept in it.
-* The channel's own figures over the corners come from the project's benches
-* (make corners, recorded in runs/), and the sign-off's from make test.
+* Margins and loops (headroom, s1loop, ff2loop, ota_ol, loop, cmloop):
+*              Vds-Vdsat     at 600 mVpp  s1 CMFB    FF2 loop   10 MHz  loop  CM
+*              mV (device)   mV           deg/MHz    deg/MHz    dB      deg   deg
+*   typ         98 (M1P)     128          110/23     66/2.5     38.6    71.3  63.4
+*   slow_cold   98 (M1P)     129          111/29     68/2.2     40.1    72.3  60.9
+*   slow_hot    95 (M1P)      78          110/24     69/2.0     36.7    72.6  63.2
+*   fast_cold  103 (M1P)     182          109/21     63/3.2     40.7    69.2  64.1
+* The smallest of each at the 13 crossings:
+*   Vds - Vdsat         60 mV     ML1N at ff_hot_lv_wcs
+*   at 600 mVpp         78 mV     fs_hot_lv_wcs
+*   s1 CMFB loop       102 deg    ss_hot_lv_bcs
+*   FF2 loop            62 deg    ss_cold_hv_bcs
+*   gain at 10 MHz      35.9 dB   sf_hot_lv_bcs
+*   loop                69.1 deg  fs_cold_hv_bcs
+*   CM loop             61.1 deg  ss_cold_hv_bcs
 .subckt britia_ota vdd vss inp inn outp outn cmc ib1 ib2 ibff
-* ---- bias: one NMOS diode on each bias pin (the pin sits at 0.3 to 0.4 V)
-XMB1 ib1 ib1 vss vss sg13_lv_nmos w=4u l=0.5u ng=1
-*   20 uA reference of the tail (x15) and of the cascode bias (x0.5)
-XMB2 ib2 ib2 vss vss sg13_lv_nmos w=4u l=0.5u ng=1
-*   20 uA reference of the FF1 loads (x20), reaches MF1 through XRF1P/N
-XMBF ibff ibff vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-*   10 uA reference of the FF2 NMOS (x10), reaches MF2N through XRNP/N
-* ---- stage 1
-XMT tail ib1 vss vss sg13_lv_nmos w=60u l=0.5u ng=15
+
+* ---- bias diodes ------------------------------------------------------------
+XMB1   ib1   ib1   vss   vss  sg13_lv_nmos  w=4u    l=0.5u  ng=1
+*   20 uA: tail (x15), cascode string (x0.5), shift sinks
+XMB2   ib2   ib2   vss   vss  sg13_lv_nmos  w=4u    l=0.5u  ng=1
+*   20 uA: FF1 loads (x20), reached through XRF1P/N
+XMBF   ibff  ibff  vss   vss  sg13_lv_nmos  w=2u    l=0.3u  ng=1
+*   10 uA: FF2 NMOS (x10); l=0.3u like MF2N so the ratio holds
+
+* ---- stage 1 ----------------------------------------------------------------
+XMT    tail  ib1   vss   vss  sg13_lv_nmos  w=60u   l=0.5u  ng=15
 *   300 uA tail: 15 fingers of 4u, the diode's finger (narrow-width effect)
-XM1P c1p inp tail vss sg13_lv_nmos w=120u l=1u ng=12
-XM1N c1n inn tail vss sg13_lv_nmos w=120u l=1u ng=12
-*   input pair, separate instances (matching): moderate inversion at 146 uA
-*   (gm/Id 17) keeps Vgs at 0.33 V typ, 0.40 V slow_cold for headroom; L = 1u
-*   for ro and offset (area 120 um2); Cgg about 0.7 pF, small beside Cf
-XMC1P s1p vcasc c1p vss sg13_lv_nmos w=120u l=0.5u ng=12
-XMC1N s1n vcasc c1n vss sg13_lv_nmos w=120u l=0.5u ng=12
-*   cascodes: NMOS gm/gds is only 20 to 30 in this kit, so stage 1 needs them
-*   to reach 10 MHz gain (without: 34.1 dB typ, with: 38.6 dB)
-XMBP1 pb ib1 vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+XM1P   c1p   inp   tail  vss  sg13_lv_nmos  w=120u  l=0.5u  ng=12
+XM1N   c1n   inn   tail  vss  sg13_lv_nmos  w=120u  l=0.5u  ng=12
+*   input pair, separate instances for matching; moderate inversion at
+*   146 uA; l=0.5u for lower Vdsat and higher gm/Id than l=1u, since the
+*   cascode makes up the output resistance
+XMC1P  s1p   vcasc c1p   vss  sg13_lv_nmos  w=240u  l=0.5u  ng=24
+XMC1N  s1n   vcasc c1n   vss  sg13_lv_nmos  w=240u  l=0.5u  ng=24
+*   cascodes: NMOS gm/gds is only 20 to 30 here, so stage 1 needs them for
+*   the 10 MHz gain; wide for low Vdsat (their drains add little to s1)
+
+* ---- cascode bias -----------------------------------------------------------
+XMBP1  pb    ib1   vss   vss  sg13_lv_nmos  w=2u    l=0.5u  ng=1
 *   10 uA from ib1 into the PMOS diode
-XMBP2 pb pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-XMBP3 vcasc pb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-*   10 uA into the cascode bias string
-XRK vcasc kk vss rppd w=0.5u l=42.3u b=0
-*   22 kOhm: about 0.2 V above the replica, the pair's Vds
-XMK kk kk tail vss sg13_lv_nmos w=8u l=1u ng=1
-*   replica of the pair at 10 uA (120u x 10/146): vcasc tracks vin_cm
-XML1P s1p s1cm vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
-XML1N s1n s1cm vdd vdd sg13_lv_pmos w=100u l=0.5u ng=10
-*   stage-1 loads, separate instances (matching); wide so Vsg is low and the
-*   stage-1 output CM (0.72 V typ, 0.60 V slow_cold) leaves room for the cascode
-XRCP_1 s1p rcp_1 vss rppd w=0.5u l=48u b=0
-XRCP_2 rcp_1 rcp_2 vss rppd w=0.5u l=48u b=0
-XRCP_3 rcp_2 rcp_3 vss rppd w=0.5u l=48u b=0
-XRCP_4 rcp_3 rcp_4 vss rppd w=0.5u l=48u b=0
-XRCP_5 rcp_4 rcp_5 vss rppd w=0.5u l=48u b=0
-XRCP_6 rcp_5 rcp_6 vss rppd w=0.5u l=48u b=0
-XRCP_7 rcp_6 rcp_7 vss rppd w=0.5u l=48u b=0
-XRCP_8 rcp_7 s1cm vss rppd w=0.5u l=48u b=0
-XRCN_1 s1n rcn_1 vss rppd w=0.5u l=48u b=0
-XRCN_2 rcn_1 rcn_2 vss rppd w=0.5u l=48u b=0
-XRCN_3 rcn_2 rcn_3 vss rppd w=0.5u l=48u b=0
-XRCN_4 rcn_3 rcn_4 vss rppd w=0.5u l=48u b=0
-XRCN_5 rcn_4 rcn_5 vss rppd w=0.5u l=48u b=0
-XRCN_6 rcn_5 rcn_6 vss rppd w=0.5u l=48u b=0
-XRCN_7 rcn_6 rcn_7 vss rppd w=0.5u l=48u b=0
-XRCN_8 rcn_7 s1cm vss rppd w=0.5u l=48u b=0
-*   local CMFB sense, 200 kOhm each: large beside ro of the loads;
-*   eight straight 48 um segments, as drawn
-* ---- stage 2 with FF1 merged (Version 3)
-XM2P outp s1n vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20
-XM2N outn s1p vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20
-*   gm2: twice the stage-1 load at the same Vsg and L, so its current (280 uA)
-*   is a ratio of the tail, below MF1's at every corner; Vdsat 0.16 V
-XMCP outp cmc vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6
-XMCN outn cmc vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6
-*   cmc devices: carry the difference MF1 - M2 (210 to 230 uA); wide enough for
-*   Vds - Vdsat >= 70 mV at the 150 mV peak at slow_hot and for mA of start-up
-*   pull-up when the CMFB drives cmc low
-XMF1P outp gf1p vss vss sg13_lv_nmos w=80u l=0.5u ng=20
-XMF1N outn gf1n vss vss sg13_lv_nmos w=80u l=0.5u ng=20
-*   FF1 = stage-2 load, 20 x ib2 (470 uA typ), gmFF1 5.7 mS; inp drives the
-*   load of outp (inverting, like the two-stage path)
-XCA1P inp gf1p cap_cmim w=36.5u l=36.5u
-XCA1N inn gf1n cap_cmim w=36.5u l=36.5u
-*   CAC1 of FF1, 2 pF: about 6 x MF1's gate, so 85 % of the input reaches it
-XRF1P_1 ib2 rf1p_1 vss rppd w=0.5u l=48u b=0
-XRF1P_2 rf1p_1 gf1p vss rppd w=0.5u l=48u b=0
-XRF1N_1 ib2 rf1n_1 vss rppd w=0.5u l=48u b=0
-XRF1N_2 rf1n_1 gf1n vss rppd w=0.5u l=48u b=0
-*   50 kOhm DC bias from the ib2 diode: tau about 0.12 us (1.4 MHz);
-*   two straight 48 um segments, as drawn (likewise XRNP/N and XRPP/N)
-* ---- FF2: current-reuse inverter behind CAC2
-XMF2NP f2p gnp vss vss sg13_lv_nmos w=20u l=0.5u ng=10
-XMF2NN f2n gnn vss vss sg13_lv_nmos w=20u l=0.5u ng=10
-*   10 x ibff = 100 uA (114 typ), 2u fingers like the diode
-XMF2PP f2p gpp vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
-XMF2PN f2n gpn vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4
-*   PMOS half: diode at DC through XRPP/N, so the inverter output sits at
-*   vdd - Vsg (0.65 V typ) and gmFF2 = gmn + gmp = 2.5 mS
-XCANP inp gnp cap_cmim w=25.8u l=25.8u
-XCANN inn gnn cap_cmim w=25.8u l=25.8u
-XCAPP inp gpp cap_cmim w=25.8u l=25.8u
-XCAPN inn gpn cap_cmim w=25.8u l=25.8u
+XMBP2  pb    pb    vdd   vdd  sg13_lv_pmos  w=8u    l=0.5u  ng=2
+XMBP3  vcasc pb    vdd   vdd  sg13_lv_pmos  w=4u    l=0.5u  ng=1
+*   5 uA into the string: one finger of the diode's two
+XRK    vcasc kk    vss        rppd          w=0.5u  l=48u   b=0
+*   25 kOhm, 125 mV: only part of the pair's Vds, so the rppd corners move it
+*   by 12 mV
+XMK    kk    kk    tail  vss  sg13_lv_nmos  w=1.5u  l=0.5u  ng=1
+*   pair replica at five times the pair's density: vcasc follows vin_cm, and
+*   its Vgs excess over the cascode's sets the rest of the pair's Vds
+
+* ---- stage-1 loads and local CMFB -------------------------------------------
+XML1P  s1p   s1cm  vdd   vdd  sg13_lv_pmos  w=100u  l=0.5u  ng=10
+XML1N  s1n   s1cm  vdd   vdd  sg13_lv_pmos  w=100u  l=0.5u  ng=10
+*   loads, separate instances for matching; half of M2 at the same Vsg and l
+XRCP_1  g2n     rcp_1   vss rppd  w=0.5u l=48u b=0
+XRCP_2  rcp_1   rcp_2   vss rppd  w=0.5u l=48u b=0
+XRCP_3  rcp_2   rcp_3   vss rppd  w=0.5u l=48u b=0
+XRCP_4  rcp_3   rcp_4   vss rppd  w=0.5u l=48u b=0
+XRCP_5  rcp_4   rcp_5   vss rppd  w=0.5u l=48u b=0
+XRCP_6  rcp_5   rcp_6   vss rppd  w=0.5u l=48u b=0
+XRCP_7  rcp_6   rcp_7   vss rppd  w=0.5u l=48u b=0
+XRCP_8  rcp_7   s1cm    vss rppd  w=0.5u l=48u b=0
+XRCN_1  g2p     rcn_1   vss rppd  w=0.5u l=48u b=0
+XRCN_2  rcn_1   rcn_2   vss rppd  w=0.5u l=48u b=0
+XRCN_3  rcn_2   rcn_3   vss rppd  w=0.5u l=48u b=0
+XRCN_4  rcn_3   rcn_4   vss rppd  w=0.5u l=48u b=0
+XRCN_5  rcn_4   rcn_5   vss rppd  w=0.5u l=48u b=0
+XRCN_6  rcn_5   rcn_6   vss rppd  w=0.5u l=48u b=0
+XRCN_7  rcn_6   rcn_7   vss rppd  w=0.5u l=48u b=0
+XRCN_8  rcn_7   s1cm    vss rppd  w=0.5u l=48u b=0
+*   CMFB sense, 200 kOhm a side, large beside ro of the loads; from the gm2
+*   gates, so the loads' Vsg is gm2's
+XCZP   g2n   s1cm             cap_cmim      w=7u    l=7u
+XCZN   g2p   s1cm             cap_cmim      w=7u    l=7u
+*   74 fF across each sense resistor: a zero near 11 MHz gives the local
+*   CMFB loop its phase margin (R-2)
+
+* ---- level shift to stage 2 -------------------------------------------------
+XRBP   s1n   g2p   vss        rppd          w=0.5u  l=48u   b=0
+XRBN   s1p   g2n   vss        rppd          w=0.5u  l=48u   b=0
+*   25 kOhm DC path of the gm2 gate
+XCBP   s1n   g2p              cap_cmim      w=57u   l=57u
+XCBN   s1p   g2n              cap_cmim      w=57u   l=57u
+*   4.9 pF: about five times the gm2 gate, so little of the stage-1 swing is
+*   lost across it at 10 MHz; tau with RB 0.12 us
+XMSP   g2p   ib1   xsp   vss  sg13_lv_nmos  w=28u   l=0.5u  ng=7
+XMSN   g2n   ib1   xsn   vss  sg13_lv_nmos  w=28u   l=0.5u  ng=7
+XRSP   xsp   vss   vss        rppd          w=0.5u  l=48u   b=0
+XRSN   xsn   vss   vss        rppd          w=0.5u  l=48u   b=0
+*   shift sinks: 5 to 7 uA, set by Vgs(ib1 diode) - Vgs(sink, weak
+*   inversion) over RS; the shift is that difference times RB/RS, so the rppd
+*   corners cancel
+
+* ---- stage 2 with FF1 merged (Version 3) ------------------------------------
+XM2P   outp  g2p   vdd   vdd  sg13_lv_pmos  w=200u  l=0.5u  ng=20
+XM2N   outn  g2n   vdd   vdd  sg13_lv_pmos  w=200u  l=0.5u  ng=20
+*   gm2: twice the load at the same Vsg and l, so its current (about 290 uA)
+*   is a ratio of the tail, below MF1's at every corner
+XMCP   outp  cmc   vdd   vdd  sg13_lv_pmos  w=60u   l=0.5u  ng=6
+XMCN   outn  cmc   vdd   vdd  sg13_lv_pmos  w=60u   l=0.5u  ng=6
+*   cmc devices carry MF1 - M2; wide for headroom at the 150 mV peak and for
+*   mA of pull-up at start-up when the CMFB drives cmc low
+XMF1P  outp  gf1p  vss   vss  sg13_lv_nmos  w=80u   l=0.5u  ng=20
+XMF1N  outn  gf1n  vss   vss  sg13_lv_nmos  w=80u   l=0.5u  ng=20
+*   FF1 = stage-2 load, 20 x ib2; inp drives the load of outp (inverting,
+*   like the two-stage path)
+XCA1P  inp   gf1p             cap_cmim      w=36.5u l=36.5u
+XCA1N  inn   gf1n             cap_cmim      w=36.5u l=36.5u
+*   CAC1 of FF1, 2 pF: about 6 x MF1's gate
+XRF1P_1 ib2    rf1p_1  vss rppd  w=0.5u l=48u b=0
+XRF1P_2 rf1p_1 gf1p    vss rppd  w=0.5u l=48u b=0
+XRF1N_1 ib2    rf1n_1  vss rppd  w=0.5u l=48u b=0
+XRF1N_2 rf1n_1 gf1n    vss rppd  w=0.5u l=48u b=0
+*   50 kOhm from the ib2 diode: tau about 0.12 us (1.4 MHz)
+
+* ---- FF2: current-reuse inverter behind CAC2 --------------------------------
+XMF2NP f2p   gnp   vss   vss  sg13_lv_nmos  w=20u   l=0.3u  ng=10
+XMF2NN f2n   gnn   vss   vss  sg13_lv_nmos  w=20u   l=0.3u  ng=10
+XMF2PP f2p   gpp   vdd   vdd  sg13_lv_pmos  w=40u   l=0.3u  ng=4
+XMF2PN f2n   gpn   vdd   vdd  sg13_lv_pmos  w=40u   l=0.3u  ng=4
+*   10 x ibff; l=0.3u for less capacitance on the self-bias loop's nodes,
+*   which keeps it more phase (R-3)
+XCANP  inp   gnp              cap_cmim      w=25.8u l=25.8u
+XCANN  inn   gnn              cap_cmim      w=25.8u l=25.8u
+XCAPP  inp   gpp              cap_cmim      w=25.8u l=25.8u
+XCAPN  inn   gpn              cap_cmim      w=25.8u l=25.8u
 *   CAC1 of FF2, 1 pF each: 5 x the gates
-XRNP_1 ibff rnp_1 vss rppd w=0.5u l=48u b=0
-XRNP_2 rnp_1 gnp vss rppd w=0.5u l=48u b=0
-XRNN_1 ibff rnn_1 vss rppd w=0.5u l=48u b=0
-XRNN_2 rnn_1 gnn vss rppd w=0.5u l=48u b=0
+XRNP_1 ibff  rnp_1   vss rppd  w=0.5u l=48u b=0
+XRNP_2 rnp_1 gnp     vss rppd  w=0.5u l=48u b=0
+XRNN_1 ibff  rnn_1   vss rppd  w=0.5u l=48u b=0
+XRNN_2 rnn_1 gnn     vss rppd  w=0.5u l=48u b=0
 *   50 kOhm NMOS gate bias from the ibff diode: tau about 0.06 us
-XRPP_1 f2p rpp_1 vss rppd w=0.5u l=48u b=0
-XRPP_2 rpp_1 gpp vss rppd w=0.5u l=48u b=0
-XRPN_1 f2n rpn_1 vss rppd w=0.5u l=48u b=0
-XRPN_2 rpn_1 gpn vss rppd w=0.5u l=48u b=0
-*   50 kOhm DC path of the inverter output to its PMOS gate
-XCA2P f2p outp cap_cmim w=36.5u l=36.5u
-XCA2N f2n outn cap_cmim w=36.5u l=36.5u
-*   CAC2, 2 pF: keeps FF2 off the output at DC (A0 = gm1 Ro1 gm2 Ro2), small
-*   impedance beside the output load above 10 MHz
-* ---- estimated wire loads
+XRPP_1  f2p     rpp_1   vss rppd  w=0.5u l=48u b=0
+XRPP_2  rpp_1   rpp_2   vss rppd  w=0.5u l=48u b=0
+XRPP_3  rpp_2   rpp_3   vss rppd  w=0.5u l=48u b=0
+XRPP_4  rpp_3   rpp_4   vss rppd  w=0.5u l=48u b=0
+XRPP_5  rpp_4   rpp_5   vss rppd  w=0.5u l=48u b=0
+XRPP_6  rpp_5   rpp_6   vss rppd  w=0.5u l=48u b=0
+XRPP_7  rpp_6   rpp_7   vss rppd  w=0.5u l=48u b=0
+XRPP_8  rpp_7   rpp_8   vss rppd  w=0.5u l=48u b=0
+XRPP_9  rpp_8   rpp_9   vss rppd  w=0.5u l=48u b=0
+XRPP_10 rpp_9   rpp_10  vss rppd  w=0.5u l=48u b=0
+XRPP_11 rpp_10  rpp_11  vss rppd  w=0.5u l=48u b=0
+XRPP_12 rpp_11  rpp_12  vss rppd  w=0.5u l=48u b=0
+XRPP_13 rpp_12  rpp_13  vss rppd  w=0.5u l=48u b=0
+XRPP_14 rpp_13  rpp_14  vss rppd  w=0.5u l=48u b=0
+XRPP_15 rpp_14  rpp_15  vss rppd  w=0.5u l=48u b=0
+XRPP_16 rpp_15  rpp_16  vss rppd  w=0.5u l=48u b=0
+XRPP_17 rpp_16  rpp_17  vss rppd  w=0.5u l=48u b=0
+XRPP_18 rpp_17  rpp_18  vss rppd  w=0.5u l=48u b=0
+XRPP_19 rpp_18  rpp_19  vss rppd  w=0.5u l=48u b=0
+XRPP_20 rpp_19  rpp_20  vss rppd  w=0.5u l=48u b=0
+XRPP_21 rpp_20  rpp_21  vss rppd  w=0.5u l=48u b=0
+XRPP_22 rpp_21  rpp_22  vss rppd  w=0.5u l=48u b=0
+XRPP_23 rpp_22  rpp_23  vss rppd  w=0.5u l=48u b=0
+XRPP_24 rpp_23  gpp     vss rppd  w=0.5u l=48u b=0
+XRPN_1  f2n     rpn_1   vss rppd  w=0.5u l=48u b=0
+XRPN_2  rpn_1   rpn_2   vss rppd  w=0.5u l=48u b=0
+XRPN_3  rpn_2   rpn_3   vss rppd  w=0.5u l=48u b=0
+XRPN_4  rpn_3   rpn_4   vss rppd  w=0.5u l=48u b=0
+XRPN_5  rpn_4   rpn_5   vss rppd  w=0.5u l=48u b=0
+XRPN_6  rpn_5   rpn_6   vss rppd  w=0.5u l=48u b=0
+XRPN_7  rpn_6   rpn_7   vss rppd  w=0.5u l=48u b=0
+XRPN_8  rpn_7   rpn_8   vss rppd  w=0.5u l=48u b=0
+XRPN_9  rpn_8   rpn_9   vss rppd  w=0.5u l=48u b=0
+XRPN_10 rpn_9   rpn_10  vss rppd  w=0.5u l=48u b=0
+XRPN_11 rpn_10  rpn_11  vss rppd  w=0.5u l=48u b=0
+XRPN_12 rpn_11  rpn_12  vss rppd  w=0.5u l=48u b=0
+XRPN_13 rpn_12  rpn_13  vss rppd  w=0.5u l=48u b=0
+XRPN_14 rpn_13  rpn_14  vss rppd  w=0.5u l=48u b=0
+XRPN_15 rpn_14  rpn_15  vss rppd  w=0.5u l=48u b=0
+XRPN_16 rpn_15  rpn_16  vss rppd  w=0.5u l=48u b=0
+XRPN_17 rpn_16  rpn_17  vss rppd  w=0.5u l=48u b=0
+XRPN_18 rpn_17  rpn_18  vss rppd  w=0.5u l=48u b=0
+XRPN_19 rpn_18  rpn_19  vss rppd  w=0.5u l=48u b=0
+XRPN_20 rpn_19  rpn_20  vss rppd  w=0.5u l=48u b=0
+XRPN_21 rpn_20  rpn_21  vss rppd  w=0.5u l=48u b=0
+XRPN_22 rpn_21  rpn_22  vss rppd  w=0.5u l=48u b=0
+XRPN_23 rpn_22  rpn_23  vss rppd  w=0.5u l=48u b=0
+XRPN_24 rpn_23  gpn     vss rppd  w=0.5u l=48u b=0
+*   600 kOhm DC path of each inverter output to its PMOS gate: the self-bias
+*   loop crosses over at 2 to 3 MHz, below the output pole; 50 kOhm put the
+*   crossover inside the band with about 40 deg, and it rang at power-up
+*   (R-3, R-5). Its closed-loop settling, not the open RC, sets the start-up.
+XCA2P  f2p   outp             cap_cmim      w=36.5u l=36.5u
+XCA2N  f2n   outn             cap_cmim      w=36.5u l=36.5u
+*   CAC2, 2 pF: keeps FF2 off the output at DC (A0 = gm1 Ro1 gm2 Ro2)
+
+* ---- estimated wire loads ---------------------------------------------------
 Cw_s1p s1p vss 20f
 * estimated wire load, goes when the core is drawn
 Cw_s1n s1n vss 20f
