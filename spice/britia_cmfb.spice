@@ -13,10 +13,18 @@
 * mirror gives nothing and the vcm device pulls cmc down, so the cmc pull-ups
 * turn fully on.
 *
-* Figures are the schematic's, from the project's benches, 2026-12-20:
-*   signoff sim signoff/britia.toml cmloop --samples 0 (the four corners)
-*   signoff sim signoff/crossed/britia_crossed.toml cmloop (the 13 crossings)
-*   signoff sim signoff/britia.toml railstart --samples 0
+* The loop broken at cmc, and the output common mode's error against vcm at
+* the end of railstart's starts (nominal devices), are the schematic's figures
+* from `signoff sim signoff/britia.toml cmloop railstart --samples 0` of
+* 2026-12-20:
+*              phase margin  crossover  output CM error
+*              deg           MHz        mV
+*   typ        63.4          4.5        2.9
+*   slow_cold  60.9          4.6        0.5
+*   slow_hot   63.2          4.1        4.1
+*   fast_cold  64.1          5.0        1.9
+* Over the 13 crossings of signoff/crossed/britia_crossed.toml the margin is
+* 61.1 to 66.5 deg, the least at ss_cold_hv_bcs.
 .subckt britia_cmfb vdd vss outp outn vcm cmc ibc
 
 * ---- tails and degeneration ------------------------------------------------

@@ -120,7 +120,8 @@ XRCN_8  rcn_7   s1cm    vss rppd  w=0.5u l=48u b=0
 XCZP   g2n   s1cm             cap_cmim      w=7u    l=7u
 XCZN   g2p   s1cm             cap_cmim      w=7u    l=7u
 *   74 fF across each sense resistor: a zero near 11 MHz gives the local
-*   CMFB loop its phase margin (R-2)
+*   CMFB loop its phase margin (R-2). Without it the outputs' common mode
+*   rang at about 10 MHz on a 1 us supply ramp (R-5; railstart's fast start)
 
 * ---- level shift to stage 2 -------------------------------------------------
 XRBP   s1n   g2p   vss        rppd          w=0.5u  l=48u   b=0
@@ -227,8 +228,8 @@ XRPN_23 rpn_22  rpn_23  vss rppd  w=0.5u l=48u b=0
 XRPN_24 rpn_23  gpn     vss rppd  w=0.5u l=48u b=0
 *   600 kOhm DC path of each inverter output to its PMOS gate: the self-bias
 *   loop crosses over at 2 to 3 MHz, below the output pole; 50 kOhm put the
-*   crossover inside the band with about 40 deg, and it rang at power-up
-*   (R-3, R-5). Its closed-loop settling, not the open RC, sets the start-up.
+*   crossover inside the band with about 40 deg (R-3). Its closed-loop
+*   settling, not the open RC of 0.7 us, sets the start-up.
 XCA2P  f2p   outp             cap_cmim      w=36.5u l=36.5u
 XCA2N  f2n   outn             cap_cmim      w=36.5u l=36.5u
 *   CAC2, 2 pF: keeps FF2 off the output at DC (A0 = gm1 Ro1 gm2 Ro2)
