@@ -2,11 +2,12 @@
 * britia_ana with its source (tb_mixer), the next stage's 0.5 pF per side, the
 * DAC at reset code and the comparator idle. A passive mixer carries no DC, so
 * the summing nodes follow the outputs through Rf; a second stable state at a
-* rail would keep the channel dead. Three starts in one run:
+* rail would keep the channel dead. Four starts in one run:
 *   lo    supply and reference on; inputs and outputs held at 0 V by bench
 *         switches for 2 us, then let go; 8 us to recover
 *   hi    the same with the four nodes held at vdd
 *   ramp  supply and reference ramped from 0 over 1 ms, then 20 us held
+*   fast  supply and reference ramped from 0 over 1 us, 6 us in all
 * Figures: cm_err_mv, the worst |output common mode - vcm| at the end of the
 * three starts; diff_mv, the worst |v(outp) - v(outn)| there; and each start's
 * own (cm_err_lo_mv, ...); vin_cm at the end of the ramp start (DR-4). A start whose hold did not bring the outputs
@@ -55,8 +56,8 @@ S7 inp vdd vhi 0 swrail
 S8 inn vdd vhi 0 swrail
 .save v(outp) v(outn) v(inp) v(inn) v(vdd) v(xana.vcm)
 * step forcing for the ripple window, off until the ramp start
-Vfine1 fine mid1 0
-Vfine2 mid1 0 0
+Vfine1 fine mid1 sin(0 0 2e6 0)
+Vfine2 mid1 0 sin(0 0 2e6 0)
 Cfine fine 0 1p
 .model swrail sw vt=0.5 vh=0.1 ron=1 roff=1e12
 .control
