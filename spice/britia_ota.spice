@@ -141,9 +141,10 @@ XMF1P outp gf1p vss vss sg13_lv_nmos w=80u l=0.5u ng=20
 XMF1N outn gf1n vss vss sg13_lv_nmos w=80u l=0.5u ng=20
 *   FF1 = stage-2 load, 20 x ib2 (470 uA typ), gmFF1 5.7 mS; inp drives the
 *   load of outp (inverting, like the two-stage path)
-XCA1P inp gf1p cap_cmim w=36.5u l=36.5u
-XCA1N inn gf1n cap_cmim w=36.5u l=36.5u
+XCA1P inp gf1p cap_cmim w=25.8u l=25.8u m=2
+XCA1N inn gf1n cap_cmim w=25.8u l=25.8u m=2
 *   CAC1 of FF1, 2 pF: about 6 x MF1's gate, so 85 % of the input reaches it
+*   (two 25.8 um units: the kit's Magic generator draws at most 30 um a side)
 XRF1P_1 ib2 rf1p_1 vss rppd w=0.5u l=48u b=0
 XRF1P_2 rf1p_1 gf1p vss rppd w=0.5u l=48u b=0
 XRF1N_1 ib2 rf1n_1 vss rppd w=0.5u l=48u b=0
@@ -173,29 +174,8 @@ XRPP_2 rpp_1 gpp vss rppd w=0.5u l=48u b=0
 XRPN_1 f2n rpn_1 vss rppd w=0.5u l=48u b=0
 XRPN_2 rpn_1 gpn vss rppd w=0.5u l=48u b=0
 *   50 kOhm DC path of the inverter output to its PMOS gate
-XCA2P f2p outp cap_cmim w=36.5u l=36.5u
-XCA2N f2n outn cap_cmim w=36.5u l=36.5u
+XCA2P f2p outp cap_cmim w=25.8u l=25.8u m=2
+XCA2N f2n outn cap_cmim w=25.8u l=25.8u m=2
 *   CAC2, 2 pF: keeps FF2 off the output at DC (A0 = gm1 Ro1 gm2 Ro2), small
 *   impedance beside the output load above 10 MHz
-* ---- estimated wire loads
-Cw_s1p s1p vss 20f
-* estimated wire load, goes when the core is drawn
-Cw_s1n s1n vss 20f
-* estimated wire load, goes when the core is drawn
-Cw_gf1p gf1p vss 10f
-* estimated wire load, goes when the core is drawn
-Cw_gf1n gf1n vss 10f
-* estimated wire load, goes when the core is drawn
-Cw_gnp gnp vss 10f
-* estimated wire load, goes when the core is drawn
-Cw_gnn gnn vss 10f
-* estimated wire load, goes when the core is drawn
-Cw_gpp gpp vss 10f
-* estimated wire load, goes when the core is drawn
-Cw_gpn gpn vss 10f
-* estimated wire load, goes when the core is drawn
-Cw_f2p f2p vss 15f
-* estimated wire load, goes when the core is drawn
-Cw_f2n f2n vss 15f
-* estimated wire load, goes when the core is drawn
 .ends britia_ota

@@ -1,0 +1,986 @@
+# ----------------------------------------------------------------------------
+# britia_ota.tcl: OTA core drawn from the kit's device generators
+# ----------------------------------------------------------------------------
+#
+# OTA_GDS=OUT.gds magic -dnull -noconsole \
+#     -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/britia_ota.tcl
+#
+# Sourced by tclsh (tests/layout.test) it defines the tables and the
+# placement procedures and draws nothing.
+
+namespace eval ota {}
+
+# ============================================================================
+#  Devices (spice/britia_ota.spice)
+# ============================================================================
+
+# ---- transistors: total w, l, fingers, drain, gate, source
+set ota::mos {
+    XMB1   nmos   4    0.5   1    ib1    ib1    vss
+    XMB2   nmos   4    0.5   1    ib2    ib2    vss
+    XMBF   nmos   2    0.5   1    ibff   ibff   vss
+    XMT    nmos   60   0.5   15   tail   ib1    vss
+    XM1P   nmos   120  1     12   c1p    inp    tail
+    XM1N   nmos   120  1     12   c1n    inn    tail
+    XMC1P  nmos   120  0.5   12   s1p    vcasc  c1p
+    XMC1N  nmos   120  0.5   12   s1n    vcasc  c1n
+    XMBP1  nmos   2    0.5   1    pb     ib1    vss
+    XMK    nmos   8    1     1    kk     kk     tail
+    XMF1P  nmos   80   0.5   20   outp   gf1p   vss
+    XMF1N  nmos   80   0.5   20   outn   gf1n   vss
+    XMF2NP nmos   20   0.5   10   f2p    gnp    vss
+    XMF2NN nmos   20   0.5   10   f2n    gnn    vss
+    XMBP2  pmos   4    0.5   1    pb     pb     vdd
+    XMBP3  pmos   4    0.5   1    vcasc  pb     vdd
+    XML1P  pmos   100  0.5   10   s1p    s1cm   vdd
+    XML1N  pmos   100  0.5   10   s1n    s1cm   vdd
+    XM2P   pmos   200  0.5   20   outp   s1n    vdd
+    XM2N   pmos   200  0.5   20   outn   s1p    vdd
+    XMCP   pmos   60   0.5   6    outp   cmc    vdd
+    XMCN   pmos   60   0.5   6    outn   cmc    vdd
+    XMF2PP pmos   40   0.5   4    f2p    gpp    vdd
+    XMF2PN pmos   40   0.5   4    f2n    gpn    vdd
+}
+
+# ---- rppd segments, w 0.5 and no bends: length, the two ends
+set ota::rppd {
+    XRK      42.3  vcasc   kk
+    XRCP_1   48    s1p     rcp_1
+    XRCP_2   48    rcp_1   rcp_2
+    XRCP_3   48    rcp_2   rcp_3
+    XRCP_4   48    rcp_3   rcp_4
+    XRCP_5   48    rcp_4   rcp_5
+    XRCP_6   48    rcp_5   rcp_6
+    XRCP_7   48    rcp_6   rcp_7
+    XRCP_8   48    rcp_7   s1cm
+    XRCN_1   48    s1n     rcn_1
+    XRCN_2   48    rcn_1   rcn_2
+    XRCN_3   48    rcn_2   rcn_3
+    XRCN_4   48    rcn_3   rcn_4
+    XRCN_5   48    rcn_4   rcn_5
+    XRCN_6   48    rcn_5   rcn_6
+    XRCN_7   48    rcn_6   rcn_7
+    XRCN_8   48    rcn_7   s1cm
+    XRF1P_1  48    ib2     rf1p_1
+    XRF1P_2  48    rf1p_1  gf1p
+    XRF1N_1  48    ib2     rf1n_1
+    XRF1N_2  48    rf1n_1  gf1n
+    XRNP_1   48    ibff    rnp_1
+    XRNP_2   48    rnp_1   gnp
+    XRNN_1   48    ibff    rnn_1
+    XRNN_2   48    rnn_1   gnn
+    XRPP_1   48    f2p     rpp_1
+    XRPP_2   48    rpp_1   gpp
+    XRPN_1   48    f2n     rpn_1
+    XRPN_2   48    rpn_1   gpn
+}
+
+# ---- cap_cmim: units of 25.8 x 25.8 um, top plate, bottom plate
+set ota::cmim {
+    XCA1P  2  inp  gf1p
+    XCA1N  2  inn  gf1n
+    XCANP  1  inp  gnp
+    XCANN  1  inn  gnn
+    XCAPP  1  inp  gpp
+    XCAPN  1  inn  gpn
+    XCA2P  2  f2p  outp
+    XCA2N  2  f2n  outn
+}
+set ota::cap_side 25.8
+
+# ============================================================================
+#  Placement
+# ============================================================================
+
+# ---- rows, bottom to top: kind, fingers a unit, devices gated from above, order
+#   "-" is a dummy; {abba A B n ?middle?} is n units of each in ABBA order
+set ota::rows {
+    tail     nmos  1  {XMT XMB1 XMBP1}
+             {- {repeat XMT 7} XMB1 {repeat XMT 8} XMBP1 -}
+    pair     nmos  2  {XM1P XMK}
+             {- {abba XM1P XM1N 6} - XMK -}
+    cascode  nmos  2  {XMC1P XMC1N}
+             {- {abba XMC1P XMC1N 6} -}
+    ff1      nmos  2  {XMF1P XMB2}
+             {- {abba XMF1P XMF1N 10 XMB2} -}
+    ff2n     nmos  1  {XMF2NP XMBF}
+             {- {abba XMF2NP XMF2NN 10 XMBF} -}
+    pbias    pmos  1  {XMF2PP XMCP XMCN XMBP2 XMBP3}
+             {- {abba XMF2PP XMF2PN 4} - {abba XMCP XMCN 6} - XMBP2 XMBP3 -}
+    load     pmos  1  {XML1P XML1N}
+             {- {abba XML1P XML1N 10} -}
+    gm2      pmos  2  {XM2P}
+             {- {abba XM2P XM2N 10} -}
+    res      rppd  1  {}
+             {XRPP_2 XRPP_1 XRF1P_2 XRF1P_1 XRNP_2 XRNP_1
+              XRCP_1 XRCP_2 XRCP_3 XRCP_4 XRCP_5 XRCP_6 XRCP_7 XRCP_8
+              XRCN_8 XRCN_7 XRCN_6 XRCN_5 XRCN_4 XRCN_3 XRCN_2 XRCN_1
+              XRNN_1 XRNN_2 XRF1N_1 XRF1N_2 XRPN_1 XRPN_2 XRK}
+}
+
+# ---- cap columns, bottom to top, P side left of the axis and N side right
+set ota::caps {
+    left   {XCAPP XCANP XCA1P XCA1P XCA2P XCA2P}
+    right  {XCAPN XCANN XCA1N XCA1N XCA2N XCA2N}
+}
+
+# ---- matched groups: two devices each, placed about one centroid or mirrored
+set ota::matched {
+    centroid  {XM1P XM1N}  {XMC1P XMC1N}  {XML1P XML1N}  {XM2P XM2N}
+              {XMCP XMCN}  {XMF1P XMF1N}  {XMF2NP XMF2NN} {XMF2PP XMF2PN}
+    mirror    {XCA1P XCA1N} {XCA2P XCA2N} {XCANP XCANN}  {XCAPP XCAPN}
+              {XRCP_1 XRCN_1} {XRCP_8 XRCN_8} {XRF1P_1 XRF1N_1} {XRNP_1 XRNN_1}
+              {XRPP_1 XRPN_1}
+}
+
+# ============================================================================
+#  Routing
+# ============================================================================
+
+# ---- vertical Metal4 trunks: net, x (um), width
+#   P-side nets left of the axis, N-side nets mirrored to the right
+set ota::trunks {
+    tail    0.0   0.5
+    ib1    -1.2   0.5   ib2     1.2  0.5
+    ibff   -2.4   0.5   pb      2.4  0.5
+    vcasc  -3.6   0.5   kk      3.6  0.5
+    s1cm   -4.8   0.5   cmc     4.8  0.5
+    vss    -6.2   1.2   vss     6.2  1.2
+    vdd    -7.8   1.2   vdd     7.8  1.2
+    inp    -9.2   0.5   inn     9.2  0.5
+    c1p   -10.4   0.5   c1n    10.4  0.5
+    s1p   -11.6   0.5   s1n    11.6  0.5
+    outp  -12.8   0.5   outn   12.8  0.5
+    gf1p  -14.0   0.5   gf1n   14.0  0.5
+    f2p   -15.2   0.5   f2n    15.2  0.5
+    gnp   -16.4   0.5   gnn    16.4  0.5
+    gpp   -17.6   0.5   gpn    17.6  0.5
+}
+
+# ---- ports in the subcircuit's order
+set ota::ports {vdd vss inp inn outp outn cmc ib1 ib2 ibff}
+
+# ---- drawing rules (um)
+namespace eval ota {
+    variable grid       0.005
+    variable pitch_gap  0.75    ;# strip to strip between units
+    variable strap_w    0.3     ;# Metal3 strap
+    variable power_w    0.6     ;# Metal3 strap of vdd or vss
+    variable strap_gap  0.25
+    variable ring_w     0.3     ;# tap diffusion
+    variable row_gap    0.6
+    variable well_gap   1.2     ;# nwell edge to the next NMOS ring
+    variable res_pitch  1.2
+    variable cap_gap    4.0     ;# Metal5 plate to plate, holds the top-plate landing
+}
+
+# ============================================================================
+#  Tables and orders (plain Tcl, tested by tests/layout.test)
+# ============================================================================
+
+proc ota::device {name} {
+    variable mos
+    variable rppd
+    foreach {n kind w l nf d g s} $mos {
+        if {$n eq $name} {
+            return [dict create kind $kind w $w l $l nf $nf d $d g $g s $s]
+        }
+    }
+    foreach {n l a b} $rppd {
+        if {$n eq $name} {
+            return [dict create kind rppd w 0.5 l $l a $a b $b]
+        }
+    }
+    error "unknown device \"$name\""
+}
+
+proc ota::abba {a b n {middle {}}} {
+    if {![string is integer -strict $n] || $n < 2 || $n % 2} {
+        error "abba needs an even count of units, not \"$n\""
+    }
+    if {$a eq $b} {
+        error "abba needs two devices, not \"$a\" twice"
+    }
+    set order {}
+    for {set i 0} {$i < $n / 2} {incr i} {
+        lappend order $a $b $b $a
+    }
+    set half [expr {[llength $order] / 2}]
+    return [concat [lrange $order 0 [expr {$half - 1}]] $middle [lrange $order $half end]]
+}
+
+proc ota::expand {order} {
+    set units {}
+    foreach item $order {
+        switch -- [lindex $item 0] {
+            abba {
+                lappend units {*}[ota::abba {*}[lrange $item 1 end]]
+            }
+            repeat {
+                lassign $item - name n
+                if {![string is integer -strict $n] || $n < 1} {
+                    error "repeat needs a count, not \"$n\""
+                }
+                lappend units {*}[lrepeat $n $name]
+            }
+            default {
+                if {[llength $item] != 1} {
+                    error "unknown placement \"$item\""
+                }
+                lappend units $item
+            }
+        }
+    }
+    return $units
+}
+
+# Units of each device in an expanded order: a device of nf fingers takes
+# nf / fingers units (one unit when it has fewer fingers).
+proc ota::check_counts {units fingers} {
+    set count [dict create]
+    foreach u $units {
+        if {$u ne "-"} { dict incr count $u }
+    }
+    dict for {name n} $count {
+        set dev [ota::device $name]
+        if {[dict get $dev kind] eq "rppd"} {
+            set want 1
+        } else {
+            set nf [dict get $dev nf]
+            set per [expr {min($fingers, $nf)}]
+            if {$nf % $per} {
+                error "$name: $nf fingers do not split into units of $per"
+            }
+            set want [expr {$nf / $per}]
+        }
+        if {$n != $want} {
+            error "$name is placed $n times, needs $want"
+        }
+    }
+    return $count
+}
+
+# Mean slot of a device in an order (slots of equal width).
+proc ota::centroid {units name} {
+    set sum 0.0
+    set n 0
+    set i 0
+    foreach u $units {
+        if {$u eq $name} {
+            set sum [expr {$sum + $i}]
+            incr n
+        }
+        incr i
+    }
+    if {$n == 0} {
+        error "$name is not in the order"
+    }
+    return [expr {$sum / $n}]
+}
+
+proc ota::row {name} {
+    variable rows
+    foreach {n kind fingers top order} $rows {
+        if {$n eq $name} {
+            return [dict create kind $kind fingers $fingers top $top order $order]
+        }
+    }
+    error "unknown row \"$name\""
+}
+
+proc ota::snap {value} {
+    variable grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+# ============================================================================
+#  Drawing (Magic)
+# ============================================================================
+
+proc ota::rect {layer x1 y1 x2 y2} {
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        error "empty rectangle $x1 $y1 $x2 $y2 on $layer"
+    }
+    if {[lsearch {m1 m2 m3 m4 m5 m6 via1 via2 via3 via4 via5 psd psc nsd nsc nwell} $layer] < 0} {
+        error "layer \"$layer\" is not drawn here"
+    }
+    box values [ota::snap $x1]um [ota::snap $y1]um [ota::snap $x2]um [ota::snap $y2]um
+    paint $layer
+}
+
+proc ota::square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    ota::rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# One cell for each set of generator parameters.
+proc ota::cell {device args} {
+    variable cells
+    set key [list $device {*}$args]
+    if {![info exists cells($key)]} {
+        set defaults [sg13g2::${device}_defaults]
+        set params [sg13g2::${device}_check [dict merge $defaults $args]]
+        set cells($key) [magic::gencell_makecell sg13g2::$device {*}$params]
+    }
+    return $cells($key)
+}
+
+# Instance names: the schematic's name and a unit number.
+proc ota::instance {name} {
+    variable used
+    return ${name}_[incr used($name)]
+}
+
+proc ota::place {cell name x y} {
+    getcell $cell child 0 0 parent [ota::snap $x]um [ota::snap $y]um
+    identify $name
+}
+
+# ---- net bookkeeping: straps and plate contacts that a trunk must reach
+proc ota::touch {net y} {
+    variable reach
+    dict lappend reach $net $y
+}
+
+# A Metal3 strap at y from x1 to x2, stretched to every trunk of its net.
+proc ota::strap {net y x1 x2 width} {
+    variable trunks
+    variable straps
+    foreach {n x w} $trunks {
+        if {$n eq $net} {
+            set x1 [expr {min($x1, $x - $w / 2.0)}]
+            set x2 [expr {max($x2, $x + $w / 2.0)}]
+        }
+    }
+    set h [expr {$width / 2.0}]
+    ota::rect m3 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    lappend straps [list $net $y $width]
+    ota::touch $net $y
+}
+
+# ---- straps for one row: nets ordered from the middle outwards
+proc ota::stack_straps {nets widths start direction} {
+    variable strap_gap
+    set at $start
+    set placed {}
+    foreach net $nets {
+        set w [dict get $widths $net]
+        set y [expr {$at + $direction * $w / 2.0}]
+        lappend placed $net $y
+        set at [expr {$at + $direction * ($w + $strap_gap)}]
+    }
+    return [list $placed $at]
+}
+
+proc ota::strap_width {net} {
+    variable strap_w
+    variable power_w
+    return [expr {$net in {vdd vss} ? $power_w : $strap_w}]
+}
+
+# ---- tap ring around a row, tied to the trunks of its net that cross it
+proc ota::ring {kind x1 y1 x2 y2} {
+    variable ring_w
+    variable trunks
+    if {$kind eq "pmos"} {
+        lassign {nsd nsc vdd} diff cont net
+    } else {
+        lassign {psd psc vss} diff cont net
+    }
+    set w $ring_w
+    set sides [list \
+        [list $x1 $y1 $x2 [expr {$y1 + $w}]] \
+        [list $x1 [expr {$y2 - $w}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + $w}] $y2] \
+        [list [expr {$x2 - $w}] $y1 $x2 $y2]]
+    foreach side $sides {
+        ota::rect $diff {*}$side
+        ota::rect m1 {*}$side
+    }
+    set c [expr {($w - 0.16) / 2.0}]
+    foreach side $sides {
+        lassign $side a b c2 d
+        ota::rect $cont [expr {$a + $c}] [expr {$b + $c}] [expr {$c2 - $c}] [expr {$d - $c}]
+    }
+    if {$kind eq "pmos"} {
+        ota::rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    }
+
+    # tie to the trunks: Metal1 to Metal4 at each crossing of the long sides
+    set tied 0
+    foreach {n x tw} $trunks {
+        if {$n ne $net || $x - $tw / 2.0 < $x1 + $w || $x + $tw / 2.0 > $x2 - $w} continue
+        foreach y [list [expr {$y1 + $w / 2.0}] [expr {$y2 - $w / 2.0}]] {
+            ota::stack $x $y 1 3 $tw
+            ota::touch $net $y
+        }
+        incr tied
+    }
+    if {!$tied} {
+        error "no $net trunk crosses the $kind ring at $x1..$x2"
+    }
+}
+
+# Via stack from Metal$from up to Metal($to + 1), centred at x y.
+proc ota::stack {x y from to {width 0.42}} {
+    set w [expr {max($width - 0.1, 0.32)}]
+    for {set m $from} {$m <= $to} {incr m} {
+        set upper [expr {$m + 1}]
+        if {$m > $from} {
+            ota::rect m$m [expr {$x - $w / 2 - 0.05}] [expr {$y - 0.21}] [expr {$x + $w / 2 + 0.05}] [expr {$y + 0.21}]
+        }
+        ota::rect via$m [expr {$x - $w / 2 + 0.06}] [expr {$y - 0.1}] [expr {$x + $w / 2 - 0.06}] [expr {$y + 0.1}]
+    }
+}
+
+# ============================================================================
+#  Rows of transistors
+# ============================================================================
+
+# Geometry of a generator unit of nf fingers, finger width w, length l:
+# strips (source/drain Metal2) at x = (k - nf/2) p, k = 0..nf, p = l + 0.38;
+# even strips are the drain, odd ones the source; gate contacts at
+# y = +-(w/2 + 0.22) on the side drawn. With contacts on one side only, the
+# generator centres its poly, not its diffusion: the diffusion sits 0.095 um
+# away from the contacts.
+proc ota::mos_row {name y0} {
+    variable pitch_gap
+    variable row_gap
+    set row [ota::row $name]
+    set kind [dict get $row kind]
+    set fingers [dict get $row fingers]
+    set units [ota::expand [dict get $row order]]
+    ota::check_counts $units $fingers
+    set body [expr {$kind eq "pmos" ? "vdd" : "vss"}]
+
+    # unit sizes; a dummy copies its nearest device
+    set sizes {}
+    for {set i 0} {$i < [llength $units]} {incr i} {
+        set u [lindex $units $i]
+        if {$u eq "-"} {
+            set near {}
+            for {set d 1} {$d < [llength $units] && $near eq ""} {incr d} {
+                foreach j [list [expr {$i - $d}] [expr {$i + $d}]] {
+                    set v [lindex $units $j]
+                    if {$near eq "" && $v ne "" && $v ne "-"} { set near $v }
+                }
+            }
+            set dev [ota::device $near]
+            lappend sizes [list [expr {double([dict get $dev w]) / [dict get $dev nf]}] [dict get $dev l] 1 $body $body $body]
+        } else {
+            set dev [ota::device $u]
+            set nf [expr {min($fingers, [dict get $dev nf])}]
+            lappend sizes [list [expr {double([dict get $dev w]) / [dict get $dev nf]}] [dict get $dev l] $nf \
+                [dict get $dev d] [dict get $dev g] [dict get $dev s]]
+        }
+    }
+
+    # x of each unit, centred on the axis
+    set width 0.0
+    foreach s $sizes {
+        lassign $s w l nf
+        set width [expr {$width + $nf * ($l + 0.38) + $pitch_gap}]
+    }
+    set width [expr {$width - $pitch_gap}]
+    set x [expr {-$width / 2.0}]
+    set wmax 0.0
+    set placed {}
+    foreach u $units s $sizes {
+        lassign $s w l nf d g s_
+        set span [expr {$nf * ($l + 0.38)}]
+        lappend placed [list $u [expr {$x + $span / 2.0}] $w $l $nf $d $g $s_]
+        set x [expr {$x + $span + $pitch_gap}]
+        set wmax [expr {max($wmax, $w)}]
+    }
+
+    # source/drain straps inside the diffusion band, narrowest units first
+    set reach [dict create]
+    foreach p $placed {
+        lassign $p u xc w l nf d g s
+        foreach net [list $d $s] {
+            if {$net eq $g && $net ne $body} continue
+            if {![dict exists $reach $net] || [dict get $reach $net] > $w} {
+                dict set reach $net $w
+            }
+        }
+    }
+    set nets [lsort -command [list ota::by_reach $reach] [dict keys $reach]]
+    set widths [dict create]
+    foreach n $nets { dict set widths $n [ota::strap_width $n] }
+    set sd [ota::centre_straps $nets $widths]
+    if {![ota::straps_fit $sd $widths $reach]} {
+        variable strap_w
+        foreach n $nets { dict set widths $n $strap_w }
+        set sd [ota::centre_straps $nets $widths]
+        if {![ota::straps_fit $sd $widths $reach]} {
+            error "row $name: straps [dict keys $sd] do not fit its narrowest fingers"
+        }
+    }
+
+    # gate straps above and below
+    set top {}
+    set bottom {}
+    foreach p $placed {
+        lassign $p u xc w l nf d g s
+        if {$u eq "-"} continue
+        if {$u in [dict get $row top]} {
+            if {$g ni $top} { lappend top $g }
+        } elseif {$g ni $bottom} {
+            lappend bottom $g
+        }
+    }
+    foreach n [concat $top $bottom] { dict set widths $n [ota::strap_width $n] }
+    set edge [expr {$wmax / 2.0 + 0.49 + 0.3}]
+    lassign [ota::stack_straps $top $widths $edge 1] gtop top_end
+    lassign [ota::stack_straps $bottom $widths [expr {-$edge}] -1] gbottom bottom_end
+    set top_end [expr {max($top_end, $wmax / 2.0 + 0.6)}]
+    set bottom_end [expr {min($bottom_end, -$wmax / 2.0 - 0.6)}]
+
+    # the row sits with its lower ring edge at y0
+    variable ring_w
+    set yc [expr {$y0 + $ring_w + 0.15 - $bottom_end}]
+    set ytop [expr {$yc + $top_end + 0.15 + $ring_w}]
+
+    # units
+    set ends [dict create]
+    foreach p $placed {
+        lassign $p u xc w l nf d g s
+        set up [expr {$u eq "-" || $u in [dict get $row top]}]
+        set cell [ota::cell sg13_lv_$kind w $w l $l nf $nf guard 0 conn_gates 0 \
+            topc $up botc [expr {!$up}]]
+        # one-sided gate contacts shift the device off the cell origin
+        set sign [expr {$up ? 1 : -1}]
+        ota::place $cell [ota::instance [expr {$u eq "-" ? "dummy" : $u}]] $xc [expr {$yc + $sign * 0.095}]
+        set p [expr {$l + 0.38}]
+        set strips {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend strips [expr {$xc + ($k - $nf / 2.0) * $p}] [expr {$k % 2 ? $s : $d}]
+        }
+
+        # gate bar over the contacts, on Metal2 clear of the strips
+        set gy1 [expr {$yc + $sign * ($w / 2.0 + 0.20)}]
+        set gy2 [expr {$yc + $sign * ($w / 2.0 + 0.49)}]
+        set xa [expr {min($xc - $nf * $p / 2.0 + 0.3, $xc - 0.3)}]
+        set xb [expr {max($xc + $nf * $p / 2.0 - 0.3, $xc + 0.3)}]
+        set k 0
+        set ties {}
+        foreach {sx net} $strips {
+            if {$net eq $g} {
+                if {$k == 0} {
+                    lappend ties [expr {$sx - 0.15}] [expr {$sx + 0.05}]
+                } elseif {$k == $nf} {
+                    lappend ties [expr {$sx - 0.05}] [expr {$sx + 0.15}]
+                } else {
+                    error "$u: an inner strip cannot be tied to its gate"
+                }
+            }
+            incr k
+        }
+        foreach {t1 t2} $ties {
+            set xa [expr {min($xa, $t1)}]
+            set xb [expr {max($xb, $t2)}]
+        }
+        ota::rect m2 $xa [expr {min($gy1, $gy2)}] $xb [expr {max($gy1, $gy2)}]
+
+        # strips tied to the gate (diodes, dummies): Metal2 beside the pads,
+        # shifted outwards so that it keeps 0.21 from them
+        set sy [expr {$yc + $sign * ($w / 2.0 - 0.35)}]
+        foreach {t1 t2} $ties {
+            ota::rect m2 $t1 [expr {min($sy, $gy1)}] $t2 [expr {max($sy, $gy1)}]
+        }
+
+        # strips strapped
+        foreach {sx net} $strips {
+            if {$net eq $g && $net ne $body} continue
+            set y [expr {$yc + [dict get $sd $net]}]
+            ota::square via2 $sx $y 0.2
+            ota::extend ends $net $sx
+        }
+
+        # gate stub up or down to its strap
+        if {$u ne "-"} {
+            set table [expr {$up ? $gtop : $gbottom}]
+            set y [expr {$yc + [dict get $table $g]}]
+            set y3 [expr {$y + $sign * 0.15}]
+            ota::rect m2 [expr {$xc - 0.15}] [expr {min($y3, $gy2)}] [expr {$xc + 0.15}] [expr {max($y3, $gy2)}]
+            ota::square via2 $xc $y 0.2
+            ota::extend ends g:$g $xc
+        }
+    }
+
+    # straps
+    foreach {net y} $sd {
+        lassign [dict get $ends $net] x1 x2
+        ota::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
+    }
+    foreach {net y} [concat $gtop $gbottom] {
+        lassign [dict get $ends g:$net] x1 x2
+        ota::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
+    }
+
+    # tap ring
+    set left [lindex $placed 0]
+    set right [lindex $placed end]
+    set x1 [expr {[lindex $left 1] - [lindex $left 4] * ([lindex $left 3] + 0.38) / 2.0 - 0.8 - $ring_w}]
+    set x2 [expr {[lindex $right 1] + [lindex $right 4] * ([lindex $right 3] + 0.38) / 2.0 + 0.8 + $ring_w}]
+    ota::ring $kind $x1 $y0 $x2 $ytop
+    return $ytop
+}
+
+# A strap at y keeps within the Metal2 strips of every unit it serves.
+proc ota::straps_fit {placed widths reach} {
+    foreach {net y} $placed {
+        set half [expr {[dict get $reach $net] / 2.0 - 0.13}]
+        if {abs($y) + [dict get $widths $net] / 2.0 > $half} { return 0 }
+    }
+    return 1
+}
+
+proc ota::by_reach {reach a b} {
+    set d [expr {[dict get $reach $a] - [dict get $reach $b]}]
+    if {$d < 0} { return -1 }
+    if {$d > 0} { return 1 }
+    return [string compare $a $b]
+}
+
+# Straps about y = 0: the first in the middle, then alternately above and below.
+proc ota::centre_straps {nets widths} {
+    variable strap_gap
+    set placed {}
+    if {![llength $nets]} { return {} }
+    set first [lindex $nets 0]
+    set w [dict get $widths $first]
+    lappend placed $first 0.0
+    set up [expr {$w / 2.0 + $strap_gap}]
+    set down [expr {-$up}]
+    set i 0
+    foreach net [lrange $nets 1 end] {
+        set w [dict get $widths $net]
+        if {[incr i] % 2} {
+            lappend placed $net [expr {$up + $w / 2.0}]
+            set up [expr {$up + $w + $strap_gap}]
+        } else {
+            lappend placed $net [expr {$down - $w / 2.0}]
+            set down [expr {$down - $w - $strap_gap}]
+        }
+    }
+    return $placed
+}
+
+proc ota::extend {var net x} {
+    upvar $var ends
+    if {[dict exists $ends $net]} {
+        lassign [dict get $ends $net] x1 x2
+        dict set ends $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+    } else {
+        dict set ends $net [list $x $x]
+    }
+}
+
+# ============================================================================
+#  Row of rppd segments
+# ============================================================================
+
+# Heads of a w 0.5 segment of length l: Metal2 pads at y = +-(l/2 + 0.24).
+# Ends of neighbouring segments on one net are joined on Metal2; every other
+# end reaches a Metal3 strap above or below the row.
+proc ota::res_row {name y0} {
+    variable res_pitch
+    variable ring_w
+    variable trunks
+    set row [ota::row $name]
+    set units [ota::expand [dict get $row order]]
+    ota::check_counts $units 1
+    set heads [ota::orient $units]
+
+    set n [llength $units]
+    set lmax 0.0
+    foreach u $units {
+        set lmax [expr {max($lmax, [dict get [ota::device $u] l])}]
+    }
+
+    # ends that share a net with their neighbour on the same side
+    set joined {}
+    for {set i 0} {$i < $n - 1} {incr i} {
+        foreach side {0 1} {
+            set a [lindex $heads $i $side]
+            set b [lindex $heads [expr {$i + 1}] $side]
+            set la [dict get [ota::device [lindex $units $i]] l]
+            set lb [dict get [ota::device [lindex $units [expr {$i + 1}]]] l]
+            if {$a eq $b && $la == $lb} { lappend joined [list $i $side] }
+        }
+    }
+
+    # one stub for each group of joined ends that must leave the row
+    set stubs {}
+    set groups [dict create]
+    for {set i 0} {$i < $n} {incr i} {
+        foreach side {0 1} {
+            set net [lindex $heads $i $side]
+            if {[list [expr {$i - 1}] $side] in $joined} continue
+            dict lappend groups $net [list $i $side]
+        }
+    }
+    dict for {net list} $groups {
+        set trunked [expr {[lsearch -exact $trunks $net] >= 0}]
+        if {$trunked || [llength $list] > 1} {
+            lappend stubs {*}[lmap g $list {list {*}$g $net}]
+        }
+    }
+
+    # straps above (side 0) and below (side 1)
+    set top {}
+    set bottom {}
+    foreach s $stubs {
+        lassign $s i side net
+        if {$side == 0} {
+            if {$net ni $top} { lappend top $net }
+        } elseif {$net ni $bottom} {
+            lappend bottom $net
+        }
+    }
+    set widths [dict create]
+    foreach net [concat $top $bottom] { dict set widths $net [ota::strap_width $net] }
+    set edge [expr {$lmax / 2.0 + 0.24 + 0.185 + 0.6}]
+    lassign [ota::stack_straps $top $widths $edge 1] stop top_end
+    lassign [ota::stack_straps $bottom $widths [expr {-$edge}] -1] sbottom bottom_end
+    set yc [expr {$y0 + $ring_w + 0.4 - $bottom_end}]
+    set ytop [expr {$yc + $top_end + 0.4 + $ring_w}]
+
+    # segments
+    set x0 [expr {-($n - 1) * $res_pitch / 2.0}]
+    for {set i 0} {$i < $n} {incr i} {
+        set u [lindex $units $i]
+        set l [dict get [ota::device $u] l]
+        set cell [ota::cell rppd w 0.5 l $l bar 0 guard 0]
+        ota::place $cell [ota::instance $u] [expr {$x0 + $i * $res_pitch}] $yc
+    }
+
+    # joins
+    foreach j $joined {
+        lassign $j i side
+        set l [dict get [ota::device [lindex $units $i]] l]
+        set y [expr {$yc + ($side ? -1 : 1) * ($l / 2.0 + 0.24)}]
+        set xa [expr {$x0 + $i * $res_pitch}]
+        ota::rect m2 [expr {$xa - 0.18}] [expr {$y - 0.15}] [expr {$xa + $res_pitch + 0.18}] [expr {$y + 0.15}]
+    }
+
+    # stubs and straps
+    set ends [dict create]
+    foreach s $stubs {
+        lassign $s i side net
+        set l [dict get [ota::device [lindex $units $i]] l]
+        set sign [expr {$side ? -1 : 1}]
+        set yh [expr {$yc + $sign * ($l / 2.0 + 0.24)}]
+        set ys [expr {$yc + [dict get [expr {$side ? $sbottom : $stop}] $net]}]
+        set y3 [expr {$ys + $sign * 0.15}]
+        set x [expr {$x0 + $i * $res_pitch}]
+        ota::rect m2 [expr {$x - 0.15}] [expr {min($yh, $y3)}] [expr {$x + 0.15}] [expr {max($yh, $y3)}]
+        ota::square via2 $x $ys 0.2
+        ota::extend ends $side:$net $x
+    }
+    foreach {net y} $stop {
+        lassign [dict get $ends 0:$net] x1 x2
+        ota::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
+    }
+    foreach {net y} $sbottom {
+        lassign [dict get $ends 1:$net] x1 x2
+        ota::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
+    }
+
+    set half [expr {($n - 1) * $res_pitch / 2.0 + 0.25 + 1.0 + $ring_w}]
+    ota::ring rppd [expr {-$half}] $y0 $half $ytop
+    return $ytop
+}
+
+# Nets at the top and bottom head of each segment, so that neighbours on
+# one net meet on the same side.
+proc ota::orient {units} {
+    set heads {}
+    set previous {}
+    foreach u $units {
+        set dev [ota::device $u]
+        set a [dict get $dev a]
+        set b [dict get $dev b]
+        lassign $previous top bottom
+        if {$top eq $b || $bottom eq $a} {
+            lappend heads [list $b $a]
+        } else {
+            lappend heads [list $a $b]
+        }
+        set previous [lindex $heads end]
+    }
+    return $heads
+}
+
+# ============================================================================
+#  MIM columns
+# ============================================================================
+
+# Each 25.8 um unit lies on its Metal5 bottom plate (27 um); the plate meets
+# its net's trunk through Via4, and the top plate reaches down on TopMetal1
+# into the gap below to a TopVia1 landing on its net's trunk.
+proc ota::cap_columns {y0} {
+    variable caps
+    variable cmim
+    variable cap_side
+    variable cap_gap
+    variable trunks
+    set plate [expr {$cap_side + 1.2}]
+    set pitch [expr {$plate + $cap_gap}]
+    foreach {side order} $caps {
+        set xc [expr {($side eq "left" ? -1 : 1) * ($plate / 2.0 + 1.5)}]
+        set count [dict create]
+        foreach u $order { dict incr count $u }
+        foreach {name units top bottom} $cmim {
+            if {[dict exists $count $name] && [dict get $count $name] != $units} {
+                error "$name is placed [dict get $count $name] times, needs $units"
+            }
+        }
+        set i 0
+        foreach u $order {
+            set dev [lsearch -exact -inline -all -index 0 [ota::pairs $cmim 4] $u]
+            if {![llength $dev]} { error "unknown capacitor \"$u\"" }
+            lassign [lindex $dev 0] - - top bottom
+            set yc [expr {$y0 + $cap_gap + $plate / 2.0 + $i * $pitch}]
+            set cell [ota::cell cap_cmim w $cap_side l $cap_side]
+            ota::place $cell [ota::instance $u] $xc $yc
+
+            # bottom plate
+            set x [ota::trunk_x $bottom $xc $plate]
+            set w [ota::trunk_w $bottom $x]
+            ota::rect via4 [expr {$x - $w / 2.0 + 0.06}] [expr {$yc - 1.0}] [expr {$x + $w / 2.0 - 0.06}] [expr {$yc + 1.0}]
+            ota::touch $bottom $yc
+
+            # top plate
+            set x [ota::trunk_x $top $xc $plate]
+            set yl [expr {$yc - $plate / 2.0 - $cap_gap / 2.0}]
+            ota::rect m6 [expr {$x - 0.82}] [expr {$yl - 0.82}] [expr {$x + 0.82}] [expr {$yc - $cap_side / 2.0 + 1.0}]
+            ota::rect m5 [expr {$x - 0.6}] [expr {$yl - 0.6}] [expr {$x + 0.6}] [expr {$yl + 0.6}]
+            ota::square via5 $x $yl 0.62
+            ota::square via4 $x $yl 0.4
+            ota::touch $top $yl
+            incr i
+        }
+    }
+    return [expr {$y0 + $cap_gap + [llength [lindex $caps 1]] * $pitch}]
+}
+
+proc ota::pairs {list size} {
+    set out {}
+    for {set i 0} {$i < [llength $list]} {incr i $size} {
+        lappend out [lrange $list $i [expr {$i + $size - 1}]]
+    }
+    return $out
+}
+
+# The trunk of a net that passes under a plate centred at xc.
+proc ota::trunk_x {net xc plate} {
+    variable trunks
+    foreach {n x w} $trunks {
+        if {$n eq $net && abs($x - $xc) + $w / 2.0 < $plate / 2.0 - 0.5} {
+            return $x
+        }
+    }
+    error "no $net trunk passes under the capacitor at x = $xc"
+}
+
+proc ota::trunk_w {net x} {
+    variable trunks
+    foreach {n tx w} $trunks {
+        if {$n eq $net && $tx == $x} { return $w }
+    }
+    error "no $net trunk at $x"
+}
+
+# ============================================================================
+#  Trunks, ports, the whole cell
+# ============================================================================
+
+proc ota::draw_trunks {} {
+    variable trunks
+    variable reach
+    variable straps
+    foreach {net x w} $trunks {
+        if {![dict exists $reach $net]} {
+            error "the $net trunk reaches nothing"
+        }
+        set ys [dict get $reach $net]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+        ota::rect m4 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+        foreach s $straps {
+            lassign $s n y sw
+            if {$n ne $net} continue
+            ota::rect via3 [expr {$x - $w / 2.0 + 0.06}] [expr {$y - 0.1}] [expr {$x + $w / 2.0 - 0.06}] [expr {$y + 0.1}]
+        }
+    }
+}
+
+proc ota::label_ports {} {
+    variable ports
+    variable trunks
+    variable reach
+    foreach net $ports {
+        set i [lsearch -exact $trunks $net]
+        if {$i < 0} { error "port $net has no trunk" }
+        set x [lindex $trunks [expr {$i + 1}]]
+        set y [tcl::mathfunc::max {*}[dict get $reach $net]]
+        box values [ota::snap [expr {$x - 0.1}]]um [ota::snap [expr {$y - 0.1}]]um \
+            [ota::snap [expr {$x + 0.1}]]um [ota::snap [expr {$y + 0.1}]]um
+        label $net c metal4
+        port make
+    }
+}
+
+proc ota::draw {gds} {
+    variable rows
+    variable row_gap
+    variable well_gap
+    variable reach [dict create]
+    variable straps {}
+    variable cells
+    variable used
+    array unset cells
+    array unset used
+
+    load britia_ota -silent
+    box values 0 0 0 0
+
+    set y 0.0
+    set last {}
+    foreach {name kind fingers top order} $rows {
+        if {$last ne "" && ($last eq "pmos") != ($kind eq "pmos")} {
+            set y [expr {$y + 0.4 + $well_gap}]
+        } elseif {$last ne ""} {
+            set y [expr {$y + $row_gap + ($kind eq "pmos" ? 0.0 : 0.0)}]
+        }
+        if {$kind eq "rppd"} {
+            set y [ota::res_row $name $y]
+        } else {
+            set y [ota::mos_row $name $y]
+        }
+        set last $kind
+    }
+    set height $y
+    ota::cap_columns [expr {($height - 6 * 31.0 - 4.0) / 2.0}]
+    ota::draw_trunks
+    ota::label_ports
+
+    select top cell
+    gds write $gds
+}
+
+if {[namespace exists ::magic] && [llength [info commands ::magic::gencell]]} {
+    if {![info exists ::env(OTA_GDS)]} {
+        puts stderr "britia_ota.tcl: set OTA_GDS to the GDS to write"
+        exit 1
+    }
+    set out $::env(OTA_GDS)
+    if {[catch {ota::draw $out} message]} {
+        puts stderr "britia_ota.tcl: $message"
+        puts stderr $::errorInfo
+        exit 1
+    }
+    quit -noprompt
+}
