@@ -5,6 +5,8 @@
 #   make channel  the whole channel at typical, printing its figures
 #   make sweep    channel and trim over the four corners, recorded in runs/
 #   make corners  every transistor bench over the four corners, in runs/
+#   make layout   the OTA core's GDS, build/britia_ota.gds
+#   make plot     the core's picture, doc/britia_ota_layout.png
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
@@ -12,9 +14,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 COSIM := build/britia_sar_cosim.so
 RTL := rtl/britia_sar.sv rtl/britia_sar_cosim.v
+GDS := build/britia_ota.gds
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test channel sweep corners clean
-all: $(COSIM)
+.PHONY: all test channel sweep corners layout plot clean
+all: $(COSIM) $(GDS)
 
 # ngspice's vlnggen script runs Verilator and names the library after the
 # first argument that ends in .v (the wrapper); built in a folder of its own.
@@ -23,6 +28,18 @@ $(COSIM): $(RTL)
 	cd build/vlnggen && ngspice vlnggen ../../rtl/britia_sar_cosim.v ../../rtl/britia_sar.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f build/vlnggen/britia_sar_cosim.so || { cat build/vlnggen/vlnggen.log; echo "make: vlnggen wrote no britia_sar_cosim.so"; exit 1; }
 	cp build/vlnggen/britia_sar_cosim.so $@
+
+# Magic draws the OTA core in batch; KLayout then adds the EXTBlock that
+# Magic leaves off rppd.
+$(GDS): layout/britia_ota.tcl layout/extblock.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && OTA_GDS=britia_ota_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/britia_ota.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/layout/britia_ota_magic.gds $@
+
+layout: $(GDS)
+
+plot: $(GDS)
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/britia_ota_layout.png
 
 test: all
 	tclsh tests/all.tcl

@@ -21,9 +21,10 @@ Iibff vdd ibff 10u
 Idacp inp 0 23.9u
 Idacn inn 0 24.6u
 
-* ---- CMFB stand-in: a higher output mean raises cmc
+* ---- CMFB stand-in: a higher output mean raises cmc, kept within the rails
 Vcm vcm 0 {0.6*vdd}
-Bcm cmc 0 V = 0.6 + 200*(0.5*(v(outp)+v(outn)) - v(vcm))
+Bcm cmc 0 V = {vdd}*(0.5 + 0.5*tanh(40*(0.5*(v(outp)+v(outn)) - v(vcm))))
+.nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd} v(inp)={0.6*vdd-0.05} v(inn)={0.6*vdd-0.05}
 
 * ---- feedback network and load
 XRfp gp outp 0 rppd w=2u l=15.2u b=0

@@ -114,8 +114,9 @@ set ota::rows {
     res      rppd  1  {}
              {XRPP_2 XRPP_1 XRF1P_2 XRF1P_1 XRNP_2 XRNP_1
               XRCP_1 XRCP_2 XRCP_3 XRCP_4 XRCP_5 XRCP_6 XRCP_7 XRCP_8
+              XRK
               XRCN_8 XRCN_7 XRCN_6 XRCN_5 XRCN_4 XRCN_3 XRCN_2 XRCN_1
-              XRNN_1 XRNN_2 XRF1N_1 XRF1N_2 XRPN_1 XRPN_2 XRK}
+              XRNN_1 XRNN_2 XRF1N_1 XRF1N_2 XRPN_1 XRPN_2}
 }
 
 # ---- cap columns, bottom to top, P side left of the axis and N side right
@@ -124,13 +125,19 @@ set ota::caps {
     right  {XCAPN XCANN XCA1N XCA1N XCA2N XCA2N}
 }
 
-# ---- matched groups: two devices each, placed about one centroid or mirrored
+# ---- matched groups: pairs placed about one centroid, or mirrored about the axis
 set ota::matched {
-    centroid  {XM1P XM1N}  {XMC1P XMC1N}  {XML1P XML1N}  {XM2P XM2N}
-              {XMCP XMCN}  {XMF1P XMF1N}  {XMF2NP XMF2NN} {XMF2PP XMF2PN}
-    mirror    {XCA1P XCA1N} {XCA2P XCA2N} {XCANP XCANN}  {XCAPP XCAPN}
-              {XRCP_1 XRCN_1} {XRCP_8 XRCN_8} {XRF1P_1 XRF1N_1} {XRNP_1 XRNN_1}
-              {XRPP_1 XRPN_1}
+    centroid {
+        {XM1P XM1N} {XMC1P XMC1N} {XML1P XML1N} {XM2P XM2N} {XMCP XMCN}
+        {XMF1P XMF1N} {XMF2NP XMF2NN} {XMF2PP XMF2PN}
+    }
+    mirror {
+        {XCA1P XCA1N} {XCA2P XCA2N} {XCANP XCANN} {XCAPP XCAPN}
+        {XRCP_1 XRCN_1} {XRCP_2 XRCN_2} {XRCP_3 XRCN_3} {XRCP_4 XRCN_4}
+        {XRCP_5 XRCN_5} {XRCP_6 XRCN_6} {XRCP_7 XRCN_7} {XRCP_8 XRCN_8}
+        {XRF1P_1 XRF1N_1} {XRF1P_2 XRF1N_2} {XRNP_1 XRNN_1} {XRNP_2 XRNN_2}
+        {XRPP_1 XRPN_1} {XRPP_2 XRPN_2}
+    }
 }
 
 # ============================================================================
@@ -443,17 +450,22 @@ proc ota::stack {x y from to {width 0.42}} {
 # y = +-(w/2 + 0.22) on the side drawn. With contacts on one side only, the
 # generator centres its poly, not its diffusion: the diffusion sits 0.095 um
 # away from the contacts.
-proc ota::mos_row {name y0} {
+# Units of a transistor row in order: name, x of the unit's centre, finger
+# width, l, fingers, drain, gate, source. A dummy copies the finger of its
+# nearest device and is tied to the row's body net.
+proc ota::row_units {name} {
     variable pitch_gap
-    variable row_gap
     set row [ota::row $name]
     set kind [dict get $row kind]
+    if {$kind ni {nmos pmos}} {
+        error "row $name holds no transistors"
+    }
     set fingers [dict get $row fingers]
     set units [ota::expand [dict get $row order]]
     ota::check_counts $units $fingers
     set body [expr {$kind eq "pmos" ? "vdd" : "vss"}]
 
-    # unit sizes; a dummy copies its nearest device
+    # unit sizes
     set sizes {}
     for {set i 0} {$i < [llength $units]} {incr i} {
         set u [lindex $units $i]
@@ -469,28 +481,40 @@ proc ota::mos_row {name y0} {
             lappend sizes [list [expr {double([dict get $dev w]) / [dict get $dev nf]}] [dict get $dev l] 1 $body $body $body]
         } else {
             set dev [ota::device $u]
+            if {[dict get $dev kind] ne $kind} {
+                error "$u is [dict get $dev kind], in a $kind row"
+            }
             set nf [expr {min($fingers, [dict get $dev nf])}]
             lappend sizes [list [expr {double([dict get $dev w]) / [dict get $dev nf]}] [dict get $dev l] $nf \
                 [dict get $dev d] [dict get $dev g] [dict get $dev s]]
         }
     }
 
-    # x of each unit, centred on the axis
-    set width 0.0
-    foreach s $sizes {
-        lassign $s w l nf
+    # centred on the axis
+    set width [expr {-$pitch_gap}]
+    foreach size $sizes {
+        lassign $size w l nf
         set width [expr {$width + $nf * ($l + 0.38) + $pitch_gap}]
     }
-    set width [expr {$width - $pitch_gap}]
     set x [expr {-$width / 2.0}]
-    set wmax 0.0
     set placed {}
-    foreach u $units s $sizes {
-        lassign $s w l nf d g s_
+    foreach u $units size $sizes {
+        lassign $size w l nf d g s
         set span [expr {$nf * ($l + 0.38)}]
-        lappend placed [list $u [expr {$x + $span / 2.0}] $w $l $nf $d $g $s_]
+        lappend placed [list $u [expr {$x + $span / 2.0}] $w $l $nf $d $g $s]
         set x [expr {$x + $span + $pitch_gap}]
-        set wmax [expr {max($wmax, $w)}]
+    }
+    return $placed
+}
+
+proc ota::mos_row {name y0} {
+    set row [ota::row $name]
+    set kind [dict get $row kind]
+    set body [expr {$kind eq "pmos" ? "vdd" : "vss"}]
+    set placed [ota::row_units $name]
+    set wmax 0.0
+    foreach p $placed {
+        set wmax [expr {max($wmax, [lindex $p 2])}]
     }
 
     # source/drain straps inside the diffusion band, narrowest units first
@@ -684,14 +708,34 @@ proc ota::extend {var net x} {
 # Heads of a w 0.5 segment of length l: Metal2 pads at y = +-(l/2 + 0.24).
 # Ends of neighbouring segments on one net are joined on Metal2; every other
 # end reaches a Metal3 strap above or below the row.
+# Segments of a resistor row in order: name, x, length, the nets at the top
+# and bottom heads.
+proc ota::res_units {name} {
+    variable res_pitch
+    set row [ota::row $name]
+    if {[dict get $row kind] ne "rppd"} {
+        error "row $name holds no resistors"
+    }
+    set units [ota::expand [dict get $row order]]
+    ota::check_counts $units 1
+    set heads [ota::orient $units]
+    set n [llength $units]
+    set placed {}
+    for {set i 0} {$i < $n} {incr i} {
+        set u [lindex $units $i]
+        lappend placed [list $u [expr {($i - ($n - 1) / 2.0) * $res_pitch}] \
+            [dict get [ota::device $u] l] {*}[lindex $heads $i]]
+    }
+    return $placed
+}
+
 proc ota::res_row {name y0} {
     variable res_pitch
     variable ring_w
     variable trunks
-    set row [ota::row $name]
-    set units [ota::expand [dict get $row order]]
-    ota::check_counts $units 1
-    set heads [ota::orient $units]
+    set placed [ota::res_units $name]
+    set units [lmap p $placed {lindex $p 0}]
+    set heads [lmap p $placed {lrange $p 3 4}]
 
     set n [llength $units]
     set lmax 0.0
@@ -748,7 +792,7 @@ proc ota::res_row {name y0} {
     set ytop [expr {$yc + $top_end + 0.4 + $ring_w}]
 
     # segments
-    set x0 [expr {-($n - 1) * $res_pitch / 2.0}]
+    set x0 [lindex $placed 0 1]
     for {set i 0} {$i < $n} {incr i} {
         set u [lindex $units $i]
         set l [dict get [ota::device $u] l]
@@ -798,12 +842,25 @@ proc ota::res_row {name y0} {
 proc ota::orient {units} {
     set heads {}
     set previous {}
-    foreach u $units {
-        set dev [ota::device $u]
+    set n [llength $units]
+    for {set i 0} {$i < $n} {incr i} {
+        set dev [ota::device [lindex $units $i]]
         set a [dict get $dev a]
         set b [dict get $dev b]
         lassign $previous top bottom
+        set next {}
+        if {$i + 1 < $n} {
+            set following [ota::device [lindex $units [expr {$i + 1}]]]
+            set next [list [dict get $following a] [dict get $following b]]
+        }
+
+        # a chain runs on from its neighbour; a new one starts with the end
+        # it shares with the next segment at the bottom
         if {$top eq $b || $bottom eq $a} {
+            lappend heads [list $b $a]
+        } elseif {$top eq $a || $bottom eq $b} {
+            lappend heads [list $a $b]
+        } elseif {$a in $next} {
             lappend heads [list $b $a]
         } else {
             lappend heads [list $a $b]
@@ -820,50 +877,71 @@ proc ota::orient {units} {
 # Each 25.8 um unit lies on its Metal5 bottom plate (27 um); the plate meets
 # its net's trunk through Via4, and the top plate reaches down on TopMetal1
 # into the gap below to a TopVia1 landing on its net's trunk.
-proc ota::cap_columns {y0} {
+# Units of the two columns: name, x and y of the unit's centre (the columns'
+# lowest plate edge at y0), top and bottom nets.
+proc ota::cap_units {y0} {
     variable caps
     variable cmim
     variable cap_side
     variable cap_gap
-    variable trunks
     set plate [expr {$cap_side + 1.2}]
     set pitch [expr {$plate + $cap_gap}]
+    set count [dict create]
+    set placed {}
     foreach {side order} $caps {
-        set xc [expr {($side eq "left" ? -1 : 1) * ($plate / 2.0 + 1.5)}]
-        set count [dict create]
-        foreach u $order { dict incr count $u }
-        foreach {name units top bottom} $cmim {
-            if {[dict exists $count $name] && [dict get $count $name] != $units} {
-                error "$name is placed [dict get $count $name] times, needs $units"
-            }
+        if {$side ni {left right}} {
+            error "a cap column is left or right, not \"$side\""
         }
+        set xc [expr {($side eq "left" ? -1 : 1) * ($plate / 2.0 + 1.5)}]
         set i 0
         foreach u $order {
-            set dev [lsearch -exact -inline -all -index 0 [ota::pairs $cmim 4] $u]
+            set dev [lsearch -exact -inline -index 0 [ota::pairs $cmim 4] $u]
             if {![llength $dev]} { error "unknown capacitor \"$u\"" }
-            lassign [lindex $dev 0] - - top bottom
-            set yc [expr {$y0 + $cap_gap + $plate / 2.0 + $i * $pitch}]
-            set cell [ota::cell cap_cmim w $cap_side l $cap_side]
-            ota::place $cell [ota::instance $u] $xc $yc
-
-            # bottom plate
-            set x [ota::trunk_x $bottom $xc $plate]
-            set w [ota::trunk_w $bottom $x]
-            ota::rect via4 [expr {$x - $w / 2.0 + 0.06}] [expr {$yc - 1.0}] [expr {$x + $w / 2.0 - 0.06}] [expr {$yc + 1.0}]
-            ota::touch $bottom $yc
-
-            # top plate
-            set x [ota::trunk_x $top $xc $plate]
-            set yl [expr {$yc - $plate / 2.0 - $cap_gap / 2.0}]
-            ota::rect m6 [expr {$x - 0.82}] [expr {$yl - 0.82}] [expr {$x + 0.82}] [expr {$yc - $cap_side / 2.0 + 1.0}]
-            ota::rect m5 [expr {$x - 0.6}] [expr {$yl - 0.6}] [expr {$x + 0.6}] [expr {$yl + 0.6}]
-            ota::square via5 $x $yl 0.62
-            ota::square via4 $x $yl 0.4
-            ota::touch $top $yl
+            lassign $dev - - top bottom
+            dict incr count $u
+            lappend placed [list $u $xc [expr {$y0 + $plate / 2.0 + $i * $pitch}] $top $bottom]
             incr i
         }
     }
-    return [expr {$y0 + $cap_gap + [llength [lindex $caps 1]] * $pitch}]
+    foreach {name units top bottom} $cmim {
+        set n [expr {[dict exists $count $name] ? [dict get $count $name] : 0}]
+        if {$n != $units} {
+            error "$name is placed $n times, needs $units"
+        }
+    }
+    return $placed
+}
+
+# Each 25.8 um unit lies on its Metal5 bottom plate (27 um); the plate meets
+# its net's trunk through Via4, and the top plate reaches down on TopMetal1
+# into the gap below to a TopVia1 landing on its net's trunk.
+proc ota::cap_columns {y0} {
+    variable cap_side
+    variable cap_gap
+    set plate [expr {$cap_side + 1.2}]
+    set top_edge $y0
+    foreach c [ota::cap_units $y0] {
+        lassign $c u xc yc top bottom
+        set cell [ota::cell cap_cmim w $cap_side l $cap_side]
+        ota::place $cell [ota::instance $u] $xc $yc
+
+        # bottom plate
+        set x [ota::trunk_x $bottom $xc $plate]
+        set w [ota::trunk_w $bottom $x]
+        ota::rect via4 [expr {$x - $w / 2.0 + 0.06}] [expr {$yc - 1.0}] [expr {$x + $w / 2.0 - 0.06}] [expr {$yc + 1.0}]
+        ota::touch $bottom $yc
+
+        # top plate
+        set x [ota::trunk_x $top $xc $plate]
+        set yl [expr {$yc - $plate / 2.0 - $cap_gap / 2.0}]
+        ota::rect m6 [expr {$x - 0.82}] [expr {$yl - 0.82}] [expr {$x + 0.82}] [expr {$yc - $cap_side / 2.0 + 1.0}]
+        ota::rect m5 [expr {$x - 0.6}] [expr {$yl - 0.6}] [expr {$x + 0.6}] [expr {$yl + 0.6}]
+        ota::square via5 $x $yl 0.62
+        ota::square via4 $x $yl 0.4
+        ota::touch $top $yl
+        set top_edge [expr {max($top_edge, $yc + $plate / 2.0)}]
+    }
+    return $top_edge
 }
 
 proc ota::pairs {list size} {
@@ -963,7 +1041,8 @@ proc ota::draw {gds} {
         set last $kind
     }
     set height $y
-    ota::cap_columns [expr {($height - 6 * 31.0 - 4.0) / 2.0}]
+    set column [expr {[llength [lindex $ota::caps 1]] * ($ota::cap_side + 1.2 + $ota::cap_gap) - $ota::cap_gap}]
+    ota::cap_columns [expr {($height - $column) / 2.0}]
     ota::draw_trunks
     ota::label_ports
 

@@ -1,0 +1,41 @@
+# ----------------------------------------------------------------------------
+# plot.py: PNG of the drawn OTA core from its GDS
+# ----------------------------------------------------------------------------
+#
+# $PYTHON_EXE layout/plot.py IN.gds OUT.png
+#
+# KLayout's own renderer with the kit's layer colours; the implant, marker
+# and via layers are hidden so that devices and wiring stay legible.
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0), (128, 0)}
+WIDTH, HEIGHT = 560, 1400
+
+
+def main(source, target):
+    if not os.path.exists(source):
+        sys.exit(f"plot.py: no {source}")
+    view = lay.LayoutView()
+    view.load_layout(source)
+    layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+    view.load_layer_props(layers)
+    for props in view.each_layer():
+        props.visible = (props.source_layer, props.source_datatype) in SHOWN
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.zoom_fit()
+    view.save_image(target, WIDTH, HEIGHT)
+    print(f"plot.py: {target}, {os.path.getsize(target)} bytes")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot.py IN.gds OUT.png")
+    main(sys.argv[1], sys.argv[2])
