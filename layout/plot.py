@@ -4,8 +4,9 @@
 #
 # $PYTHON_EXE layout/plot.py IN.gds OUT.png
 #
-# KLayout's own renderer with the kit's layer colours; the implant, marker
-# and via layers are hidden so that devices and wiring stay legible.
+# KLayout's own renderer with the kit's layer colours. Implant, marker and
+# via layers are hidden, and the MIM stack is drawn in outline, so that the
+# devices under it stay legible.
 
 import os
 import sys
@@ -14,6 +15,8 @@ import klayout.db as db
 import klayout.lay as lay
 
 SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0), (128, 0)}
+OUTLINED = {(67, 0), (36, 0), (126, 0)}     # the MIM stack over the devices
+HOLLOW = 1
 WIDTH, HEIGHT = 560, 1400
 
 
@@ -25,7 +28,11 @@ def main(source, target):
     layers = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
     view.load_layer_props(layers)
     for props in view.each_layer():
-        props.visible = (props.source_layer, props.source_datatype) in SHOWN
+        layer = (props.source_layer, props.source_datatype)
+        props.visible = layer in SHOWN
+        if layer in OUTLINED:
+            props.dither_pattern = HOLLOW
+            props.width = 2
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
