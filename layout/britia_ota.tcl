@@ -75,18 +75,17 @@ set ota::rppd {
     XRPN_2   48    rpn_1   gpn
 }
 
-# ---- cap_cmim: units of 25.8 x 25.8 um, top plate, bottom plate
+# ---- cap_cmim: side of a square unit (um), units, top plate, bottom plate
 set ota::cmim {
-    XCA1P  2  inp  gf1p
-    XCA1N  2  inn  gf1n
-    XCANP  1  inp  gnp
-    XCANN  1  inn  gnn
-    XCAPP  1  inp  gpp
-    XCAPN  1  inn  gpn
-    XCA2P  2  f2p  outp
-    XCA2N  2  f2n  outn
+    XCA1P  25.8  2  inp  gf1p
+    XCA1N  25.8  2  inn  gf1n
+    XCANP  25.8  1  inp  gnp
+    XCANN  25.8  1  inn  gnn
+    XCAPP  25.8  1  inp  gpp
+    XCAPN  25.8  1  inn  gpn
+    XCA2P  25.8  2  f2p  outp
+    XCA2N  25.8  2  f2n  outn
 }
-set ota::cap_side 25.8
 
 # ============================================================================
 #  Placement
@@ -121,8 +120,8 @@ set ota::rows {
 
 # ---- cap columns, bottom to top, P side left of the axis and N side right
 set ota::caps {
-    left   {XCAPP XCANP XCA1P XCA1P XCA2P XCA2P}
-    right  {XCAPN XCANN XCA1N XCA1N XCA2N XCA2N}
+    left   {XCA1P XCA1P XCA2P XCA2P XCANP XCAPP}
+    right  {XCA1N XCA1N XCA2N XCA2N XCANN XCAPN}
 }
 
 # ---- matched groups: pairs placed about one centroid, or mirrored about the axis
@@ -179,6 +178,7 @@ namespace eval ota {
     variable well_gap   1.2     ;# nwell edge to the next NMOS ring
     variable res_pitch  1.2
     variable cap_gap    4.0     ;# Metal5 plate to plate, holds the top-plate landing
+    variable cap_column 15.0    ;# column centre to the axis
 }
 
 # ============================================================================
@@ -660,11 +660,22 @@ proc ota::straps_fit {placed widths reach} {
     return 1
 }
 
+# Narrowest fingers first; then nets without a differential partner, which
+# go in the middle and so keep the two nets of a pair (outp, outn) apart.
 proc ota::by_reach {reach a b} {
     set d [expr {[dict get $reach $a] - [dict get $reach $b]}]
     if {$d < 0} { return -1 }
     if {$d > 0} { return 1 }
+    set d [expr {[ota::paired $a [dict keys $reach]] - [ota::paired $b [dict keys $reach]]}]
+    if {$d != 0} { return $d }
     return [string compare $a $b]
+}
+
+proc ota::paired {net nets} {
+    if {[regexp {^(.+)([pn])$} $net - stem side]} {
+        return [expr {"$stem[expr {$side eq "p" ? "n" : "p"}]" in $nets}]
+    }
+    return 0
 }
 
 # Straps about y = 0: the first in the middle, then alternately above and below.
@@ -855,12 +866,13 @@ proc ota::orient {units} {
         }
 
         # a chain runs on from its neighbour; a new one starts with the end
-        # it shares with the next segment at the bottom
+        # it shares with the next segment at the top, so that a chain of
+        # even length has both outer ends below, near the transistors
         if {$top eq $b || $bottom eq $a} {
             lappend heads [list $b $a]
         } elseif {$top eq $a || $bottom eq $b} {
             lappend heads [list $a $b]
-        } elseif {$a in $next} {
+        } elseif {$b in $next} {
             lappend heads [list $b $a]
         } else {
             lappend heads [list $a $b]
@@ -878,32 +890,33 @@ proc ota::orient {units} {
 # its net's trunk through Via4, and the top plate reaches down on TopMetal1
 # into the gap below to a TopVia1 landing on its net's trunk.
 # Units of the two columns: name, x and y of the unit's centre (the columns'
-# lowest plate edge at y0), top and bottom nets.
+# lowest plate edge at y0), side, top and bottom nets. Each unit lies on a
+# Metal5 bottom plate 1.2 um wider than itself, and the gap above each plate
+# holds the landing of the top plate of the unit above.
 proc ota::cap_units {y0} {
     variable caps
     variable cmim
-    variable cap_side
     variable cap_gap
-    set plate [expr {$cap_side + 1.2}]
-    set pitch [expr {$plate + $cap_gap}]
+    variable cap_column
     set count [dict create]
     set placed {}
     foreach {side order} $caps {
         if {$side ni {left right}} {
             error "a cap column is left or right, not \"$side\""
         }
-        set xc [expr {($side eq "left" ? -1 : 1) * ($plate / 2.0 + 1.5)}]
-        set i 0
+        set xc [expr {($side eq "left" ? -1 : 1) * $cap_column}]
+        set y $y0
         foreach u $order {
-            set dev [lsearch -exact -inline -index 0 [ota::pairs $cmim 4] $u]
+            set dev [lsearch -exact -inline -index 0 [ota::pairs $cmim 5] $u]
             if {![llength $dev]} { error "unknown capacitor \"$u\"" }
-            lassign $dev - - top bottom
+            lassign $dev - side units top bottom
             dict incr count $u
-            lappend placed [list $u $xc [expr {$y0 + $plate / 2.0 + $i * $pitch}] $top $bottom]
-            incr i
+            set plate [expr {$side + 1.2}]
+            lappend placed [list $u $xc [expr {$y + $plate / 2.0}] $side $top $bottom]
+            set y [expr {$y + $plate + $cap_gap}]
         }
     }
-    foreach {name units top bottom} $cmim {
+    foreach {name side units top bottom} $cmim {
         set n [expr {[dict exists $count $name] ? [dict get $count $name] : 0}]
         if {$n != $units} {
             error "$name is placed $n times, needs $units"
@@ -912,17 +925,25 @@ proc ota::cap_units {y0} {
     return $placed
 }
 
-# Each 25.8 um unit lies on its Metal5 bottom plate (27 um); the plate meets
-# its net's trunk through Via4, and the top plate reaches down on TopMetal1
-# into the gap below to a TopVia1 landing on its net's trunk.
+# Height of the taller column.
+proc ota::cap_height {} {
+    set top 0.0
+    foreach c [ota::cap_units 0.0] {
+        lassign $c u xc yc side
+        set top [expr {max($top, $yc + ($side + 1.2) / 2.0)}]
+    }
+    return $top
+}
+
+# The bottom plate meets its net's trunk through Via4; the top plate
+# reaches down on TopMetal1 into the gap below to a TopVia1 landing on its
+# net's trunk.
 proc ota::cap_columns {y0} {
-    variable cap_side
     variable cap_gap
-    set plate [expr {$cap_side + 1.2}]
-    set top_edge $y0
     foreach c [ota::cap_units $y0] {
-        lassign $c u xc yc top bottom
-        set cell [ota::cell cap_cmim w $cap_side l $cap_side]
+        lassign $c u xc yc side top bottom
+        set plate [expr {$side + 1.2}]
+        set cell [ota::cell cap_cmim w $side l $side]
         ota::place $cell [ota::instance $u] $xc $yc
 
         # bottom plate
@@ -934,14 +955,12 @@ proc ota::cap_columns {y0} {
         # top plate
         set x [ota::trunk_x $top $xc $plate]
         set yl [expr {$yc - $plate / 2.0 - $cap_gap / 2.0}]
-        ota::rect m6 [expr {$x - 0.82}] [expr {$yl - 0.82}] [expr {$x + 0.82}] [expr {$yc - $cap_side / 2.0 + 1.0}]
+        ota::rect m6 [expr {$x - 0.82}] [expr {$yl - 0.82}] [expr {$x + 0.82}] [expr {$yc - $side / 2.0 + 1.0}]
         ota::rect m5 [expr {$x - 0.6}] [expr {$yl - 0.6}] [expr {$x + 0.6}] [expr {$yl + 0.6}]
         ota::square via5 $x $yl 0.62
         ota::square via4 $x $yl 0.4
         ota::touch $top $yl
-        set top_edge [expr {max($top_edge, $yc + $plate / 2.0)}]
     }
-    return $top_edge
 }
 
 proc ota::pairs {list size} {
@@ -1041,8 +1060,7 @@ proc ota::draw {gds} {
         set last $kind
     }
     set height $y
-    set column [expr {[llength [lindex $ota::caps 1]] * ($ota::cap_side + 1.2 + $ota::cap_gap) - $ota::cap_gap}]
-    ota::cap_columns [expr {($height - $column) / 2.0}]
+    ota::cap_columns [expr {($height - [ota::cap_height]) / 2.0}]
     ota::draw_trunks
     ota::label_ports
 

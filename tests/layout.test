@@ -133,7 +133,7 @@ test layout-7 {every device is placed as often as its fingers need} -body {
             lappend placed $name
         }
     }
-    foreach {name units top bottom} $ota::cmim { lappend placed $name }
+    foreach {name side units top bottom} $ota::cmim { lappend placed $name }
     set missing {}
     foreach {name kind w l nf d g s} $ota::mos {
         if {$name ni $placed} { lappend missing $name }
@@ -146,7 +146,7 @@ test layout-7 {every device is placed as often as its fingers need} -body {
 
 test layout-8 {resistor chains: neighbours on one net meet on one side} -body {
     ota::orient {XRCP_1 XRCP_2 XRCP_3}
-} -result {{s1p rcp_1} {rcp_2 rcp_1} {rcp_2 rcp_3}}
+} -result {{rcp_1 s1p} {rcp_1 rcp_2} {rcp_3 rcp_2}}
 
 # ============================================================================
 #  Bad arguments
