@@ -297,7 +297,7 @@ proc ota::row {name} {
 
 proc ota::snap {value} {
     variable grid
-    return [expr {round($value / $grid) * $grid}]
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
 # ============================================================================
@@ -432,7 +432,6 @@ proc ota::ring {kind x1 y1 x2 y2} {
 proc ota::stack {x y from to {width 0.42}} {
     set w [expr {max($width - 0.1, 0.32)}]
     for {set m $from} {$m <= $to} {incr m} {
-        set upper [expr {$m + 1}]
         if {$m > $from} {
             ota::rect m$m [expr {$x - $w / 2 - 0.05}] [expr {$y - 0.21}] [expr {$x + $w / 2 + 0.05}] [expr {$y + 0.21}]
         }
@@ -444,12 +443,6 @@ proc ota::stack {x y from to {width 0.42}} {
 #  Rows of transistors
 # ============================================================================
 
-# Geometry of a generator unit of nf fingers, finger width w, length l:
-# strips (source/drain Metal2) at x = (k - nf/2) p, k = 0..nf, p = l + 0.38;
-# even strips are the drain, odd ones the source; gate contacts at
-# y = +-(w/2 + 0.22) on the side drawn. With contacts on one side only, the
-# generator centres its poly, not its diffusion: the diffusion sits 0.095 um
-# away from the contacts.
 # Units of a transistor row in order: name, x of the unit's centre, finger
 # width, l, fingers, drain, gate, source. A dummy copies the finger of its
 # nearest device and is tied to the row's body net.
@@ -507,20 +500,26 @@ proc ota::row_units {name} {
     return $placed
 }
 
+# Geometry of a generator unit of nf fingers, finger width w, length l:
+# strips (source/drain Metal2) at x = (k - nf/2) p, k = 0..nf, p = l + 0.38;
+# even strips are the drain, odd ones the source; gate contacts at
+# y = +-(w/2 + 0.22) on the side drawn. With contacts on one side only, the
+# generator centres its poly, not its diffusion: the diffusion sits 0.095 um
+# away from the contacts.
 proc ota::mos_row {name y0} {
     set row [ota::row $name]
     set kind [dict get $row kind]
     set body [expr {$kind eq "pmos" ? "vdd" : "vss"}]
     set placed [ota::row_units $name]
     set wmax 0.0
-    foreach p $placed {
-        set wmax [expr {max($wmax, [lindex $p 2])}]
+    foreach unit $placed {
+        set wmax [expr {max($wmax, [lindex $unit 2])}]
     }
 
     # source/drain straps inside the diffusion band, narrowest units first
     set reach [dict create]
-    foreach p $placed {
-        lassign $p u xc w l nf d g s
+    foreach unit $placed {
+        lassign $unit u xc w l nf d g s
         foreach net [list $d $s] {
             if {$net eq $g && $net ne $body} continue
             if {![dict exists $reach $net] || [dict get $reach $net] > $w} {
@@ -544,8 +543,8 @@ proc ota::mos_row {name y0} {
     # gate straps above and below
     set top {}
     set bottom {}
-    foreach p $placed {
-        lassign $p u xc w l nf d g s
+    foreach unit $placed {
+        lassign $unit u xc w l nf d g s
         if {$u eq "-"} continue
         if {$u in [dict get $row top]} {
             if {$g ni $top} { lappend top $g }
@@ -567,25 +566,25 @@ proc ota::mos_row {name y0} {
 
     # units
     set ends [dict create]
-    foreach p $placed {
-        lassign $p u xc w l nf d g s
+    foreach unit $placed {
+        lassign $unit u xc w l nf d g s
         set up [expr {$u eq "-" || $u in [dict get $row top]}]
         set cell [ota::cell sg13_lv_$kind w $w l $l nf $nf guard 0 conn_gates 0 \
             topc $up botc [expr {!$up}]]
         # one-sided gate contacts shift the device off the cell origin
         set sign [expr {$up ? 1 : -1}]
         ota::place $cell [ota::instance [expr {$u eq "-" ? "dummy" : $u}]] $xc [expr {$yc + $sign * 0.095}]
-        set p [expr {$l + 0.38}]
+        set pitch [expr {$l + 0.38}]
         set strips {}
         for {set k 0} {$k <= $nf} {incr k} {
-            lappend strips [expr {$xc + ($k - $nf / 2.0) * $p}] [expr {$k % 2 ? $s : $d}]
+            lappend strips [expr {$xc + ($k - $nf / 2.0) * $pitch}] [expr {$k % 2 ? $s : $d}]
         }
 
         # gate bar over the contacts, on Metal2 clear of the strips
         set gy1 [expr {$yc + $sign * ($w / 2.0 + 0.20)}]
         set gy2 [expr {$yc + $sign * ($w / 2.0 + 0.49)}]
-        set xa [expr {min($xc - $nf * $p / 2.0 + 0.3, $xc - 0.3)}]
-        set xb [expr {max($xc + $nf * $p / 2.0 - 0.3, $xc + 0.3)}]
+        set xa [expr {min($xc - $nf * $pitch / 2.0 + 0.3, $xc - 0.3)}]
+        set xb [expr {max($xc + $nf * $pitch / 2.0 - 0.3, $xc + 0.3)}]
         set k 0
         set ties {}
         foreach {sx net} $strips {
