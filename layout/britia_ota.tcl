@@ -361,7 +361,7 @@ proc ota::strap {net y x1 x2 width} {
     }
     set h [expr {$width / 2.0}]
     ota::rect m3 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
-    lappend straps [list $net $y $width]
+    lappend straps [list $net $y $width [info level -1]]
     ota::touch $net $y
 }
 
@@ -627,7 +627,7 @@ proc ota::mos_row {name y0} {
             set y3 [expr {$y + $sign * 0.15}]
             ota::rect m2 [expr {$xc - 0.15}] [expr {min($y3, $gy2)}] [expr {$xc + 0.15}] [expr {max($y3, $gy2)}]
             ota::square via2 $xc $y 0.2
-            ota::extend ends g:$g $xc
+            ota::extend ends g$up:$g $xc
         }
     }
 
@@ -636,9 +636,11 @@ proc ota::mos_row {name y0} {
         lassign [dict get $ends $net] x1 x2
         ota::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
     }
-    foreach {net y} [concat $gtop $gbottom] {
-        lassign [dict get $ends g:$net] x1 x2
-        ota::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
+    foreach {side table} [list 1 $gtop 0 $gbottom] {
+        foreach {net y} $table {
+            lassign [dict get $ends g$side:$net] x1 x2
+            ota::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
+        }
     }
 
     # tap ring
@@ -997,6 +999,18 @@ proc ota::draw_trunks {} {
     variable trunks
     variable reach
     variable straps
+
+    # a net strapped in two rows needs a trunk
+    set rows [dict create]
+    foreach s $straps {
+        lassign $s net y width row
+        dict lappend rows $net [lrange $row 0 1]
+    }
+    dict for {net list} $rows {
+        if {[llength [lsort -unique $list]] > 1 && [lsearch -exact $trunks $net] < 0} {
+            error "$net is strapped in [join [lsort -unique [lmap r $list {lindex $r 1}]] {, }] and has no trunk"
+        }
+    }
     foreach {net x w} $trunks {
         if {![dict exists $reach $net]} {
             error "the $net trunk reaches nothing"
@@ -1006,7 +1020,7 @@ proc ota::draw_trunks {} {
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
         ota::rect m4 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
         foreach s $straps {
-            lassign $s n y sw
+            lassign $s n y
             if {$n ne $net} continue
             ota::rect via3 [expr {$x - $w / 2.0 + 0.06}] [expr {$y - 0.1}] [expr {$x + $w / 2.0 - 0.06}] [expr {$y + 0.1}]
         }
