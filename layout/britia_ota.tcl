@@ -8,14 +8,14 @@
 # Sourced by tclsh (tests/layout.test) it defines the tables and the
 # placement procedures and draws nothing.
 
-namespace eval ota {}
+namespace eval ota_layout {}
 
 # ============================================================================
 #  Devices (spice/britia_ota.spice)
 # ============================================================================
 
 # ---- transistors: total w, l, fingers, drain, gate, source
-set ota::mos {
+set ota_layout::mos {
     XMB1   nmos   4    0.5   1    ib1    ib1    vss
     XMB2   nmos   4    0.5   1    ib2    ib2    vss
     XMBF   nmos   2    0.5   1    ibff   ibff   vss
@@ -43,7 +43,7 @@ set ota::mos {
 }
 
 # ---- rppd segments, w 0.5 and no bends: length, the two ends
-set ota::rppd {
+set ota_layout::rppd {
     XRK      42.3  vcasc   kk
     XRCP_1   48    s1p     rcp_1
     XRCP_2   48    rcp_1   rcp_2
@@ -76,7 +76,7 @@ set ota::rppd {
 }
 
 # ---- cap_cmim: side of a square unit (um), units, top plate, bottom plate
-set ota::cmim {
+set ota_layout::cmim {
     XCA1P  25.8  2  inp  gf1p
     XCA1N  25.8  2  inn  gf1n
     XCANP  25.8  1  inp  gnp
@@ -93,7 +93,7 @@ set ota::cmim {
 
 # ---- rows, bottom to top: kind, fingers a unit, devices gated from above, order
 #   "-" is a dummy; {abba A B n ?middle?} is n units of each in ABBA order
-set ota::rows {
+set ota_layout::rows {
     tail     nmos  1  {XMT XMB1 XMBP1}
              {- {repeat XMT 7} XMB1 {repeat XMT 8} XMBP1 -}
     pair     nmos  2  {XM1P XMK}
@@ -119,13 +119,13 @@ set ota::rows {
 }
 
 # ---- cap columns, bottom to top, P side left of the axis and N side right
-set ota::caps {
+set ota_layout::caps {
     left   {XCA1P XCA1P XCA2P XCA2P XCANP XCAPP}
     right  {XCA1N XCA1N XCA2N XCA2N XCANN XCAPN}
 }
 
 # ---- matched groups: pairs placed about one centroid, or mirrored about the axis
-set ota::matched {
+set ota_layout::matched {
     centroid {
         {XM1P XM1N} {XMC1P XMC1N} {XML1P XML1N} {XM2P XM2N} {XMCP XMCN}
         {XMF1P XMF1N} {XMF2NP XMF2NN} {XMF2PP XMF2PN}
@@ -145,7 +145,7 @@ set ota::matched {
 
 # ---- vertical Metal4 trunks: net, x (um), width
 #   P-side nets left of the axis, N-side nets mirrored to the right
-set ota::trunks {
+set ota_layout::trunks {
     tail    0.0   0.5
     ib1    -1.2   0.5   ib2     1.2  0.5
     ibff   -2.4   0.5   pb      2.4  0.5
@@ -164,10 +164,10 @@ set ota::trunks {
 }
 
 # ---- ports in the subcircuit's order
-set ota::ports {vdd vss inp inn outp outn cmc ib1 ib2 ibff}
+set ota_layout::ports {vdd vss inp inn outp outn cmc ib1 ib2 ibff}
 
 # ---- drawing rules (um)
-namespace eval ota {
+namespace eval ota_layout {
     variable grid       0.005
     variable pitch_gap  0.75    ;# strip to strip between units
     variable strap_w    0.3     ;# Metal3 strap
@@ -185,7 +185,7 @@ namespace eval ota {
 #  Tables and orders (plain Tcl, tested by tests/layout.test)
 # ============================================================================
 
-proc ota::device {name} {
+proc ota_layout::device {name} {
     variable mos
     variable rppd
     foreach {n kind w l nf d g s} $mos {
@@ -201,7 +201,7 @@ proc ota::device {name} {
     error "unknown device \"$name\""
 }
 
-proc ota::abba {a b n {middle {}}} {
+proc ota_layout::abba {a b n {middle {}}} {
     if {![string is integer -strict $n] || $n < 2 || $n % 2} {
         error "abba needs an even count of units, not \"$n\""
     }
@@ -216,12 +216,12 @@ proc ota::abba {a b n {middle {}}} {
     return [concat [lrange $order 0 [expr {$half - 1}]] $middle [lrange $order $half end]]
 }
 
-proc ota::expand {order} {
+proc ota_layout::expand {order} {
     set units {}
     foreach item $order {
         switch -- [lindex $item 0] {
             abba {
-                lappend units {*}[ota::abba {*}[lrange $item 1 end]]
+                lappend units {*}[ota_layout::abba {*}[lrange $item 1 end]]
             }
             repeat {
                 lassign $item - name n
@@ -243,13 +243,13 @@ proc ota::expand {order} {
 
 # Units of each device in an expanded order: a device of nf fingers takes
 # nf / fingers units (one unit when it has fewer fingers).
-proc ota::check_counts {units fingers} {
+proc ota_layout::check_counts {units fingers} {
     set count [dict create]
     foreach u $units {
         if {$u ne "-"} { dict incr count $u }
     }
     dict for {name n} $count {
-        set dev [ota::device $name]
+        set dev [ota_layout::device $name]
         if {[dict get $dev kind] eq "rppd"} {
             set want 1
         } else {
@@ -268,7 +268,7 @@ proc ota::check_counts {units fingers} {
 }
 
 # Mean slot of a device in an order (slots of equal width).
-proc ota::centroid {units name} {
+proc ota_layout::centroid {units name} {
     set sum 0.0
     set n 0
     set i 0
@@ -285,7 +285,7 @@ proc ota::centroid {units name} {
     return [expr {$sum / $n}]
 }
 
-proc ota::row {name} {
+proc ota_layout::row {name} {
     variable rows
     foreach {n kind fingers top order} $rows {
         if {$n eq $name} {
@@ -295,7 +295,7 @@ proc ota::row {name} {
     error "unknown row \"$name\""
 }
 
-proc ota::snap {value} {
+proc ota_layout::snap {value} {
     variable grid
     return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
@@ -304,24 +304,24 @@ proc ota::snap {value} {
 #  Drawing (Magic)
 # ============================================================================
 
-proc ota::rect {layer x1 y1 x2 y2} {
+proc ota_layout::rect {layer x1 y1 x2 y2} {
     if {$x2 <= $x1 || $y2 <= $y1} {
         error "empty rectangle $x1 $y1 $x2 $y2 on $layer"
     }
     if {[lsearch {m1 m2 m3 m4 m5 m6 via1 via2 via3 via4 via5 psd psc nsd nsc nwell} $layer] < 0} {
         error "layer \"$layer\" is not drawn here"
     }
-    box values [ota::snap $x1]um [ota::snap $y1]um [ota::snap $x2]um [ota::snap $y2]um
+    box values [ota_layout::snap $x1]um [ota_layout::snap $y1]um [ota_layout::snap $x2]um [ota_layout::snap $y2]um
     paint $layer
 }
 
-proc ota::square {layer x y size} {
+proc ota_layout::square {layer x y size} {
     set h [expr {$size / 2.0}]
-    ota::rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    ota_layout::rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
 # One cell for each set of generator parameters.
-proc ota::cell {device args} {
+proc ota_layout::cell {device args} {
     variable cells
     set key [list $device {*}$args]
     if {![info exists cells($key)]} {
@@ -333,24 +333,24 @@ proc ota::cell {device args} {
 }
 
 # Instance names: the schematic's name and a unit number.
-proc ota::instance {name} {
+proc ota_layout::instance {name} {
     variable used
     return ${name}_[incr used($name)]
 }
 
-proc ota::place {cell name x y} {
-    getcell $cell child 0 0 parent [ota::snap $x]um [ota::snap $y]um
+proc ota_layout::place {cell name x y} {
+    getcell $cell child 0 0 parent [ota_layout::snap $x]um [ota_layout::snap $y]um
     identify $name
 }
 
 # ---- net bookkeeping: straps and plate contacts that a trunk must reach
-proc ota::touch {net y} {
+proc ota_layout::touch {net y} {
     variable reach
     dict lappend reach $net $y
 }
 
 # A Metal3 strap at y from x1 to x2, stretched to every trunk of its net.
-proc ota::strap {net y x1 x2 width} {
+proc ota_layout::strap {net y x1 x2 width} {
     variable trunks
     variable straps
     foreach {n x w} $trunks {
@@ -360,13 +360,13 @@ proc ota::strap {net y x1 x2 width} {
         }
     }
     set h [expr {$width / 2.0}]
-    ota::rect m3 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+    ota_layout::rect m3 $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
     lappend straps [list $net $y $width [info level -1]]
-    ota::touch $net $y
+    ota_layout::touch $net $y
 }
 
 # ---- straps for one row: nets ordered from the middle outwards
-proc ota::stack_straps {nets widths start direction} {
+proc ota_layout::stack_straps {nets widths start direction} {
     variable strap_gap
     set at $start
     set placed {}
@@ -379,14 +379,14 @@ proc ota::stack_straps {nets widths start direction} {
     return [list $placed $at]
 }
 
-proc ota::strap_width {net} {
+proc ota_layout::strap_width {net} {
     variable strap_w
     variable power_w
     return [expr {$net in {vdd vss} ? $power_w : $strap_w}]
 }
 
 # ---- tap ring around a row, tied to the trunks of its net that cross it
-proc ota::ring {kind x1 y1 x2 y2} {
+proc ota_layout::ring {kind x1 y1 x2 y2} {
     variable ring_w
     variable trunks
     if {$kind eq "pmos"} {
@@ -401,16 +401,16 @@ proc ota::ring {kind x1 y1 x2 y2} {
         [list $x1 $y1 [expr {$x1 + $w}] $y2] \
         [list [expr {$x2 - $w}] $y1 $x2 $y2]]
     foreach side $sides {
-        ota::rect $diff {*}$side
-        ota::rect m1 {*}$side
+        ota_layout::rect $diff {*}$side
+        ota_layout::rect m1 {*}$side
     }
     set c [expr {($w - 0.16) / 2.0}]
     foreach side $sides {
         lassign $side a b c2 d
-        ota::rect $cont [expr {$a + $c}] [expr {$b + $c}] [expr {$c2 - $c}] [expr {$d - $c}]
+        ota_layout::rect $cont [expr {$a + $c}] [expr {$b + $c}] [expr {$c2 - $c}] [expr {$d - $c}]
     }
     if {$kind eq "pmos"} {
-        ota::rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+        ota_layout::rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
     }
 
     # tie to the trunks: Metal1 to Metal4 at each crossing of the long sides
@@ -418,8 +418,8 @@ proc ota::ring {kind x1 y1 x2 y2} {
     foreach {n x tw} $trunks {
         if {$n ne $net || $x - $tw / 2.0 < $x1 + $w || $x + $tw / 2.0 > $x2 - $w} continue
         foreach y [list [expr {$y1 + $w / 2.0}] [expr {$y2 - $w / 2.0}]] {
-            ota::stack $x $y 1 3 $tw
-            ota::touch $net $y
+            ota_layout::stack $x $y 1 3 $tw
+            ota_layout::touch $net $y
         }
         incr tied
     }
@@ -429,13 +429,13 @@ proc ota::ring {kind x1 y1 x2 y2} {
 }
 
 # Via stack from Metal$from up to Metal($to + 1), centred at x y.
-proc ota::stack {x y from to {width 0.42}} {
+proc ota_layout::stack {x y from to {width 0.42}} {
     set w [expr {max($width - 0.1, 0.32)}]
     for {set m $from} {$m <= $to} {incr m} {
         if {$m > $from} {
-            ota::rect m$m [expr {$x - $w / 2 - 0.05}] [expr {$y - 0.21}] [expr {$x + $w / 2 + 0.05}] [expr {$y + 0.21}]
+            ota_layout::rect m$m [expr {$x - $w / 2 - 0.05}] [expr {$y - 0.21}] [expr {$x + $w / 2 + 0.05}] [expr {$y + 0.21}]
         }
-        ota::rect via$m [expr {$x - $w / 2 + 0.06}] [expr {$y - 0.1}] [expr {$x + $w / 2 - 0.06}] [expr {$y + 0.1}]
+        ota_layout::rect via$m [expr {$x - $w / 2 + 0.06}] [expr {$y - 0.1}] [expr {$x + $w / 2 - 0.06}] [expr {$y + 0.1}]
     }
 }
 
@@ -446,16 +446,16 @@ proc ota::stack {x y from to {width 0.42}} {
 # Units of a transistor row in order: name, x of the unit's centre, finger
 # width, l, fingers, drain, gate, source. A dummy copies the finger of its
 # nearest device and is tied to the row's body net.
-proc ota::row_units {name} {
+proc ota_layout::row_units {name} {
     variable pitch_gap
-    set row [ota::row $name]
+    set row [ota_layout::row $name]
     set kind [dict get $row kind]
     if {$kind ni {nmos pmos}} {
         error "row $name holds no transistors"
     }
     set fingers [dict get $row fingers]
-    set units [ota::expand [dict get $row order]]
-    ota::check_counts $units $fingers
+    set units [ota_layout::expand [dict get $row order]]
+    ota_layout::check_counts $units $fingers
     set body [expr {$kind eq "pmos" ? "vdd" : "vss"}]
 
     # unit sizes
@@ -470,10 +470,10 @@ proc ota::row_units {name} {
                     if {$near eq "" && $v ne "" && $v ne "-"} { set near $v }
                 }
             }
-            set dev [ota::device $near]
+            set dev [ota_layout::device $near]
             lappend sizes [list [expr {double([dict get $dev w]) / [dict get $dev nf]}] [dict get $dev l] 1 $body $body $body]
         } else {
-            set dev [ota::device $u]
+            set dev [ota_layout::device $u]
             if {[dict get $dev kind] ne $kind} {
                 error "$u is [dict get $dev kind], in a $kind row"
             }
@@ -506,11 +506,11 @@ proc ota::row_units {name} {
 # y = +-(w/2 + 0.22) on the side drawn. With contacts on one side only, the
 # generator centres its poly, not its diffusion: the diffusion sits 0.095 um
 # away from the contacts.
-proc ota::mos_row {name y0} {
-    set row [ota::row $name]
+proc ota_layout::mos_row {name y0} {
+    set row [ota_layout::row $name]
     set kind [dict get $row kind]
     set body [expr {$kind eq "pmos" ? "vdd" : "vss"}]
-    set placed [ota::row_units $name]
+    set placed [ota_layout::row_units $name]
     set wmax 0.0
     foreach unit $placed {
         set wmax [expr {max($wmax, [lindex $unit 2])}]
@@ -527,15 +527,15 @@ proc ota::mos_row {name y0} {
             }
         }
     }
-    set nets [lsort -command [list ota::by_reach $reach] [dict keys $reach]]
+    set nets [lsort -command [list ota_layout::by_reach $reach] [dict keys $reach]]
     set widths [dict create]
-    foreach n $nets { dict set widths $n [ota::strap_width $n] }
-    set sd [ota::centre_straps $nets $widths]
-    if {![ota::straps_fit $sd $widths $reach]} {
+    foreach n $nets { dict set widths $n [ota_layout::strap_width $n] }
+    set sd [ota_layout::centre_straps $nets $widths]
+    if {![ota_layout::straps_fit $sd $widths $reach]} {
         variable strap_w
         foreach n $nets { dict set widths $n $strap_w }
-        set sd [ota::centre_straps $nets $widths]
-        if {![ota::straps_fit $sd $widths $reach]} {
+        set sd [ota_layout::centre_straps $nets $widths]
+        if {![ota_layout::straps_fit $sd $widths $reach]} {
             error "row $name: straps [dict keys $sd] do not fit its narrowest fingers"
         }
     }
@@ -552,10 +552,10 @@ proc ota::mos_row {name y0} {
             lappend bottom $g
         }
     }
-    foreach n [concat $top $bottom] { dict set widths $n [ota::strap_width $n] }
+    foreach n [concat $top $bottom] { dict set widths $n [ota_layout::strap_width $n] }
     set edge [expr {$wmax / 2.0 + 0.49 + 0.3}]
-    lassign [ota::stack_straps $top $widths $edge 1] gtop top_end
-    lassign [ota::stack_straps $bottom $widths [expr {-$edge}] -1] gbottom bottom_end
+    lassign [ota_layout::stack_straps $top $widths $edge 1] gtop top_end
+    lassign [ota_layout::stack_straps $bottom $widths [expr {-$edge}] -1] gbottom bottom_end
     set top_end [expr {max($top_end, $wmax / 2.0 + 0.6)}]
     set bottom_end [expr {min($bottom_end, -$wmax / 2.0 - 0.6)}]
 
@@ -569,11 +569,11 @@ proc ota::mos_row {name y0} {
     foreach unit $placed {
         lassign $unit u xc w l nf d g s
         set up [expr {$u eq "-" || $u in [dict get $row top]}]
-        set cell [ota::cell sg13_lv_$kind w $w l $l nf $nf guard 0 conn_gates 0 \
+        set cell [ota_layout::cell sg13_lv_$kind w $w l $l nf $nf guard 0 conn_gates 0 \
             topc $up botc [expr {!$up}]]
         # one-sided gate contacts shift the device off the cell origin
         set sign [expr {$up ? 1 : -1}]
-        ota::place $cell [ota::instance [expr {$u eq "-" ? "dummy" : $u}]] $xc [expr {$yc + $sign * 0.095}]
+        ota_layout::place $cell [ota_layout::instance [expr {$u eq "-" ? "dummy" : $u}]] $xc [expr {$yc + $sign * 0.095}]
         set pitch [expr {$l + 0.38}]
         set strips {}
         for {set k 0} {$k <= $nf} {incr k} {
@@ -603,21 +603,21 @@ proc ota::mos_row {name y0} {
             set xa [expr {min($xa, $t1)}]
             set xb [expr {max($xb, $t2)}]
         }
-        ota::rect m2 $xa [expr {min($gy1, $gy2)}] $xb [expr {max($gy1, $gy2)}]
+        ota_layout::rect m2 $xa [expr {min($gy1, $gy2)}] $xb [expr {max($gy1, $gy2)}]
 
         # strips tied to the gate (diodes, dummies): Metal2 beside the pads,
         # shifted outwards so that it keeps 0.21 from them
         set sy [expr {$yc + $sign * ($w / 2.0 - 0.35)}]
         foreach {t1 t2} $ties {
-            ota::rect m2 $t1 [expr {min($sy, $gy1)}] $t2 [expr {max($sy, $gy1)}]
+            ota_layout::rect m2 $t1 [expr {min($sy, $gy1)}] $t2 [expr {max($sy, $gy1)}]
         }
 
         # strips strapped
         foreach {sx net} $strips {
             if {$net eq $g && $net ne $body} continue
             set y [expr {$yc + [dict get $sd $net]}]
-            ota::square via2 $sx $y 0.2
-            ota::extend ends $net $sx
+            ota_layout::square via2 $sx $y 0.2
+            ota_layout::extend ends $net $sx
         }
 
         # gate stub up or down to its strap
@@ -625,21 +625,21 @@ proc ota::mos_row {name y0} {
             set table [expr {$up ? $gtop : $gbottom}]
             set y [expr {$yc + [dict get $table $g]}]
             set y3 [expr {$y + $sign * 0.15}]
-            ota::rect m2 [expr {$xc - 0.15}] [expr {min($y3, $gy2)}] [expr {$xc + 0.15}] [expr {max($y3, $gy2)}]
-            ota::square via2 $xc $y 0.2
-            ota::extend ends g$up:$g $xc
+            ota_layout::rect m2 [expr {$xc - 0.15}] [expr {min($y3, $gy2)}] [expr {$xc + 0.15}] [expr {max($y3, $gy2)}]
+            ota_layout::square via2 $xc $y 0.2
+            ota_layout::extend ends g$up:$g $xc
         }
     }
 
     # straps
     foreach {net y} $sd {
         lassign [dict get $ends $net] x1 x2
-        ota::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
+        ota_layout::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
     }
     foreach {side table} [list 1 $gtop 0 $gbottom] {
         foreach {net y} $table {
             lassign [dict get $ends g$side:$net] x1 x2
-            ota::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
+            ota_layout::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
         }
     }
 
@@ -648,12 +648,12 @@ proc ota::mos_row {name y0} {
     set right [lindex $placed end]
     set x1 [expr {[lindex $left 1] - [lindex $left 4] * ([lindex $left 3] + 0.38) / 2.0 - 0.8 - $ring_w}]
     set x2 [expr {[lindex $right 1] + [lindex $right 4] * ([lindex $right 3] + 0.38) / 2.0 + 0.8 + $ring_w}]
-    ota::ring $kind $x1 $y0 $x2 $ytop
+    ota_layout::ring $kind $x1 $y0 $x2 $ytop
     return $ytop
 }
 
 # A strap at y keeps within the Metal2 strips of every unit it serves.
-proc ota::straps_fit {placed widths reach} {
+proc ota_layout::straps_fit {placed widths reach} {
     foreach {net y} $placed {
         set half [expr {[dict get $reach $net] / 2.0 - 0.13}]
         if {abs($y) + [dict get $widths $net] / 2.0 > $half} { return 0 }
@@ -663,16 +663,16 @@ proc ota::straps_fit {placed widths reach} {
 
 # Narrowest fingers first; then nets without a differential partner, which
 # go in the middle and so keep the two nets of a pair (outp, outn) apart.
-proc ota::by_reach {reach a b} {
+proc ota_layout::by_reach {reach a b} {
     set d [expr {[dict get $reach $a] - [dict get $reach $b]}]
     if {$d < 0} { return -1 }
     if {$d > 0} { return 1 }
-    set d [expr {[ota::paired $a [dict keys $reach]] - [ota::paired $b [dict keys $reach]]}]
+    set d [expr {[ota_layout::paired $a [dict keys $reach]] - [ota_layout::paired $b [dict keys $reach]]}]
     if {$d != 0} { return $d }
     return [string compare $a $b]
 }
 
-proc ota::paired {net nets} {
+proc ota_layout::paired {net nets} {
     if {[regexp {^(.+)([pn])$} $net - stem side]} {
         return [expr {"$stem[expr {$side eq "p" ? "n" : "p"}]" in $nets}]
     }
@@ -680,7 +680,7 @@ proc ota::paired {net nets} {
 }
 
 # Straps about y = 0: the first in the middle, then alternately above and below.
-proc ota::centre_straps {nets widths} {
+proc ota_layout::centre_straps {nets widths} {
     variable strap_gap
     set placed {}
     if {![llength $nets]} { return {} }
@@ -703,7 +703,7 @@ proc ota::centre_straps {nets widths} {
     return $placed
 }
 
-proc ota::extend {var net x} {
+proc ota_layout::extend {var net x} {
     upvar $var ends
     if {[dict exists $ends $net]} {
         lassign [dict get $ends $net] x1 x2
@@ -722,37 +722,37 @@ proc ota::extend {var net x} {
 # end reaches a Metal3 strap above or below the row.
 # Segments of a resistor row in order: name, x, length, the nets at the top
 # and bottom heads.
-proc ota::res_units {name} {
+proc ota_layout::res_units {name} {
     variable res_pitch
-    set row [ota::row $name]
+    set row [ota_layout::row $name]
     if {[dict get $row kind] ne "rppd"} {
         error "row $name holds no resistors"
     }
-    set units [ota::expand [dict get $row order]]
-    ota::check_counts $units 1
-    set heads [ota::orient $units]
+    set units [ota_layout::expand [dict get $row order]]
+    ota_layout::check_counts $units 1
+    set heads [ota_layout::orient $units]
     set n [llength $units]
     set placed {}
     for {set i 0} {$i < $n} {incr i} {
         set u [lindex $units $i]
         lappend placed [list $u [expr {($i - ($n - 1) / 2.0) * $res_pitch}] \
-            [dict get [ota::device $u] l] {*}[lindex $heads $i]]
+            [dict get [ota_layout::device $u] l] {*}[lindex $heads $i]]
     }
     return $placed
 }
 
-proc ota::res_row {name y0} {
+proc ota_layout::res_row {name y0} {
     variable res_pitch
     variable ring_w
     variable trunks
-    set placed [ota::res_units $name]
+    set placed [ota_layout::res_units $name]
     set units [lmap p $placed {lindex $p 0}]
     set heads [lmap p $placed {lrange $p 3 4}]
 
     set n [llength $units]
     set lmax 0.0
     foreach u $units {
-        set lmax [expr {max($lmax, [dict get [ota::device $u] l])}]
+        set lmax [expr {max($lmax, [dict get [ota_layout::device $u] l])}]
     }
 
     # ends that share a net with their neighbour on the same side
@@ -761,8 +761,8 @@ proc ota::res_row {name y0} {
         foreach side {0 1} {
             set a [lindex $heads $i $side]
             set b [lindex $heads [expr {$i + 1}] $side]
-            set la [dict get [ota::device [lindex $units $i]] l]
-            set lb [dict get [ota::device [lindex $units [expr {$i + 1}]]] l]
+            set la [dict get [ota_layout::device [lindex $units $i]] l]
+            set lb [dict get [ota_layout::device [lindex $units [expr {$i + 1}]]] l]
             if {$a eq $b && $la == $lb} { lappend joined [list $i $side] }
         }
     }
@@ -796,10 +796,10 @@ proc ota::res_row {name y0} {
         }
     }
     set widths [dict create]
-    foreach net [concat $top $bottom] { dict set widths $net [ota::strap_width $net] }
+    foreach net [concat $top $bottom] { dict set widths $net [ota_layout::strap_width $net] }
     set edge [expr {$lmax / 2.0 + 0.24 + 0.185 + 0.6}]
-    lassign [ota::stack_straps $top $widths $edge 1] stop top_end
-    lassign [ota::stack_straps $bottom $widths [expr {-$edge}] -1] sbottom bottom_end
+    lassign [ota_layout::stack_straps $top $widths $edge 1] stop top_end
+    lassign [ota_layout::stack_straps $bottom $widths [expr {-$edge}] -1] sbottom bottom_end
     set yc [expr {$y0 + $ring_w + 0.4 - $bottom_end}]
     set ytop [expr {$yc + $top_end + 0.4 + $ring_w}]
 
@@ -807,62 +807,62 @@ proc ota::res_row {name y0} {
     set x0 [lindex $placed 0 1]
     for {set i 0} {$i < $n} {incr i} {
         set u [lindex $units $i]
-        set l [dict get [ota::device $u] l]
-        set cell [ota::cell rppd w 0.5 l $l bar 0 guard 0]
-        ota::place $cell [ota::instance $u] [expr {$x0 + $i * $res_pitch}] $yc
+        set l [dict get [ota_layout::device $u] l]
+        set cell [ota_layout::cell rppd w 0.5 l $l bar 0 guard 0]
+        ota_layout::place $cell [ota_layout::instance $u] [expr {$x0 + $i * $res_pitch}] $yc
     }
 
     # joins
     foreach j $joined {
         lassign $j i side
-        set l [dict get [ota::device [lindex $units $i]] l]
+        set l [dict get [ota_layout::device [lindex $units $i]] l]
         set y [expr {$yc + ($side ? -1 : 1) * ($l / 2.0 + 0.24)}]
         set xa [expr {$x0 + $i * $res_pitch}]
-        ota::rect m2 [expr {$xa - 0.18}] [expr {$y - 0.15}] [expr {$xa + $res_pitch + 0.18}] [expr {$y + 0.15}]
+        ota_layout::rect m2 [expr {$xa - 0.18}] [expr {$y - 0.15}] [expr {$xa + $res_pitch + 0.18}] [expr {$y + 0.15}]
     }
 
     # stubs and straps
     set ends [dict create]
     foreach s $stubs {
         lassign $s i side net
-        set l [dict get [ota::device [lindex $units $i]] l]
+        set l [dict get [ota_layout::device [lindex $units $i]] l]
         set sign [expr {$side ? -1 : 1}]
         set yh [expr {$yc + $sign * ($l / 2.0 + 0.24)}]
         set ys [expr {$yc + [dict get [expr {$side ? $sbottom : $stop}] $net]}]
         set y3 [expr {$ys + $sign * 0.15}]
         set x [expr {$x0 + $i * $res_pitch}]
-        ota::rect m2 [expr {$x - 0.15}] [expr {min($yh, $y3)}] [expr {$x + 0.15}] [expr {max($yh, $y3)}]
-        ota::square via2 $x $ys 0.2
-        ota::extend ends $side:$net $x
+        ota_layout::rect m2 [expr {$x - 0.15}] [expr {min($yh, $y3)}] [expr {$x + 0.15}] [expr {max($yh, $y3)}]
+        ota_layout::square via2 $x $ys 0.2
+        ota_layout::extend ends $side:$net $x
     }
     foreach {net y} $stop {
         lassign [dict get $ends 0:$net] x1 x2
-        ota::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
+        ota_layout::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
     }
     foreach {net y} $sbottom {
         lassign [dict get $ends 1:$net] x1 x2
-        ota::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
+        ota_layout::strap $net [expr {$yc + $y}] [expr {$x1 - 0.15}] [expr {$x2 + 0.15}] [dict get $widths $net]
     }
 
     set half [expr {($n - 1) * $res_pitch / 2.0 + 0.25 + 1.0 + $ring_w}]
-    ota::ring rppd [expr {-$half}] $y0 $half $ytop
+    ota_layout::ring rppd [expr {-$half}] $y0 $half $ytop
     return $ytop
 }
 
 # Nets at the top and bottom head of each segment, so that neighbours on
 # one net meet on the same side.
-proc ota::orient {units} {
+proc ota_layout::orient {units} {
     set heads {}
     set previous {}
     set n [llength $units]
     for {set i 0} {$i < $n} {incr i} {
-        set dev [ota::device [lindex $units $i]]
+        set dev [ota_layout::device [lindex $units $i]]
         set a [dict get $dev a]
         set b [dict get $dev b]
         lassign $previous top bottom
         set next {}
         if {$i + 1 < $n} {
-            set following [ota::device [lindex $units [expr {$i + 1}]]]
+            set following [ota_layout::device [lindex $units [expr {$i + 1}]]]
             set next [list [dict get $following a] [dict get $following b]]
         }
 
@@ -894,7 +894,7 @@ proc ota::orient {units} {
 # lowest plate edge at y0), side, top and bottom nets. Each unit lies on a
 # Metal5 bottom plate 1.2 um wider than itself, and the gap above each plate
 # holds the landing of the top plate of the unit above.
-proc ota::cap_units {y0} {
+proc ota_layout::cap_units {y0} {
     variable caps
     variable cmim
     variable cap_gap
@@ -908,7 +908,7 @@ proc ota::cap_units {y0} {
         set xc [expr {($side eq "left" ? -1 : 1) * $cap_column}]
         set y $y0
         foreach u $order {
-            set dev [lsearch -exact -inline -index 0 [ota::pairs $cmim 5] $u]
+            set dev [lsearch -exact -inline -index 0 [ota_layout::pairs $cmim 5] $u]
             if {![llength $dev]} { error "unknown capacitor \"$u\"" }
             lassign $dev - side units top bottom
             dict incr count $u
@@ -927,9 +927,9 @@ proc ota::cap_units {y0} {
 }
 
 # Height of the taller column.
-proc ota::cap_height {} {
+proc ota_layout::cap_height {} {
     set top 0.0
-    foreach c [ota::cap_units 0.0] {
+    foreach c [ota_layout::cap_units 0.0] {
         lassign $c u xc yc side
         set top [expr {max($top, $yc + ($side + 1.2) / 2.0)}]
     }
@@ -939,32 +939,32 @@ proc ota::cap_height {} {
 # The bottom plate meets its net's trunk through Via4; the top plate
 # reaches down on TopMetal1 into the gap below to a TopVia1 landing on its
 # net's trunk.
-proc ota::cap_columns {y0} {
+proc ota_layout::cap_columns {y0} {
     variable cap_gap
-    foreach c [ota::cap_units $y0] {
+    foreach c [ota_layout::cap_units $y0] {
         lassign $c u xc yc side top bottom
         set plate [expr {$side + 1.2}]
-        set cell [ota::cell cap_cmim w $side l $side]
-        ota::place $cell [ota::instance $u] $xc $yc
+        set cell [ota_layout::cell cap_cmim w $side l $side]
+        ota_layout::place $cell [ota_layout::instance $u] $xc $yc
 
         # bottom plate
-        set x [ota::trunk_x $bottom $xc $plate]
-        set w [ota::trunk_w $bottom $x]
-        ota::rect via4 [expr {$x - $w / 2.0 + 0.06}] [expr {$yc - 1.0}] [expr {$x + $w / 2.0 - 0.06}] [expr {$yc + 1.0}]
-        ota::touch $bottom $yc
+        set x [ota_layout::trunk_x $bottom $xc $plate]
+        set w [ota_layout::trunk_w $bottom $x]
+        ota_layout::rect via4 [expr {$x - $w / 2.0 + 0.06}] [expr {$yc - 1.0}] [expr {$x + $w / 2.0 - 0.06}] [expr {$yc + 1.0}]
+        ota_layout::touch $bottom $yc
 
         # top plate
-        set x [ota::trunk_x $top $xc $plate]
+        set x [ota_layout::trunk_x $top $xc $plate]
         set yl [expr {$yc - $plate / 2.0 - $cap_gap / 2.0}]
-        ota::rect m6 [expr {$x - 0.82}] [expr {$yl - 0.82}] [expr {$x + 0.82}] [expr {$yc - $side / 2.0 + 1.0}]
-        ota::rect m5 [expr {$x - 0.6}] [expr {$yl - 0.6}] [expr {$x + 0.6}] [expr {$yl + 0.6}]
-        ota::square via5 $x $yl 0.62
-        ota::square via4 $x $yl 0.4
-        ota::touch $top $yl
+        ota_layout::rect m6 [expr {$x - 0.82}] [expr {$yl - 0.82}] [expr {$x + 0.82}] [expr {$yc - $side / 2.0 + 1.0}]
+        ota_layout::rect m5 [expr {$x - 0.6}] [expr {$yl - 0.6}] [expr {$x + 0.6}] [expr {$yl + 0.6}]
+        ota_layout::square via5 $x $yl 0.62
+        ota_layout::square via4 $x $yl 0.4
+        ota_layout::touch $top $yl
     }
 }
 
-proc ota::pairs {list size} {
+proc ota_layout::pairs {list size} {
     set out {}
     for {set i 0} {$i < [llength $list]} {incr i $size} {
         lappend out [lrange $list $i [expr {$i + $size - 1}]]
@@ -973,7 +973,7 @@ proc ota::pairs {list size} {
 }
 
 # The trunk of a net that passes under a plate centred at xc.
-proc ota::trunk_x {net xc plate} {
+proc ota_layout::trunk_x {net xc plate} {
     variable trunks
     foreach {n x w} $trunks {
         if {$n eq $net && abs($x - $xc) + $w / 2.0 < $plate / 2.0 - 0.5} {
@@ -983,7 +983,7 @@ proc ota::trunk_x {net xc plate} {
     error "no $net trunk passes under the capacitor at x = $xc"
 }
 
-proc ota::trunk_w {net x} {
+proc ota_layout::trunk_w {net x} {
     variable trunks
     foreach {n tx w} $trunks {
         if {$n eq $net && $tx == $x} { return $w }
@@ -995,7 +995,7 @@ proc ota::trunk_w {net x} {
 #  Trunks, ports, the whole cell
 # ============================================================================
 
-proc ota::draw_trunks {} {
+proc ota_layout::draw_trunks {} {
     variable trunks
     variable reach
     variable straps
@@ -1018,16 +1018,16 @@ proc ota::draw_trunks {} {
         set ys [dict get $reach $net]
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
-        ota::rect m4 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+        ota_layout::rect m4 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
         foreach s $straps {
             lassign $s n y
             if {$n ne $net} continue
-            ota::rect via3 [expr {$x - $w / 2.0 + 0.06}] [expr {$y - 0.1}] [expr {$x + $w / 2.0 - 0.06}] [expr {$y + 0.1}]
+            ota_layout::rect via3 [expr {$x - $w / 2.0 + 0.06}] [expr {$y - 0.1}] [expr {$x + $w / 2.0 - 0.06}] [expr {$y + 0.1}]
         }
     }
 }
 
-proc ota::label_ports {} {
+proc ota_layout::label_ports {} {
     variable ports
     variable trunks
     variable reach
@@ -1036,14 +1036,14 @@ proc ota::label_ports {} {
         if {$i < 0} { error "port $net has no trunk" }
         set x [lindex $trunks [expr {$i + 1}]]
         set y [tcl::mathfunc::max {*}[dict get $reach $net]]
-        box values [ota::snap [expr {$x - 0.1}]]um [ota::snap [expr {$y - 0.1}]]um \
-            [ota::snap [expr {$x + 0.1}]]um [ota::snap [expr {$y + 0.1}]]um
+        box values [ota_layout::snap [expr {$x - 0.1}]]um [ota_layout::snap [expr {$y - 0.1}]]um \
+            [ota_layout::snap [expr {$x + 0.1}]]um [ota_layout::snap [expr {$y + 0.1}]]um
         label $net c metal4
         port make
     }
 }
 
-proc ota::draw {gds} {
+proc ota_layout::draw {gds} {
     variable rows
     variable row_gap
     variable well_gap
@@ -1066,16 +1066,16 @@ proc ota::draw {gds} {
             set y [expr {$y + $row_gap + ($kind eq "pmos" ? 0.0 : 0.0)}]
         }
         if {$kind eq "rppd"} {
-            set y [ota::res_row $name $y]
+            set y [ota_layout::res_row $name $y]
         } else {
-            set y [ota::mos_row $name $y]
+            set y [ota_layout::mos_row $name $y]
         }
         set last $kind
     }
     set height $y
-    ota::cap_columns [expr {($height - [ota::cap_height]) / 2.0}]
-    ota::draw_trunks
-    ota::label_ports
+    ota_layout::cap_columns [expr {($height - [ota_layout::cap_height]) / 2.0}]
+    ota_layout::draw_trunks
+    ota_layout::label_ports
 
     select top cell
     gds write $gds
@@ -1087,7 +1087,7 @@ if {[namespace exists ::magic] && [llength [info commands ::magic::gencell]]} {
         exit 1
     }
     set out $::env(OTA_GDS)
-    if {[catch {ota::draw $out} message]} {
+    if {[catch {ota_layout::draw $out} message]} {
         puts stderr "britia_ota.tcl: $message"
         puts stderr $::errorInfo
         exit 1

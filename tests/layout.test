@@ -18,13 +18,13 @@ proc mean {values} {
 # x (and y) of every unit of a device, over all rows and cap columns
 proc positions {name} {
     set found {}
-    foreach {row kind fingers top order} $ota::rows {
-        set units [expr {$kind eq "rppd" ? [ota::res_units $row] : [ota::row_units $row]}]
+    foreach {row kind fingers top order} $ota_layout::rows {
+        set units [expr {$kind eq "rppd" ? [ota_layout::res_units $row] : [ota_layout::row_units $row]}]
         foreach u $units {
             if {[lindex $u 0] eq $name} { lappend found [list [lindex $u 1] $row] }
         }
     }
-    foreach c [ota::cap_units 0.0] {
+    foreach c [ota_layout::cap_units 0.0] {
         if {[lindex $c 0] eq $name} { lappend found [list [lindex $c 1] [lindex $c 2]] }
     }
     if {![llength $found]} { error "$name is not placed" }
@@ -75,18 +75,18 @@ for index in layout.layer_indexes():
 # ============================================================================
 
 test layout-1 {ABBA order: equal centroids, a known answer} -body {
-    set order [ota::abba A B 4]
-    list $order [ota::centroid $order A] [ota::centroid $order B]
+    set order [ota_layout::abba A B 4]
+    list $order [ota_layout::centroid $order A] [ota_layout::centroid $order B]
 } -result {{A B B A A B B A} 3.5 3.5}
 
 test layout-2 {a middle unit keeps both centroids} -body {
-    set order [ota::abba A B 4 C]
-    list [ota::centroid $order A] [ota::centroid $order B] [ota::centroid $order C]
+    set order [ota_layout::abba A B 4 C]
+    list [ota_layout::centroid $order A] [ota_layout::centroid $order B] [ota_layout::centroid $order C]
 } -result {4.0 4.0 4.0}
 
 test layout-3 {centroid matched groups: equal x in the drawn rows} -body {
     set bad {}
-    foreach pair [dict get $ota::matched centroid] {
+    foreach pair [dict get $ota_layout::matched centroid] {
         lassign $pair a b
         lassign [centre $a] xa rows_a
         lassign [centre $b] xb rows_b
@@ -99,7 +99,7 @@ test layout-3 {centroid matched groups: equal x in the drawn rows} -body {
 
 test layout-4 {mirrored groups: x mirrored about the axis, on one level} -body {
     set bad {}
-    foreach pair [dict get $ota::matched mirror] {
+    foreach pair [dict get $ota_layout::matched mirror] {
         lassign $pair a b
         lassign [centre $a] xa ya
         lassign [centre $b] xb yb
@@ -111,41 +111,41 @@ test layout-4 {mirrored groups: x mirrored about the axis, on one level} -body {
 } -result {}
 
 test layout-5 {a centroid check sees a group drawn off centre} -setup {
-    set saved $ota::rows
-    set ota::rows [string map {{abba XM1P XM1N 6} {repeat XM1P 6} {- XMK -} {{repeat XM1N 6} - XMK -}} $ota::rows]
+    set saved $ota_layout::rows
+    set ota_layout::rows [string map {{abba XM1P XM1N 6} {repeat XM1P 6} {- XMK -} {{repeat XM1N 6} - XMK -}} $ota_layout::rows]
 } -body {
     lassign [centre XM1P] xa
     lassign [centre XM1N] xb
     expr {abs($xa - $xb) > 10.0}
 } -cleanup {
-    set ota::rows $saved
+    set ota_layout::rows $saved
 } -result 1
 
 test layout-6 {units step by their span and the gap: two 2-finger l=0.5 units 2.51 um apart} -body {
-    set units [ota::row_units cascode]
+    set units [ota_layout::row_units cascode]
     format %.3f [expr {[lindex $units 2 1] - [lindex $units 1 1]}]
 } -result 2.510
 
 test layout-7 {every device is placed as often as its fingers need} -body {
     set placed {}
-    foreach {row kind fingers top order} $ota::rows {
-        dict for {name n} [ota::check_counts [ota::expand $order] $fingers] {
+    foreach {row kind fingers top order} $ota_layout::rows {
+        dict for {name n} [ota_layout::check_counts [ota_layout::expand $order] $fingers] {
             lappend placed $name
         }
     }
-    foreach {name side units top bottom} $ota::cmim { lappend placed $name }
+    foreach {name side units top bottom} $ota_layout::cmim { lappend placed $name }
     set missing {}
-    foreach {name kind w l nf d g s} $ota::mos {
+    foreach {name kind w l nf d g s} $ota_layout::mos {
         if {$name ni $placed} { lappend missing $name }
     }
-    foreach {name l a b} $ota::rppd {
+    foreach {name l a b} $ota_layout::rppd {
         if {$name ni $placed} { lappend missing $name }
     }
     set missing
 } -result {}
 
 test layout-8 {resistor chains: neighbours on one net meet on one side} -body {
-    ota::orient {XRCP_1 XRCP_2 XRCP_3}
+    ota_layout::orient {XRCP_1 XRCP_2 XRCP_3}
 } -result {{rcp_1 s1p} {rcp_1 rcp_2} {rcp_3 rcp_2}}
 
 # ============================================================================
@@ -153,61 +153,61 @@ test layout-8 {resistor chains: neighbours on one net meet on one side} -body {
 # ============================================================================
 
 test layout-9 {abba refuses an odd count} -body {
-    ota::abba XM1P XM1N 3
+    ota_layout::abba XM1P XM1N 3
 } -returnCodes error -result {abba needs an even count of units, not "3"}
 
 test layout-10 {abba refuses one device twice} -body {
-    ota::abba XM1P XM1P 2
+    ota_layout::abba XM1P XM1P 2
 } -returnCodes error -match glob -result {abba needs two devices*}
 
 test layout-11 {an unknown device is an error} -body {
-    ota::device nokit_device
+    ota_layout::device nokit_device
 } -returnCodes error -result {unknown device "nokit_device"}
 
 test layout-12 {an unknown placement word is an error} -body {
-    ota::expand {- {spiral XM1P XM1N 6} -}
+    ota_layout::expand {- {spiral XM1P XM1N 6} -}
 } -returnCodes error -match glob -result {unknown placement*}
 
 test layout-13 {a device placed too few times is an error} -body {
-    ota::check_counts {- XM1P XM1N -} 2
+    ota_layout::check_counts {- XM1P XM1N -} 2
 } -returnCodes error -result {XM1P is placed 1 times, needs 6}
 
 test layout-14 {fingers that do not split into units are an error} -body {
-    ota::check_counts {XMF2NP XMF2NN} 4
+    ota_layout::check_counts {XMF2NP XMF2NN} 4
 } -returnCodes error -match glob -result {XMF2NP: 10 fingers do not split*}
 
 test layout-15 {an empty rectangle is an error} -body {
-    ota::rect m3 1.0 1.0 0.5 2.0
+    ota_layout::rect m3 1.0 1.0 0.5 2.0
 } -returnCodes error -match glob -result {empty rectangle*}
 
 test layout-16 {a layer the script does not draw is an error} -body {
-    ota::rect poly 0 0 1 1
+    ota_layout::rect poly 0 0 1 1
 } -returnCodes error -result {layer "poly" is not drawn here}
 
 test layout-17 {an unknown row is an error} -body {
-    ota::row nokit_row
+    ota_layout::row nokit_row
 } -returnCodes error -result {unknown row "nokit_row"}
 
 test layout-18 {a resistor row is no transistor row} -body {
-    ota::row_units res
+    ota_layout::row_units res
 } -returnCodes error -result {row res holds no transistors}
 
 test layout-19 {a transistor in a row of the other kind is an error} -setup {
-    set saved $ota::rows
-    set ota::rows [string map {{- XMBP2 XMBP3 -} {- XMBP2 XMBP3 XMB1 -}} $ota::rows]
+    set saved $ota_layout::rows
+    set ota_layout::rows [string map {{- XMBP2 XMBP3 -} {- XMBP2 XMBP3 XMB1 -}} $ota_layout::rows]
 } -body {
-    ota::row_units pbias
+    ota_layout::row_units pbias
 } -cleanup {
-    set ota::rows $saved
+    set ota_layout::rows $saved
 } -returnCodes error -result {XMB1 is nmos, in a pmos row}
 
 test layout-20 {a capacitor unit missing from its column is an error} -setup {
-    set saved $ota::caps
-    set ota::caps {left {XCAPP XCANP XCA1P XCA2P XCA2P} right {XCAPN XCANN XCA1N XCA1N XCA2N XCA2N}}
+    set saved $ota_layout::caps
+    set ota_layout::caps {left {XCAPP XCANP XCA1P XCA2P XCA2P} right {XCAPN XCANN XCA1N XCA1N XCA2N XCA2N}}
 } -body {
-    ota::cap_units 0.0
+    ota_layout::cap_units 0.0
 } -cleanup {
-    set ota::caps $saved
+    set ota_layout::caps $saved
 } -returnCodes error -result {XCA1P is placed 1 times, needs 2}
 
 # ============================================================================
@@ -216,8 +216,8 @@ test layout-20 {a capacitor unit missing from its column is an error} -setup {
 
 test layout-21 {the GDS holds the top cell with every port label on metal} -body {
     lassign [gds_labels [file join $root build britia_ota.gds]] top labels
-    list $top [expr {$labels eq [lsort $ota::ports]}] $labels
-} -result [list britia_ota 1 [lsort $ota::ports]]
+    list $top [expr {$labels eq [lsort $ota_layout::ports]}] $labels
+} -result [list britia_ota 1 [lsort $ota_layout::ports]]
 
 test layout-22 {a garbled GDS is an error, not an empty label list} -body {
     gds_labels [file join $root tests cases layout-garbled.gds.txt]
