@@ -10,6 +10,20 @@
 
 namespace eval ota_layout {}
 
+# A series chain of equal segments NAME_1 .. NAME_n from one net to another,
+# its inner nodes named as in the schematic (rcp_1 ..).
+proc ota_layout::chain {name count length from to node} {
+    variable rppd
+    if {![string is integer -strict $count] || $count < 1} {
+        error "a chain needs a count of segments, not \"$count\""
+    }
+    for {set i 1} {$i <= $count} {incr i} {
+        set a [expr {$i == 1 ? $from : "${node}_[expr {$i - 1}]"}]
+        set b [expr {$i == $count ? $to : "${node}_$i"}]
+        lappend rppd ${name}_$i $length $a $b
+    }
+}
+
 # ============================================================================
 #  Devices (spice/britia_ota.spice)
 # ============================================================================
@@ -18,49 +32,39 @@ namespace eval ota_layout {}
 set ota_layout::mos {
     XMB1   nmos   4    0.5   1    ib1    ib1    vss
     XMB2   nmos   4    0.5   1    ib2    ib2    vss
-    XMBF   nmos   2    0.5   1    ibff   ibff   vss
+    XMBF   nmos   2    0.3   1    ibff   ibff   vss
     XMT    nmos   60   0.5   15   tail   ib1    vss
-    XM1P   nmos   120  1     12   c1p    inp    tail
-    XM1N   nmos   120  1     12   c1n    inn    tail
-    XMC1P  nmos   120  0.5   12   s1p    vcasc  c1p
-    XMC1N  nmos   120  0.5   12   s1n    vcasc  c1n
+    XM1P   nmos   120  0.5   12   c1p    inp    tail
+    XM1N   nmos   120  0.5   12   c1n    inn    tail
+    XMC1P  nmos   240  0.5   24   s1p    vcasc  c1p
+    XMC1N  nmos   240  0.5   24   s1n    vcasc  c1n
     XMBP1  nmos   2    0.5   1    pb     ib1    vss
-    XMK    nmos   8    1     1    kk     kk     tail
+    XMK    nmos   1.5  0.5   1    kk     kk     tail
+    XMSP   nmos   28   0.5   7    g2p    ib1    xsp
+    XMSN   nmos   28   0.5   7    g2n    ib1    xsn
     XMF1P  nmos   80   0.5   20   outp   gf1p   vss
     XMF1N  nmos   80   0.5   20   outn   gf1n   vss
-    XMF2NP nmos   20   0.5   10   f2p    gnp    vss
-    XMF2NN nmos   20   0.5   10   f2n    gnn    vss
-    XMBP2  pmos   4    0.5   1    pb     pb     vdd
+    XMF2NP nmos   20   0.3   10   f2p    gnp    vss
+    XMF2NN nmos   20   0.3   10   f2n    gnn    vss
+    XMBP2  pmos   8    0.5   2    pb     pb     vdd
     XMBP3  pmos   4    0.5   1    vcasc  pb     vdd
     XML1P  pmos   100  0.5   10   s1p    s1cm   vdd
     XML1N  pmos   100  0.5   10   s1n    s1cm   vdd
-    XM2P   pmos   200  0.5   20   outp   s1n    vdd
-    XM2N   pmos   200  0.5   20   outn   s1p    vdd
+    XM2P   pmos   200  0.5   20   outp   g2p    vdd
+    XM2N   pmos   200  0.5   20   outn   g2n    vdd
     XMCP   pmos   60   0.5   6    outp   cmc    vdd
     XMCN   pmos   60   0.5   6    outn   cmc    vdd
-    XMF2PP pmos   40   0.5   4    f2p    gpp    vdd
-    XMF2PN pmos   40   0.5   4    f2n    gpn    vdd
+    XMF2PP pmos   40   0.3   4    f2p    gpp    vdd
+    XMF2PN pmos   40   0.3   4    f2n    gpn    vdd
 }
 
 # ---- rppd segments, w 0.5 and no bends: length, the two ends
 set ota_layout::rppd {
-    XRK      42.3  vcasc   kk
-    XRCP_1   48    s1p     rcp_1
-    XRCP_2   48    rcp_1   rcp_2
-    XRCP_3   48    rcp_2   rcp_3
-    XRCP_4   48    rcp_3   rcp_4
-    XRCP_5   48    rcp_4   rcp_5
-    XRCP_6   48    rcp_5   rcp_6
-    XRCP_7   48    rcp_6   rcp_7
-    XRCP_8   48    rcp_7   s1cm
-    XRCN_1   48    s1n     rcn_1
-    XRCN_2   48    rcn_1   rcn_2
-    XRCN_3   48    rcn_2   rcn_3
-    XRCN_4   48    rcn_3   rcn_4
-    XRCN_5   48    rcn_4   rcn_5
-    XRCN_6   48    rcn_5   rcn_6
-    XRCN_7   48    rcn_6   rcn_7
-    XRCN_8   48    rcn_7   s1cm
+    XRK      48    vcasc   kk
+    XRBP     48    s1n     g2p
+    XRBN     48    s1p     g2n
+    XRSP     48    xsp     vss
+    XRSN     48    xsn     vss
     XRF1P_1  48    ib2     rf1p_1
     XRF1P_2  48    rf1p_1  gf1p
     XRF1N_1  48    ib2     rf1n_1
@@ -69,11 +73,11 @@ set ota_layout::rppd {
     XRNP_2   48    rnp_1   gnp
     XRNN_1   48    ibff    rnn_1
     XRNN_2   48    rnn_1   gnn
-    XRPP_1   48    f2p     rpp_1
-    XRPP_2   48    rpp_1   gpp
-    XRPN_1   48    f2n     rpn_1
-    XRPN_2   48    rpn_1   gpn
 }
+ota_layout::chain XRCP 8 48 g2n s1cm rcp
+ota_layout::chain XRCN 8 48 g2p s1cm rcn
+ota_layout::chain XRPP 24 48 f2p gpp rpp
+ota_layout::chain XRPN 24 48 f2n gpn rpn
 
 # ---- cap_cmim: side of a square unit (um), units, top plate, bottom plate
 set ota_layout::cmim {
@@ -85,6 +89,10 @@ set ota_layout::cmim {
     XCAPN  25.8  1  inn  gpn
     XCA2P  25.8  2  f2p  outp
     XCA2N  25.8  2  f2n  outn
+    XCZP   7     1  g2n  s1cm
+    XCZN   7     1  g2p  s1cm
+    XCBP   28.5  4  s1n  g2p
+    XCBN   28.5  4  s1p  g2n
 }
 
 # ============================================================================
@@ -92,50 +100,54 @@ set ota_layout::cmim {
 # ============================================================================
 
 # ---- rows, bottom to top: kind, fingers a unit, devices gated from above, order
-#   "-" is a dummy; {abba A B n ?middle?} is n units of each in ABBA order
+#   "-" is a dummy; {abba A B n ?middle?} is n units of each in ABBA order;
+#   {sequence NAME n} is NAME_1 .. NAME_n, {reverse NAME n} the same backwards
 set ota_layout::rows {
     tail     nmos  1  {XMT XMB1 XMBP1}
-             {- {repeat XMT 7} XMB1 {repeat XMT 8} XMBP1 -}
-    pair     nmos  2  {XM1P XMK}
-             {- {abba XM1P XM1N 6} - XMK -}
-    cascode  nmos  2  {XMC1P XMC1N}
+             {- {repeat XMT 7} XMB1 {repeat XMT 8} XMK XMBP1 -}
+    pair     nmos  2  {XM1P}
+             {- {abba XM1P XM1N 6} -}
+    cascode  nmos  4  {XMC1P XMC1N}
              {- {abba XMC1P XMC1N 6} -}
     ff1      nmos  2  {XMF1P XMB2}
              {- {abba XMF1P XMF1N 10 XMB2} -}
     ff2n     nmos  1  {XMF2NP XMBF}
              {- {abba XMF2NP XMF2NN 10 XMBF} -}
+    shift    nmos  7  {XMSP XMSN}
+             {- XMSP - XMSN -}
     pbias    pmos  1  {XMF2PP XMCP XMCN XMBP2 XMBP3}
-             {- {abba XMF2PP XMF2PN 4} - {abba XMCP XMCN 6} - XMBP2 XMBP3 -}
+             {- {abba XMF2PP XMF2PN 4} - {abba XMCP XMCN 6} - XMBP2 XMBP3 XMBP2 -}
     load     pmos  1  {XML1P XML1N}
              {- {abba XML1P XML1N 10} -}
     gm2      pmos  2  {XM2P}
              {- {abba XM2P XM2N 10} -}
-    res      rppd  1  {}
-             {XRPP_2 XRPP_1 XRF1P_2 XRF1P_1 XRNP_2 XRNP_1
+    bias_res rppd  1  {}
+             {XRSP XRBN XRF1P_2 XRF1P_1 XRNP_2 XRNP_1
               XRCP_1 XRCP_2 XRCP_3 XRCP_4 XRCP_5 XRCP_6 XRCP_7 XRCP_8
               XRK
               XRCN_8 XRCN_7 XRCN_6 XRCN_5 XRCN_4 XRCN_3 XRCN_2 XRCN_1
-              XRNN_1 XRNN_2 XRF1N_1 XRF1N_2 XRPN_1 XRPN_2}
+              XRNN_1 XRNN_2 XRF1N_1 XRF1N_2 XRBP XRSN}
+    ff2_res  rppd  1  {}
+             {{reverse XRPP 24} {sequence XRPN 24}}
 }
 
-# ---- cap columns, bottom to top, P side left of the axis and N side right
+# ---- cap columns, bottom to top; a net's caps sit over its own trunk
 set ota_layout::caps {
-    left   {XCA1P XCA1P XCA2P XCA2P XCANP XCAPP}
-    right  {XCA1N XCA1N XCA2N XCA2N XCANN XCAPN}
+    left   {XCA1P XCA1P XCANP XCAPP XCA2P XCA2P XCZP XCBN XCBN XCBN XCBN}
+    right  {XCA1N XCA1N XCANN XCAPN XCA2N XCA2N XCZN XCBP XCBP XCBP XCBP}
 }
 
-# ---- matched groups: pairs placed about one centroid, or mirrored about the axis
+# ---- matched groups: pairs placed about one centroid, or mirrored about the
+#   axis; NAME_* pairs the segments of two chains by their numbers
 set ota_layout::matched {
     centroid {
         {XM1P XM1N} {XMC1P XMC1N} {XML1P XML1N} {XM2P XM2N} {XMCP XMCN}
         {XMF1P XMF1N} {XMF2NP XMF2NN} {XMF2PP XMF2PN}
     }
     mirror {
-        {XCA1P XCA1N} {XCA2P XCA2N} {XCANP XCANN} {XCAPP XCAPN}
-        {XRCP_1 XRCN_1} {XRCP_2 XRCN_2} {XRCP_3 XRCN_3} {XRCP_4 XRCN_4}
-        {XRCP_5 XRCN_5} {XRCP_6 XRCN_6} {XRCP_7 XRCN_7} {XRCP_8 XRCN_8}
-        {XRF1P_1 XRF1N_1} {XRF1P_2 XRF1N_2} {XRNP_1 XRNN_1} {XRNP_2 XRNN_2}
-        {XRPP_1 XRPN_1} {XRPP_2 XRPN_2}
+        {XCA1P XCA1N} {XCA2P XCA2N} {XCANP XCANN} {XCAPP XCAPN} {XCZP XCZN}
+        {XCBN XCBP} {XMSP XMSN} {XRBN XRBP} {XRSP XRSN}
+        {XRCP_* XRCN_*} {XRF1P_* XRF1N_*} {XRNP_* XRNN_*} {XRPP_* XRPN_*}
     }
 }
 
@@ -144,23 +156,27 @@ set ota_layout::matched {
 # ============================================================================
 
 # ---- vertical Metal4 trunks: net, x (um), width
-#   P-side nets left of the axis, N-side nets mirrored to the right
+#   P-side nets left of the axis, N-side nets mirrored to the right; the
+#   level-shift nets follow their caps (XCBN, s1p to g2n, on the left)
 set ota_layout::trunks {
     tail    0.0   0.5
     ib1    -1.2   0.5   ib2     1.2  0.5
     ibff   -2.4   0.5   pb      2.4  0.5
     vcasc  -3.6   0.5   kk      3.6  0.5
-    s1cm   -4.8   0.5   cmc     4.8  0.5
+    cmc    -4.8   0.5
     vss    -6.2   1.2   vss     6.2  1.2
     vdd    -7.8   1.2   vdd     7.8  1.2
-    inp    -9.2   0.5   inn     9.2  0.5
+    xsp    -9.2   0.5   xsn     9.2  0.5
     c1p   -10.4   0.5   c1n    10.4  0.5
-    s1p   -11.6   0.5   s1n    11.6  0.5
-    outp  -12.8   0.5   outn   12.8  0.5
-    gf1p  -14.0   0.5   gf1n   14.0  0.5
-    f2p   -15.2   0.5   f2n    15.2  0.5
-    gnp   -16.4   0.5   gnn    16.4  0.5
-    gpp   -17.6   0.5   gpn    17.6  0.5
+    inp   -11.6   0.5   inn    11.6  0.5
+    s1p   -12.8   0.5   s1n    12.8  0.5
+    s1cm  -14.0   0.5   s1cm   14.0  0.5
+    g2n   -15.2   0.5   g2p    15.2  0.5
+    outp  -16.4   0.5   outn   16.4  0.5
+    gf1p  -17.6   0.5   gf1n   17.6  0.5
+    f2p   -18.8   0.5   f2n    18.8  0.5
+    gnp   -20.0   0.5   gnn    20.0  0.5
+    gpp   -21.2   0.5   gpn    21.2  0.5
 }
 
 # ---- ports in the subcircuit's order
@@ -178,7 +194,7 @@ namespace eval ota_layout {
     variable well_gap   1.2     ;# nwell edge to the next NMOS ring
     variable res_pitch  1.2
     variable cap_gap    4.0     ;# Metal5 plate to plate, holds the top-plate landing
-    variable cap_column 15.0    ;# column centre to the axis
+    variable cap_axis   4.0     ;# between the two columns' plates
 }
 
 # ============================================================================
@@ -216,6 +232,12 @@ proc ota_layout::abba {a b n {middle {}}} {
     return [concat [lrange $order 0 [expr {$half - 1}]] $middle [lrange $order $half end]]
 }
 
+proc ota_layout::lseq {n} {
+    set out {}
+    for {set i 1} {$i <= $n} {incr i} { lappend out $i }
+    return $out
+}
+
 proc ota_layout::expand {order} {
     set units {}
     foreach item $order {
@@ -229,6 +251,14 @@ proc ota_layout::expand {order} {
                     error "repeat needs a count, not \"$n\""
                 }
                 lappend units {*}[lrepeat $n $name]
+            }
+            sequence - reverse {
+                lassign $item word name n
+                if {![string is integer -strict $n] || $n < 1} {
+                    error "$word needs a count, not \"$n\""
+                }
+                set names [lmap i [ota_layout::lseq $n] {string cat ${name}_ $i}]
+                lappend units {*}[expr {$word eq "reverse" ? [lreverse $names] : $names}]
             }
             default {
                 if {[llength $item] != 1} {
@@ -583,16 +613,18 @@ proc ota_layout::mos_row {name y0} {
         # gate bar over the contacts, on Metal2 clear of the strips
         set gy1 [expr {$yc + $sign * ($w / 2.0 + 0.20)}]
         set gy2 [expr {$yc + $sign * ($w / 2.0 + 0.49)}]
-        set xa [expr {min($xc - $nf * $pitch / 2.0 + 0.3, $xc - 0.3)}]
-        set xb [expr {max($xc + $nf * $pitch / 2.0 - 0.3, $xc + 0.3)}]
+        set pad [ota_layout::gate_pad $l]
+        set xa [expr {min($xc - $nf * $pitch / 2.0 + $pitch / 2.0 - $pad, $xc - 0.3)}]
+        set xb [expr {max($xc + $nf * $pitch / 2.0 - $pitch / 2.0 + $pad, $xc + 0.3)}]
+        set shift [expr {min(0.05, $pitch / 2.0 - $pad - 0.21)}]
         set k 0
         set ties {}
         foreach {sx net} $strips {
             if {$net eq $g} {
                 if {$k == 0} {
-                    lappend ties [expr {$sx - 0.15}] [expr {$sx + 0.05}]
+                    lappend ties [expr {$sx + $shift - 0.2}] [expr {$sx + $shift}]
                 } elseif {$k == $nf} {
-                    lappend ties [expr {$sx - 0.05}] [expr {$sx + 0.15}]
+                    lappend ties [expr {$sx - $shift}] [expr {$sx - $shift + 0.2}]
                 } else {
                     error "$u: an inner strip cannot be tied to its gate"
                 }
@@ -652,10 +684,18 @@ proc ota_layout::mos_row {name y0} {
     return $ytop
 }
 
+# Half the width of the generator's Metal2 pad on a gate contact: the poly
+# contact less its surround, and less 0.08 under a via where l >= 0.42; at
+# least the via.
+proc ota_layout::gate_pad {l} {
+    set contact [expr {$l >= 0.42 ? $l - 0.22 : $l - 0.14}]
+    return [expr {max($contact, 0.2) / 2.0}]
+}
+
 # A strap at y keeps within the Metal2 strips of every unit it serves.
 proc ota_layout::straps_fit {placed widths reach} {
     foreach {net y} $placed {
-        set half [expr {[dict get $reach $net] / 2.0 - 0.13}]
+        set half [expr {[dict get $reach $net] / 2.0 - 0.24}]
         if {abs($y) + [dict get $widths $net] / 2.0 > $half} { return 0 }
     }
     return 1
@@ -898,14 +938,18 @@ proc ota_layout::cap_units {y0} {
     variable caps
     variable cmim
     variable cap_gap
-    variable cap_column
+    variable cap_axis
+    set widest 0.0
+    foreach {name side units top bottom} $cmim {
+        set widest [expr {max($widest, $side + 1.2)}]
+    }
     set count [dict create]
     set placed {}
     foreach {side order} $caps {
         if {$side ni {left right}} {
             error "a cap column is left or right, not \"$side\""
         }
-        set xc [expr {($side eq "left" ? -1 : 1) * $cap_column}]
+        set xc [expr {($side eq "left" ? -1 : 1) * ($cap_axis + $widest) / 2.0}]
         set y $y0
         foreach u $order {
             set dev [lsearch -exact -inline -index 0 [ota_layout::pairs $cmim 5] $u]
@@ -948,13 +992,13 @@ proc ota_layout::cap_columns {y0} {
         ota_layout::place $cell [ota_layout::instance $u] $xc $yc
 
         # bottom plate
-        set x [ota_layout::trunk_x $bottom $xc $plate]
+        set x [ota_layout::trunk_x $bottom $xc [expr {$plate / 2.0 - 0.5}]]
         set w [ota_layout::trunk_w $bottom $x]
         ota_layout::rect via4 [expr {$x - $w / 2.0 + 0.06}] [expr {$yc - 1.0}] [expr {$x + $w / 2.0 - 0.06}] [expr {$yc + 1.0}]
         ota_layout::touch $bottom $yc
 
-        # top plate
-        set x [ota_layout::trunk_x $top $xc $plate]
+        # top plate, the TopMetal1 tab within the generator's TopMetal1
+        set x [ota_layout::trunk_x $top $xc [expr {$side / 2.0 - 0.2}] 0.82]
         set yl [expr {$yc - $plate / 2.0 - $cap_gap / 2.0}]
         ota_layout::rect m6 [expr {$x - 0.82}] [expr {$yl - 0.82}] [expr {$x + 0.82}] [expr {$yc - $side / 2.0 + 1.0}]
         ota_layout::rect m5 [expr {$x - 0.6}] [expr {$yl - 0.6}] [expr {$x + 0.6}] [expr {$yl + 0.6}]
@@ -972,11 +1016,13 @@ proc ota_layout::pairs {list size} {
     return $out
 }
 
-# The trunk of a net that passes under a plate centred at xc.
-proc ota_layout::trunk_x {net xc plate} {
+# The trunk of a net within half of xc, itself (reach "") or a wire of the
+# given half width centred on it.
+proc ota_layout::trunk_x {net xc half {reach ""}} {
     variable trunks
     foreach {n x w} $trunks {
-        if {$n eq $net && abs($x - $xc) + $w / 2.0 < $plate / 2.0 - 0.5} {
+        set r [expr {$reach eq "" ? $w / 2.0 : $reach}]
+        if {$n eq $net && abs($x - $xc) + $r <= $half} {
             return $x
         }
     }

@@ -17,7 +17,7 @@ import klayout.lay as lay
 SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (36, 0), (126, 0), (128, 0)}
 OUTLINED = {(67, 0), (36, 0), (126, 0)}     # the MIM stack over the devices
 HOLLOW = 1
-WIDTH, HEIGHT = 560, 1400
+HEIGHT = 1400
 
 
 def main(source, target):
@@ -38,7 +38,9 @@ def main(source, target):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image(target, WIDTH, HEIGHT)
+    box = view.active_cellview().cell.dbbox()
+    width = max(200, int(HEIGHT * box.width() / box.height() * 1.1))
+    view.save_image(target, width, HEIGHT)
     print(f"plot.py: {target}, {os.path.getsize(target)} bytes")
 
 

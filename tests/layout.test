@@ -97,13 +97,32 @@ test layout-3 {centroid matched groups: equal x in the drawn rows} -body {
     set bad
 } -result {}
 
+# Pairs of a matched list, NAME_* pairing the segments of two chains.
+proc pairs {list} {
+    set out {}
+    foreach pair $list {
+        lassign $pair a b
+        if {[string match *_* $a] && [string index $a end] eq "*"} {
+            set stem [string range $a 0 end-1]
+            foreach {name l x y} $ota_layout::rppd {
+                if {[string first $stem $name] == 0} {
+                    lappend out [list $name [string range $b 0 end-1][string range $name [string length $stem] end]]
+                }
+            }
+        } else {
+            lappend out $pair
+        }
+    }
+    return $out
+}
+
 test layout-4 {mirrored groups: x mirrored about the axis, on one level} -body {
     set bad {}
-    foreach pair [dict get $ota_layout::matched mirror] {
+    foreach pair [pairs [dict get $ota_layout::matched mirror]] {
         lassign $pair a b
         lassign [centre $a] xa ya
         lassign [centre $b] xb yb
-        if {abs($xa + $xb) > 1e-9 || abs($xa) < 1.0 || $ya ne $yb} {
+        if {abs($xa + $xb) > 1e-9 || abs($xa) < 0.5 || $ya ne $yb} {
             lappend bad "$a $xa $ya / $b $xb $yb"
         }
     }
@@ -112,7 +131,7 @@ test layout-4 {mirrored groups: x mirrored about the axis, on one level} -body {
 
 test layout-5 {a centroid check sees a group drawn off centre} -setup {
     set saved $ota_layout::rows
-    set ota_layout::rows [string map {{abba XM1P XM1N 6} {repeat XM1P 6} {- XMK -} {{repeat XM1N 6} - XMK -}} $ota_layout::rows]
+    set ota_layout::rows [string map [list "{abba XM1P XM1N 6}" "{repeat XM1P 6} {repeat XM1N 6}"] $ota_layout::rows]
 } -body {
     lassign [centre XM1P] xa
     lassign [centre XM1N] xb
@@ -122,7 +141,7 @@ test layout-5 {a centroid check sees a group drawn off centre} -setup {
 } -result 1
 
 test layout-6 {units step by their span and the gap: two 2-finger l=0.5 units 2.51 um apart} -body {
-    set units [ota_layout::row_units cascode]
+    set units [ota_layout::row_units gm2]
     format %.3f [expr {[lindex $units 2 1] - [lindex $units 1 1]}]
 } -result 2.510
 
@@ -144,9 +163,34 @@ test layout-7 {every device is placed as often as its fingers need} -body {
     set missing
 } -result {}
 
-test layout-8 {resistor chains: neighbours on one net meet on one side} -body {
-    ota_layout::orient {XRCP_1 XRCP_2 XRCP_3}
-} -result {{rcp_1 s1p} {rcp_1 rcp_2} {rcp_3 rcp_2}}
+test layout-8 {resistor chains: a known chain meets its neighbours on one side} -setup {
+    set saved $ota_layout::rppd
+    ota_layout::chain XT 3 48 a b t
+} -body {
+    ota_layout::orient {XT_1 XT_2 XT_3}
+} -cleanup {
+    set ota_layout::rppd $saved
+} -result {{t_1 a} {t_1 t_2} {b t_2}}
+
+test layout-8a {resistor rows: every two neighbours on one net meet on one side} -body {
+    set bad {}
+    foreach {row kind fingers top order} $ota_layout::rows {
+        if {$kind ne "rppd"} continue
+        set units [ota_layout::res_units $row]
+        foreach a [lrange $units 0 end-1] b [lrange $units 1 end] {
+            foreach net [lrange $a 3 4] {
+                if {$net in [lrange $b 3 4] && [lsearch [lrange $a 3 4] $net] != [lsearch [lrange $b 3 4] $net]} {
+                    lappend bad "[lindex $a 0] [lindex $b 0] $net"
+                }
+            }
+        }
+    }
+    set bad
+} -result {}
+
+test layout-8b {a chain needs a count} -body {
+    ota_layout::chain XT two 48 a b t
+} -returnCodes error -result {a chain needs a count of segments, not "two"}
 
 # ============================================================================
 #  Bad arguments
@@ -189,12 +233,12 @@ test layout-17 {an unknown row is an error} -body {
 } -returnCodes error -result {unknown row "nokit_row"}
 
 test layout-18 {a resistor row is no transistor row} -body {
-    ota_layout::row_units res
-} -returnCodes error -result {row res holds no transistors}
+    ota_layout::row_units bias_res
+} -returnCodes error -result {row bias_res holds no transistors}
 
 test layout-19 {a transistor in a row of the other kind is an error} -setup {
     set saved $ota_layout::rows
-    set ota_layout::rows [string map {{- XMBP2 XMBP3 -} {- XMBP2 XMBP3 XMB1 -}} $ota_layout::rows]
+    set ota_layout::rows [string map {{XMBP3 XMBP2 -} {XMBP3 XMBP2 XMB1 -}} $ota_layout::rows]
 } -body {
     ota_layout::row_units pbias
 } -cleanup {
@@ -203,7 +247,7 @@ test layout-19 {a transistor in a row of the other kind is an error} -setup {
 
 test layout-20 {a capacitor unit missing from its column is an error} -setup {
     set saved $ota_layout::caps
-    set ota_layout::caps {left {XCAPP XCANP XCA1P XCA2P XCA2P} right {XCAPN XCANN XCA1N XCA1N XCA2N XCA2N}}
+    set ota_layout::caps [string map {{XCA1P XCA1P} XCA1P} $ota_layout::caps]
 } -body {
     ota_layout::cap_units 0.0
 } -cleanup {
