@@ -1103,13 +1103,14 @@ proc ota_layout::draw {gds} {
     load britia_ota -silent
     box values 0 0 0 0
 
+    # rows, bottom to top; an nwell edge keeps its distance from the next ring
     set y 0.0
     set last {}
     foreach {name kind fingers top order} $rows {
         if {$last ne "" && ($last eq "pmos") != ($kind eq "pmos")} {
             set y [expr {$y + 0.4 + $well_gap}]
         } elseif {$last ne ""} {
-            set y [expr {$y + $row_gap + ($kind eq "pmos" ? 0.0 : 0.0)}]
+            set y [expr {$y + $row_gap}]
         }
         if {$kind eq "rppd"} {
             set y [ota_layout::res_row $name $y]
@@ -1118,8 +1119,11 @@ proc ota_layout::draw {gds} {
         }
         set last $kind
     }
-    set height $y
-    ota_layout::cap_columns [expr {($height - [ota_layout::cap_height]) / 2.0}]
+
+    # MIM columns over the rows, centred on them
+    ota_layout::cap_columns [expr {($y - [ota_layout::cap_height]) / 2.0}]
+
+    # trunks and ports
     ota_layout::draw_trunks
     ota_layout::label_ports
 
