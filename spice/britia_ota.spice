@@ -127,10 +127,11 @@ XCZN   g2p   s1cm             cap_cmim      w=7u    l=7u
 XRBP   s1n   g2p   vss        rppd          w=0.5u  l=48u   b=0
 XRBN   s1p   g2n   vss        rppd          w=0.5u  l=48u   b=0
 *   25 kOhm DC path of the gm2 gate
-XCBP   s1n   g2p              cap_cmim      w=57u   l=57u
-XCBN   s1p   g2n              cap_cmim      w=57u   l=57u
+XCBP   s1n   g2p              cap_cmim      w=28.5u l=28.5u m=4
+XCBN   s1p   g2n              cap_cmim      w=28.5u l=28.5u m=4
 *   4.9 pF: about five times the gm2 gate, so little of the stage-1 swing is
-*   lost across it at 10 MHz; tau with RB 0.12 us
+*   lost across it at 10 MHz; tau with RB 0.12 us; four 28.5 um units, as
+*   the kit's Magic generator draws at most 30 um a side (likewise CAC1, CAC2)
 XMSP   g2p   ib1   xsp   vss  sg13_lv_nmos  w=28u   l=0.5u  ng=7
 XMSN   g2n   ib1   xsn   vss  sg13_lv_nmos  w=28u   l=0.5u  ng=7
 XRSP   xsp   vss   vss        rppd          w=0.5u  l=48u   b=0
@@ -152,8 +153,8 @@ XMF1P  outp  gf1p  vss   vss  sg13_lv_nmos  w=80u   l=0.5u  ng=20
 XMF1N  outn  gf1n  vss   vss  sg13_lv_nmos  w=80u   l=0.5u  ng=20
 *   FF1 = stage-2 load, 20 x ib2; inp drives the load of outp (inverting,
 *   like the two-stage path)
-XCA1P  inp   gf1p             cap_cmim      w=36.5u l=36.5u
-XCA1N  inn   gf1n             cap_cmim      w=36.5u l=36.5u
+XCA1P  inp   gf1p             cap_cmim      w=25.8u l=25.8u m=2
+XCA1N  inn   gf1n             cap_cmim      w=25.8u l=25.8u m=2
 *   CAC1 of FF1, 2 pF: about 6 x MF1's gate
 XRF1P_1 ib2    rf1p_1  vss rppd  w=0.5u l=48u b=0
 XRF1P_2 rf1p_1 gf1p    vss rppd  w=0.5u l=48u b=0
@@ -228,31 +229,10 @@ XRPN_23 rpn_22  rpn_23  vss rppd  w=0.5u l=48u b=0
 XRPN_24 rpn_23  gpn     vss rppd  w=0.5u l=48u b=0
 *   600 kOhm DC path of each inverter output to its PMOS gate: the self-bias
 *   loop crosses over at 2 to 3 MHz, below the output pole; 50 kOhm put the
-*   crossover inside the band with about 40 deg (R-3). Its closed-loop
-*   settling, not the open RC of 0.7 us, sets the start-up.
-XCA2P  f2p   outp             cap_cmim      w=36.5u l=36.5u
-XCA2N  f2n   outn             cap_cmim      w=36.5u l=36.5u
+*   crossover inside the band with about 40 deg, and it rang at power-up
+*   (R-3, R-5). Its closed-loop settling, not the open RC, sets the start-up.
+XCA2P  f2p   outp             cap_cmim      w=25.8u l=25.8u m=2
+XCA2N  f2n   outn             cap_cmim      w=25.8u l=25.8u m=2
 *   CAC2, 2 pF: keeps FF2 off the output at DC (A0 = gm1 Ro1 gm2 Ro2)
 
-* ---- estimated wire loads ---------------------------------------------------
-Cw_s1p s1p vss 20f
-* estimated wire load, goes when the core is drawn
-Cw_s1n s1n vss 20f
-* estimated wire load, goes when the core is drawn
-Cw_gf1p gf1p vss 10f
-* estimated wire load, goes when the core is drawn
-Cw_gf1n gf1n vss 10f
-* estimated wire load, goes when the core is drawn
-Cw_gnp gnp vss 10f
-* estimated wire load, goes when the core is drawn
-Cw_gnn gnn vss 10f
-* estimated wire load, goes when the core is drawn
-Cw_gpp gpp vss 10f
-* estimated wire load, goes when the core is drawn
-Cw_gpn gpn vss 10f
-* estimated wire load, goes when the core is drawn
-Cw_f2p f2p vss 15f
-* estimated wire load, goes when the core is drawn
-Cw_f2n f2n vss 15f
-* estimated wire load, goes when the core is drawn
 .ends britia_ota
