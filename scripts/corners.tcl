@@ -186,14 +186,19 @@ proc corners::logfigures {path} {
 }
 
 # Runs whose printed line was shortened take their figures from their log
-# under DIR/BENCH/LABEL/run.log (spaces in LABEL as _); a log that is missing
-# or holds fewer figures than were printed turns the run into a failure.
+# under DIR/BENCH/LABEL (spaces in LABEL as _): run.log for a deck,
+# command.log for a command bench. A log that is missing or holds fewer
+# figures than were printed turns the run into a failure.
 proc corners::complete {parsed dir} {
     set runs {}
     foreach run [dict get $parsed runs] {
         if {[lindex $run 4] eq "truncated"} {
             lassign $run bench label figures
-            set log [file join $dir $bench [string map {" " _} $label] run.log]
+            set folder [file join $dir $bench [string map {" " _} $label]]
+            set log [file join $folder run.log]
+            if {![file readable $log] && [file readable [file join $folder command.log]]} {
+                set log [file join $folder command.log]
+            }
             if {![file readable $log]} {
                 set run [list $bench $label {} "figures cut short and no log at $log"]
             } else {

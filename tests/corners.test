@@ -75,6 +75,13 @@ test corners-12 {a shortened line with no log becomes a failure, not a short row
     list [lindex $run 1] [dict size [lindex $run 2]] [string match "figures cut short and no log*" [lindex $run 3]]
 } -result {slow_cold 0 1}
 
+test corners-25 {a command bench's shortened line takes its figures from command.log} -body {
+    set short [corners::parse "headroom typ: vin_cm=0.674, hr_m1p_mv=97.46 and 2 more"]
+    set done [corners::complete $short [file join $root tests cases simdir]]
+    set run [lindex [dict get $done runs] 0]
+    list [dict get [lindex $run 2] hr_m1p_mv] [dict get [lindex $run 2] ota_headroom_mv] [lindex $run 3]
+} -result {97.46 94.14 {}}
+
 # ---- corners of a configuration ------------------------------------------
 
 test corners-13 {a configuration's corners, an include's first} -body {

@@ -1,16 +1,15 @@
 # hd3 over the corners
 
-Made by `tclsh scripts/corners.tcl ota_ol loop cmloop hd3 noise span railstart channel trim bias dac comp` on 2026-12-20 06:13 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop hd3 noise span railstart channel trim bias dac comp --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 2`.
+Made by `tclsh scripts/corners.tcl -jobs 8 ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp channel trim` on 2026-12-20 06:52 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp channel trim --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 8`.
 Generated file; failures are recorded, not dropped.
 
-| run | vin_cm | vout_vpp | hd3_dbc | vds_margin_mv | failure |
-|---|---|---|---|---|---|
-| typ | 0.67283 | 0.59994 | -87.179 | 117.74 |  |
-| slow_cold | 0.63096 | 0.59994 | -88.951 | 120.67 |  |
-| slow_hot | 0.63252 | 0.59977 | -77.829 | 68.021 |  |
-| fast_cold | 0.71309 | 0.59992 | -92.56 | 172.02 |  |
+| run | vin_cm | vout_vpp | hd3_dbc | failure |
+|---|---|---|---|---|
+| typ | 0.67413 | 0.59987 | -84.656 |  |
+| slow_cold | 0.63162 | 0.5999 | -87.608 |  |
+| slow_hot | 0.63414 | 0.59979 | -79.272 |  |
+| fast_cold | 0.71411 | 0.59994 | -89.242 |  |
 
 The rows on this bench, as signoff printed them:
 
-    row hd3, met on the schematic: -77.8289 dBc (at most -50) at slow_hot; 4 values from -92.56 to -77.829
-    row out_headroom, met on the schematic: 68.0207 mV (at least 50) at slow_hot; 4 values from 68.021 to 172.02
+    row hd3, met on the schematic: -79.2723 dBc (at most -50) at slow_hot; 4 values from -89.242 to -79.272

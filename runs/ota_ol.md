@@ -1,16 +1,16 @@
 # ota_ol over the corners
 
-Made by `tclsh scripts/corners.tcl ota_ol loop cmloop hd3 noise span railstart channel trim bias dac comp` on 2026-12-20 06:13 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop hd3 noise span railstart channel trim bias dac comp --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 2`.
+Made by `tclsh scripts/corners.tcl -jobs 8 ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp channel trim` on 2026-12-20 06:52 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp channel trim --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 8`.
 Generated file; failures are recorded, not dropped.
 
 | run | vin_cm | gain_db | dc_gain_db | ugf | ugf_mhz | failure |
 |---|---|---|---|---|---|---|
-| typ | 0.67283 | 38.549 | 49.879 | 168660000.0 | 168.66 |  |
-| slow_cold | 0.63096 | 39.699 | 52.134 | 176670000.0 | 176.67 |  |
-| slow_hot | 0.63252 | 35.803 | 48.281 | 136210000.0 | 136.21 |  |
-| fast_cold | 0.71309 | 41.235 | 51.156 | 215580000.0 | 215.58 |  |
+| typ | 0.67413 | 37.399 | 47.458 | 158990000.0 | 158.99 |  |
+| slow_cold | 0.63162 | 38.811 | 50.521 | 164370000.0 | 164.37 |  |
+| slow_hot | 0.63414 | 35.342 | 45.948 | 128440000.0 | 128.44 |  |
+| fast_cold | 0.71411 | 39.655 | 49.062 | 203690000.0 | 203.69 |  |
 
 The rows on this bench, as signoff printed them:
 
-    row ol_gain, met on the schematic: 35.80345 dB (at least 30) at slow_hot; 4 values from 35.803 to 41.235
-    row ol_gain_stretch, missed on the schematic: 35.80345 dB (at least 36) at slow_hot; 4 values from 35.803 to 41.235, 1 outside
+    row ol_gain, met on the schematic: 35.34174 dB (at least 30) at slow_hot; 4 values from 35.342 to 39.655
+    row ol_gain_stretch, missed on the schematic: 35.34174 dB (at least 36) at slow_hot; 4 values from 35.342 to 39.655, 1 outside
