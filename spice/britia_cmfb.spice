@@ -14,17 +14,16 @@
 * turn fully on.
 *
 * The loop broken at cmc, and the output common mode's error against vcm at
-* the end of railstart's starts (nominal devices), are the schematic's figures
-* from `signoff sim signoff/britia.toml cmloop railstart --samples 0` of
-* 2026-12-20:
+* the end of railstart's starts (nominal devices), with the OTA's extracted
+* core, from `make corners` of 2026-12-20 (runs/cmloop.md, runs/railstart.md):
 *              phase margin  crossover  output CM error
 *              deg           MHz        mV
-*   typ        63.4          4.5        2.9
-*   slow_cold  60.9          4.6        0.5
-*   slow_hot   63.2          4.1        4.1
-*   fast_cold  64.1          5.0        1.9
-* Over the 13 crossings of signoff/crossed/britia_crossed.toml the margin is
-* 61.1 to 66.5 deg, the least at ss_cold_hv_bcs.
+*   typ        63.3          4.6        2.9
+*   slow_cold  61.1          4.7        0.5
+*   slow_hot   63.4          4.2        4.1
+*   fast_cold  63.7          5.1        1.9
+* Over the 13 crossings (`make crossed`, runs/crossed/cmloop.md) the margin is
+* 61.3 to 66.2 deg, the least at ss_cold_hv_bcs.
 .subckt britia_cmfb vdd vss outp outn vcm cmc ibc
 
 * ---- tails and degeneration ------------------------------------------------

@@ -26,39 +26,40 @@
 * node is highest, so the shift is set by a Vgs difference over rppd (the
 * ratio RB/RS holds it against the rppd corners), and the pair's Vds by the
 * replica MK at five times the pair's density plus 5 uA in one rppd segment.
-* At slow_hot the tail node is at 0.304 V, and the pair, cascode and loads
-* take 0.239, 0.257 and 0.340 V: 95, 121 and 156 mV above Vdsat (tail 123).
+* At slow_hot the tail node is at 0.305 V, and the pair, cascode and loads
+* take 0.239, 0.257 and 0.340 V: 94, 121 and 156 mV above Vdsat (tail 124).
 *
-* The figures below are the schematic's, from the project's benches of
-* 2026-12-20: `signoff sim signoff/britia.toml headroom s1loop ff2loop ota_ol
-* loop cmloop --samples 0` at the four corners, and the same benches of
-* signoff/crossed/britia_crossed.toml at its 13 crossings.
+* The figures below are the extracted core's (capacitance only), from the
+* project's benches of 2026-12-20: `make corners` at the four corners
+* (runs/), and `make crossed` at the 13 crossings (runs/crossed/).
 *
 * Stack nodes and branch currents at the channel's operating point (headroom
 * bench; tail in all, the others a side):
 *              vin_cm  tail   c1p    s1p    g2p   | MT   M2P  MCP  MF1P  MF2NP
 *              V       V      V      V      V     | uA   uA   uA   uA    uA
-*   typ        0.674   0.347  0.571  0.858  0.710 | 296  311  192  478   122
-*   slow_cold  0.632   0.234  0.430  0.719  0.595 | 256  262  214  452   106
-*   slow_hot   0.634   0.304  0.543  0.800  0.632 | 285  298  187  461   114
-*   fast_cold  0.714   0.387  0.594  0.921  0.795 | 308  325  198  499   130
+*   typ        0.674   0.348  0.571  0.859  0.711 | 294  309  191  475   121
+*   slow_cold  0.632   0.234  0.430  0.719  0.595 | 255  262  213  451   106
+*   slow_hot   0.634   0.305  0.543  0.800  0.633 | 282  295  185  456   113
+*   fast_cold  0.714   0.388  0.594  0.921  0.795 | 306  323  197  496   129
 * Stage 2 carries 450 uA a side or more at every corner (4 x 77 uA needed).
 *
 * Margins and loops (headroom, s1loop, ff2loop, ota_ol, loop, cmloop):
 *              Vds-Vdsat     at 600 mVpp  s1 CMFB    FF2 loop   10 MHz  loop  CM
 *              mV (device)   mV           deg/MHz    deg/MHz    dB      deg   deg
-*   typ         98 (M1P)     128          110/23     66/2.5     38.6    71.3  63.4
-*   slow_cold   98 (M1P)     129          111/29     68/2.2     40.1    72.3  60.9
-*   slow_hot    95 (M1P)      78          110/24     69/2.0     36.7    72.6  63.2
-*   fast_cold  103 (M1P)     182          109/21     63/3.2     40.7    69.2  64.1
+*   typ          97 (M1P)    129          104/25     67/2.3     37.4    73.4  63.3
+*   slow_cold    98 (M1P)    129          105/30     68/2.0     38.8    74.5  61.1
+*   slow_hot     94 (M1P)     79          104/25     69/1.8     35.3    75.0  63.4
+*   fast_cold   103 (M1P)    183          104/25     64/2.9     39.7    71.2  63.7
 * The smallest of each at the 13 crossings:
 *   Vds - Vdsat         60 mV     ML1N at ff_hot_lv_wcs
-*   at 600 mVpp         78 mV     fs_hot_lv_wcs
-*   s1 CMFB loop       102 deg    ss_hot_lv_bcs
-*   FF2 loop            62 deg    ss_cold_hv_bcs
-*   gain at 10 MHz      35.9 dB   sf_hot_lv_bcs
-*   loop                69.1 deg  fs_cold_hv_bcs
-*   CM loop             61.1 deg  ss_cold_hv_bcs
+*   at 600 mVpp         81 mV     fs_hot_lv_wcs
+*   s1 CMFB loop        98 deg    ss_hot_lv_bcs
+*   FF2 loop            63 deg    ss_cold_hv_bcs
+*   gain at 10 MHz      34.8 dB   sf_hot_lv_bcs
+*   loop                71.3 deg  fs_cold_hv_bcs
+*   CM loop             61.3 deg  ss_cold_hv_bcs
+* On the schematic the gain at 10 MHz was 36.7 dB at slow_hot; the drawn
+* core's wiring adds about 170 fF to each stage-1 output.
 .subckt britia_ota vdd vss inp inn outp outn cmc ib1 ib2 ibff
 
 * ---- bias diodes ------------------------------------------------------------
