@@ -107,3 +107,81 @@ run that covers it. A run names a bench of the sign-off configuration
      - resid_mv and done_us printed only if done was low after each reset
        and rose after each release; every SAR register has a reset
      - trim (rows resid_offset, trim_time)
+   * - R-1
+     - the stage-1 cascode in triode at slow_hot (-1.8 mV) and at fs,
+       1.14 V, 85 C (-66 mV, 35.6 dB at 10 MHz); the pair at 6 mV with
+       low-value rppd
+     - high
+     - a level shift (rppd RB with CB across it, a degenerated sink) between
+       each stage-1 output and its gm2 gate lifts the stage-1 outputs; pair
+       at l = 0.5 um, cascodes twice as wide, the cascode string at 5 uA with
+       its replica at five times the pair's density
+     - headroom (project row ota_headroom, >= 50 mV: 94 mV at slow_hot, 60 mV
+       at ff_hot_lv_wcs, the worst crossing); ota_ol (stretch row met on the
+       schematic, 36.7 dB at slow_hot, missed on the extracted core)
+   * - R-2
+     - the stage-1 local CMFB loop had no bench and 49.8 to 55.5 deg
+     - medium
+     - 74 fF of cap_cmim across each 200 kOhm sense resistor, a zero near
+       11 MHz
+     - s1loop, the loop broken at the loads' gates by Tian's method in the
+       closed channel (project row s1_cm_pm, >= 55 deg: 98 deg at the worst
+       crossing)
+   * - R-3
+     - the FF2 PMOS self-bias loop had about 40 deg with its crossover in
+       the band
+     - high
+     - its DC path raised from 50 to 600 kOhm, so the loop crosses at 2 to
+       3 MHz, below the output pole; the FF2 devices at l = 0.3 um
+     - ff2loop, both PMOS gates broken, common and differential mode
+       (project row ff2_pm, >= 55 deg: 63 deg at the worst crossing)
+   * - R-4
+     - the channel's spur check was blind on whole-MHz bins and above the
+       2 ns grid's Nyquist frequency
+     - medium
+     - every 0.5 MHz bin but the tone's is counted; a remainder taken on
+       the simulator's own time points after the tone is removed catches
+       what the grid folds; zt_dbohm is lost on either above -40 dBc
+     - channel (spur_dbc, rest_dbc); disturbances of 10 and 200 MHz added
+       to scratch copies of the deck lost zt_dbohm
+   * - R-5
+     - the outputs' common mode rang at about 10 MHz during the 1 us supply
+       ramp
+     - medium
+     - the cause was the local CMFB loop of R-2 (its zero alone took the
+       fall from 475 to 55 mV, with R-3's fix to 1.6 mV)
+     - railstart (project rows railstart_cm_ripple and railstart_diff_ripple
+       on the 1 ms ramp, railstart_fast_fall on a 1 us ramp)
+   * - R-6
+     - copies made with m= share one mismatch draw
+     - low
+     - none needed: every m= instance is a set of copies summed into one
+       node (bias outputs, DAC switches and replicas, MIM units); each has
+       its reason beside it
+     - read in the cells; no run
+   * - R-7
+     - cell headers quoted figures from decks outside the project
+     - low
+     - scratch-deck figures dropped or replaced by the project's runs; new
+       benches for the bias, the DAC and the comparator
+     - bias, dac, comp (project rows bias_ratio, dac_headroom, comp_delay)
+   * - R-8
+     - two documents folders, and no severity in the review table
+     - low
+     - one folder, doc/, and this table
+     - none needed
+   * - R-9
+     - the README miscounted the planted faults still to come
+     - low
+     - corrected
+     - none needed
+   * - R-10
+     - the DAC diode's drain replica in triode; bias cascodes MN1C and MP1C
+       in triode at some crossings
+     - low
+     - the bias mirrors resized (worst ratio error 1.08 %, from 4.7 % at
+       ff_hot_lv_wcs); MN1C and MP1C still leave saturation at hot corners
+       and the replica keeps a +0.07 to +0.27 % ratio error, both noted in
+       their cells
+     - bias (project row bias_ratio, <= 3 %), dac (dac_headroom, replica
+       margin printed)
