@@ -1,7 +1,8 @@
 # ----------------------------------------------------------------------------
 # Makefile: build, test and sweep the britia channel
 # ----------------------------------------------------------------------------
-#   make          the trim logic's d_cosim library (Verilator) and the OTA's GDS
+#   make          the trim logic's d_cosim library (Verilator), the OTA's GDS
+#                 and its extracted netlist
 #   make test     tcltest, then signoff run on every configuration in signoff/,
 #                 then the pending list (what .ci/run calls)
 #   make channel  the whole channel at typical, printing its figures
@@ -18,11 +19,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 COSIM := build/britia_sar_cosim.so
 RTL := rtl/britia_sar.sv rtl/britia_sar_cosim.v
 GDS := build/britia_ota.gds
+REDUCED := build/britia_ota_reduced.spice
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all test channel sweep corners crossed layout plot clean
-all: $(COSIM) $(GDS)
+all: $(COSIM) $(GDS) $(REDUCED)
 
 # ngspice's vlnggen script runs Verilator and names the library after the
 # first argument that ends in .v (the wrapper); built in a folder of its own.
@@ -39,7 +41,14 @@ $(GDS): layout/britia_ota.tcl layout/extblock.py
 	cd build/layout && OTA_GDS=britia_ota_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/britia_ota.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/britia_ota_magic.gds $@
 
-layout: $(GDS)
+# The benches simulate Magic's extraction reduced (parallel fingers as m
+# copies, shorted dummies out, couplings under 0.1 fF to vss); signoff holds
+# that netlist to the schematic and to Magic's capacitance.
+$(REDUCED): $(GDS) layout/reduce.tcl spice/britia_ota.spice
+	$(SIGNOFF) extract signoff/britia_ota.toml britia_ota > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
+	tclsh layout/reduce.tcl build/extracted/britia_ota.spice $@
+
+layout: $(GDS) $(REDUCED)
 
 plot: $(GDS)
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/britia_ota_layout.png

@@ -28,7 +28,7 @@ logic) cancels the output offset. The Q channel is a copy.
 
 | block | file | what it is |
 |---|---|---|
-| britia_ota | spice/britia_ota.spice | dual-feedforward two-stage OTA, no Miller capacitor: cascoded NMOS stage 1 with a local CMFB, PMOS stage 2 whose NMOS load is feedforward path 1, and a current-reuse inverter behind cap_cmim as feedforward path 2 (Yun et al., "A 2.4/5 GHz dual-band low-noise and highly linear receiver with a new power-efficient feedforward OPAMP for WiFi-6", section II, Version 4) |
+| britia_ota | spice/britia_ota.spice, layout/britia_ota.tcl | dual-feedforward two-stage OTA, no Miller capacitor: cascoded NMOS stage 1 with a local CMFB, a level shift to the PMOS stage 2 whose NMOS load is feedforward path 1, and a current-reuse inverter behind cap_cmim as feedforward path 2 (Yun et al., "A 2.4/5 GHz dual-band low-noise and highly linear receiver with a new power-efficient feedforward OPAMP for WiFi-6", section II, Version 4); drawn in Magic from the kit's device generators |
 | britia_cmfb | spice/britia_cmfb.spice | global CMFB of the outputs, driving the OTA's PMOS cmc devices |
 | britia_bias | spice/britia_bias.spice | cascode mirrors from the bench's 10 uA reference, and vcm = 0.6 vdd |
 | britia_dac | spice/britia_dac.spice | 6-bit binary-weighted sinking current-steering DAC on the summing nodes, Iu = 0.77 uA |
@@ -38,43 +38,78 @@ logic) cancels the output offset. The Q channel is a copy.
 
 ## Results
 
-Every figure here is the schematic's (no block is drawn yet; no Verilog-A
-model yet). Corner figures are from `make corners` of 2026-12-19, rerun after the CMFB's
-tails and mirror were resized for matching (tables in `runs/`, one for each
-bench, nominal devices); the mismatch figures are from
-the sign-off run `signoff run signoff/britia.toml` of 2026-12-19 (8 fixed
-seeds at each of the four corners). Corners: typ (tt, 1.2 V, 27 C), slow_cold
+The OTA core is drawn and every bench simulates its extracted layout
+(capacitance only); the CMFB, bias, DAC and comparator are schematics, and
+there is no Verilog-A model yet. The figures below come from `make corners`
+of 2026-12-20 (tables in `runs/`, one for each bench, nominal devices) and,
+in the last column, from `make crossed` of the same day (`runs/crossed/`,
+the worst of the 13 crossings). Corners: typ (tt, 1.2 V, 27 C), slow_cold
 (ss, 1.14 V, -40 C, rppd and cap_cmim +10 %), slow_hot (ss, 1.14 V, 85 C,
-+10 %), fast_cold (ff, 1.26 V, -40 C, -10 %).
++10 %), fast_cold (ff, 1.26 V, -40 C, -10 %). The crossings pair fs, sf, ff
+and ss devices with the other end of supply or temperature and the passives
+at the opposite extreme (`signoff/crossed/britia_crossed.toml`).
 
-| row | limit | typ | slow_cold | slow_hot | fast_cold | run |
+The specification's rows, each on the extracted OTA core:
+
+| row | limit | typ | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|---|
-| OTA open-loop gain at 10 MHz (ol_gain) | >= 30 dB (stretch 36) | 38.6 | 39.7 | 35.8 | 41.2 | runs/ota_ol.md |
-| loop phase margin (loop_pm) | >= 55 deg | 63.1 | 64.4 | 65.0 | 60.8 | runs/loop.md |
-| CM loop phase margin, broken at cmc (cm_pm) | >= 55 deg | 73.6 | 71.3 | 72.5 | 74.2 | runs/cmloop.md |
-| HD3, 600 mVpp diff., 1.9 MHz (hd3) | <= -50 dBc | -87.1 | -88.9 | -77.7 | -92.5 | runs/hd3.md |
-| input noise current at 5 MHz, worst of codes 0/32/63 (noise) | <= 8 pA/rtHz | 4.81 | 4.01 | 5.54 | 4.07 | runs/noise.md |
-| supply power (power, judged at typ) | <= 3.6 mW at typ | 2.02 | 1.78 | 1.85 | 2.21 | runs/channel.md |
-| whole channel, 1 MHz tone after trim (channel_zt) | 70.5 to 73.5 dBOhm | 71.97 | 72.70 | 72.84 | 71.02 | runs/channel.md |
-| start-up after a 1 us ramp (startup) | <= 3 us | 1.81 | 2.14 | 1.99 | 1.65 | runs/channel.md |
-| DAC reach (dac_span) | >= 80 mV | 97.3 | 105.0 | 107.5 | 87.3 | runs/span.md |
-| output headroom (out_headroom, project row) | >= 50 mV | 117 | 121 | 67 | 172 | runs/hd3.md |
-| trim, residual offset, nominal devices | <= 20 mV | 2.08 | 1.79 | 2.24 | 1.93 | runs/trim.md |
-| trim time, nominal devices | <= 2.5 us | 1.35 | 1.35 | 1.35 | 1.35 | runs/trim.md |
+| OTA open-loop gain at 10 MHz (ol_gain) | >= 30 dB | 37.4 | 38.8 | 35.3 | 39.7 | 34.8 (sf_hot_lv_bcs) |
+| loop phase margin (loop_pm) | >= 55 deg | 73.4 | 74.5 | 75.0 | 71.2 | 71.3 (fs_cold_hv_bcs) |
+| CM loop phase margin, broken at cmc (cm_pm) | >= 55 deg | 63.3 | 61.1 | 63.4 | 63.7 | 61.3 (ss_cold_hv_bcs) |
+| HD3, 600 mVpp diff., 1.9 MHz (hd3) | <= -50 dBc | -84.7 | -87.6 | -79.3 | -89.2 | -71.2 (ff_hot_lv_bcs) |
+| input noise current at 5 MHz, worst of codes 0/32/63 (noise) | <= 8 pA/rtHz | 4.48 | 3.76 | 5.04 | 3.87 | 5.42 (ss_hot_lv_bcs) |
+| supply power (power, judged at typ) | <= 3.6 mW at typ | 2.04 | 1.79 | 1.86 | 2.23 | - |
+| whole channel, 1 MHz tone after trim (channel_zt) | 70.5 to 73.5 dBOhm | 71.96 | 72.69 | 72.83 | 71.01 | - |
+| start-up after a 1 us ramp (startup) | <= 3 us | 1.84 | 2.13 | 2.02 | 1.67 | - |
+| DAC reach (dac_span) | >= 80 mV | 96.2 | 104.6 | 106.0 | 86.6 | 86.3 (ss_cold_hv_bcs) |
+| trim, residual offset, nominal devices | <= 20 mV | 1.75 | 1.70 | 1.80 | 1.68 | - |
+| trim time, nominal devices | <= 2.5 us | 1.353 | 1.353 | 1.353 | 1.353 | - |
+| stretch: OTA gain at 10 MHz (ol_gain_stretch) | >= 36 dB | 37.4 | 38.8 | 35.3 | 39.7 | 34.8 (sf_hot_lv_bcs) |
 
-With mismatch (the sign-off run of 2026-12-19 with the CMFB as now sized, 8 fixed seeds at each corner,
-each sample trimmed three times: as drawn, +40 mV and -40 mV planted):
+The stretch gain is met on the schematic at every locked corner (36.7 dB at
+slow_hot, `signoff sim signoff/britia.toml ota_ol --corner slow_hot
+--schematic`) and missed on the extracted core at slow_hot, where the
+drawn wiring adds about 170 fF to each stage-1 output.
 
-| row | limit | typ | slow_cold | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| residual offset after trim, worst of 8 samples x 3 trims (resid_offset) | <= 20 mV | 3.78 | 3.99 | 3.97 | 4.15 |
-| trim time, worst (trim_time) | <= 2.5 us | 1.353 | 1.354 | 1.353 | 1.353 |
-| output offset before trim, the 8 samples (printed beside resid_offset) | - | -4.68 to +1.97 mV | -5.27 to +1.81 | -4.76 to +2.34 | -4.60 to +1.61 |
-| input-referred offset sigma before trim (offset_sigma_stretch, stretch) | <= 4 mV | 0.65 | - | - | - |
+The project's own rows hold the review's margins, loops and start-up checks:
+
+| row | limit | typ | slow_cold | slow_hot | fast_cold | worst crossing |
+|---|---|---|---|---|---|---|
+| OTA signal-path Vds - Vdsat at the channel's point (ota_headroom) | >= 50 mV | 97 | 98 | 94 | 103 | 60 (ff_hot_lv_wcs, ML1N) |
+| output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 129 | 129 | 79 | 183 | 81 (fs_hot_lv_wcs) |
+| stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 104 | 105 | 104 | 104 | 98 (ss_hot_lv_bcs) |
+| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.5 | 67.7 | 69.0 | 63.8 | 63.0 (ss_cold_hv_bcs) |
+| output CM error after the rail starts (railstart_cm) | <= 50 mV | 2.9 | 0.5 | 4.1 | 1.9 | 6.2 (ff_hot_lv_wcs) |
+| differential output after the rail starts (railstart_diff) | <= 100 mV | 1.5 | 1.7 | 1.7 | 1.4 | 1.7 (fs_hot_lv_wcs) |
+| CM ripple, vdd 0.9 to 1.14 V on a 1 ms ramp (railstart_cm_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| differential ripple, same window (railstart_diff_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
+| CM fall after vdd passes 0.9 V on a 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.0 | 2.1 | 0.0 | 0.0 | 1.2 (ff_cold_hv_wcs) |
+| bias mirror ratio error (bias_ratio) | <= 3 % | 0.44 | 0.07 | 0.24 | 0.65 | 1.08 (ff_hot_lv_wcs) |
+| DAC unit and switch Vds - Vdsat (dac_headroom) | >= 50 mV | 128 | 111 | 74 | 159 | 54 (ff_hot_lv_wcs) |
+| comparator delay, 1 mV of either sign (comp_delay) | <= 25 ns | 3.7 | 3.8 | 5.3 | 2.5 | 5.3 (ss_hot_lv_bcs) |
+| whole channel at typical (channel_typ) | 70.5 to 73.5 dBOhm | 71.96 | - | - | - | - |
+
+MISMATCH_TABLE
 
 `make test` leaves the whole sign-off table in
 build/signoff/britia/spec/table.md; see "Open items" below for what is not
 met or not built.
+
+## Layout
+
+The OTA core is drawn by `layout/britia_ota.tcl` in Magic from the kit's
+device generators: every matched group (input pair, cascodes, loads, gm2,
+cmc devices, FF1 and FF2) in a row of its own in common centroid with
+dummies at the ends, the coupling and level-shift capacitors and every rppd
+chain mirrored about the axis, a guard ring around each row, and only vss
+tapping the substrate. `signoff run signoff/britia_ota.toml` holds it to
+zero DRC errors, an LVS match and its own row (the OTA alone, gain at
+10 MHz >= 30 dB: 37.4, 38.9, 35.4 and 39.7 dB at the four corners), and
+plants a crossed source connection of a cascode that LVS must catch. The
+core is 63.4 um x 331.8 um, britia_ota.area_um2 = 21037 (that run of
+2026-12-20).
+
+![The OTA core as drawn](doc/britia_ota_layout.png)
 
 ## Commands
 
@@ -82,31 +117,41 @@ met or not built.
     make test       # tcltest, then signoff run on every configuration in signoff/, then signoff/pending
 
 `make` builds the trim logic's d_cosim library (build/britia_sar_cosim.so,
-Verilator through ngspice's vlnggen); `make corners` runs every transistor
-bench at the four corners into `runs/`; `make sweep` the channel and trim
-benches only.
+Verilator through ngspice's vlnggen) and the OTA core's GDS
+(build/britia_ota.gds, Magic, then KLayout's Python module for the EXTBlock
+layer that Magic leaves off rppd); `make plot` redraws the layout's picture.
+`make corners` runs every transistor bench at the four corners into `runs/`,
+`make sweep` the channel and trim benches only, and `make crossed` the
+blocks' short benches at the crossed corners into `runs/crossed/`.
 
 ## Sign-off
 
 The project needs the machine's `signoff` command; it is the project's
-sign-off, run whole by `make test` (and so by `.ci/run`). Its last line is the
-verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that
-failed is listed in `signoff/pending`, which `make test` prints.
+sign-off, run whole by `make test` (and so by `.ci/run`) on
+`signoff/britia.toml` (the channel, kind models) and `signoff/britia_ota.toml`
+(the drawn core, kind analog). Its last line is the verdict: only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is
+listed in `signoff/pending`, which `make test` prints. CI also needs
+ngspice, Verilator, Magic and KLayout's Python module (`.ci/run` checks each).
 
 ## Open items
 
 `signoff/pending` lists every row that is not met or whose part is not built
-yet: the Verilog-A model, the logic's self-checking bench, its reset test and
-OpenROAD flow, the OTA core's layout, three of the four planted faults (a
-second circuit fault that moves a figure of the model, the layout fault and
-the logic fault), and the datasheet. One planted circuit fault is in place
-(the DAC's MSB pair with its drains exchanged, caught by dac_span).
+yet: the Verilog-A model and its row model_zt, the logic's self-checking
+bench, its reset test and OpenROAD flow, two of the four planted faults (a
+second circuit fault that moves a figure of the model, and the logic fault),
+the datasheet, and the stretch gain on the extracted core. Two planted faults
+are in place: the DAC's MSB pair with its drains exchanged (caught by
+dac_span) and a cascode's source drawn on the other side's net (caught by
+LVS).
 
 ## Layout of the project
 
-`spice/` cells, `benches/` ngspice decks (and their fixtures tb_lib.spice and
-tb_sar.spice), `rtl/` SystemVerilog, `scripts/` Tcl sweeps, `tests/` tcltest
-(`tests/cases/` the project's own inputs, `tests/faults/` planted patches),
-`signoff/` the configuration, the locked limits and the pending list
-(`signoff/crossed/` the crossed corners, run outside CI), `doc/` the design
-review record and the design notes, `runs/` recorded corner tables.
+`spice/` cells, `layout/` the OTA core's Magic Tcl and its GDS helpers,
+`benches/` ngspice decks and Tcl command benches (and their fixtures
+tb_lib.spice and tb_sar.spice), `rtl/` SystemVerilog, `scripts/` Tcl sweeps,
+`tests/` tcltest (`tests/cases/` the project's own inputs, `tests/faults/`
+planted patches), `signoff/` the configurations, the locked limits and the
+pending list (`signoff/crossed/` the crossed corners, run outside CI), `doc/`
+the design review record, the design notes and the layout's picture, `runs/`
+recorded corner tables.
