@@ -134,6 +134,15 @@ proc corners::parse {text} {
         if {![regexp {^(\S+) ([^:]+): (.*)$} $line -> bench label rest]} {
             continue
         }
+        # mismatch runs are summed up on one line; each sample's log has them
+        if {[regexp {^(\S+) mismatch$} $label -> corner] && [regexp {=} $rest]} {
+            set names {}
+            foreach {- name} [regexp -all -inline {(?:^|, )([A-Za-z_]\w*)=} $rest] {
+                lappend names $name
+            }
+            lappend runs [list $bench $corner $names "" samples]
+            continue
+        }
         if {[regexp {^(ngspice|error|failed|cannot|no value)} [string tolower $rest]] ||
             ![regexp {=} $rest]} {
             lappend runs [list $bench $label {} $rest]
@@ -168,6 +177,43 @@ proc corners::parse {text} {
     return [dict create runs $runs unread $unread rows $rows]
 }
 
+# The runs of a mismatch line, one for each sample, from the samples' logs
+# under DIR/BENCH/CORNER_sample_N (labelled "CORNER sample N"). No sample
+# folder, or a log that lacks a figure the line summed up, is a failure.
+proc corners::samples {run dir} {
+    lassign $run bench corner names
+    set folders [glob -nocomplain -type d [file join $dir $bench ${corner}_sample_*]]
+    set numbered {}
+    foreach folder $folders {
+        if {[regexp {_sample_(\d+)$} $folder -> n]} { lappend numbered [list $n $folder] }
+    }
+    if {![llength $numbered]} {
+        return [list [list $bench "$corner mismatch" {} "no sample logs under [file join $dir $bench]"]]
+    }
+    set runs {}
+    foreach pair [lsort -integer -index 0 $numbered] {
+        lassign $pair n folder
+        set label "$corner sample $n"
+        set log [file join $folder run.log]
+        if {![file readable $log]} { set log [file join $folder command.log] }
+        if {![file readable $log]} {
+            lappend runs [list $bench $label {} "no log in $folder"]
+            continue
+        }
+        set figures [logfigures $log]
+        set lost {}
+        foreach name $names {
+            if {![dict exists $figures $name]} { lappend lost $name }
+        }
+        if {[llength $lost]} {
+            lappend runs [list $bench $label {} "log $log lacks figures: $lost"]
+        } else {
+            lappend runs [list $bench $label $figures ""]
+        }
+    }
+    return $runs
+}
+
 # The figures a run's log printed ("name = number" lines, what follows the
 # number ignored, as a measure's "at= ..."), in order; a name printed twice
 # keeps its last value.
@@ -192,6 +238,10 @@ proc corners::logfigures {path} {
 proc corners::complete {parsed dir} {
     set runs {}
     foreach run [dict get $parsed runs] {
+        if {[lindex $run 4] eq "samples"} {
+            lappend runs {*}[samples $run $dir]
+            continue
+        }
         if {[lindex $run 4] eq "truncated"} {
             lassign $run bench label figures
             set folder [file join $dir $bench [string map {" " _} $label]]

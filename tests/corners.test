@@ -82,6 +82,21 @@ test corners-25 {a command bench's shortened line takes its figures from command
     list [dict get [lindex $run 2] hr_m1p_mv] [dict get [lindex $run 2] ota_headroom_mv] [lindex $run 3]
 } -result {97.46 94.14 {}}
 
+test corners-26 {a mismatch line becomes one run a sample, in the samples' order, from their logs} -body {
+    set line "trim typ mismatch: pre_mv=-4.0297..0.5(sigma 2.3), resid_mv=1.4663..4.0118(sigma 1.8), done_us=1.3532..1.3532(sigma 0)"
+    set done [corners::complete [corners::parse $line] [file join $root tests cases simdir]]
+    lmap run [dict get $done runs] {
+        list [lindex $run 1] [expr {[dict exists [lindex $run 2] resid_mv] ? [dict get [lindex $run 2] resid_mv] : "-"}] \
+            [string match "*lacks figures: resid_mv done_us" [lindex $run 3]]
+    }
+} -result {{{typ sample 1} 1.46631 0} {{typ sample 2} 4.01184 0} {{typ sample 10} - 1}}
+
+test corners-27 {a mismatch line with no sample folders is a failure, not an empty table} -body {
+    set done [corners::complete [corners::parse "span typ mismatch: span_mv=96..97(sigma 0.3)"] [file join $root tests cases simdir]]
+    set run [lindex [dict get $done runs] 0]
+    list [lindex $run 1] [string match "no sample logs*" [lindex $run 3]]
+} -result {{typ mismatch} 1}
+
 # ---- corners of a configuration ------------------------------------------
 
 test corners-13 {a configuration's corners, an include's first} -body {
