@@ -82,7 +82,9 @@ run that covers it. A run names a bench of the sign-off configuration
      - start-up budgeted at its limit, with the coupling capacitors' bias RCs
        unbudgeted (4.8 us at slow_hot)
      - medium
-     - every feedforward bias RC at tau 0.3 us or less at typ
+     - every feedforward bias RC at tau 0.3 us or less at typ, but for the
+       FF2 PMOS gates: since R-3 their open RC is about 0.7 us, and their
+       closed self-bias loop, not that RC, sets how fast they settle
      - channel (row startup)
    * - DR-10
      - pre_in_mv divided by a fixed 3, misreading the stretch row by 7 %
