@@ -46,7 +46,7 @@
 * Margins and loops (headroom, s1loop, ff2loop, ota_ol, loop, cmloop):
 *              Vds-Vdsat     at 600 mVpp  s1 CMFB    FF2 loop   10 MHz  loop  CM
 *              mV (device)   mV           deg/MHz    deg/MHz    dB      deg   deg
-*   typ          97 (M1P)    129          104/25     67/2.3     37.4    73.4  63.3
+*   typ          97 (M1P)    129          104/25     66/2.3     37.4    73.5  63.4
 *   slow_cold    98 (M1P)    129          105/30     68/2.0     38.8    74.5  61.1
 *   slow_hot     94 (M1P)     79          104/25     69/1.8     35.3    75.0  63.4
 *   fast_cold   103 (M1P)    183          104/25     64/2.9     39.7    71.2  63.7

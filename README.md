@@ -39,8 +39,9 @@ logic) cancels the output offset. The Q channel is a copy.
 ## Results
 
 The OTA core is drawn and every bench simulates its extracted layout
-(capacitance only); the CMFB, bias, DAC and comparator are schematics, and
-there is no Verilog-A model yet. The figures below come from `make corners`
+(capacitance only, Magic's netlist reduced as `signoff/britia.toml` says);
+the CMFB, bias, DAC and comparator are schematics, and there is no
+Verilog-A model yet. The figures below come from `make corners`
 of 2026-12-20 (tables in `runs/`, one for each bench, nominal devices) and,
 in the last column, from `make crossed` of the same day (`runs/crossed/`,
 the worst of the 13 crossings). Corners: typ (tt, 1.2 V, 27 C), slow_cold
@@ -54,8 +55,8 @@ The specification's rows, each on the extracted OTA core:
 | row | limit | typ | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|---|
 | OTA open-loop gain at 10 MHz (ol_gain) | >= 30 dB | 37.4 | 38.8 | 35.3 | 39.7 | 34.8 (sf_hot_lv_bcs) |
-| loop phase margin (loop_pm) | >= 55 deg | 73.4 | 74.5 | 75.0 | 71.2 | 71.3 (fs_cold_hv_bcs) |
-| CM loop phase margin, broken at cmc (cm_pm) | >= 55 deg | 63.3 | 61.1 | 63.4 | 63.7 | 61.3 (ss_cold_hv_bcs) |
+| loop phase margin (loop_pm) | >= 55 deg | 73.5 | 74.5 | 75.0 | 71.2 | 71.3 (fs_cold_hv_bcs) |
+| CM loop phase margin, broken at cmc (cm_pm) | >= 55 deg | 63.4 | 61.1 | 63.4 | 63.7 | 61.3 (ss_cold_hv_bcs) |
 | HD3, 600 mVpp diff., 1.9 MHz (hd3) | <= -50 dBc | -84.7 | -87.6 | -79.3 | -89.2 | -71.2 (ff_hot_lv_bcs) |
 | input noise current at 5 MHz, worst of codes 0/32/63 (noise) | <= 8 pA/rtHz | 4.48 | 3.76 | 5.04 | 3.87 | 5.42 (ss_hot_lv_bcs) |
 | supply power (power, judged at typ) | <= 3.6 mW at typ | 2.04 | 1.79 | 1.86 | 2.23 | - |
@@ -78,18 +79,28 @@ The project's own rows hold the review's margins, loops and start-up checks:
 | OTA signal-path Vds - Vdsat at the channel's point (ota_headroom) | >= 50 mV | 97 | 98 | 94 | 103 | 60 (ff_hot_lv_wcs, ML1N) |
 | output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 129 | 129 | 79 | 183 | 81 (fs_hot_lv_wcs) |
 | stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 104 | 105 | 104 | 104 | 98 (ss_hot_lv_bcs) |
-| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.5 | 67.7 | 69.0 | 63.8 | 63.0 (ss_cold_hv_bcs) |
+| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.4 | 67.5 | 68.9 | 63.6 | 62.8 (ss_cold_hv_bcs) |
 | output CM error after the rail starts (railstart_cm) | <= 50 mV | 2.9 | 0.5 | 4.1 | 1.9 | 6.2 (ff_hot_lv_wcs) |
 | differential output after the rail starts (railstart_diff) | <= 100 mV | 1.5 | 1.7 | 1.7 | 1.4 | 1.7 (fs_hot_lv_wcs) |
 | CM ripple, vdd 0.9 to 1.14 V on a 1 ms ramp (railstart_cm_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
 | differential ripple, same window (railstart_diff_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
-| CM fall after vdd passes 0.9 V on a 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.0 | 2.1 | 0.0 | 0.0 | 1.2 (ff_cold_hv_wcs) |
+| CM fall after vdd passes 0.9 V on a 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.0 | 2.1 | 0.0 | 0.0 | 1.1 (ff_cold_hv_wcs) |
 | bias mirror ratio error (bias_ratio) | <= 3 % | 0.44 | 0.07 | 0.24 | 0.65 | 1.08 (ff_hot_lv_wcs) |
 | DAC unit and switch Vds - Vdsat (dac_headroom) | >= 50 mV | 128 | 111 | 74 | 159 | 54 (ff_hot_lv_wcs) |
 | comparator delay, 1 mV of either sign (comp_delay) | <= 25 ns | 3.7 | 3.8 | 5.3 | 2.5 | 5.3 (ss_hot_lv_bcs) |
 | whole channel at typical (channel_typ) | 70.5 to 73.5 dBOhm | 71.96 | - | - | - | - |
 
-MISMATCH_TABLE
+With mismatch (`tclsh scripts/corners.tcl -samples 8 -out runs/mismatch
+trim` of 2026-12-20, table in `runs/mismatch/`: 8 fixed seeds at each
+corner, each sample trimmed three times, as drawn and with +40 mV and -40 mV
+planted):
+
+| row | limit | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| residual offset after trim, worst of 8 samples x 3 trims (resid_offset) | <= 20 mV | 3.51 | 4.21 | 3.94 | 3.55 |
+| trim time, worst (trim_time) | <= 2.5 us | 1.354 | 1.353 | 1.354 | 1.353 |
+| output offset before trim, the 8 samples (printed beside resid_offset) | - | -5.77 to +1.47 mV | -6.14 to +1.45 | -6.32 to +1.57 | -5.25 to +1.39 |
+| input-referred offset sigma before trim (offset_sigma_stretch, stretch) | <= 4 mV | 0.80 | 0.80 | 0.83 | 0.78 |
 
 `make test` leaves the whole sign-off table in
 build/signoff/britia/spec/table.md; see "Open items" below for what is not

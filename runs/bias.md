@@ -1,6 +1,6 @@
 # bias over the corners
 
-Made by `tclsh scripts/corners.tcl -jobs 8 ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp channel trim` on 2026-12-20 06:52 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp channel trim --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 8`.
+Made by `tclsh scripts/corners.tcl -jobs 8 ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp channel trim` on 2026-12-20 08:16 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp channel trim --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 8`.
 Generated file; failures are recorded, not dropped.
 
 | run | ib1_ua | ib2_ua | ibff_ua | ibc_ua | ibd_ua | ib_err_pct | bias_margin_mv | out_margin_mv | mn1c_margin_mv | mp1c_margin_mv | dvn_mv | dvp_mv | vcm_ratio | vin_cm | failure |

@@ -1,6 +1,6 @@
 # bias over the corners
 
-Made by `tclsh scripts/corners.tcl -jobs 8 -config signoff/crossed/britia_crossed.toml -out runs/crossed ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp` on 2026-12-20 07:19 UTC, which ran `signoff sim signoff/crossed/britia_crossed.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp --corner typ,slow_cold,slow_hot,fast_cold,ss_hot_lv_bcs,ff_hot_lv_wcs,ff_hot_lv_bcs,fs_hot_lv_wcs,fs_hot_lv_bcs,sf_hot_lv_wcs,sf_hot_lv_bcs,fs_cold_lv_wcs,sf_cold_lv_wcs,ss_cold_hv_bcs,ff_cold_hv_wcs,fs_cold_hv_bcs,sf_cold_hv_bcs --samples 0 -j 8`.
+Made by `tclsh scripts/corners.tcl -jobs 8 -config signoff/crossed/britia_crossed.toml -out runs/crossed ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp` on 2026-12-20 08:40 UTC, which ran `signoff sim signoff/crossed/britia_crossed.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp --corner typ,slow_cold,slow_hot,fast_cold,ss_hot_lv_bcs,ff_hot_lv_wcs,ff_hot_lv_bcs,fs_hot_lv_wcs,fs_hot_lv_bcs,sf_hot_lv_wcs,sf_hot_lv_bcs,fs_cold_lv_wcs,sf_cold_lv_wcs,ss_cold_hv_bcs,ff_cold_hv_wcs,fs_cold_hv_bcs,sf_cold_hv_bcs --samples 0 -j 8`.
 Generated file; failures are recorded, not dropped.
 
 | run | ib1_ua | ib2_ua | ibff_ua | ibc_ua | ibd_ua | ib_err_pct | bias_margin_mv | out_margin_mv | mn1c_margin_mv | mp1c_margin_mv | dvn_mv | dvp_mv | vcm_ratio | vin_cm | failure |
@@ -11,14 +11,14 @@ Generated file; failures are recorded, not dropped.
 | fast_cold | 20.129 | 20.129 | 10.064 | 10.065 | 10.062 | 0.64812 | 73.736 | 517.55 | 34.974 | 102.83 | 12.423 | 7.0022 | 0.59993 | 0.71411 |  |
 | ss_hot_lv_bcs | 20.062 | 20.062 | 10.031 | 10.031 | 10.028 | 0.31544 | 50.444 | 223.29 | -3.7039 | 73.28 | 7.703 | 4.5775 | 0.59994 | 0.64376 |  |
 | ff_hot_lv_wcs | 20.215 | 20.215 | 10.108 | 10.108 | 10.105 | 1.0767 | 74.454 | 264.39 | -107.5 | -69.613 | 33.754 | 13.408 | 0.59995 | 0.63574 |  |
-| ff_hot_lv_bcs | 20.176 | 20.176 | 10.088 | 10.088 | 10.085 | 0.87791 | 57.6 | 300.2 | -88.265 | -37.173 | 25.533 | 9.7414 | 0.59994 | 0.64538 |  |
+| ff_hot_lv_bcs | 20.176 | 20.176 | 10.088 | 10.088 | 10.085 | 0.87792 | 57.6 | 300.2 | -88.265 | -37.173 | 25.533 | 9.7414 | 0.59994 | 0.64538 |  |
 | fs_hot_lv_wcs | 20.13 | 20.13 | 10.065 | 10.065 | 10.062 | 0.64798 | 58.184 | 253.47 | -92.361 | 10.145 | 20.474 | 6.8632 | 0.59995 | 0.6355 |  |
 | fs_hot_lv_bcs | 20.116 | 20.116 | 10.058 | 10.058 | 10.055 | 0.57988 | 58.348 | 288.79 | -70.161 | 45.045 | 16.407 | 6.1772 | 0.59994 | 0.64517 |  |
 | sf_hot_lv_wcs | 20.091 | 20.091 | 10.045 | 10.046 | 10.043 | 0.45689 | 79.261 | 199.72 | -53.37 | -43.554 | 12.93 | 9.048 | 0.59995 | 0.63467 |  |
 | sf_hot_lv_bcs | 20.1 | 20.1 | 10.05 | 10.05 | 10.047 | 0.50004 | 54.085 | 234.46 | -27.351 | -9.9839 | 13.21 | 7.1982 | 0.59994 | 0.64426 |  |
 | fs_cold_lv_wcs | 20.044 | 20.044 | 10.021 | 10.022 | 10.02 | 0.22393 | 96.758 | 351.6 | 29.586 | 148.11 | 3.6653 | 4.133 | 0.59994 | 0.63217 |  |
 | sf_cold_lv_wcs | 20.046 | 20.046 | 10.023 | 10.024 | 10.021 | 0.23984 | 88.783 | 299.38 | 75.478 | 95.161 | 3.9943 | 4.2923 | 0.59994 | 0.63186 |  |
-| ss_cold_hv_bcs | 20.072 | 20.072 | 10.035 | 10.037 | 10.033 | 0.37051 | 57.767 | 438.56 | 126.84 | 209.2 | 6.2697 | 4.1267 | 0.59993 | 0.71325 |  |
+| ss_cold_hv_bcs | 20.072 | 20.072 | 10.035 | 10.037 | 10.033 | 0.37052 | 57.767 | 438.56 | 126.84 | 209.2 | 6.2697 | 4.1267 | 0.59993 | 0.71325 |  |
 | ff_cold_hv_wcs | 20.114 | 20.114 | 10.056 | 10.057 | 10.055 | 0.57433 | 100.63 | 483.08 | 7.544 | 68.25 | 11.706 | 7.4179 | 0.59994 | 0.70466 |  |
 | fs_cold_hv_bcs | 20.101 | 20.101 | 10.05 | 10.051 | 10.048 | 0.51282 | 69.823 | 503.9 | 57.051 | 182.55 | 9.4546 | 5.4835 | 0.59993 | 0.71377 |  |
 | sf_cold_hv_bcs | 20.102 | 20.102 | 10.05 | 10.052 | 10.049 | 0.51791 | 61.826 | 451.68 | 102.96 | 129.49 | 9.4393 | 5.611 | 0.59993 | 0.7135 |  |

@@ -1,13 +1,13 @@
 # dac over the corners
 
-Made by `tclsh scripts/corners.tcl -jobs 8 -config signoff/crossed/britia_crossed.toml -out runs/crossed ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp` on 2026-12-20 07:19 UTC, which ran `signoff sim signoff/crossed/britia_crossed.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp --corner typ,slow_cold,slow_hot,fast_cold,ss_hot_lv_bcs,ff_hot_lv_wcs,ff_hot_lv_bcs,fs_hot_lv_wcs,fs_hot_lv_bcs,sf_hot_lv_wcs,sf_hot_lv_bcs,fs_cold_lv_wcs,sf_cold_lv_wcs,ss_cold_hv_bcs,ff_cold_hv_wcs,fs_cold_hv_bcs,sf_cold_hv_bcs --samples 0 -j 8`.
+Made by `tclsh scripts/corners.tcl -jobs 8 -config signoff/crossed/britia_crossed.toml -out runs/crossed ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp` on 2026-12-20 08:40 UTC, which ran `signoff sim signoff/crossed/britia_crossed.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp --corner typ,slow_cold,slow_hot,fast_cold,ss_hot_lv_bcs,ff_hot_lv_wcs,ff_hot_lv_bcs,fs_hot_lv_wcs,fs_hot_lv_bcs,sf_hot_lv_wcs,sf_hot_lv_bcs,fs_cold_lv_wcs,sf_cold_lv_wcs,ss_cold_hv_bcs,ff_cold_hv_wcs,fs_cold_hv_bcs,sf_cold_hv_bcs --samples 0 -j 8`.
 Generated file; failures are recorded, not dropped.
 
 | run | iu_ua | ibd_ua | vin_cm | vhi | dac_ratio_pct | unit_margin_mv | switch_margin_mv | dac_margin_mv | replica_margin_mv | yd_mv | failure |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | typ | 0.77368 | 10.04 | 0.67413 | 0.91041 | 0.17579 | 128.19 | 138.8 | 128.19 | -19.191 | -14.771 |  |
 | slow_cold | 0.77012 | 10.004 | 0.63162 | 1.03 | 0.079774 | 187.19 | 111.03 | 111.03 | 25.36 | -6.1383 |  |
-| slow_hot | 0.77135 | 10.02 | 0.63414 | 0.95998 | 0.073322 | 91.543 | 74.176 | 74.176 | 8.8412 | -6.4699 |  |
+| slow_hot | 0.77136 | 10.02 | 0.63414 | 0.95998 | 0.073322 | 91.543 | 74.176 | 74.176 | 8.8412 | -6.4699 |  |
 | fast_cold | 0.77599 | 10.06 | 0.71411 | 0.86121 | 0.27257 | 158.79 | 217.93 | 158.79 | -32.7 | -20.157 |  |
 | ss_hot_lv_bcs | 0.77201 | 10.027 | 0.64376 | 0.96008 | 0.085927 | 92.329 | 83.087 | 83.087 | 8.9048 | -7.283 |  |
 | ff_hot_lv_wcs | 0.77864 | 10.101 | 0.63574 | 0.7751 | 0.212 | 54.103 | 107.5 | 54.103 | -44.835 | -16.552 |  |
