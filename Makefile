@@ -9,7 +9,8 @@
 #   make sweep    channel and trim over the four corners, recorded in runs/
 #   make corners  every transistor bench over the four corners, in runs/
 #   make crossed  the blocks' short benches over the crossed corners, in runs/crossed/
-#   make layout   the OTA core's GDS, build/britia_ota.gds
+#   make layout   the OTA core's GDS, build/britia_ota.gds (the layout fault's build)
+#   make extracted  its extraction reduced for the benches, build/britia_ota_reduced.spice
 #   make plot     the core's picture, doc/britia_ota_layout.png
 SHELL := /bin/bash
 SIGNOFF ?= signoff
@@ -23,7 +24,7 @@ REDUCED := build/britia_ota_reduced.spice
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test channel sweep corners crossed layout plot clean
+.PHONY: all test channel sweep corners crossed layout extracted plot clean
 all: $(COSIM) $(GDS) $(REDUCED)
 
 # ngspice's vlnggen script runs Verilator and names the library after the
@@ -48,7 +49,9 @@ $(REDUCED): $(GDS) layout/reduce.tcl spice/britia_ota.spice
 	$(SIGNOFF) extract signoff/britia_ota.toml britia_ota > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
 	tclsh layout/reduce.tcl build/extracted/britia_ota.spice $@
 
-layout: $(GDS) $(REDUCED)
+layout: $(GDS)
+
+extracted: $(REDUCED)
 
 plot: $(GDS)
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/britia_ota_layout.png
