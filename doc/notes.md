@@ -208,3 +208,23 @@ unless said otherwise.
 45. **20 fF between g2p and g2n.** Cause: the two columns of CB plates were
     0.3 um apart at the axis. Fix: 4 um between the columns; the extracted
     gain at 10 MHz at slow_hot rose from 35.16 to 35.41 dB.
+
+## The extracted core in the channel's benches
+
+46. **The channel's transients ran four times slower on the extracted core**
+    (a 3 us trim segment: 26 s on the schematic, 111 s extracted). Cause:
+    Magic writes one device a finger (249 fingers and 21 dummies for 26
+    devices) and 1290 coupling capacitors, 676 of them under 0.1 fF. Fix:
+    layout/reduce.tcl merges equal fingers into m copies, drops shorted
+    dummies and grounds couplings under 0.1 fF (51 s); signoff holds the
+    result to the schematic.
+47. **A first reduction read the gain at 10 MHz 1 dB high** (36.33 against
+    35.34 dB at slow_hot). Cause: fingers merged into one device with ng and
+    summed junctions; the model takes given junctions as the whole device's
+    and lays out its gate-edge perimeter again, about 20 % less drain
+    capacitance on a 12-finger device. Fix: m copies of one finger, which
+    the model scales exactly (35.33 dB).
+48. **The planted layout fault's build failed instead of reaching LVS.**
+    Cause: `make layout` also built the reduced netlist, whose extraction
+    refuses a layout that does not match. Fix: `make layout` builds the GDS
+    alone, `make extracted` the netlist.
