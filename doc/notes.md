@@ -228,3 +228,10 @@ unless said otherwise.
     Cause: `make layout` also built the reduced netlist, whose extraction
     refuses a layout that does not match. Fix: `make layout` builds the GDS
     alone, `make extracted` the netlist.
+49. **The sweep script lost the headroom bench's figures.** Cause: it read a
+    shortened line's figures from the run's run.log, which a command bench
+    does not write (its log is command.log). Fix: command.log when there is
+    no run.log; tcltest case corners-25.
+50. **The sweep script could not read a mismatch run.** Cause: signoff sums
+    the samples of a corner up on one line of ranges. Fix: one table row a
+    sample, read from each sample's log; tcltest cases corners-26 and 27.
