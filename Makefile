@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------------
 # Makefile: build, test and sweep the britia channel
 # ----------------------------------------------------------------------------
-#   make          the trim logic's d_cosim library (Verilator), the OTA's GDS
-#                 and its extracted netlist
+#   make          the trim logic's d_cosim library (Verilator), the Verilog-A
+#                 model (OpenVAF), the OTA's GDS and its extracted netlist
 #   make test     tcltest, then signoff run on every configuration in signoff/,
 #                 then the pending list (what .ci/run calls)
 #   make channel  the whole channel at typical, printing its figures
 #   make sweep    channel and trim over the four corners, recorded in runs/
 #   make corners  every transistor bench over the four corners, in runs/
 #   make crossed  the blocks' short benches over the crossed corners, in runs/crossed/
+#   make model    the Verilog-A model alone, build/britia_ana.osdi
 #   make layout   the OTA core's GDS, build/britia_ota.gds (the layout fault's build)
 #   make extracted  its extraction reduced for the benches, build/britia_ota_reduced.spice
 #   make plot     the core's picture, doc/britia_ota_layout.png
@@ -18,14 +19,17 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 COSIM := build/britia_sar_cosim.so
+OSDI := build/britia_ana.osdi
 RTL := rtl/britia_sar.sv rtl/britia_sar_cosim.v
 GDS := build/britia_ota.gds
 REDUCED := build/britia_ota_reduced.spice
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all test channel sweep corners crossed layout extracted plot clean
-all: $(COSIM) $(GDS) $(REDUCED)
+.PHONY: all model test channel sweep corners crossed layout extracted plot clean
+all: $(COSIM) $(OSDI) $(GDS) $(REDUCED)
+
+model: $(OSDI)
 
 # ngspice's vlnggen script runs Verilator and names the library after the
 # first argument that ends in .v (the wrapper); built in a folder of its own.
@@ -34,6 +38,10 @@ $(COSIM): $(RTL)
 	cd build/vlnggen && ngspice vlnggen ../../rtl/britia_sar_cosim.v ../../rtl/britia_sar.sv > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f build/vlnggen/britia_sar_cosim.so || { cat build/vlnggen/vlnggen.log; echo "make: vlnggen wrote no britia_sar_cosim.so"; exit 1; }
 	cp build/vlnggen/britia_sar_cosim.so $@
+
+$(OSDI): model/britia_ana.va
+	mkdir -p build
+	openvaf $< -o $@ > build/openvaf.log 2>&1 || { cat build/openvaf.log; exit 1; }
 
 # Magic draws the OTA core in batch; KLayout then adds the EXTBlock that
 # Magic leaves off rppd.
