@@ -13,6 +13,7 @@
 #   make layout   the OTA core's GDS, build/britia_ota.gds (the layout fault's build)
 #   make extracted  its extraction reduced for the benches, build/britia_ota_reduced.spice
 #   make plot     the core's picture, doc/britia_ota_layout.png
+#   make plots    the datasheet's curves from the benches, doc/*.png
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
@@ -26,7 +27,7 @@ REDUCED := build/britia_ota_reduced.spice
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all model test channel sweep corners crossed layout extracted plot clean
+.PHONY: all model test channel sweep corners crossed layout extracted plot plots clean
 all: $(COSIM) $(OSDI) $(GDS) $(REDUCED)
 
 model: $(OSDI)
@@ -63,6 +64,13 @@ extracted: $(REDUCED)
 
 plot: $(GDS)
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/britia_ota_layout.png
+
+# Debian's gnuplot-nox (terminal pngcairo), installed when missing.
+plots: all
+	@command -v gnuplot > /dev/null || { \
+	  export DEBIAN_FRONTEND=noninteractive; \
+	  apt-get install -y -q gnuplot-nox || { apt-get update -q && apt-get install -y -q gnuplot-nox; }; }
+	tclsh scripts/plots.tcl
 
 test: all
 	tclsh tests/all.tcl

@@ -50,5 +50,11 @@ meas ac dc_gain_db find adb at=1e3
 meas ac ugf when adb=0 fall=1
 let ugf_mhz = ugf/1e6
 echo "ugf_mhz = $&ugf_mhz"
+
+* columns for the datasheet's curve
+let aph = 180/pi*cph(a)
+set wr_singlescale
+set wr_vecnames
+wrdata ota_ol.txt adb aph
 .endc
 .end

@@ -42,7 +42,7 @@ CLn outn 0 0.5p
 * this run's Rf: a copy of the channel's rppd, 1 V across it
 Vrf rfa 0 1
 XRfc rfa 0 0 rppd w=2u l=15.2u b=0
-.save v(outp) v(outn) v(inp) v(inn) v(done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd) i(vrf)
+.save v(outp) v(outn) v(inp) v(inn) v(done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd) i(vrf) v(rstn_a)
 .control
 tran 0.5n 9.6u 0 2n
 let vdo = v(outp) - v(outn)
@@ -116,5 +116,12 @@ if ok > 0
 else
   echo "trim: done was high during a reset or never rose after a release; no resid_mv, no done_us"
 end
+
+* columns for the datasheet's curve
+let dac = 32*(v(d5) gt 0.5*v(vdd)) + 16*(v(d4) gt 0.5*v(vdd)) + 8*(v(d3) gt 0.5*v(vdd)) + 4*(v(d2) gt 0.5*v(vdd)) + 2*(v(d1) gt 0.5*v(vdd)) + (v(d0) gt 0.5*v(vdd))
+set wr_singlescale
+set wr_vecnames
+let rstn = v(rstn_a)
+wrdata trim.txt vdo dac vdone rstn
 .endc
 .end

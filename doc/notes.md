@@ -235,3 +235,17 @@ unless said otherwise.
 50. **The sweep script could not read a mismatch run.** Cause: signoff sums
     the samples of a corner up on one line of ranges. Fix: one table row a
     sample, read from each sample's log; tcltest cases corners-26 and 27.
+
+## The datasheet's plots
+
+51. **The trim's code sequence dated a code from after a glitch inside it**
+    (24 read from 0.952 us instead of 0.950 us in tcltest case plots-12).
+    Cause: the step reader dropped every run shorter than 20 ns, the first
+    run of the code too, before it joined equal codes. Fix: a held code
+    starts at its first run since the previous held code.
+52. **Corner names were drawn with subscripts** (slow_cold as slow, cold
+    lowered). Cause: pngcairo's enhanced text reads an underscore as a
+    subscript. Fix: the terminal is set noenhanced.
+53. **The IIP3 plot drew no intercept marks.** Cause: gnuplot's word()
+    returns a string, which a using column does not take as a value. Fix:
+    the string is added to 0 first.
