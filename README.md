@@ -131,6 +131,10 @@ core is 63.4 um x 331.8 um, britia_ota.area_um2 = 21037 (that run of
 Verilator through ngspice's vlnggen) and the OTA core's GDS
 (build/britia_ota.gds, Magic, then KLayout's Python module for the EXTBlock
 layer that Magic leaves off rppd); `make plot` redraws the layout's picture.
+`make plots` redraws the datasheet's curves from the ota_ol, zt and trim
+benches (doc/ota_gain.png, doc/channel_zt.png, doc/trim.png) and, from
+runs/iip3.csv, doc/iip3.png; it fails when that record is missing, and it
+installs Debian's gnuplot-nox when gnuplot is not there.
 `make corners` runs every transistor bench at the four corners into `runs/`,
 `make sweep` the channel and trim benches only, and `make crossed` the
 blocks' short benches at the crossed corners into `runs/crossed/`.
