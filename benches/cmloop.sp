@@ -1,4 +1,7 @@
 * cmloop: phase margin of the global common-mode feedback loop
+* ----------------------------------------------------------------------------
+* cmloop.sp: global CM loop margin, broken at cmc
+* ----------------------------------------------------------------------------
 * The whole channel (tb_ana_open) with its source, loads, the DAC at reset
 * code and the comparator idle, as in the loop bench. The global CM loop is
 * broken at cmc, between the CMFB amplifier's output (driver, cmcc) and the

@@ -1,4 +1,7 @@
 * hd3: third harmonic of the closed TIA at 600 mVpp differential output, 1.9 MHz
+* ----------------------------------------------------------------------------
+* hd3.sp: third harmonic at 600 mVpp, 1.9 MHz
+* ----------------------------------------------------------------------------
 * The whole channel (britia_ana) with its source (tb_mixer), the next stage's
 * 0.5 pF per side, the DAC at reset code and the comparator idle. An AC run at
 * 1.9 MHz sets the drive so that the fundamental is 600 mVpp differential at

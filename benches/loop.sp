@@ -1,4 +1,7 @@
 * loop: differential loop gain and phase margin of the closed TIA
+* ----------------------------------------------------------------------------
+* loop.sp: differential loop gain and phase margin
+* ----------------------------------------------------------------------------
 * The whole channel (tb_ana_open: britia_ana with its loops brought out) with
 * its source (tb_mixer), the next stage's 0.5 pF per side, the DAC at reset
 * code and the comparator idle. The differential loop is broken at the OTA's

@@ -1,4 +1,7 @@
 * noise: input-referred differential noise current of the channel at 5 MHz
+* ----------------------------------------------------------------------------
+* noise.sp: input-referred noise current at 5 MHz
+* ----------------------------------------------------------------------------
 * The whole channel (britia_ana) with its source (tb_mixer, noiseless source
 * resistors), the next stage's 0.5 pF per side and the comparator idle.
 * .noise of v(outp,outn) at 5 MHz, divided by the transimpedance from a

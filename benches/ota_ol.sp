@@ -1,4 +1,7 @@
 * ota_ol: open-loop differential gain of the OTA at the channel's operating point
+* ----------------------------------------------------------------------------
+* ota_ol.sp: OTA open-loop gain at the channel's point
+* ----------------------------------------------------------------------------
 * OTA, global CMFB, bias and the offset DAC at its reset code (100000) as
 * transistors (design review DR-4). Each output is loaded by Rf || Cf (the
 * channel's own rppd and cap_cmim) to an AC ground at vin_cm, and by the next

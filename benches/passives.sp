@@ -1,4 +1,7 @@
 * passives: the feedback network's Rf and Cf as drawn in britia_ana, at the corner
+* ----------------------------------------------------------------------------
+* passives.sp: Rf and Cf as drawn, measured
+* ----------------------------------------------------------------------------
 * Prints rf_ohm (one side's rppd) and cf_pf (one side's cap_cmim at 1 MHz),
 * and the pole they set. A design aid, run by 'signoff sim ... passives'.
 V1 a 0 1

@@ -1,4 +1,7 @@
 * railstart: the channel leaves a rail and a slow power-up (second design review, case 2)
+* ----------------------------------------------------------------------------
+* railstart.sp: start-up from the rails and supply ramps
+* ----------------------------------------------------------------------------
 * britia_ana with its source (tb_mixer), the next stage's 0.5 pF per side, the
 * DAC at reset code and the comparator idle. A passive mixer carries no DC, so
 * the summing nodes follow the outputs through Rf; a second stable state at a

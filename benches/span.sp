@@ -1,4 +1,7 @@
 * span: reach of the offset DAC at the channel's differential output
+* ----------------------------------------------------------------------------
+* span.sp: offset DAC reach at the output
+* ----------------------------------------------------------------------------
 * The whole channel (britia_ana) at DC with its source (tb_mixer, signal off),
 * the comparator idle, and the DAC code forced to 0, 31, 32 and 63. The
 * specification's row dac_span: the smaller of the two reaches from the

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------
+* tb_lib.spice: bench fixtures, never part of a cell
+* ----------------------------------------------------------------------------
 * tb_lib: bench fixtures shared by the britia benches. Bench parts only: they
 * hold ideal elements on purpose and are never part of a cell.
 

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------
+* tb_sar.spice: trim logic through d_cosim bridges
+* ----------------------------------------------------------------------------
 * tb_sar: the trim logic in a bench, through d_cosim (bench part: XSPICE
 * bridges and ideal sources, never a cell).
 * The logic is rtl/britia_sar.sv behind its one-vector wrapper

@@ -1,8 +1,13 @@
 * trim: the power-up offset trim, three times in one run (design review DR-6)
+* ----------------------------------------------------------------------------
+* trim.sp: power-up offset trim, three times a run
+* ----------------------------------------------------------------------------
 * britia_ana (all five blocks as transistors) with its source (tb_mixer, no
 * signal), the next stage's 0.5 pF per side, and the SAR trim logic through
-* d_cosim and Verilator on a 10 MHz bench clock, from a settled start (the
-* operating point with rst_n low, code 100000). Each mismatch sample is
+* d_cosim and Verilator on a 10 MHz bench clock, from the operating point
+* with rst_n low. The bridges hold code 000000 at the operating point, and the
+* reset code 100000 is in place by 53 ns; pre_mv is read at 0.35 us, long
+* settled. Each mismatch sample is
 * trimmed three times: as drawn; with +40 mV planted at the output (a bench
 * DC current of 20 uA drawn from inp); with -40 mV planted (20 uA drawn from
 * inn). Reset is held 0.4 us before each release while the planted current

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# netlist.test: tb_ana_open against britia_ana
+# ----------------------------------------------------------------------------
 # netlist.test: the bench fixture tb_ana_open is britia_ana with two loops
 # brought out. Joining its broken pairs (otp-outp, otn-outn, cmco-cmcc) must
 # give britia_ana's device lines exactly, so the loop benches measure the
