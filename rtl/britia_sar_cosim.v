@@ -1,14 +1,10 @@
-// britia_sar_cosim: d_cosim wrapper of britia_sar, one vector each way
-// (ngspice vlnggen reorders scalar ports, so the wrapper has one input and
-// one output vector, and its .v name names the library).
-//
-//   i[2] = clk     i[1] = rst_n   i[0] = cmp
-//   o[7] = done    o[6] = clkc    o[5:0] = dac[5:0]
-//
-// On a d_cosim instance the first node of an XSPICE vector is the vector's
-// highest bit: write the input vector as [clk rst_n cmp] and the output
-// vector as [done clkc d5 d4 d3 d2 d1 d0].
+// ----------------------------------------------------------------------------
+// britia_sar_cosim.v: britia_sar for d_cosim, one vector each way
+// ----------------------------------------------------------------------------
 
+// ngspice's vlnggen reorders scalar ports, hence one vector each way. On the
+// d_cosim instance the first node of a vector is its highest bit, so the
+// nodes are written [clk rst_n cmp] and [done clkc d5 d4 d3 d2 d1 d0].
 module britia_sar_cosim (
     input  [2:0] i,
     output [7:0] o
