@@ -9,6 +9,7 @@
 #   make sweep    channel and trim over the four corners, recorded in runs/
 #   make corners  every transistor bench over the four corners, in runs/
 #   make crossed  the blocks' short benches over the crossed corners, in runs/crossed/
+#   make trimsweep  the trim on the model over offsets across and beyond the reach, in runs/
 #   make model    the Verilog-A model alone, build/britia_ana.osdi
 #   make layout   the OTA core's GDS, build/britia_ota.gds (the layout fault's build)
 #   make extracted  its extraction reduced for the benches, build/britia_ota_reduced.spice
@@ -26,7 +27,7 @@ REDUCED := build/britia_ota_reduced.spice
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all model test channel sweep corners crossed layout extracted plot clean
+.PHONY: all model test channel sweep corners crossed trimsweep layout extracted plot clean
 all: $(COSIM) $(OSDI) $(GDS) $(REDUCED)
 
 model: $(OSDI)
@@ -87,6 +88,9 @@ corners: all
 
 crossed: all
 	tclsh scripts/corners.tcl -jobs $(JOBS) -config signoff/crossed/britia_crossed.toml -out runs/crossed $(SHORT)
+
+trimsweep: $(COSIM) $(OSDI)
+	tclsh scripts/trimsweep.tcl
 
 clean:
 	rm -rf build

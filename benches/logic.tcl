@@ -5,12 +5,13 @@
 namespace eval logic {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Model parameters at typical. a0 and fp1 are the OTA open-loop bench at
-    # typ (47.46 dB at DC, 37.39 dB at 10 MHz, one pole), rf and cf the
-    # feedback network, iu britia_dac's unit, vcm 0.6 vdd from britia_bias,
-    # idd the channel's 2.04 mW at 1.2 V, rsrc the bench source. fp2, fz, a3,
-    # ro, cin, vtc, rref and vtd are the model's first-cut values, which no
-    # trim decision depends on.
+    # Model parameters at typical. a0 and fp1 are fitted to the OTA
+    # open-loop bench at typ in make corners of 2026-12-20 (47.46 dB at DC,
+    # 37.39 dB at 10 MHz, one pole), idd to the channel bench's 2.04 mW there.
+    # rf and cf are the feedback network, iu britia_dac's unit, vcm 0.6 vdd
+    # from britia_bias, rsrc the bench source. fp2, fz, a3, ro, cin, vtc, rref
+    # and vtd are the model's first-cut values, which no trim decision
+    # depends on.
     variable model {
         a0    236
         fp1   3.3e6
@@ -192,6 +193,7 @@ proc logic::deck {name vos vcos segments} {
             }
             lappend probes "meas tran ${label}${i}_done find v(done) at=$t"
         }
+        lappend probes "meas tran e${i}_vout find vout at=[us [expr {$endat - 0.02}]]"
         lappend probes "meas tran a${i}_done find v(done) at=[us [expr {$resetat + 0.03}]]"
         lappend probes "meas tran m${i}_done max v(done) from=${release}u to=${endat}u"
         if {$endat - $release >= 1.5} {
@@ -222,6 +224,7 @@ proc logic::deck {name vos vcos segments} {
         ".control" \
         "pre_osdi [file join $root build britia_ana.osdi]" \
         "tran 1n ${stop}u" \
+        "let vout = v(outp) - v(outn)" \
         {*}$probes \
         ".endc" \
         ".end"] \n]\n
@@ -293,6 +296,33 @@ proc logic::errors {text} {
     return $found
 }
 
+# One case's deck run in a folder: its figures, or an error for a run that
+# could not be made or read.
+proc logic::simulate {folder name vos vcos segments} {
+    variable root
+    foreach built {britia_sar_cosim.so britia_ana.osdi} {
+        if {![file exists [file join $root build $built]]} {
+            error "build/$built is missing (make)"
+        }
+    }
+    set deckfile [file join $folder $name.sp]
+    set logfile [file join $folder $name.log]
+    set f [open $deckfile w]
+    puts -nonewline $f [deck $name $vos $vcos $segments]
+    close $f
+    file delete $logfile
+
+    set code [catch {exec ngspice -b $deckfile >& $logfile}]
+    set f [open $logfile]
+    set text [read $f]
+    close $f
+    set errors [errors $text]
+    if {$code || [llength $errors] > 0} {
+        error "the simulation failed: [lindex [concat $errors {ngspice exit status}] 0]"
+    }
+    return [figures $text]
+}
+
 proc logic::main {} {
     variable root
     variable cases
@@ -309,33 +339,9 @@ proc logic::main {} {
     foreach {name vosmv vcosmv segments} $cases {
         set vos [expr {$vosmv * 1e-3}]
         set vcos [expr {$vcosmv * 1e-3}]
-        set deckfile [file join $folder $name.sp]
-        set logfile [file join $folder $name.log]
-        set f [open $deckfile w]
-        puts -nonewline $f [deck $name $vos $vcos $segments]
-        close $f
-        file delete $logfile
-
-        foreach built {britia_sar_cosim.so britia_ana.osdi} {
-            if {![file exists [file join $root build $built]]} {
-                puts "logic: $name: build/$built is missing (make)"
-                incr failures
-                incr broken
-                continue 2
-            }
-        }
-        set code [catch {exec ngspice -b $deckfile >& $logfile}]
-        set f [open $logfile]
-        set text [read $f]
-        close $f
-        set errors [errors $text]
-        if {$code || [llength $errors] > 0} {
-            puts "logic: $name: the simulation failed: [lindex [concat $errors {ngspice exit status}] 0]"
-            incr failures
-            incr broken
-            continue
-        }
-        if {[catch {judge [figures $text] $vos $vcos $segments} result]} {
+        if {[catch {
+            judge [simulate $folder $name $vos $vcos $segments] $vos $vcos $segments
+        } result]} {
             puts "logic: $name: $result"
             incr failures
             incr broken

@@ -117,4 +117,18 @@ test logic-21 {every case of the bench passes on the logic as it stands} -setup 
     removeDirectory logic_run
 } -match glob -output "code_below_far = 0\n*code_reset_done = 49\ncases = 15\nrun_s = *\nfailures = 0\n" -result 0
 
+test logic-22 {a case whose build is missing cannot run, and every such case is a failure} -setup {
+    set ::env(SIGNOFF_DIR) [makeDirectory logic_nobuild]
+    set kept $logic::root
+    set logic::root [makeDirectory logic_noroot]
+} -body {
+    list [catch {logic::simulate $::env(SIGNOFF_DIR) zero 0 0 {{0 0.4 2.2 0}}} message] $message [logic::main]
+} -cleanup {
+    set logic::root $kept
+    unset ::env(SIGNOFF_DIR)
+    removeDirectory logic_nobuild
+    removeDirectory logic_noroot
+} -match glob -output "logic: below_far: build/britia_sar_cosim.so is missing (make)\n*failures = 15\n" \
+  -result {1 {build/britia_sar_cosim.so is missing (make)} 15}
+
 cleanupTests

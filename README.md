@@ -122,6 +122,44 @@ core is 63.4 um x 331.8 um, britia_ota.area_um2 = 21037 (that run of
 
 ![The OTA core as drawn](doc/britia_ota_layout.png)
 
+## Trim logic
+
+The trim logic (`rtl/britia_sar.sv`) is signed off by three command benches
+of `signoff/britia.toml`, each run once at the typical entry because no
+transistor corner bears on them. The logic bench (`benches/logic.tcl`) runs
+the logic through d_cosim around the Verilog-A model with fixed typical
+parameters and checks 15 cases against the code that the model's own step
+(2 rf iu = 3.08 mV) predicts and against done's edge (the 14th clock edge
+after release): 11 offsets from -150 to +150 mV across and beyond the DAC's
+reach of 97 mV, a comparator threshold of either sign, a reset in mid-trim
+and a reset after done. The reset test (`benches/reset.tcl`) runs
+`benches/reset_tb.sv` in Icarus with every input unknown, then reset
+asserted, and checks each output bit on its own. The flow
+(`scripts/flow.tcl`, configuration and SDC in `flow/`) takes the logic
+through the stock OpenROAD flow at 10 MHz with both Liberty corners repaired,
+then times the final database in one OpenROAD session for each corner with
+a 5 % derate. The strobe clkc is a generated clock on its port, the
+comparator's decision is timed from it (2 to 25 ns), and the strobe gate's
+enable is held by data checks to the low phase of clk.
+
+The rows below come from `signoff sim signoff/britia.toml logic`, `reset`
+and `flow` (`--corner typ --samples 0`) of 2026-12-20.
+
+| row | limit | figure |
+|---|---|---|
+| failed cases of the logic bench (logic_bench) | 0 | 0 of 15 |
+| unknown outputs after reset (logic_reset) | 0 | 0 of 8 |
+| detailed-route DRC and antenna violations (flow_violations) | 0 | 0 |
+| worst setup or hold slack, slow Liberty, 5 % derate (flow_slack_slow) | >= 0 ns | 0.306 (hold, reset synchroniser) |
+| worst setup or hold slack, fast Liberty, 5 % derate (flow_slack_fast) | >= 0 ns | 0.093 (hold, strobe gate's enable) |
+
+The routed logic has 79 cells besides fillers on 1317 um^2 of cell area (35 %
+utilisation); the flow takes 80 s on 2 cores, the logic bench 2 s and the
+reset test under 1 s. `make trimsweep` trims the model at 1041 offsets from
+-130 to +130 mV (`runs/trim_sweep.md` and `.csv`). A planted fault reverses
+the reset synchroniser's shift, so done rises a cycle early, and logic_bench
+must catch it.
+
 ## Commands
 
     make channel    # the whole channel at typical: ramp, reset, trim, tone; prints its figures
@@ -134,6 +172,8 @@ layer that Magic leaves off rppd); `make plot` redraws the layout's picture.
 `make corners` runs every transistor bench at the four corners into `runs/`,
 `make sweep` the channel and trim benches only, and `make crossed` the
 blocks' short benches at the crossed corners into `runs/crossed/`.
+`make trimsweep` runs the trim on the model over offsets across and beyond
+the DAC's reach into `runs/trim_sweep.md`.
 
 ## Sign-off
 
@@ -143,18 +183,19 @@ sign-off, run whole by `make test` (and so by `.ci/run`) on
 (the drawn core, kind analog). Its last line is the verdict: only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is
 listed in `signoff/pending`, which `make test` prints. CI also needs
-ngspice, Verilator, Magic and KLayout's Python module (`.ci/run` checks each).
+ngspice, Verilator, Magic, KLayout's Python module, Icarus Verilog, and
+OpenROAD with Yosys and the stock flow at `$FLOW_HOME` (`.ci/run` checks
+each).
 
 ## Open items
 
 `signoff/pending` lists every row that is not met or whose part is not built
-yet: the Verilog-A model and its row model_zt, the logic's self-checking
-bench, its reset test and OpenROAD flow, two of the four planted faults (a
-second circuit fault that moves a figure of the model, and the logic fault),
-the datasheet, and the stretch gain on the extracted core. Two planted faults
-are in place: the DAC's MSB pair with its drains exchanged (caught by
-dac_span) and a cascode's source drawn on the other side's net (caught by
-LVS).
+yet: the Verilog-A model and its row model_zt, the second circuit fault
+(one that moves a figure of the model), the datasheet, and the stretch gain
+on the extracted core. Three planted faults are in place: the DAC's MSB pair
+with its drains exchanged (caught by dac_span), a cascode's source drawn on
+the other side's net (caught by LVS), and the trim logic's reset
+synchroniser reversed (caught by logic_bench).
 
 ## Layout of the project
 

@@ -235,3 +235,36 @@ unless said otherwise.
 50. **The sweep script could not read a mismatch run.** Cause: signoff sums
     the samples of a corner up on one line of ranges. Fix: one table row a
     sample, read from each sample's log; tcltest cases corners-26 and 27.
+
+## The trim logic's benches and flow
+
+51. **The strobe's enable was not timed.** Cause: OpenSTA infers no
+    clock-gating check on the AND gate of clkc, because no register follows
+    it, so the path from en ended unconstrained at the output buffer. Fix:
+    data checks on the gate's pins in the SDC, the gate found by tracing
+    clkc back through buffers.
+52. **The data check compared the enable with the wrong edges** (setup
+    -50.6 ns against the rise before the launch, hold a period too lenient).
+    Cause: a data check is a zero-cycle check, and the enable is launched by
+    the falling edge. Fix: set_multicycle_path -setup 1 and -hold -1 through
+    the enable pin; setup is then 49.4 ns and hold 0.41 ns at the slow
+    corner without derate.
+53. **The SDC's gate search stopped with STA-0100.** Cause: get_nets
+    -of_objects and get_property object_type refuse a port in OpenROAD's
+    STA. Fix: the search walks nets and finds the clock's input port with
+    get_ports -of_objects and a direction filter.
+54. **The logic bench read code 39 for the first trim of reset_done, not
+    23.** Cause: the planted current's PWL listed only the new value at each
+    step, so it ramped from the start of the run. Fix: each step holds the
+    old value up to the step.
+55. **The logic bench found no figure of its max measures, then none at
+    all.** Cause: ngspice prints "at=" after a max measure's value, and the
+    first repair ended the pattern with \s, which Tcl's -line mode lets match
+    a newline. Fix: [ \t] in the pattern; tcltest case logic-14.
+56. **The first trim sweep listed two misses, at -38.50 and +38.50 mV**
+    (codes 18 and 44 against 19 and 43). Cause: both offsets are exactly 25
+    rf iu, on the boundary between two codes, where the expected code takes
+    the lower one and the model decides by its microvolt gain error (0.8 uV
+    left at code 44). Fix: the sweep marks an offset within 0.01 step of a
+    boundary whose code is one step off as a tie, and lists it beside the
+    failures; the logic bench's cases sit mid-step.
