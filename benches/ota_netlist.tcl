@@ -1,9 +1,9 @@
 # ----------------------------------------------------------------------------
 # ota_netlist.tcl: OTA devices by their nets, loop breaks, margins
 # ----------------------------------------------------------------------------
-# Shared by the command benches headroom, s1loop and ff2loop. They read the
-# netlist that signoff hands them, schematic or extracted, so a device is
-# found by its model and terminal nets, never by its instance name.
+# Shared by the command benches headroom, s1loop, ff2loop and model. They
+# read the netlist that signoff hands them, schematic or extracted, so a
+# device is found by its model and terminal nets, never by its instance name.
 
 namespace eval ota {
     variable root [file dirname [file dirname [file normalize [info script]]]]
