@@ -22,6 +22,8 @@ namespace eval model {
     # the model's HD3 after the correction must lie this close (dB)
     variable hd3_tolerance 1.0
 
+    # set, not fitted: output resistance per side, and the source
+    # resistance per side that vos is read with
     variable fixed {ro 10 rsrc 1e3}
 }
 
@@ -309,9 +311,10 @@ proc model::main {} {
     set zt_error [fit::error_db [dict get $final zt_ohm] [dict get $closed zt_ohm]]
 
     # figures
-    foreach name {a0 fp1 fp2 fz a3 vos vcm cin rf cf iu idd} {
+    foreach name {a0 fp1 fp2 fz a3 vos vcm cin rf cf iu idd ro rsrc} {
         puts [format "%s = %.6g" $name [dict get $params $name]]
     }
+    puts "vdd = $::env(SIGNOFF_VDD)"
     puts [format "fit_rms_db = %.4f" [dict get $ota rms_db]]
     puts [format "zt_ohm = %.6g" [dict get $closed zt_ohm]]
     puts [format "model_zt_ohm = %.6g" [dict get $final zt_ohm]]
