@@ -9,6 +9,8 @@
 #   make sweep    channel and trim over the four corners, recorded in runs/
 #   make corners  every transistor bench over the four corners, in runs/
 #   make crossed  the blocks' short benches over the crossed corners, in runs/crossed/
+#   make iip3     the model's two-tone IIP3 at every corner, runs/iip3.csv and .md
+#   make hd3sweep the model's HD3 against output amplitude at typ, runs/hd3_sweep.*
 #   make model    the Verilog-A model alone, build/britia_ana.osdi
 #   make layout   the OTA core's GDS, build/britia_ota.gds (the layout fault's build)
 #   make extracted  its extraction reduced for the benches, build/britia_ota_reduced.spice
@@ -26,7 +28,7 @@ REDUCED := build/britia_ota_reduced.spice
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all model test channel sweep corners crossed layout extracted plot clean
+.PHONY: all model test channel sweep corners crossed iip3 hd3sweep layout extracted plot clean
 all: $(COSIM) $(OSDI) $(GDS) $(REDUCED)
 
 model: $(OSDI)
@@ -83,10 +85,17 @@ sweep: all
 	tclsh scripts/corners.tcl -jobs $(JOBS) channel trim
 
 corners: all
-	tclsh scripts/corners.tcl -jobs $(JOBS) $(SHORT) channel trim
+	tclsh scripts/corners.tcl -jobs $(JOBS) $(SHORT) model channel trim
 
 crossed: all
 	tclsh scripts/corners.tcl -jobs $(JOBS) -config signoff/crossed/britia_crossed.toml -out runs/crossed $(SHORT)
+
+# Records on the model, each corner's parameters from the model bench there
+iip3: all
+	tclsh scripts/iip3.tcl
+
+hd3sweep: all
+	tclsh scripts/hd3sweep.tcl
 
 clean:
 	rm -rf build

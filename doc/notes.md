@@ -235,3 +235,48 @@ unless said otherwise.
 50. **The sweep script could not read a mismatch run.** Cause: signoff sums
     the samples of a corner up on one line of ranges. Fix: one table row a
     sample, read from each sample's log; tcltest cases corners-26 and 27.
+
+## The Verilog-A model and its bench
+
+51. **The model bench's passives deck stopped with "indexing a scalar".**
+    Cause: after `ac lin 1` every vector holds one point and ngspice refuses
+    an index on it. Fix: the figures are taken without an index.
+52. **The input capacitance came out 8.5 pF at 5 MHz.** Cause: below the
+    OTA's unity gain the input admittance carries the Miller image of the
+    couplings to the outputs (4.7 pF at 10 kHz, 13 pF near 3 MHz), which in
+    the closed loop act as part of Cf. Fix: cin is read at 1 GHz, above
+    unity gain (0.92 pF at typ).
+53. **The model's DAC step and reset offset were 1.4 % low.** Cause: the
+    step read on the transistors already carries their loop's share, and the
+    model's own loop took it again. Fix: iu and vos are divided by the
+    model's share 1/(1 + (1 + Rf/Rs)/a0). The model's offset at the reset
+    code now lies within 0.1 uV of the transistors' at every corner.
+54. **The model's HD3 moved by 0.2 dB for a 0.14 % change of a3.** Cause:
+    the model's few nodes let the simulator step at the 256-point grid, and
+    the interpolation onto the grid added a third harmonic near -95 dBc.
+    Fix: the model's transients step at a quarter of the grid. The
+    transistors' figure did not move with a finer step (-84.644 dBc at a
+    half and a quarter of the grid against -84.652), so their run keeps the
+    hd3 bench's step.
+55. **A response of the wrong sign stopped the fit with a domain error.**
+    Cause: the linear starting fit gave a negative a0, whose logarithm
+    failed (tcltest case model-8). Fix: a start from the magnitude alone when
+    the linear start is not positive, and a damped step that overflows counts
+    as no improvement. The case now fails with the fit's own message.
+
+The planted fault bias_ib1_copy_single (the ib1 output's mirror drawn
+without its m=2) was run through the model bench once, on a copy with the
+patch applied (`signoff sim signoff/britia.toml model --corner
+typ,slow_cold,slow_hot,fast_cold --samples 0 -j 2`, 2026-12-20). Stage 1
+then runs at half current, and the fitted figures move as the table below
+shows (clean figures from runs/model.md). The bias bench on the same copy
+gave ib_err_pct of 49.5 to 49.8 % at the four corners, so the row bias_ratio
+fails, while model_zt still holds (0.0014 to 0.018 dB), because the model is
+fitted to the faulty transistors.
+
+| corner | a0 clean / fault | fp1 (MHz) | fp2 (MHz) | fz (MHz) | idd (mA) |
+|---|---|---|---|---|---|
+| typ | 215.1 / 154.9 | 3.88 / 2.65 | 24.6 / 20.0 | 202 / 72.1 | 1.706 / 1.546 |
+| slow_cold | 306.5 / 214.5 | 3.21 / 2.17 | 21.8 / 17.7 | 201 / 69.0 | 1.566 / 1.421 |
+| slow_hot | 184.1 / 130.4 | 3.70 / 2.52 | 20.0 / 16.3 | 171 / 60.4 | 1.630 / 1.475 |
+| fast_cold | 253.1 / 186.7 | 4.17 / 2.87 | 31.6 / 25.5 | 253 / 91.6 | 1.792 / 1.627 |
