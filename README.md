@@ -40,8 +40,9 @@ logic) cancels the output offset. The Q channel is a copy.
 
 The OTA core is drawn and every bench simulates its extracted layout
 (capacitance only, Magic's netlist reduced as `signoff/britia.toml` says);
-the CMFB, bias, DAC and comparator are schematics, and there is no
-Verilog-A model yet. The figures below come from `make corners`
+the CMFB, bias, DAC and comparator are schematics, and the Verilog-A model
+is fitted to them at each corner (see "Verilog-A model" below). The
+figures below come from `make corners`
 of 2026-12-20 (tables in `runs/`, one for each bench, nominal devices) and,
 in the last column, from `make crossed` of the same day (`runs/crossed/`,
 the worst of the 13 crossings). Corners: typ (tt, 1.2 V, 27 C), slow_cold
@@ -122,6 +123,23 @@ core is 63.4 um x 331.8 um, britia_ota.area_um2 = 21037 (that run of
 
 ![The OTA core as drawn](doc/britia_ota_layout.png)
 
+## Verilog-A model
+
+`model/britia_ana.va` (module britia_ana, the ports of the subcircuit
+britia_ana) is compiled by OpenVAF. The model bench (`benches/model.tcl`)
+takes its parameters from the corner's block runs on the transistors: the
+OTA's open-loop response (a least-squares fit of a0, fp1, fp2 and fz), the
+offset at the reset code and the DAC's step, Rf and Cf as drawn, and the
+cubic a3, set by one model run so that the model's HD3 at 600 mVpp equals
+the transistors'. It then runs the model and the transistors in the same
+closed channel and prints zt_err_db, the error on closed-loop
+transimpedance at 5 MHz (row model_zt, at most 0.5 dB): 0.0105, 0.0139,
+0.0184 and 0.0029 dB at typ, slow_cold, slow_hot and fast_cold
+(`tclsh scripts/corners.tcl -jobs 2 model` of 2026-12-20, runs/model.md,
+with every fitted parameter). `make iip3` and `make hd3sweep` record the
+model's two-tone IIP3 at every corner and its HD3 against amplitude at typ
+(runs/iip3.md, runs/hd3_sweep.md).
+
 ## Commands
 
     make channel    # the whole channel at typical: ramp, reset, trim, tone; prints its figures
@@ -134,6 +152,8 @@ layer that Magic leaves off rppd); `make plot` redraws the layout's picture.
 `make corners` runs every transistor bench at the four corners into `runs/`,
 `make sweep` the channel and trim benches only, and `make crossed` the
 blocks' short benches at the crossed corners into `runs/crossed/`.
+`make iip3` and `make hd3sweep` run the model bench at each corner they
+need and then the model alone, into `runs/`.
 
 ## Sign-off
 
@@ -148,13 +168,13 @@ ngspice, Verilator, Magic and KLayout's Python module (`.ci/run` checks each).
 ## Open items
 
 `signoff/pending` lists every row that is not met or whose part is not built
-yet: the Verilog-A model and its row model_zt, the logic's self-checking
-bench, its reset test and OpenROAD flow, two of the four planted faults (a
-second circuit fault that moves a figure of the model, and the logic fault),
-the datasheet, and the stretch gain on the extracted core. Two planted faults
-are in place: the DAC's MSB pair with its drains exchanged (caught by
-dac_span) and a cascode's source drawn on the other side's net (caught by
-LVS).
+yet: the logic's self-checking bench, its reset test and OpenROAD flow, the
+planted logic fault, the datasheet, and the stretch gain on the extracted
+core. Three planted faults are in place: the DAC's MSB pair with its drains
+exchanged (caught by dac_span), the ib1 mirror of britia_bias drawn without
+its m=2, which halves stage 1's current and moves the model's a0, poles and
+zero (caught by bias_ratio), and a cascode's source drawn on the other
+side's net (caught by LVS).
 
 ## Layout of the project
 

@@ -1,0 +1,26 @@
+# HD3 of the channel's model against output amplitude
+
+Made by `tclsh scripts/hd3sweep.tcl` (make hd3sweep) on 2026-12-20 14:15 UTC. Generated file; failures are recorded, not dropped.
+
+The model takes the parameters that the model bench printed at typ
+(`signoff sim signoff/britia.toml model --corner typ --samples 0`, a3 = 0.111548 1/V^2),
+whose cubic was set there so that the model's HD3 equals the transistors' at 600 mVpp.
+It is placed in the closed channel with the bench's source and load, driven at
+1.9 MHz with the drive set from an AC run for each level,
+and read as the hd3 bench reads the transistors. The last row is the hd3 bench itself,
+on the transistors (`signoff sim signoff/britia.toml hd3 --corner typ --samples 0`).
+
+The sweep's results are listed below.
+
+| source | output (Vpp differential) | HD3 (dBc) |
+|---|---|---|
+| model | 0.1000 | -115.97 |
+| model | 0.2000 | -103.90 |
+| model | 0.3000 | -96.83 |
+| model | 0.4000 | -91.80 |
+| model | 0.5000 | -87.87 |
+| model | 0.5999 | -84.64 |
+| model | 0.7998 | -79.49 |
+| model | 0.9997 | -75.41 |
+| model | 1.1994 | -71.98 |
+| transistors | 0.5999 | -84.65 |
