@@ -33,7 +33,6 @@ namespace eval model {
 # a 1.9 MHz sine whose amplitude the deck sets.
 proc model::channel_body {instance} {
     return [join [list \
-        ".param f0=1.9e6" \
         "Vdd vdd 0 {vdd}" \
         "Iref vdd iref 10u" \
         "Vd5 d5 0 {vdd}" \
@@ -245,6 +244,14 @@ proc model::run {folder name text names} {
     return [fit::figures [ota::simulate $deck] $names]
 }
 
+# HD3 holds only at 600 mVpp, within 3 % as the hd3 bench takes it.
+proc model::level {figures whose} {
+    set vpp [dict get $figures vout_vpp]
+    if {abs($vpp - 0.6) > 0.018} {
+        error "$whose fundamental is $vpp Vpp, not 600 mVpp"
+    }
+}
+
 proc model::compile {folder} {
     set source [file join $model::root model britia_ana.va]
     set osdi [file join $folder britia_ana.osdi]
@@ -271,9 +278,7 @@ proc model::main {} {
     set ota [fit::ota $freqs [dict get $response responses] [fit::weights $freqs $model::bands]]
 
     set closed [run $folder closed [transistor_channel $header $netlist] $channel_names]
-    if {abs([dict get $closed vout_vpp] - 0.6) > 0.018} {
-        error "the transistors' fundamental is [dict get $closed vout_vpp] Vpp, not 600 mVpp"
-    }
+    level $closed "the transistors'"
     # DAC step and offset as the model's own loop passes them
     set share [fit::loop_share [dict get $ota a0] $rf [dict get $model::fixed rsrc]]
     set iu [fit::unit_current [dict get $closed vout_code0] [dict get $closed vout_code63] $rf $share]
@@ -300,10 +305,12 @@ proc model::main {} {
     # the cubic, corrected by one model run
     set osdi [compile $folder]
     set first [run $folder model_start [model_channel $osdi $params] $channel_names]
+    level $first "the model's"
     dict set params a3 [fit::cubic $model::a3_start [dict get $first hd3_dbc] [dict get $closed hd3_dbc]]
 
     # the fitted model against the transistors
     set final [run $folder model_final [model_channel $osdi $params] $channel_names]
+    level $final "the fitted model's"
     set hd3_error [expr {abs([dict get $final hd3_dbc] - [dict get $closed hd3_dbc])}]
     if {$hd3_error > $model::hd3_tolerance} {
         error [format "the model's HD3 is %.2f dB off the transistors' after the correction" $hd3_error]
