@@ -9,7 +9,8 @@ source [file join $here model_fit.tcl]
 namespace eval model {
     variable root $ota::root
 
-    # fit bands: fmin fmax weight
+    # Fit bands (fmin fmax weight): 4 from 1 to 20 MHz, where the closed
+    # loop's transimpedance is read, 2 over the loop's crossover.
     variable bands {
         1e4  1e9  1
         1e6  2e7  4
