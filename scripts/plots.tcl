@@ -164,12 +164,19 @@ proc plots::rises {times dones} {
 # the order of the file.
 proc plots::iip3_read {path} {
     set lines [split [string trim [load $path]] \n]
+
+    # the generator's own comment lines ahead of the header
+    set skipped 0
+    while {[llength $lines] && [string index [lindex $lines 0] 0] eq "#"} {
+        set lines [lrange $lines 1 end]
+        incr skipped
+    }
     set header [string map {" " ""} [lindex $lines 0]]
     if {$header ne "corner,iin_ua,fund_dbv,im3_dbv"} {
         error "$path: header '[lindex $lines 0]', not corner,iin_ua,fund_dbv,im3_dbv"
     }
     set record [dict create]
-    set number 1
+    set number [expr {$skipped + 1}]
     foreach line [lrange $lines 1 end] {
         incr number
         if {[string trim $line] eq ""} continue

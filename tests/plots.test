@@ -129,6 +129,10 @@ test plots-19 {a field that is not a number fails with its line} -body {
     plots::iip3_read [case iip3_garbled.csv]
 } -returnCodes error -match glob -result "*iip3_garbled.csv:3: 'abc' is not a number"
 
+test plots-23 {comment lines ahead of the header are skipped, and lines still count from the top} -body {
+    plots::iip3_read [case iip3_commented.csv]
+} -returnCodes error -match glob -result "*iip3_commented.csv:6: 'x' is not a number"
+
 test plots-20 {columns in another order fail on the header} -body {
     plots::iip3_read [case iip3_header.csv]
 } -returnCodes error -match glob -result "*: header 'corner,iin_ua,im3_dbv,fund_dbv', not corner,iin_ua,fund_dbv,im3_dbv"

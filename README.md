@@ -38,6 +38,9 @@ logic) cancels the output offset. The Q channel is a copy.
 
 ## Results
 
+The datasheet (`doc/datasheet.md`) states every figure with its limit,
+margin, source and run, and shows the main curves.
+
 The OTA core is drawn and every bench simulates its extracted layout
 (capacitance only, Magic's netlist reduced as `signoff/britia.toml` says);
 the CMFB, bias, DAC and comparator are schematics, and the Verilog-A model
@@ -64,6 +67,7 @@ The specification's rows, each on the extracted OTA core:
 | whole channel, 1 MHz tone after trim (channel_zt) | 70.5 to 73.5 dBOhm | 71.96 | 72.69 | 72.83 | 71.01 | - |
 | start-up after a 1 us ramp (startup) | <= 3 us | 1.84 | 2.13 | 2.02 | 1.67 | - |
 | DAC reach (dac_span) | >= 80 mV | 96.2 | 104.6 | 106.0 | 86.6 | 86.3 (ss_cold_hv_bcs) |
+| Verilog-A model against the transistors, Zt at 5 MHz (model_zt) | <= 0.5 dB | 0.011 | 0.014 | 0.018 | 0.003 | - |
 | trim, residual offset, nominal devices | <= 20 mV | 1.75 | 1.70 | 1.80 | 1.68 | - |
 | trim time, nominal devices | <= 2.5 us | 1.353 | 1.353 | 1.353 | 1.353 | - |
 | stretch: OTA gain at 10 MHz (ol_gain_stretch) | >= 36 dB | 37.4 | 38.8 | 35.3 | 39.7 | 34.8 (sf_hot_lv_bcs) |
@@ -178,6 +182,20 @@ with every fitted parameter). `make iip3` and `make hd3sweep` record the
 model's two-tone IIP3 at every corner and its HD3 against amplitude at typ
 (runs/iip3.md, runs/hd3_sweep.md).
 
+## Views
+
+The design's views are listed below.
+
+| view | file | made by |
+|---|---|---|
+| SPICE, every cell | spice/*.spice | hand-written |
+| OTA core, extracted | build/britia_ota_reduced.spice | `make extracted` (Magic, then layout/reduce.tcl) |
+| OTA core, GDS | build/britia_ota.gds | `make layout` |
+| Verilog-A model | model/britia_ana.va, build/britia_ana.osdi | `make model` (OpenVAF) |
+| trim logic, RTL | rtl/britia_sar.sv | hand-written |
+| trim logic, d_cosim library | build/britia_sar_cosim.so | `make` (Verilator through ngspice's vlnggen) |
+| trim logic, netlist and routed layout | build/flow/results/ihp-sg13g2/britia_sar/base/ (1_2_yosys.v, 6_final.odb, 6_final.gds) | `tclsh scripts/flow.tcl` (ORFS) |
+
 ## Commands
 
     make channel    # the whole channel at typical: ramp, reset, trim, tone; prints its figures
@@ -214,7 +232,7 @@ each).
 ## Open items
 
 `signoff/pending` lists every row that is not met or whose part is not built
-yet: the datasheet, and the stretch gain on the extracted core. Four
+yet: only the stretch gain on the extracted core. Four
 planted faults are in place: the DAC's MSB pair with its drains exchanged
 (caught by dac_span), the ib1 mirror of britia_bias drawn without its
 m=2, which halves stage 1's current and moves the model's a0, poles and

@@ -327,3 +327,11 @@ fitted to the faulty transistors.
 | slow_cold | 306.5 / 214.5 | 3.21 / 2.17 | 21.8 / 17.7 | 201 / 69.0 | 1.566 / 1.421 |
 | slow_hot | 184.1 / 130.4 | 3.70 / 2.52 | 20.0 / 16.3 | 171 / 60.4 | 1.630 / 1.475 |
 | fast_cold | 253.1 / 186.7 | 4.17 / 2.87 | 31.6 / 25.5 | 253 / 91.6 | 1.792 / 1.627 |
+
+## The datasheet
+
+65. **`make plots` drew no IIP3 plot from the first real record.** Cause:
+    the plot's reader took the first line of runs/iip3.csv as its header,
+    and `make iip3` writes its generator's comment line ahead of it. Fix:
+    leading comment lines are skipped, and line numbers in its messages
+    still count from the top; tcltest case plots-23.
