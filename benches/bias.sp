@@ -47,8 +47,8 @@ echo "ibff_ua = $&ibff_ua"
 echo "ibc_ua = $&ibc_ua"
 echo "ibd_ua = $&ibd_ua"
 
-* worst ratio error, ib1 and ib2 are two units
-let e1 = abs(ib1/(2*iref) - 1)
+* worst ratio error, ib1 is 2.4 units and ib2 two
+let e1 = abs(ib1/(2.4*iref) - 1)
 let e2 = abs(ib2/(2*iref) - 1)
 let e3 = abs(ibff/iref - 1)
 let e4 = abs(ibc/iref - 1)

@@ -5,9 +5,12 @@
 namespace eval logic {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Model parameters at typical. a0 and fp1 are fitted to the OTA
-    # open-loop bench at typ in make corners of 2026-12-20 (47.46 dB at DC,
-    # 37.39 dB at 10 MHz, one pole), idd to the channel bench's 2.04 mW there.
+    # Model parameters at typical, round values. a0 and fp1 are fitted to the
+    # OTA open-loop bench at typ in make corners of 2026-12-20 08:16 UTC
+    # (47.46 dB at DC, 37.39 dB at 10 MHz, one pole), idd to the channel
+    # bench's 2.04 mW there; ib1 has risen to 24 uA since (model bench at typ:
+    # a0 231, fp1 4.26 MHz), which moves no trim decision, because the code
+    # follows vos, vcos and rf iu alone.
     # rf and cf are the feedback network, iu britia_dac's unit, vcm 0.6 vdd
     # from britia_bias, rsrc the bench source. fp2, fz, a3, ro, cin, vtc, rref
     # and vtd are the model's first-cut values, which no trim decision

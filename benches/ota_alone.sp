@@ -15,7 +15,7 @@ Vdd vdd 0 {vdd}
 Xota vdd 0 inp inn outp outn cmc ib1 ib2 ibff britia_ota
 
 * ---- bias and DAC stand-ins
-Iib1  vdd ib1  20u
+Iib1  vdd ib1  24u
 Iib2  vdd ib2  20u
 Iibff vdd ibff 10u
 Idacp inp 0 23.9u

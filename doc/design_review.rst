@@ -116,11 +116,13 @@ run that covers it. A run names a bench of the sign-off configuration
      - high
      - a level shift (rppd RB with CB across it, a degenerated sink) between
        each stage-1 output and its gm2 gate lifts the stage-1 outputs; pair
-       at l = 0.5 um, cascodes twice as wide, the cascode string at 5 uA with
-       its replica at five times the pair's density
-     - headroom (project row ota_headroom, >= 50 mV: 94 mV at slow_hot, 60 mV
+       at l = 0.5 um, cascodes twice as wide, the cascode string at 5 uA
+       (6 uA since ib1 rose to 24 uA) with its replica at five times the
+       pair's density
+     - headroom (project row ota_headroom, >= 50 mV: 92 mV at slow_hot, 58 mV
        at ff_hot_lv_wcs, the worst crossing); ota_ol (stretch row met on the
-       schematic, 36.7 dB at slow_hot, missed on the extracted core)
+       extracted core since ib1 rose to 24 uA, 36.8 dB at slow_hot, design
+       notes entry 66)
    * - R-2
      - the stage-1 local CMFB loop had no bench and 49.8 to 55.5 deg
      - medium

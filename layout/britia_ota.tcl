@@ -60,7 +60,7 @@ set ota_layout::mos {
 
 # ---- rppd segments, w 0.5 and no bends: length, the two ends
 set ota_layout::rppd {
-    XRK      48    vcasc   kk
+    XRK      40    vcasc   kk
     XRBP     48    s1n     g2p
     XRBN     48    s1p     g2n
     XRSP     48    xsp     vss

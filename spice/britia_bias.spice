@@ -19,7 +19,7 @@
 *
 * Figures (tclsh scripts/corners.tcl bias, runs/bias.md, and the crossings
 * in runs/crossed/bias.md, 2026-12-20):
-*   ratio error of the five outputs       0.07 to 0.65 %, 1.08 % worst crossing
+*   ratio error of the five outputs       0.37 to 0.65 %, 1.08 % worst crossing
 *   smallest Vds - Vdsat of the mirrors   51 mV (MN2C, slow_hot), 50 mV (MN1, ss 85 C bcs)
 *   vcm / vdd                             0.5999 at every corner
 .subckt britia_bias vdd vss iref ib1 ib2 ibff ibc ibd vcm
@@ -47,9 +47,11 @@ XRP    pb   pa   vss rppd w=1u l=80u b=0
 * ---- PMOS outputs ----------------------------------------------------------
 * Copies of MP1 and MP1C, so each output device sits at MP1's Vsd and the
 * cascode takes the pin's swing (0.25 to 0.65 V).
-* ib1 and ib2, 20 uA: m=2 copies summed into one pin, one mismatch draw is right
-XMO1   xo1  pb   vdd vdd sg13_lv_pmos w=64u l=2u   ng=8 m=2
-XMO1C  ib1  pa   xo1 vdd sg13_lv_pmos w=64u l=0.2u ng=8 m=2
+* ib1, 24 uA: two copies at 1.2 times MP1's width, so at its density; the
+* extra 20 % over 20 uA lifts the OTA's gain at 10 MHz by 1.5 dB
+* ib2, 20 uA: m=2 copies summed into one pin, one mismatch draw is right
+XMO1   xo1  pb   vdd vdd sg13_lv_pmos w=76.8u l=2u   ng=8 m=2
+XMO1C  ib1  pa   xo1 vdd sg13_lv_pmos w=76.8u l=0.2u ng=8 m=2
 XMO2   xo2  pb   vdd vdd sg13_lv_pmos w=64u l=2u   ng=8 m=2
 XMO2C  ib2  pa   xo2 vdd sg13_lv_pmos w=64u l=0.2u ng=8 m=2
 

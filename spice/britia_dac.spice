@@ -23,7 +23,7 @@
 *   Iu                                     0.770 to 0.776 uA
 *   Iu against ibd / 13                    +0.07 to +0.27 %
 *   units, least Vds - Vdsat               91 mV (slow_hot)
-*   on-switches, least Vds - Vdsat         73 mV (slow_hot)
+*   on-switches, least Vds - Vdsat         78 mV (slow_hot)
 *   yd against the units' drains           -6 to -20 mV
 .subckt britia_dac vdd vss d5 d4 d3 d2 d1 d0 ioutp ioutn ibd
 

@@ -25,9 +25,9 @@
 * the shift. Where the stack is tightest (1.14 V, 85 C, fast NMOS) the tail
 * node is highest, so the shift is set by a Vgs difference over rppd (the
 * ratio RB/RS holds it against the rppd corners), and the pair's Vds by the
-* replica MK at five times the pair's density plus 5 uA in one rppd segment.
-* At slow_hot the tail node is at 0.305 V, and the pair, cascode and loads
-* take 0.239, 0.257 and 0.340 V: 94, 121 and 156 mV above Vdsat (tail 124).
+* replica MK at five times the pair's density plus 6 uA in one rppd segment.
+* At slow_hot the tail node is at 0.299 V, and the pair, cascode and loads
+* take 0.239, 0.257 and 0.344 V: 92, 120 and 153 mV above Vdsat (tail 111).
 *
 * The figures below are the extracted core's (capacitance only), from the
 * project's benches of 2026-12-20: `make corners` at the four corners
@@ -37,34 +37,35 @@
 * bench; tail in all, the others a side):
 *              vin_cm  tail   c1p    s1p    g2p   | MT   M2P  MCP  MF1P  MF2NP
 *              V       V      V      V      V     | uA   uA   uA   uA    uA
-*   typ        0.674   0.348  0.571  0.859  0.711 | 294  309  191  475   121
-*   slow_cold  0.632   0.234  0.430  0.719  0.595 | 255  262  213  451   106
-*   slow_hot   0.634   0.305  0.543  0.800  0.633 | 282  295  185  456   113
-*   fast_cold  0.714   0.388  0.594  0.921  0.795 | 306  323  197  496   129
+*   typ        0.677   0.343  0.566  0.854  0.697 | 347  362  137  476   121
+*   slow_cold  0.634   0.229  0.427  0.715  0.583 | 304  310  165  451   106
+*   slow_hot   0.638   0.299  0.538  0.796  0.618 | 334  347  134  457   113
+*   fast_cold  0.717   0.384  0.590  0.917  0.783 | 360  378  142  496   129
 * Stage 2 carries 450 uA a side or more at every corner (4 x 77 uA needed).
 *
 * Margins and loops (headroom, s1loop, ff2loop, ota_ol, loop, cmloop):
 *              Vds-Vdsat     at 600 mVpp  s1 CMFB    FF2 loop   10 MHz  loop  CM
 *              mV (device)   mV           deg/MHz    deg/MHz    dB      deg   deg
-*   typ          97 (M1P)    129          104/25     66/2.3     37.4    73.5  63.4
-*   slow_cold    98 (M1P)    129          105/30     68/2.0     38.8    74.5  61.1
-*   slow_hot     94 (M1P)     79          104/25     69/1.8     35.3    75.0  63.4
-*   fast_cold   103 (M1P)    183          104/25     64/2.9     39.7    71.2  63.7
+*   typ          95 (M1P)    135          105/27     66/2.3     38.8    67.0  66.6
+*   slow_cold    96 (MT)     142          105/32     67/2.0     40.3    67.9  63.2
+*   slow_hot     92 (M1P)     88          105/27     68/1.8     36.8    68.4  66.7
+*   fast_cold   100 (M1P)    187          105/26     63/2.9     40.9    64.9  66.8
 * The smallest of each at the 13 crossings:
-*   Vds - Vdsat         60 mV     ML1N at ff_hot_lv_wcs
-*   at 600 mVpp         81 mV     fs_hot_lv_wcs
-*   s1 CMFB loop        98 deg    ss_hot_lv_bcs
-*   FF2 loop            63 deg    ss_cold_hv_bcs
-*   gain at 10 MHz      34.8 dB   sf_hot_lv_bcs
-*   loop                71.3 deg  fs_cold_hv_bcs
-*   CM loop             61.3 deg  ss_cold_hv_bcs
-* On the schematic the gain at 10 MHz was 36.7 dB at slow_hot; the drawn
-* core's wiring adds about 170 fF to each stage-1 output.
+*   Vds - Vdsat         58 mV     ML1N at ff_hot_lv_wcs
+*   at 600 mVpp         80 mV     fs_hot_lv_bcs
+*   s1 CMFB loop        99 deg    ss_hot_lv_bcs
+*   FF2 loop            62 deg    ss_cold_hv_bcs
+*   gain at 10 MHz      36.0 dB   sf_hot_lv_bcs
+*   loop                64.8 deg  fs_cold_hv_bcs
+*   CM loop             63.4 deg  ss_cold_hv_bcs
+* On the schematic the gain at 10 MHz is 38.0 dB at slow_hot (signoff sim
+* signoff/britia.toml ota_ol --corner slow_hot --schematic); the drawn core's
+* wiring adds about 170 fF to each stage-1 output and takes 1.2 dB of it.
 .subckt britia_ota vdd vss inp inn outp outn cmc ib1 ib2 ibff
 
 * ---- bias diodes ------------------------------------------------------------
 XMB1   ib1   ib1   vss   vss  sg13_lv_nmos  w=4u    l=0.5u  ng=1
-*   20 uA: tail (x15), cascode string (x0.5), shift sinks
+*   24 uA: tail (x15), cascode string (x0.5), shift sinks
 XMB2   ib2   ib2   vss   vss  sg13_lv_nmos  w=4u    l=0.5u  ng=1
 *   20 uA: FF1 loads (x20), reached through XRF1P/N
 XMBF   ibff  ibff  vss   vss  sg13_lv_nmos  w=2u    l=0.3u  ng=1
@@ -72,11 +73,11 @@ XMBF   ibff  ibff  vss   vss  sg13_lv_nmos  w=2u    l=0.3u  ng=1
 
 * ---- stage 1 ----------------------------------------------------------------
 XMT    tail  ib1   vss   vss  sg13_lv_nmos  w=60u   l=0.5u  ng=15
-*   300 uA tail: 15 fingers of 4u, the diode's finger (narrow-width effect)
+*   360 uA tail: 15 fingers of 4u, the diode's finger (narrow-width effect)
 XM1P   c1p   inp   tail  vss  sg13_lv_nmos  w=120u  l=0.5u  ng=12
 XM1N   c1n   inn   tail  vss  sg13_lv_nmos  w=120u  l=0.5u  ng=12
 *   input pair, separate instances for matching; moderate inversion at
-*   146 uA; l=0.5u for lower Vdsat and higher gm/Id than l=1u, since the
+*   about 175 uA; l=0.5u for lower Vdsat and higher gm/Id than l=1u, since the
 *   cascode makes up the output resistance
 XMC1P  s1p   vcasc c1p   vss  sg13_lv_nmos  w=240u  l=0.5u  ng=24
 XMC1N  s1n   vcasc c1n   vss  sg13_lv_nmos  w=240u  l=0.5u  ng=24
@@ -85,13 +86,14 @@ XMC1N  s1n   vcasc c1n   vss  sg13_lv_nmos  w=240u  l=0.5u  ng=24
 
 * ---- cascode bias -----------------------------------------------------------
 XMBP1  pb    ib1   vss   vss  sg13_lv_nmos  w=2u    l=0.5u  ng=1
-*   10 uA from ib1 into the PMOS diode
+*   12 uA from ib1 into the PMOS diode
 XMBP2  pb    pb    vdd   vdd  sg13_lv_pmos  w=8u    l=0.5u  ng=2
 XMBP3  vcasc pb    vdd   vdd  sg13_lv_pmos  w=4u    l=0.5u  ng=1
-*   5 uA into the string: one finger of the diode's two
-XRK    vcasc kk    vss        rppd          w=0.5u  l=48u   b=0
-*   25 kOhm, 125 mV: only part of the pair's Vds, so the rppd corners move it
-*   by 12 mV
+*   6 uA into the string: one finger of the diode's two
+XRK    vcasc kk    vss        rppd          w=0.5u  l=40u   b=0
+*   20.8 kOhm, 125 mV at 6 uA: only part of the pair's Vds, so the rppd
+*   corners move it by 12 mV; 40 um, not 48, so the drop stayed at 125 mV
+*   when ib1 rose to 24 uA and the cascode keeps its share at fs, 85 C
 XMK    kk    kk    tail  vss  sg13_lv_nmos  w=1.5u  l=0.5u  ng=1
 *   pair replica at five times the pair's density: vcasc follows vin_cm, and
 *   its Vgs excess over the cascode's sets the rest of the pair's Vds

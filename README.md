@@ -46,8 +46,9 @@ The OTA core is drawn and every bench simulates its extracted layout
 the CMFB, bias, DAC and comparator are schematics, and the Verilog-A model
 is fitted to them at each corner (see "Verilog-A model" below). The
 figures below come from `make corners`
-of 2026-12-20 (tables in `runs/`, one for each bench, nominal devices) and,
-in the last column, from `make crossed` of the same day (`runs/crossed/`,
+of 2026-12-20 15:06 UTC (tables in `runs/`, one for each bench, nominal
+devices) and, in the last column, from `make crossed` of 15:21 UTC the same
+day (`runs/crossed/`,
 the worst of the 13 crossings). Corners: typ (tt, 1.2 V, 27 C), slow_cold
 (ss, 1.14 V, -40 C, rppd and cap_cmim +10 %), slow_hot (ss, 1.14 V, 85 C,
 +10 %), fast_cold (ff, 1.26 V, -40 C, -10 %). The crossings pair fs, sf, ff
@@ -58,54 +59,60 @@ The specification's rows, each on the extracted OTA core:
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|---|
-| OTA open-loop gain at 10 MHz (ol_gain) | >= 30 dB | 37.4 | 38.8 | 35.3 | 39.7 | 34.8 (sf_hot_lv_bcs) |
-| loop phase margin (loop_pm) | >= 55 deg | 73.5 | 74.5 | 75.0 | 71.2 | 71.3 (fs_cold_hv_bcs) |
-| CM loop phase margin, broken at cmc (cm_pm) | >= 55 deg | 63.4 | 61.1 | 63.4 | 63.7 | 61.3 (ss_cold_hv_bcs) |
-| HD3, 600 mVpp diff., 1.9 MHz (hd3) | <= -50 dBc | -84.7 | -87.6 | -79.3 | -89.2 | -71.2 (ff_hot_lv_bcs) |
-| input noise current at 5 MHz, worst of codes 0/32/63 (noise) | <= 8 pA/rtHz | 4.48 | 3.76 | 5.04 | 3.87 | 5.42 (ss_hot_lv_bcs) |
-| supply power (power, judged at typ) | <= 3.6 mW at typ | 2.04 | 1.79 | 1.86 | 2.23 | - |
-| whole channel, 1 MHz tone after trim (channel_zt) | 70.5 to 73.5 dBOhm | 71.96 | 72.69 | 72.83 | 71.01 | - |
-| start-up after a 1 us ramp (startup) | <= 3 us | 1.84 | 2.13 | 2.02 | 1.67 | - |
-| DAC reach (dac_span) | >= 80 mV | 96.2 | 104.6 | 106.0 | 86.6 | 86.3 (ss_cold_hv_bcs) |
+| OTA open-loop gain at 10 MHz (ol_gain) | >= 30 dB | 38.8 | 40.3 | 36.8 | 40.9 | 36.0 (sf_hot_lv_bcs) |
+| loop phase margin (loop_pm) | >= 55 deg | 67.0 | 67.9 | 68.4 | 64.9 | 64.8 (fs_cold_hv_bcs) |
+| CM loop phase margin, broken at cmc (cm_pm) | >= 55 deg | 66.6 | 63.2 | 66.7 | 66.8 | 63.4 (ss_cold_hv_bcs) |
+| HD3, 600 mVpp diff., 1.9 MHz (hd3) | <= -50 dBc | -84.7 | -87.8 | -79.5 | -89.2 | -71.9 (ff_hot_lv_bcs) |
+| input noise current at 5 MHz, worst of codes 0/32/63 (noise) | <= 8 pA/rtHz | 4.32 | 3.63 | 4.83 | 3.75 | 5.20 (ss_hot_lv_bcs) |
+| supply power (power, judged at typ) | <= 3.6 mW at typ | 2.11 | 1.86 | 1.93 | 2.31 | - |
+| whole channel, 1 MHz tone after trim (channel_zt) | 70.5 to 73.5 dBOhm | 71.96 | 72.69 | 72.84 | 71.01 | - |
+| start-up after a 1 us ramp (startup) | <= 3 us | 1.83 | 2.12 | 2.01 | 1.66 | - |
+| DAC reach (dac_span) | >= 80 mV | 96.3 | 104.7 | 106.2 | 86.6 | 86.4 (ss_cold_hv_bcs) |
 | Verilog-A model against the transistors, Zt at 5 MHz (model_zt) | <= 0.5 dB | 0.011 | 0.014 | 0.018 | 0.003 | - |
-| trim, residual offset, nominal devices | <= 20 mV | 1.75 | 1.70 | 1.80 | 1.68 | - |
+| trim, residual offset, nominal devices | <= 20 mV | 1.75 | 1.71 | 1.80 | 1.68 | - |
 | trim time, nominal devices | <= 2.5 us | 1.353 | 1.353 | 1.353 | 1.353 | - |
-| stretch: OTA gain at 10 MHz (ol_gain_stretch) | >= 36 dB | 37.4 | 38.8 | 35.3 | 39.7 | 34.8 (sf_hot_lv_bcs) |
+| stretch: OTA gain at 10 MHz (ol_gain_stretch) | >= 36 dB | 38.8 | 40.3 | 36.8 | 40.9 | 36.0 (sf_hot_lv_bcs) |
 
-The stretch gain is met on the schematic at every locked corner (36.7 dB at
-slow_hot, `signoff sim signoff/britia.toml ota_ol --corner slow_hot
---schematic`) and missed on the extracted core at slow_hot, where the
-drawn wiring adds about 170 fF to each stage-1 output.
+The stretch gain is met on the extracted core at every locked corner and at
+every crossing since ib1 was raised from 20 to 24 uA (design notes). The
+drawn wiring adds about 170 fF to each stage-1 output and takes 1.2 dB of the
+gain at 10 MHz (38.0 dB on the schematic at slow_hot, `signoff sim
+signoff/britia.toml ota_ol --corner slow_hot --schematic`).
 
 The project's own rows hold the review's margins, loops and start-up checks:
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|---|
-| OTA signal-path Vds - Vdsat at the channel's point (ota_headroom) | >= 50 mV | 97 | 98 | 94 | 103 | 60 (ff_hot_lv_wcs, ML1N) |
-| output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 129 | 129 | 79 | 183 | 81 (fs_hot_lv_wcs) |
-| stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 104 | 105 | 104 | 104 | 98 (ss_hot_lv_bcs) |
-| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.4 | 67.5 | 68.9 | 63.6 | 62.8 (ss_cold_hv_bcs) |
-| output CM error after the rail starts (railstart_cm) | <= 50 mV | 2.9 | 0.5 | 4.1 | 1.9 | 6.2 (ff_hot_lv_wcs) |
+| OTA signal-path Vds - Vdsat at the channel's point (ota_headroom) | >= 50 mV | 95 | 96 | 92 | 100 | 58 (ff_hot_lv_wcs, ML1N) |
+| output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 135 | 142 | 88 | 187 | 80 (fs_hot_lv_bcs) |
+| stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 105 | 105 | 105 | 105 | 99 (ss_hot_lv_bcs) |
+| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 65.9 | 67.2 | 68.5 | 63.1 | 62.3 (ss_cold_hv_bcs) |
+| output CM error after the rail starts (railstart_cm) | <= 50 mV | 6.1 | 2.5 | 7.9 | 4.4 | 11.1 (ff_hot_lv_wcs) |
 | differential output after the rail starts (railstart_diff) | <= 100 mV | 1.5 | 1.7 | 1.7 | 1.4 | 1.7 (fs_hot_lv_wcs) |
 | CM ripple, vdd 0.9 to 1.14 V on a 1 ms ramp (railstart_cm_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
 | differential ripple, same window (railstart_diff_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
-| CM fall after vdd passes 0.9 V on a 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.0 | 2.1 | 0.0 | 0.0 | 1.1 (ff_cold_hv_wcs) |
-| bias mirror ratio error (bias_ratio) | <= 3 % | 0.44 | 0.07 | 0.24 | 0.65 | 1.08 (ff_hot_lv_wcs) |
-| DAC unit and switch Vds - Vdsat (dac_headroom) | >= 50 mV | 128 | 111 | 74 | 159 | 54 (ff_hot_lv_wcs) |
-| comparator delay, 1 mV of either sign (comp_delay) | <= 25 ns | 3.7 | 3.8 | 5.3 | 2.5 | 5.3 (ss_hot_lv_bcs) |
+| CM fall after vdd passes 0.9 V on a 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.0 | 3.6 | 0.0 | 0.0 | 10.7 (ff_cold_hv_wcs) |
+| bias mirror ratio error (bias_ratio) | <= 3 % | 0.44 | 0.61 | 0.37 | 0.65 | 1.08 (ff_hot_lv_wcs) |
+| DAC unit and switch Vds - Vdsat (dac_headroom) | >= 50 mV | 128 | 113 | 78 | 159 | 55 (ff_hot_lv_wcs) |
+| comparator delay, 1 mV of either sign (comp_delay) | <= 25 ns | 3.7 | 3.9 | 5.4 | 2.5 | 5.3 (ss_hot_lv_bcs) |
 | whole channel at typical (channel_typ) | 70.5 to 73.5 dBOhm | 71.96 | - | - | - | - |
 
-With mismatch (`tclsh scripts/corners.tcl -samples 8 -out runs/mismatch
-trim` of 2026-12-20, table in `runs/mismatch/`: 8 fixed seeds at each
+With mismatch (`tclsh scripts/corners.tcl -jobs 8 -samples 8 -out
+runs/mismatch trim headroom` of 2026-12-20 15:13 UTC, tables in
+`runs/mismatch/`: 8 fixed seeds at each
 corner, each sample trimmed three times, as drawn and with +40 mV and -40 mV
 planted):
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| residual offset after trim, worst of 8 samples x 3 trims (resid_offset) | <= 20 mV | 3.51 | 4.21 | 3.94 | 3.55 |
-| trim time, worst (trim_time) | <= 2.5 us | 1.354 | 1.353 | 1.354 | 1.353 |
-| output offset before trim, the 8 samples (printed beside resid_offset) | - | -5.77 to +1.47 mV | -6.14 to +1.45 | -6.32 to +1.57 | -5.25 to +1.39 |
-| input-referred offset sigma before trim (offset_sigma_stretch, stretch) | <= 4 mV | 0.80 | 0.80 | 0.83 | 0.78 |
+| residual offset after trim, worst of 8 samples x 3 trims (resid_offset) | <= 20 mV | 3.62 | 4.30 | 4.12 | 3.64 |
+| trim time, worst (trim_time) | <= 2.5 us | 1.353 | 1.353 | 1.354 | 1.353 |
+| output offset before trim, the 8 samples (printed beside resid_offset) | - | -5.65 to +1.38 mV | -6.05 to +1.39 | -6.15 to +1.45 | -5.16 to +1.32 |
+| input-referred offset sigma before trim (offset_sigma_stretch, stretch) | <= 4 mV | 0.78 | 0.78 | 0.80 | 0.76 |
+
+The same run holds the headroom bench with mismatch, as a record: the OTA's
+signal path keeps at least 84.6 mV (slow_hot, sample 4) and the output
+devices 73.9 mV (slow_hot, sample 8).
 
 `make test` leaves the whole sign-off table in
 build/signoff/britia/spec/table.md; see "Open items" below for what is not
@@ -120,7 +127,7 @@ dummies at the ends, the coupling and level-shift capacitors and every rppd
 chain mirrored about the axis, a guard ring around each row, and only vss
 tapping the substrate. `signoff run signoff/britia_ota.toml` holds it to
 zero DRC errors, an LVS match and its own row (the OTA alone, gain at
-10 MHz >= 30 dB: 37.4, 38.9, 35.4 and 39.7 dB at the four corners), and
+10 MHz >= 30 dB: 38.9, 40.5, 36.9 and 41.0 dB at the four corners), and
 plants a crossed source connection of a cascode that LVS must catch. The
 core is 63.4 um x 331.8 um, britia_ota.area_um2 = 21037 (that run of
 2026-12-20).
@@ -176,9 +183,9 @@ cubic a3, set by one model run so that the model's HD3 at 600 mVpp equals
 the transistors'. It then runs the model and the transistors in the same
 closed channel and prints zt_err_db, the error on closed-loop
 transimpedance at 5 MHz (row model_zt, at most 0.5 dB): 0.0105, 0.0139,
-0.0184 and 0.0029 dB at typ, slow_cold, slow_hot and fast_cold
-(`tclsh scripts/corners.tcl -jobs 2 model` of 2026-12-20, runs/model.md,
-with every fitted parameter). `make iip3` and `make hd3sweep` record the
+0.0183 and 0.0030 dB at typ, slow_cold, slow_hot and fast_cold (`make
+corners` of 2026-12-20 15:06 UTC, runs/model.md, with every fitted
+parameter). `make iip3` and `make hd3sweep` record the
 model's two-tone IIP3 at every corner and its HD3 against amplitude at typ
 (runs/iip3.md, runs/hd3_sweep.md).
 
@@ -232,13 +239,14 @@ each).
 ## Open items
 
 `signoff/pending` lists every row that is not met or whose part is not built
-yet: only the stretch gain on the extracted core. Four
-planted faults are in place: the DAC's MSB pair with its drains exchanged
-(caught by dac_span), the ib1 mirror of britia_bias drawn without its
-m=2, which halves stage 1's current and moves the model's a0, poles and
+yet. Nothing is left there but findings in files the project can't touch.
+Four planted faults are in place: the DAC's MSB pair with its drains
+exchanged (caught by dac_span), the ib1 mirror of britia_bias drawn without
+its m=2, which halves stage 1's current and moves the model's a0, poles and
 zero (caught by bias_ratio), a cascode's source drawn on the other side's
 net (caught by LVS), and the trim logic's reset synchroniser reversed
-(caught by logic_bench).
+(caught by logic_bench). The channel and trim benches have not been run at
+the crossed corners.
 
 ## Layout of the project
 

@@ -101,86 +101,83 @@ typ, its worst value over the four corners with that corner, and the margin
 to the limit. Transistor figures come from the whole channel with the OTA
 core as extracted from its layout (capacitance only) and the CMFB, bias,
 DAC and comparator as schematics. Unless the table names another run, a
-figure comes from `make corners` of 2026-12-20 08:16 UTC (tables in `runs/`,
-one a bench, nominal devices). Mismatch rows come from `tclsh
-scripts/corners.tcl -samples 8 -out runs/mismatch trim` of 2026-12-20 08:27
-UTC (8 fixed seeds at each corner, each sample trimmed three times, as drawn
-and with +40 mV and -40 mV planted at the output). The model row comes from
-`tclsh scripts/corners.tcl -jobs 2 model` of 2026-12-20 14:12 UTC
-(`runs/model.md`), and the logic rows from `signoff sim signoff/britia.toml
+figure comes from `make corners` of 2026-12-20 15:06 UTC (tables in `runs/`,
+one a bench, nominal devices), the model row included (`runs/model.md`).
+Mismatch rows come from `tclsh scripts/corners.tcl -jobs 8 -samples 8 -out
+runs/mismatch trim headroom` of 2026-12-20 15:13 UTC (8 fixed seeds at each
+corner, each sample trimmed three times, as drawn and with +40 mV and -40 mV
+planted at the output). The logic rows from `signoff sim signoff/britia.toml
 logic reset flow --corner typ --samples 0` of 2026-12-20.
 
 | row | limit | typ | worst (corner) | margin | source |
 |---|---|---|---|---|---|
-| OTA open-loop gain at 10 MHz, loaded (ol_gain) | >= 30 dB | 37.39 | 35.33 (slow_hot) | 5.33 dB | extracted |
-| differential loop phase margin (loop_pm) | >= 55 deg | 73.5 | 71.2 (fast_cold) | 16.2 deg | extracted |
-| common-mode loop phase margin, broken at cmc (cm_pm) | >= 55 deg | 63.4 | 61.1 (slow_cold) | 6.1 deg | extracted |
-| HD3 at 600 mVpp differential, 1.9 MHz (hd3) | <= -50 dBc | -84.7 | -79.3 (slow_hot) | 29.3 dB | extracted |
-| input noise current at 5 MHz, worst of codes 0, 32, 63 (noise) | <= 8 pA/rtHz | 4.48 | 5.04 (slow_hot) | 2.96 pA/rtHz | extracted, .noise estimate |
-| supply power at 1.2 V, 27 C (power) | <= 3.6 mW | 2.04 | judged at typ only | 1.56 mW | extracted |
-| whole channel, 1 MHz tone after trim (channel_zt) | 70.5 to 73.5 dBOhm | 71.96 | 71.01 (fast_cold), 72.83 (slow_hot) | 0.51 dB, 0.67 dB | extracted |
-| start-up after a 1 us supply ramp (startup) | <= 3 us | 1.84 | 2.13 (slow_cold) | 0.87 us | extracted |
-| residual offset after trim, 8 samples x 3 trims (resid_offset) | <= 20 mV | 3.51 | 4.21 (slow_cold, sample 1) | 15.79 mV | extracted, mismatch |
-| trim time from reset release (trim_time) | <= 2.5 us | 1.3535 | 1.3535 (slow_hot, sample 5) | 1.15 us | extracted, mismatch |
-| DAC reach at the output (dac_span) | >= 80 mV | 96.2 | 86.6 (fast_cold) | 6.6 mV | extracted |
-| model against transistors, closed-loop Zt at 5 MHz (model_zt) | <= 0.5 dB | 0.0105 | 0.0184 (slow_hot) | 0.48 dB | model and extracted |
+| OTA open-loop gain at 10 MHz, loaded (ol_gain) | >= 30 dB | 38.79 | 36.80 (slow_hot) | 6.80 dB | extracted |
+| differential loop phase margin (loop_pm) | >= 55 deg | 67.0 | 64.9 (fast_cold) | 9.9 deg | extracted |
+| common-mode loop phase margin, broken at cmc (cm_pm) | >= 55 deg | 66.6 | 63.2 (slow_cold) | 8.2 deg | extracted |
+| HD3 at 600 mVpp differential, 1.9 MHz (hd3) | <= -50 dBc | -84.7 | -79.5 (slow_hot) | 29.5 dB | extracted |
+| input noise current at 5 MHz, worst of codes 0, 32, 63 (noise) | <= 8 pA/rtHz | 4.32 | 4.83 (slow_hot) | 3.17 pA/rtHz | extracted, .noise estimate |
+| supply power at 1.2 V, 27 C (power) | <= 3.6 mW | 2.11 | judged at typ only | 1.49 mW | extracted |
+| whole channel, 1 MHz tone after trim (channel_zt) | 70.5 to 73.5 dBOhm | 71.96 | 71.01 (fast_cold), 72.84 (slow_hot) | 0.51 dB, 0.66 dB | extracted |
+| start-up after a 1 us supply ramp (startup) | <= 3 us | 1.83 | 2.12 (slow_cold) | 0.88 us | extracted |
+| residual offset after trim, 8 samples x 3 trims (resid_offset) | <= 20 mV | 3.62 | 4.30 (slow_cold, sample 1) | 15.70 mV | extracted, mismatch |
+| trim time from reset release (trim_time) | <= 2.5 us | 1.3532 | 1.3535 (slow_hot, sample 1) | 1.15 us | extracted, mismatch |
+| DAC reach at the output (dac_span) | >= 80 mV | 96.3 | 86.6 (fast_cold) | 6.6 mV | extracted |
+| model against transistors, closed-loop Zt at 5 MHz (model_zt) | <= 0.5 dB | 0.0105 | 0.0183 (slow_hot) | 0.48 dB | model and extracted |
 | failed cases of the logic's self-checking bench (logic_bench) | 0 | 0 of 15 | typ only | met | model and RTL |
 | unknown outputs after reset, Icarus (logic_reset) | 0 | 0 of 8 | typ only | met | RTL |
 | route DRC and antenna violations (flow_violations) | 0 | 0 | typ only | met | routed netlist |
 | worst slack, slow Liberty, 5 % derate (flow_slack_slow) | >= 0 ns | 0.306 (hold) | typ only | 0.306 ns | routed netlist |
 | worst slack, fast Liberty, 5 % derate (flow_slack_fast) | >= 0 ns | 0.093 (hold) | typ only | 0.093 ns | routed netlist |
-| stretch: OTA gain at 10 MHz (ol_gain_stretch) | >= 36 dB | 37.39 | 35.33 (slow_hot) | missed by 0.67 dB | extracted |
-| stretch: offset sigma before trim, input-referred (offset_sigma_stretch) | <= 4 mV | 0.80 | 0.83 (slow_hot) | 3.17 mV | extracted, mismatch |
+| stretch: OTA gain at 10 MHz (ol_gain_stretch) | >= 36 dB | 38.79 | 36.80 (slow_hot) | 0.80 dB | extracted |
+| stretch: offset sigma before trim, input-referred (offset_sigma_stretch) | <= 4 mV | 0.78 | 0.80 (slow_hot) | 3.20 mV | extracted, mismatch |
 
-The stretch gain is met on the schematic at every corner (36.69 dB at
-slow_hot, `signoff sim signoff/britia.toml ota_ol --corner slow_hot
---schematic`) and missed on the extracted core, where the drawn wiring adds
-about 170 fF to each stage-1 output. ngspice has no periodic noise analysis,
+The drawn wiring adds about 170 fF to each stage-1 output and takes 1.2 dB
+of the gain at 10 MHz (38.03 dB on the schematic at slow_hot, `signoff sim
+signoff/britia.toml ota_ol --corner slow_hot --schematic`). The stretch gain
+is met on the extracted core because ib1 runs at 24 uA. ngspice has no periodic noise analysis,
 so the noise row is an estimate from .noise of the channel at rest.
 
 ### 4.2 Margins, loops and start-up
 
 The project adds rows for the margins and loops that the specification
 names only by their purpose. Their figures come from the same run of `make
-corners`, and the last column from `make crossed` of 2026-12-20 (the worst of
-the 13 crossings in section 4.3).
+corners`, and the last column from `make crossed` of 2026-12-20 15:21 UTC
+(the worst of the 13 crossings in section 4.3).
 
 | row | limit | typ | worst (corner) | worst crossing |
 |---|---|---|---|---|
-| OTA signal-path Vds - Vdsat at the channel's point (ota_headroom) | >= 50 mV | 97 | 94 (slow_hot) | 60 (ff_hot_lv_wcs) |
-| output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 129 | 79 (slow_hot) | 81 (fs_hot_lv_wcs) |
-| stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 104 | 104 (fast_cold) | 98 (ss_hot_lv_bcs) |
-| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.4 | 63.6 (fast_cold) | 62.8 (ss_cold_hv_bcs) |
-| output CM error after starts from the rails and a ramp (railstart_cm) | <= 50 mV | 2.9 | 4.1 (slow_hot) | 6.2 (ff_hot_lv_wcs) |
+| OTA signal-path Vds - Vdsat at the channel's point (ota_headroom) | >= 50 mV | 95 | 92 (slow_hot) | 58 (ff_hot_lv_wcs) |
+| output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 135 | 88 (slow_hot) | 80 (fs_hot_lv_bcs) |
+| stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 105 | 105 (fast_cold) | 99 (ss_hot_lv_bcs) |
+| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 65.9 | 63.1 (fast_cold) | 62.3 (ss_cold_hv_bcs) |
+| output CM error after starts from the rails and a ramp (railstart_cm) | <= 50 mV | 6.1 | 7.9 (slow_hot) | 11.1 (ff_hot_lv_wcs) |
 | differential output after the same starts (railstart_diff) | <= 100 mV | 1.5 | 1.7 (slow_hot) | 1.7 (fs_hot_lv_wcs) |
 | CM ripple while vdd passes 0.9 to 1.14 V, 1 ms ramp (railstart_cm_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 |
 | differential ripple, same window (railstart_diff_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 |
-| CM fall after vdd passes 0.9 V, 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.0 | 2.1 (slow_cold) | 1.1 (ff_cold_hv_wcs) |
+| CM fall after vdd passes 0.9 V, 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.0 | 3.6 (slow_cold) | 10.7 (ff_cold_hv_wcs) |
 | bias mirror ratio error (bias_ratio) | <= 3 % | 0.44 | 0.65 (fast_cold) | 1.08 (ff_hot_lv_wcs) |
-| DAC unit and switch Vds - Vdsat (dac_headroom) | >= 50 mV | 128 | 74 (slow_hot) | 54 (ff_hot_lv_wcs) |
-| comparator delay, 1 mV of either sign (comp_delay) | <= 25 ns | 3.7 | 5.3 (slow_hot) | 5.3 (ss_hot_lv_bcs) |
+| DAC unit and switch Vds - Vdsat (dac_headroom) | >= 50 mV | 128 | 78 (slow_hot) | 55 (ff_hot_lv_wcs) |
+| comparator delay, 1 mV of either sign (comp_delay) | <= 25 ns | 3.7 | 5.4 (slow_hot) | 5.3 (ss_hot_lv_bcs) |
 | whole channel at typ (channel_typ) | 70.5 to 73.5 dBOhm | 71.96 | typ only | - |
 
-With 8 fixed mismatch seeds at each corner (`tclsh scripts/corners.tcl
--jobs 2 -samples 8 -out runs/mismatch headroom` of 2026-12-20 14:13 UTC),
-the OTA's signal path keeps at least 85.0 mV (slow_hot, sample 4) and the
-output devices 71.6 mV (slow_hot, sample 8). These runs are records, not
-rows.
+With 8 fixed mismatch seeds at each corner (the mismatch run above), the
+OTA's signal path keeps at least 84.6 mV (slow_hot, sample 4) and the output
+devices 73.9 mV (slow_hot, sample 8). These runs are records, not rows.
 
 ### 4.3 Crossed corners
 
 The crossed corners pair fs, sf, ff and ss devices with the other end of
 supply or temperature and the passives at the opposite extreme
 (`signoff/crossed/britia_crossed.toml`, 13 crossings). They were run once
-by `make crossed` of 2026-12-20 on the blocks' short benches, and every row
+by `make crossed` of 2026-12-20 15:21 UTC on the blocks' short benches, and every row
 of those benches held. The margins that shrink most are listed below.
 
 | figure | worst crossing | value |
 |---|---|---|
-| OTA open-loop gain at 10 MHz | sf_hot_lv_bcs | 34.75 dB |
-| HD3 at 600 mVpp | ff_hot_lv_bcs | -71.2 dBc |
-| OTA signal-path headroom | ff_hot_lv_wcs | 60 mV |
-| DAC headroom | ff_hot_lv_wcs | 54 mV |
+| OTA open-loop gain at 10 MHz | sf_hot_lv_bcs | 36.02 dB |
+| HD3 at 600 mVpp | ff_hot_lv_bcs | -71.9 dBc |
+| OTA signal-path headroom | ff_hot_lv_wcs | 58 mV |
+| DAC headroom | ff_hot_lv_wcs | 55 mV |
 
 The channel and trim benches were not run at the crossings.
 
@@ -200,7 +197,7 @@ while the channel receives. The strobe enable is a falling-edge register,
 so clkc = clk & en cannot glitch.
 
 The DAC moves the differential output by Rf Iu (63 - 2 code), so one code
-step is 2 Rf Iu = 3.08 mV at typ and the reach is 97 mV either way (96.2 mV
+step is 2 Rf Iu = 3.08 mV at typ and the reach is 97 mV either way (96.3 mV
 from the transistors' span bench at typ, 86.6 mV at fast_cold). An offset
 beyond the reach ends at code 0 or 63.
 
@@ -240,28 +237,27 @@ separate runs give Rf and Cf as drawn. a3 is set by one model run so that
 the model's HD3 at 600 mVpp equals the transistors'. The bench then runs
 the model and the transistors in the same closed channel and prints the
 error on transimpedance at 5 MHz. The fitted parameters are listed below
-(`tclsh scripts/corners.tcl -jobs 2 model` of 2026-12-20 14:12 UTC,
-`runs/model.md`).
+(`make corners` of 2026-12-20 15:06 UTC, `runs/model.md`).
 
 | parameter | unit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| a0 | V/V | 215.1 | 306.5 | 184.1 | 253.1 |
-| fp1 | MHz | 3.878 | 3.208 | 3.698 | 4.175 |
-| fp2 | MHz | 24.60 | 21.77 | 19.95 | 31.64 |
-| fz | MHz | 202.5 | 201.5 | 170.9 | 253.4 |
-| a3 | 1/V^2 | 0.1116 | 0.0964 | 0.1670 | 0.0845 |
-| vos | uV | -0.020 | -0.015 | -0.052 | -0.007 |
-| vcm | V | 0.7229 | 0.6844 | 0.6880 | 0.7578 |
-| cin | pF | 0.921 | 0.935 | 0.899 | 0.961 |
+| a0 | V/V | 231.3 | 332.6 | 198.2 | 271.0 |
+| fp1 | MHz | 4.256 | 3.526 | 4.069 | 4.564 |
+| fp2 | MHz | 25.83 | 22.82 | 20.97 | 33.21 |
+| fz | MHz | 261.7 | 262.6 | 221.6 | 325.5 |
+| a3 | 1/V^2 | 0.1276 | 0.1105 | 0.1881 | 0.0965 |
+| vos | uV | -0.021 | -0.017 | -0.058 | -0.008 |
+| vcm | V | 0.7260 | 0.6865 | 0.6918 | 0.7603 |
+| cin | pF | 0.936 | 0.950 | 0.914 | 0.975 |
 | rf | Ohm | 1999.2 | 2177.2 | 2217.9 | 1788.1 |
 | cf | pF | 8.005 | 8.803 | 8.806 | 7.204 |
-| iu | uA | 0.7746 | 0.7708 | 0.7722 | 0.7769 |
-| idd | mA | 1.706 | 1.566 | 1.630 | 1.792 |
-| Zt at 5 MHz, transistors | Ohm | 3556.0 | 3716.8 | 3759.3 | 3303.5 |
-| Zt at 5 MHz, model | Ohm | 3560.3 | 3722.8 | 3767.3 | 3304.6 |
-| zt_err_db | dB | 0.0105 | 0.0139 | 0.0184 | 0.0029 |
-| HD3 at 600 mVpp, transistors | dBc | -84.65 | -87.60 | -79.27 | -89.24 |
-| HD3 at 600 mVpp, model | dBc | -84.63 | -87.61 | -79.15 | -89.27 |
+| iu | uA | 0.7747 | 0.7708 | 0.7723 | 0.7769 |
+| idd | mA | 1.767 | 1.621 | 1.689 | 1.823 |
+| Zt at 5 MHz, transistors | Ohm | 3556.4 | 3717.0 | 3759.6 | 3303.9 |
+| Zt at 5 MHz, model | Ohm | 3560.7 | 3722.9 | 3767.5 | 3305.0 |
+| zt_err_db | dB | 0.0105 | 0.0139 | 0.0183 | 0.0030 |
+| HD3 at 600 mVpp, transistors | dBc | -84.66 | -87.75 | -79.46 | -89.17 |
+| HD3 at 600 mVpp, model | dBc | -84.61 | -87.74 | -79.30 | -89.18 |
 
 vos is near zero because the runs use nominal devices, and the reset code's
 own -1.5 mV is carried by the DAC term. cin is read at 1 GHz, above the
@@ -269,7 +265,7 @@ OTA's unity gain, because below it the input admittance carries the Miller
 image of the couplings to the outputs.
 
 The model carries the two-tone in-band IIP3 record (`make iip3` of
-2026-12-20 14:17 UTC, `runs/iip3.md`). Two equal tones at 1.8 and 2.0 MHz
+2026-12-20 15:23 UTC, `runs/iip3.md`). Two equal tones at 1.8 and 2.0 MHz
 drive the closed channel with the bench's source and load, and the
 intercept is extrapolated from the lowest step whose slopes are 1 and 3
 within 0.2. The dBm-equivalent is the power of one tone's differential
@@ -277,17 +273,17 @@ current in the source's 2 kOhm differential resistance.
 
 | corner | IIP3, uA peak per tone | dBm-equivalent |
 |---|---|---|
-| typ | 7016 | 16.9 |
-| slow_cold | 7896 | 17.9 |
-| slow_hot | 4671 | 13.4 |
-| fast_cold | 10123 | 20.1 |
+| typ | 6880 | 16.8 |
+| slow_cold | 7785 | 17.8 |
+| slow_hot | 4614 | 13.3 |
+| fast_cold | 9889 | 19.9 |
 
 Note that these intercepts lie about 45 dB above the largest step and far
 beyond the channel's swing. They extrapolate the model's cubic only.
-`make hd3sweep` of 2026-12-20 14:15 UTC (`runs/hd3_sweep.md`) records the
+`make hd3sweep` of 2026-12-20 15:24 UTC (`runs/hd3_sweep.md`) records the
 model's HD3 against output amplitude at typ, from -116 dBc at 0.1 Vpp to
--72 dBc at 1.2 Vpp, with -84.64 dBc at 600 mVpp against the transistors'
--84.65 dBc.
+-72 dBc at 1.2 Vpp, with -84.62 dBc at 600 mVpp against the transistors'
+-84.66 dBc.
 
 ## 7. Trim logic and its flow
 
@@ -352,14 +348,14 @@ output, with the OTA core extracted.
 
 ![OTA open-loop gain and phase at the four corners](ota_gain.png)
 
-At 10 MHz the OTA's loaded gain is 37.39, 38.80, 35.33 and 39.65 dB at typ,
+At 10 MHz the OTA's loaded gain is 38.79, 40.35, 36.80 and 40.93 dB at typ,
 slow_cold, slow_hot and fast_cold.
 
 ![Closed-loop transimpedance at the four corners](channel_zt.png)
 
 The channel's transimpedance at 5 MHz is 71.02, 71.40, 71.50 and 70.38 dBOhm
-at the same corners, and its -3 dB edge lies at 9.93, 8.27, 8.13 and
-12.33 MHz.
+at the same corners, and its -3 dB edge lies at 9.91, 8.26, 8.12 and
+12.31 MHz.
 
 ![Offset trim at typ](trim.png)
 

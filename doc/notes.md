@@ -312,21 +312,22 @@ unless said otherwise.
     as no improvement. The case now fails with the fit's own message.
 
 The planted fault bias_ib1_copy_single (the ib1 output's mirror drawn
-without its m=2) was run through the model bench once, on a copy with the
-patch applied (`signoff sim signoff/britia.toml model --corner
-typ,slow_cold,slow_hot,fast_cold --samples 0 -j 2`, 2026-12-20). Stage 1
-then runs at half current, and the fitted figures move as the table below
-shows (clean figures from runs/model.md). The bias bench on the same copy
-gave ib_err_pct of 49.5 to 49.8 % at the four corners, so the row bias_ratio
-fails, while model_zt still holds (0.0014 to 0.018 dB), because the model is
-fitted to the faulty transistors.
+without its m=2) was run through the model and bias benches on a copy with
+the patch applied (`signoff sim signoff/britia.toml model bias --corner
+typ,slow_cold,slow_hot,fast_cold --samples 0 -j 8`, 2026-12-20 15:29 UTC,
+with ib1 at 24 uA in the clean design, 12 uA under the fault). Stage 1 then
+runs at half current, and the fitted figures move as the table below shows
+(clean figures from runs/model.md of `make corners`, 15:06 UTC). The bias
+bench on the same copy gave ib_err_pct of 49.97 to 50.16 % at the four
+corners, so the row bias_ratio fails, while model_zt still holds (0.0021 to
+0.0183 dB), because the model is fitted to the faulty transistors.
 
 | corner | a0 clean / fault | fp1 (MHz) | fp2 (MHz) | fz (MHz) | idd (mA) |
 |---|---|---|---|---|---|
-| typ | 215.1 / 154.9 | 3.88 / 2.65 | 24.6 / 20.0 | 202 / 72.1 | 1.706 / 1.546 |
-| slow_cold | 306.5 / 214.5 | 3.21 / 2.17 | 21.8 / 17.7 | 201 / 69.0 | 1.566 / 1.421 |
-| slow_hot | 184.1 / 130.4 | 3.70 / 2.52 | 20.0 / 16.3 | 171 / 60.4 | 1.630 / 1.475 |
-| fast_cold | 253.1 / 186.7 | 4.17 / 2.87 | 31.6 / 25.5 | 253 / 91.6 | 1.792 / 1.627 |
+| typ | 231.3 / 169.4 | 4.26 / 2.92 | 25.8 / 21.2 | 262 / 94.3 | 1.767 / 1.577 |
+| slow_cold | 332.6 / 236.5 | 3.53 / 2.39 | 22.8 / 18.8 | 263 / 91.3 | 1.621 / 1.449 |
+| slow_hot | 198.2 / 143.3 | 4.07 / 2.78 | 21.0 / 17.3 | 222 / 79.3 | 1.689 / 1.505 |
+| fast_cold | 271.0 / 202.6 | 4.56 / 3.15 | 33.2 / 27.1 | 325 / 119 | 1.823 / 1.659 |
 
 ## The datasheet
 
@@ -335,3 +336,19 @@ fitted to the faulty transistors.
     and `make iip3` writes its generator's comment line ahead of it. Fix:
     leading comment lines are skipped, and line numbers in its messages
     still count from the top; tcltest case plots-23.
+
+## The stretch gain on the extracted core
+
+66. **The stretch gain of 36 dB at 10 MHz was missed on the extracted core**
+    (35.33 dB at slow_hot; 36.69 dB on the schematic). Cause: the drawn
+    wiring adds about 170 fF to each stage-1 output, most of it the cascode
+    row's straps and the s1p/s1n trunks to vdd, vss and the cascode source.
+    First attempt (entry 45): the level-shift capacitor columns 4 um apart,
+    35.41 dB. Second attempt: ib1 from 20 to 24 uA (britia_bias's XMO1 at
+    1.2 times MP1's width), so the tail, the level-shift sinks and the
+    cascode string all rise by 20 %, and the replica keeps the pair's Vds.
+    `make corners` of 2026-12-20 14:35 UTC: 36.80 dB at slow_hot (38.79,
+    40.36 and 40.94 dB at typ, slow_cold and fast_cold), the OTA's headroom
+    at least 97 mV (it was 94), power 2.11 mW at typ (2.04). The loop's phase
+    margin fell from 71.2 to 64.9 degrees at fast_cold, which is the price.
+

@@ -1,16 +1,16 @@
 # ota_ol over the corners
 
-Made by `tclsh scripts/corners.tcl -jobs 8 ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp channel trim` on 2026-12-20 08:16 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp channel trim --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 8`.
+Made by `tclsh scripts/corners.tcl -jobs 8 ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp model channel trim` on 2026-12-20 15:06 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp model channel trim --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 8`.
 Generated file; failures are recorded, not dropped.
 
 | run | vin_cm | gain_db | dc_gain_db | ugf | ugf_mhz | failure |
 |---|---|---|---|---|---|---|
-| typ | 0.67413 | 37.39 | 47.458 | 158990000.0 | 158.99 |  |
-| slow_cold | 0.63162 | 38.802 | 50.521 | 164360000.0 | 164.36 |  |
-| slow_hot | 0.63414 | 35.333 | 45.948 | 128430000.0 | 128.43 |  |
-| fast_cold | 0.71411 | 39.648 | 49.062 | 203680000.0 | 203.68 |  |
+| typ | 0.67725 | 38.787 | 48.193 | 171520000.0 | 171.52 |  |
+| slow_cold | 0.63365 | 40.346 | 51.334 | 177500000.0 | 177.5 |  |
+| slow_hot | 0.6379 | 36.797 | 46.681 | 139120000.0 | 139.12 |  |
+| fast_cold | 0.71661 | 40.928 | 49.771 | 218460000.0 | 218.46 |  |
 
 The rows on this bench, as signoff printed them:
 
-    row ol_gain, met on the schematic: 35.3328 dB (at least 30) at slow_hot; 4 values from 35.333 to 39.648
-    row ol_gain_stretch, missed on the schematic: 35.3328 dB (at least 36) at slow_hot; 4 values from 35.333 to 39.648, 1 outside
+    row ol_gain, met on the schematic: 36.79731 dB (at least 30) at slow_hot; 4 values from 36.797 to 40.928
+    row ol_gain_stretch, met on the schematic: 36.79731 dB (at least 36) at slow_hot; 4 values from 36.797 to 40.928

@@ -1,28 +1,28 @@
 # ff2loop over the corners
 
-Made by `tclsh scripts/corners.tcl -jobs 8 -config signoff/crossed/britia_crossed.toml -out runs/crossed ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp` on 2026-12-20 08:40 UTC, which ran `signoff sim signoff/crossed/britia_crossed.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp --corner typ,slow_cold,slow_hot,fast_cold,ss_hot_lv_bcs,ff_hot_lv_wcs,ff_hot_lv_bcs,fs_hot_lv_wcs,fs_hot_lv_bcs,sf_hot_lv_wcs,sf_hot_lv_bcs,fs_cold_lv_wcs,sf_cold_lv_wcs,ss_cold_hv_bcs,ff_cold_hv_wcs,fs_cold_hv_bcs,sf_cold_hv_bcs --samples 0 -j 8`.
+Made by `tclsh scripts/corners.tcl -jobs 8 -config signoff/crossed/britia_crossed.toml -out runs/crossed ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp` on 2026-12-20 15:21 UTC, which ran `signoff sim signoff/crossed/britia_crossed.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp --corner typ,slow_cold,slow_hot,fast_cold,ss_hot_lv_bcs,ff_hot_lv_wcs,ff_hot_lv_bcs,fs_hot_lv_wcs,fs_hot_lv_bcs,sf_hot_lv_wcs,sf_hot_lv_bcs,fs_cold_lv_wcs,sf_cold_lv_wcs,ss_cold_hv_bcs,ff_cold_hv_wcs,fs_cold_hv_bcs,sf_cold_hv_bcs --samples 0 -j 8`.
 Generated file; failures are recorded, not dropped.
 
 | run | vin_cm | pm_cm_deg | pm_dm_deg | pm_deg | ugf_mhz | failure |
 |---|---|---|---|---|---|---|
-| typ | 0.67413 | 66.374 | 66.861 | 66.374 | 2.281 |  |
-| slow_cold | 0.63162 | 67.499 | 67.612 | 67.499 | 2.021 |  |
-| slow_hot | 0.63414 | 68.859 | 69.243 | 68.859 | 1.827 |  |
-| fast_cold | 0.71411 | 63.635 | 64.287 | 63.635 | 2.893 |  |
-| ss_hot_lv_bcs | 0.64376 | 65.911 | 66.47 | 65.911 | 2.516 |  |
-| ff_hot_lv_wcs | 0.63573 | 68.996 | 69.558 | 68.996 | 1.863 |  |
-| ff_hot_lv_bcs | 0.64538 | 66.045 | 66.838 | 66.045 | 2.562 |  |
-| fs_hot_lv_wcs | 0.63549 | 68.983 | 69.515 | 68.983 | 1.839 |  |
-| fs_hot_lv_bcs | 0.64517 | 66.018 | 66.758 | 66.018 | 2.531 |  |
-| sf_hot_lv_wcs | 0.63467 | 68.828 | 69.284 | 68.828 | 1.852 |  |
-| sf_hot_lv_bcs | 0.64426 | 65.889 | 66.551 | 65.889 | 2.547 |  |
-| fs_cold_lv_wcs | 0.63217 | 67.981 | 68.182 | 67.981 | 2.015 |  |
-| sf_cold_lv_wcs | 0.63186 | 67.646 | 67.845 | 67.646 | 2.033 |  |
-| ss_cold_hv_bcs | 0.71325 | 62.785 | 63.214 | 62.785 | 2.897 |  |
-| ff_cold_hv_wcs | 0.70466 | 66.572 | 66.995 | 66.572 | 2.117 |  |
-| fs_cold_hv_bcs | 0.71377 | 63.344 | 63.879 | 63.344 | 2.887 |  |
-| sf_cold_hv_bcs | 0.7135 | 63.132 | 63.675 | 63.132 | 2.901 |  |
+| typ | 0.67725 | 65.898 | 66.869 | 65.898 | 2.287 |  |
+| slow_cold | 0.63366 | 67.206 | 67.619 | 67.206 | 2.026 |  |
+| slow_hot | 0.6379 | 68.471 | 69.252 | 68.471 | 1.832 |  |
+| fast_cold | 0.71661 | 63.065 | 64.294 | 63.065 | 2.901 |  |
+| ss_hot_lv_bcs | 0.64741 | 65.404 | 66.481 | 65.404 | 2.522 |  |
+| ff_hot_lv_wcs | 0.64067 | 68.479 | 69.567 | 68.479 | 1.866 |  |
+| ff_hot_lv_bcs | 0.65007 | 65.398 | 66.847 | 65.398 | 2.566 |  |
+| fs_hot_lv_wcs | 0.63998 | 68.529 | 69.524 | 68.529 | 1.843 |  |
+| fs_hot_lv_bcs | 0.64948 | 65.433 | 66.768 | 65.433 | 2.537 |  |
+| sf_hot_lv_wcs | 0.63882 | 68.382 | 69.293 | 68.382 | 1.856 |  |
+| sf_hot_lv_bcs | 0.64823 | 65.317 | 66.561 | 65.317 | 2.553 |  |
+| fs_cold_lv_wcs | 0.63452 | 67.65 | 68.188 | 67.65 | 2.021 |  |
+| sf_cold_lv_wcs | 0.63407 | 67.32 | 67.852 | 67.32 | 2.038 |  |
+| ss_cold_hv_bcs | 0.71527 | 62.306 | 63.222 | 62.306 | 2.906 |  |
+| ff_cold_hv_wcs | 0.70732 | 66.124 | 67.002 | 66.124 | 2.123 |  |
+| fs_cold_hv_bcs | 0.71609 | 62.817 | 63.886 | 62.817 | 2.895 |  |
+| sf_cold_hv_bcs | 0.71568 | 62.614 | 63.683 | 62.614 | 2.91 |  |
 
 The rows on this bench, as signoff printed them:
 
-    row ff2_pm, met on the schematic: 62.785 deg (at least 55) at ss_cold_hv_bcs; 17 values from 62.785 to 68.996
+    row ff2_pm, met on the schematic: 62.306 deg (at least 55) at ss_cold_hv_bcs; 17 values from 62.306 to 68.529
