@@ -346,9 +346,14 @@ corners, so the row bias_ratio fails, while model_zt still holds (0.0021 to
     First attempt (entry 45): the level-shift capacitor columns 4 um apart,
     35.41 dB. Second attempt: ib1 from 20 to 24 uA (britia_bias's XMO1 at
     1.2 times MP1's width), so the tail, the level-shift sinks and the
-    cascode string all rise by 20 %, and the replica keeps the pair's Vds.
-    `make corners` of 2026-12-20 14:35 UTC: 36.80 dB at slow_hot (38.79,
-    40.36 and 40.94 dB at typ, slow_cold and fast_cold), the OTA's headroom
-    at least 97 mV (it was 94), power 2.11 mW at typ (2.04). The loop's phase
-    margin fell from 71.2 to 64.9 degrees at fast_cold, which is the price.
-
+    cascode string all rise by 20 %. `make corners` of 2026-12-20 14:35 UTC
+    met every row with 36.80 dB at slow_hot, but `make crossed` then put the
+    stage-1 cascode 44 mV above Vdsat at fs_hot_lv_wcs (below the 50 mV
+    rule), because the string's 6 uA dropped 150 mV over XRK and raised
+    vcasc by 25 mV. Fix: XRK 40 um instead of 48, so the drop is 125 mV again
+    (drawn and extracted, DRC and LVS clean). `make corners` of 15:06 UTC:
+    36.80 dB at slow_hot (38.79, 40.35 and 40.93 dB at typ, slow_cold and
+    fast_cold), OTA headroom at least 92 mV; `make crossed` of 15:21 UTC:
+    36.02 dB and 58 mV at the worst crossings; power 2.11 mW at typ (2.04).
+    The loop's phase margin fell from 71.2 to 64.9 degrees at fast_cold,
+    which is the price of the gain.
