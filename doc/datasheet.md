@@ -106,8 +106,9 @@ one a bench, nominal devices), the model row included (`runs/model.md`).
 Mismatch rows come from `tclsh scripts/corners.tcl -jobs 8 -samples 8 -out
 runs/mismatch trim headroom` of 2026-12-20 15:13 UTC (8 fixed seeds at each
 corner, each sample trimmed three times, as drawn and with +40 mV and -40 mV
-planted at the output). The logic rows from `signoff sim signoff/britia.toml
-logic reset flow --corner typ --samples 0` of 2026-12-20.
+planted at the output). The logic rows come from `signoff sim
+signoff/britia.toml logic reset flow --corner typ --samples 0` of 2026-12-20,
+and `.ci/run` on a clean clone of 2026-12-20 15:28 UTC gave the same figures.
 
 | row | limit | typ | worst (corner) | margin | source |
 |---|---|---|---|---|---|
@@ -134,8 +135,9 @@ logic reset flow --corner typ --samples 0` of 2026-12-20.
 The drawn wiring adds about 170 fF to each stage-1 output and takes 1.2 dB
 of the gain at 10 MHz (38.03 dB on the schematic at slow_hot, `signoff sim
 signoff/britia.toml ota_ol --corner slow_hot --schematic`). The stretch gain
-is met on the extracted core because ib1 runs at 24 uA. ngspice has no periodic noise analysis,
-so the noise row is an estimate from .noise of the channel at rest.
+is met on the extracted core because ib1 runs at 24 uA. ngspice has no
+periodic noise analysis, so the noise row is an estimate from .noise of the
+channel at rest.
 
 ### 4.2 Margins, loops and start-up
 
