@@ -48,7 +48,8 @@ XRP    pb   pa   vss rppd w=1u l=80u b=0
 * Copies of MP1 and MP1C, so each output device sits at MP1's Vsd and the
 * cascode takes the pin's swing (0.25 to 0.65 V).
 * ib1, 24 uA: two copies at 1.2 times MP1's width, so at its density; the
-* extra 20 % over 20 uA lifts the OTA's gain at 10 MHz by 1.5 dB
+* extra 20 % over 20 uA lifts the OTA's gain at 10 MHz by 1.5 dB (35.33 to
+* 36.80 dB at slow_hot, make corners of 2026-12-20 08:16 and 15:06 UTC)
 * ib2, 20 uA: m=2 copies summed into one pin, one mismatch draw is right
 XMO1   xo1  pb   vdd vdd sg13_lv_pmos w=76.8u l=2u   ng=8 m=2
 XMO1C  ib1  pa   xo1 vdd sg13_lv_pmos w=76.8u l=0.2u ng=8 m=2
