@@ -26,9 +26,14 @@ Vclkc clkc 0 0
 Vsigp sigp 0 0
 Vsign sign 0 0
 Xmix inp inn sigp sign tb_mixer
-Xch vdd 0 iref inp inn outp outn outp outn cmco cmcc d5 d4 d3 d2 d1 d0 clkc q qb tb_ana_open
+Xch vdd 0 iref inp inn outp outn outp outn cmco cmcc d5 d4 d3 d2 d1 d0 clkc q qb bw1 bw0 tb_ana_open
 CLp outp 0 0.5p
 CLn outn 0 0.5p
+* mode pins through the register's buffers: bw = 0, 1, 2 for 10, 20, 40 MHz
+.param bw=0
+Vctl1 ctl1 0 {bw > 1.5 ? vdd : 0}
+Vctl0 ctl0 0 {(bw > 0.5 && bw < 1.5) ? vdd : 0}
+Xreg ctl1 ctl0 bw1 bw0 vdd tb_modereg
 * the break: + side on the CMFB's output (driver), - side on the OTA's cmc (load)
 Vb cmcc cmco dc 0 ac 1
 Ib 0 cmco dc 0 ac 0

@@ -512,7 +512,11 @@ proc ota::channel {{signal "dc 0"} {negative ""}} {
         "Vsigp sigp 0 $signal" \
         "Vsign sign 0 $negative" \
         "Xmix inp inn sigp sign tb_mixer" \
-        "Xana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb britia_ana" \
+        "Xana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb bw1 bw0 britia_ana" \
         "CLp outp 0 0.5p" \
-        "CLn outn 0 0.5p"] \n]
+        "CLn outn 0 0.5p" \
+        ".param bw=0" \
+        "Vctl1 ctl1 0 {bw > 1.5 ? vdd : 0}" \
+        "Vctl0 ctl0 0 {(bw > 0.5 && bw < 1.5) ? vdd : 0}" \
+        "Xreg ctl1 ctl0 bw1 bw0 vdd tb_modereg"] \n]
 }

@@ -3,8 +3,8 @@
 * ota_ol.sp: OTA open-loop gain at the channel's point
 * ----------------------------------------------------------------------------
 * OTA, global CMFB, bias and the offset DAC at its reset code (100000) as
-* transistors (design review DR-4). Each output is loaded by Rf || Cf (the
-* channel's own rppd and cap_cmim) to an AC ground at vin_cm, and by the next
+* transistors (design review DR-4). Each output is loaded by britia_fb in
+* the mode (bw) to an AC ground at vin_cm, and by the next
 * stage's 0.5 pF and the comparator (clkc low). The AC ground is node gp/gn:
 * 1 F to ground for AC, and a 1 GH choke back to the summing node for DC, so
 * the DC loop is closed through the very Rf of the load and every DC level is
@@ -12,6 +12,7 @@
 * 1 F (DC free). Figures: gain_db at 10 MHz (the specification's row),
 * dc_gain_db at 1 kHz (below the feedforward coupling corners), ugf_mhz, and
 * vin_cm, the summing nodes' common mode.
+.include benches/tb_lib.spice
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vd5 d5 0 {vdd}
@@ -26,11 +27,12 @@ Xcmfb vdd 0 outp outn vcm cmc ibc                  britia_cmfb
 Xbias vdd 0 iref ib1 ib2 ibff ibc ibd vcm          britia_bias
 Xdac  vdd 0 d5 d4 d3 d2 d1 d0 inp inn ibd          britia_dac
 Xcomp vdd 0 outp outn clkc q qb                    britia_comp
-* Rf || Cf as in britia_ana, from each output to its AC ground gp/gn
-XRfp gp outp 0 rppd w=2u l=15.2u b=0
-XRfn gn outn 0 rppd w=2u l=15.2u b=0
-XCfp outp gp cap_cmim w=73u l=73u
-XCfn outn gn cap_cmim w=73u l=73u
+* the feedback network in the mode, from each output to its AC ground gp/gn
+Xfb vdd 0 gp gn outp outn bw1 bw0 britia_fb
+.param bw=0
+Vctl1 ctl1 0 {bw > 1.5 ? vdd : 0}
+Vctl0 ctl0 0 {(bw > 0.5 && bw < 1.5) ? vdd : 0}
+Xreg ctl1 ctl0 bw1 bw0 vdd tb_modereg
 Cgp gp 0 1
 Cgn gn 0 1
 Lgp gp inp 1G

@@ -22,9 +22,14 @@ Vclkc clkc 0 0
 Vsigp sigp 0 0
 Vsign sign 0 0
 Xmix inp inn sigp sign tb_mixer
-Xana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb britia_ana
+Xana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb bw1 bw0 britia_ana
 CLp outp 0 0.5p
 CLn outn 0 0.5p
+* mode pins through the register's buffers: bw = 0, 1, 2 for 10, 20, 40 MHz
+.param bw=0
+Vctl1 ctl1 0 {bw > 1.5 ? vdd : 0}
+Vctl0 ctl0 0 {(bw > 0.5 && bw < 1.5) ? vdd : 0}
+Xreg ctl1 ctl0 bw1 bw0 vdd tb_modereg
 .control
 op
 let vh0 = v(vdd)

@@ -28,19 +28,31 @@ Csn sn an 2p
 Vin an inn 0
 .ends tb_mixer
 
-* tb_ana_open: britia_ana's five leaves and feedback network wired as in
+* tb_ana_open: britia_ana's leaves and feedback network wired as in
 * britia_ana, with two loops brought out so that a bench can break them: the
 * OTA's output pins (otp, otn) apart from the channel outputs (outp, outn),
 * and the OTA's cmc pin (cmco) apart from the CMFB's output (cmcc). A bench
 * that joins each pair with a 0 V source has britia_ana exactly.
-.subckt tb_ana_open vdd vss iref inp inn otp otn outp outn cmco cmcc d5 d4 d3 d2 d1 d0 clkc q qb
+.subckt tb_ana_open vdd vss iref inp inn otp otn outp outn cmco cmcc d5 d4 d3 d2 d1 d0 clkc q qb bw1 bw0
 Xota  vdd vss inp inn otp otn cmco ib1 ib2 ibff   britia_ota
 Xcmfb vdd vss outp outn vcm cmcc ibc              britia_cmfb
 Xbias vdd vss iref ib1 ib2 ibff ibc ibd vcm       britia_bias
 Xdac  vdd vss d5 d4 d3 d2 d1 d0 inp inn ibd       britia_dac
 Xcomp vdd vss outp outn clkc q qb                 britia_comp
-XRfp inp outp vss rppd w=2u l=15.2u b=0
-XRfn inn outn vss rppd w=2u l=15.2u b=0
-XCfp outp inp cap_cmim w=73u l=73u
-XCfn outn inn cap_cmim w=73u l=73u
+Xfb   vdd vss inp inn outp outn bw1 bw0           britia_fb
 .ends tb_ana_open
+
+* tb_modereg: the chip's mode register driving bw1 and bw0. Each pin is
+* driven by a buffer of two small CMOS inverters from vdd, so it sees a
+* register's output impedance and edges and follows the supply. ctl1 and
+* ctl0 are the bench's ideal 0/vdd levels ahead of the buffers.
+.subckt tb_modereg ctl1 ctl0 bw1 bw0 vdd
+XA1N a1  ctl1 0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1
+XA1P a1  ctl1 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XB1N bw1 a1   0   0   sg13_lv_nmos w=1u   l=0.13u ng=1
+XB1P bw1 a1   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+XA0N a0  ctl0 0   0   sg13_lv_nmos w=0.5u l=0.13u ng=1
+XA0P a0  ctl0 vdd vdd sg13_lv_pmos w=1u   l=0.13u ng=1
+XB0N bw0 a0   0   0   sg13_lv_nmos w=1u   l=0.13u ng=1
+XB0P bw0 a0   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
+.ends tb_modereg
