@@ -5,35 +5,49 @@
 namespace eval logic {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Model parameters at typical, round values. a0 and fp1 are fitted to the
-    # OTA open-loop bench at typ in make corners of 2026-12-20 08:16 UTC
-    # (47.46 dB at DC, 37.39 dB at 10 MHz, one pole), idd to the channel
-    # bench's 2.04 mW there; ib1 has risen to 24 uA since (model bench at typ:
-    # a0 231, fp1 4.26 MHz), which moves no trim decision, because the code
-    # follows vos, vcos and rf iu alone.
-    # rf and cf are the feedback network, iu britia_dac's unit, vcm 0.6 vdd
-    # from britia_bias, rsrc the bench source. fp2, fz, a3, ro, cin, vtc, rref
-    # and vtd are the model's first-cut values, which no trim decision
-    # depends on.
+    # Model parameters at typical, round values from the model bench at typ
+    # (signoff sim signoff/britia.toml model --corner typ --samples 0,
+    # 2026-12-20 18:04 UTC), idd from the channel bench's 2.04 mW there.
+    # vcm is 0.6 vdd from britia_bias, rsrc the bench source. A trim decision
+    # follows vos, vcos and rf iu alone; the rest only has to settle each
+    # step within a clock period. vtc, rref and vtd are the model's own.
     variable model {
-        a0    236
-        fp1   3.3e6
-        fp2   300e6
-        fz    600e6
-        a3    0.01
-        vos   0
-        rsrc  1e3
-        vcm   0.72
-        ro    10
-        cin   50e-15
-        rf    2e3
-        cf    8e-12
-        iu    0.77e-6
-        vcos  0
-        vtc   50e-6
-        idd   1.7e-3
-        rref  50e3
-        vtd   10e-3
+        a0_10   229
+        fp1_10  4.35e6
+        fp2_10  22.7e6
+        fz_10   165e6
+        cin_10  2.4e-12
+        cc_10   78e-15
+        cf_10   8e-12
+        rsw_10  33
+        a0_20   230
+        fp1_20  4.64e6
+        fp2_20  38.3e6
+        fz_20   191e6
+        cin_20  1.7e-12
+        cc_20   87e-15
+        cf_20   4e-12
+        rsw_20  44
+        a0_40   230
+        fp1_40  4.77e6
+        fp2_40  64.1e6
+        fz_40   258e6
+        cin_40  1.25e-12
+        cc_40   96e-15
+        cf_40   2e-12
+        rsw_40  0
+        a3      0.13
+        vos     0
+        rsrc    1e3
+        vcm     0.72
+        ro      10
+        rf      2e3
+        iu      0.77e-6
+        vcos    0
+        vtc     50e-6
+        idd     1.7e-3
+        rref    50e3
+        vtd     10e-3
     }
     variable vdd 1.2
 
@@ -47,24 +61,34 @@ namespace eval logic {
 
     # Offsets sit mid-step, at even multiples of rf iu (1.54 mV), so that
     # each case has one right code. Segments: reset, release, end (us), and
-    # a bench current (uA) drawn from inp, or from inn when negative.
-    #  name          vos mV   vcos mV  segments
+    # a bench current (uA) drawn from inp, or from inn when negative. The
+    # mode sets the pins bw1 bw0; the code must not depend on it.
+    #  name          vos mV   vcos mV  mode  segments
     variable cases {
-        below_far    -150.00   0      {{0 0.4 2.2 0}}
-        below_reach  -101.64   0      {{0 0.4 2.2 0}}
-        reach_low     -92.40   0      {{0 0.4 2.2 0}}
-        low           -61.60   0      {{0 0.4 2.2 0}}
-        negative      -24.64   0      {{0 0.4 2.2 0}}
-        zero            0.00   0      {{0 0.4 2.2 0}}
-        positive       33.88   0      {{0 0.4 2.2 0}}
-        high           70.84   0      {{0 0.4 2.2 0}}
-        reach_high     95.48   0      {{0 0.4 2.2 0}}
-        above_reach   101.64   0      {{0 0.4 2.2 0}}
-        above_far     150.00   0      {{0 0.4 2.2 0}}
-        comp_plus       0.00   3.08   {{0 0.4 2.2 0}}
-        comp_minus      0.00  -3.08   {{0 0.4 2.2 0}}
-        reset_mid      33.88   0      {{0 0.4 1.0 0} {1.0 1.4 3.2 -30.8}}
-        reset_done    -24.64   0      {{0 0.4 2.2 0} {2.2 2.6 4.4 40}}
+        below_far    -150.00   0       10    {{0 0.4 2.2 0}}
+        below_reach  -101.64   0       10    {{0 0.4 2.2 0}}
+        reach_low     -92.40   0       10    {{0 0.4 2.2 0}}
+        low           -61.60   0       10    {{0 0.4 2.2 0}}
+        negative      -24.64   0       10    {{0 0.4 2.2 0}}
+        zero            0.00   0       10    {{0 0.4 2.2 0}}
+        positive       33.88   0       10    {{0 0.4 2.2 0}}
+        high           70.84   0       10    {{0 0.4 2.2 0}}
+        reach_high     95.48   0       10    {{0 0.4 2.2 0}}
+        above_reach   101.64   0       10    {{0 0.4 2.2 0}}
+        above_far     150.00   0       10    {{0 0.4 2.2 0}}
+        comp_plus       0.00   3.08    10    {{0 0.4 2.2 0}}
+        comp_minus      0.00  -3.08    10    {{0 0.4 2.2 0}}
+        reset_mid      33.88   0       10    {{0 0.4 1.0 0} {1.0 1.4 3.2 -30.8}}
+        reset_done    -24.64   0       10    {{0 0.4 2.2 0} {2.2 2.6 4.4 40}}
+        mode_20       -61.60   0       20    {{0 0.4 2.2 0}}
+        mode_40        70.84   0       40    {{0 0.4 2.2 0}}
+    }
+
+    # mode pins bw1 bw0
+    variable pins {
+        10  {0 0}
+        20  {0 1}
+        40  {1 0}
     }
 }
 
@@ -150,10 +174,13 @@ proc logic::pwl {points} {
     return "pwl([join $points { }])"
 }
 
-proc logic::deck {name vos vcos segments} {
+proc logic::deck {name vos vcos mode segments} {
     variable root
     variable model
     variable vdd
+    variable pins
+    if {![dict exists $pins $mode]} { error "logic.tcl: no mode $mode" }
+    lassign [dict get $pins $mode] bw1 bw0
     set parameters [dict merge $model [dict create vos $vos vcos $vcos]]
     set modelcard ".model ana britia_ana"
     dict for {key value} $parameters {
@@ -220,7 +247,9 @@ proc logic::deck {name vos vcos segments} {
         "Vsigp sigp 0 0" \
         "Vsign sign 0 0" \
         "Xmix inp inn sigp sign tb_mixer" \
-        "Nana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb ana" \
+        "Vbw1 bw1 0 [expr {$bw1 * $vdd}]" \
+        "Vbw0 bw0 0 [expr {$bw0 * $vdd}]" \
+        "Nana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb bw1 bw0 ana" \
         "CLp outp 0 0.5p" \
         "CLn outn 0 0.5p" \
         ".save v(outp) v(outn) v(done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)" \
@@ -301,7 +330,7 @@ proc logic::errors {text} {
 
 # One case's deck run in a folder: its figures, or an error for a run that
 # could not be made or read.
-proc logic::simulate {folder name vos vcos segments} {
+proc logic::simulate {folder name vos vcos mode segments} {
     variable root
     foreach built {britia_sar_cosim.so britia_ana.osdi} {
         if {![file exists [file join $root build $built]]} {
@@ -311,7 +340,7 @@ proc logic::simulate {folder name vos vcos segments} {
     set deckfile [file join $folder $name.sp]
     set logfile [file join $folder $name.log]
     set f [open $deckfile w]
-    puts -nonewline $f [deck $name $vos $vcos $segments]
+    puts -nonewline $f [deck $name $vos $vcos $mode $segments]
     close $f
     file delete $logfile
 
@@ -339,11 +368,11 @@ proc logic::main {} {
 
     set failures 0
     set broken 0
-    foreach {name vosmv vcosmv segments} $cases {
+    foreach {name vosmv vcosmv mode segments} $cases {
         set vos [expr {$vosmv * 1e-3}]
         set vcos [expr {$vcosmv * 1e-3}]
         if {[catch {
-            judge [simulate $folder $name $vos $vcos $segments] $vos $vcos $segments
+            judge [simulate $folder $name $vos $vcos $mode $segments] $vos $vcos $segments
         } result]} {
             puts "logic: $name: $result"
             incr failures
@@ -358,7 +387,7 @@ proc logic::main {} {
         }
     }
 
-    puts "cases = [expr {[llength $cases] / 4}]"
+    puts "cases = [expr {[llength $cases] / 5}]"
     puts "run_s = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]"
     puts "failures = $failures"
     return $broken

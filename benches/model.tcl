@@ -9,11 +9,21 @@ source [file join $here model_fit.tcl]
 namespace eval model {
     variable root $ota::root
 
-    # Fit bands (fmin fmax weight): 4 from 1 to 20 MHz, where the closed
-    # loop's transimpedance is read, 2 over the loop's crossover.
+    # Modes: the pins bw1 bw0 and the nominal Cf per side. The nominal edge
+    # 1/(2 pi rf_nominal Cf) is where the 20 and 40 MHz modes are held.
+    variable modes {
+        10  {{0 0}  8e-12}
+        20  {{0 1}  4e-12}
+        40  {{1 0}  2e-12}
+    }
+    variable rf_nominal 2e3
+
+    # Fit bands (fmin fmax weight): 4 from 1 MHz to twice the mode's
+    # frequency, where the closed loop's transimpedance is read, 2 over the
+    # loop's crossover.
     variable bands {
         1e4  1e9  1
-        1e6  2e7  4
+        1e6  @top@  4
         5e7  4e8  2
     }
 
@@ -26,12 +36,49 @@ namespace eval model {
     # set, not fitted: output resistance per side, and the source
     # resistance per side that vos is read with
     variable fixed {ro 10 rsrc 1e3}
+
+    # the parameters as printed, each mode's set first
+    variable printed {}
+    foreach mode {10 20 40} {
+        foreach name {a0 fp1 fp2 fz cin cc cf rsw} {
+            lappend printed ${name}_$mode
+        }
+    }
+    lappend printed a3 vos vcm rf iu idd ro rsrc
+}
+
+# ---- modes ------------------------------------------------------------------
+
+proc model::mode_names {} {
+    dict keys $model::modes
+}
+
+proc model::edge {mode} {
+    if {![dict exists $model::modes $mode]} { error "no mode $mode" }
+    set cf [lindex [dict get $model::modes $mode] 1]
+    expr {1.0 / (2 * acos(-1) * $model::rf_nominal * $cf)}
+}
+
+proc model::bands {mode} {
+    if {![dict exists $model::modes $mode]} { error "no mode $mode" }
+    string map [list @top@ [expr {2e6 * $mode}]] $model::bands
+}
+
+# Control lines that set the mode pins from the sources vbw1 and vbw0; the
+# deck has set the string variable vh to the supply.
+proc model::mode_lines {mode} {
+    if {![dict exists $model::modes $mode]} { error "no mode $mode" }
+    lassign [lindex [dict get $model::modes $mode] 0] bw1 bw0
+    return [join [list \
+        "alter vbw1 dc = [expr {$bw1 ? {$vh} : 0}]" \
+        "alter vbw0 dc = [expr {$bw0 ? {$vh} : 0}]"] \n]
 }
 
 # ---- decks ------------------------------------------------------------------
 
 # Reset code, source and load as in every channel bench. The source carries
-# a 1.9 MHz sine whose amplitude the deck sets.
+# a 1.9 MHz sine whose amplitude the deck sets. The mode pins come from
+# plain sources in both channels, so that the model's deck needs no kit.
 proc model::channel_body {instance} {
     return [join [list \
         "Vdd vdd 0 {vdd}" \
@@ -43,6 +90,8 @@ proc model::channel_body {instance} {
         "Vd1 d1 0 0" \
         "Vd0 d0 0 0" \
         "Vclkc clkc 0 0" \
+        "Vbw1 bw1 0 0" \
+        "Vbw0 bw0 0 0" \
         "Vsigp sigp 0 dc 0 ac 0.5 sin(0 0.01 1.9e6)" \
         "Vsign sign 0 dc 0 ac -0.5 sin(0 -0.01 1.9e6)" \
         "Xmix inp inn sigp sign tb_mixer" \
@@ -51,12 +100,43 @@ proc model::channel_body {instance} {
         "CLn outn 0 0.5p"] \n]
 }
 
+# The transimpedance at one frequency as NAME, and each mode's -3 dB edge
+# against 100 kHz as edge_mhz_MODE.
+proc model::transimpedance {name frequency} {
+    set zt "mag((v(outp) - v(outn))/(0.5*(i(v.xmix.vip) - i(v.xmix.vin))))"
+    return [join [list \
+        "ac lin 1 $frequency $frequency" \
+        "let $name = $zt" \
+        "echo \"$name = \$&$name\""] \n]
+}
+proc model::edge_lines {mode} {
+    set zt "mag((v(outp) - v(outn))/(0.5*(i(v.xmix.vip) - i(v.xmix.vin))))"
+    return [join [list \
+        "ac dec 50 1e5 4e8" \
+        "let zmag_$mode = $zt" \
+        "let zrel_$mode = zmag_$mode/zmag_$mode\[0\]" \
+        "meas ac edge_$mode when zrel_$mode=0.70711 fall=1" \
+        "let edge_mhz_$mode = edge_$mode/1e6" \
+        "echo \"edge_mhz_$mode = \$&edge_mhz_$mode\""] \n]
+}
+
 # Control lines shared by the transistors' and the model's channel: the
 # reset code's operating point, codes 0 and 63, the transimpedance at 5 MHz
-# and HD3 at 600 mVpp differential, 1.9 MHz. The transient's largest step
-# is the grid's step over DIVIDE.
+# in the 10 MHz mode and at the nominal edges of the 20 and 40 MHz modes,
+# each mode's edge, and HD3 at 600 mVpp differential, 1.9 MHz, in the
+# 10 MHz mode. The transient's largest step is the grid's step over DIVIDE.
 proc model::channel_control {divide} {
-    return [string map [list @divide@ $divide] {
+    set modes {}
+    foreach mode [mode_names] {
+        set title "* ---- $mode MHz mode "
+        lappend modes "$title[string repeat - [expr {80 - [string length $title]}]]" [mode_lines $mode]
+        if {$mode != 10} {
+            lappend modes [transimpedance zt_ohm_$mode [edge $mode]]
+        }
+        lappend modes [edge_lines $mode] ""
+    }
+    lappend modes [mode_lines 10]
+    return [string map [list @divide@ $divide @modes@ [join $modes \n]] {
 op
 let vh0 = v(vdd)
 set vh = "$&vh0"
@@ -94,6 +174,7 @@ ac lin 1 5e6 5e6
 let zt_ohm = mag((v(outp) - v(outn))/(0.5*(i(v.xmix.vip) - i(v.xmix.vin))))
 echo "zt_ohm = $&zt_ohm"
 
+@modes@
 * ---- HD3 at 600 mVpp ---------------------------------------------------------
 ac lin 1 1.9e6 1.9e6
 let h = mag(v(outp) - v(outn))
@@ -133,7 +214,7 @@ proc model::transistor_channel {header netlist} {
         ".include $netlist" \
         ".include [file join $model::root benches tb_lib.spice]" \
         ".include [file join $model::root spice britia_ana.spice]" \
-        [channel_body "Xana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb britia_ana"] \
+        [channel_body "Xana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb bw1 bw0 britia_ana"] \
         ".control" \
         [channel_control 1] \
         ".endc" \
@@ -155,7 +236,7 @@ proc model::model_channel {osdi params} {
         ".include [file join $model::root benches tb_lib.spice]" \
         ".param vdd=$::env(SIGNOFF_VDD)" \
         ".model britia_model britia_ana [join $words]" \
-        [channel_body "Nana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb britia_model"] \
+        [channel_body "Nana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb bw1 bw0 britia_model"] \
         ".control" \
         "pre_osdi $osdi" \
         [channel_control 4] \
@@ -163,15 +244,20 @@ proc model::model_channel {osdi params} {
         ".end"] \n]
 }
 
-# The OTA open loop as the ol_gain row has it: DAC at reset code, each output
-# loaded by Rf || Cf to an AC ground at the summing node's DC level and by
-# 0.5 pF. The response is written inverted, so that it is the model's
-# v(outp, outn) / v(inn, inp).
-#
-# The input capacitance is read at 1 GHz, above the OTA's unity gain. Below
-# it the input admittance carries the Miller image of the couplings to the
-# outputs (near 10 pF at 3 MHz), which in the closed loop belong to Cf.
+# The OTA open loop as the ol_gain row has it, in each mode: DAC at reset
+# code, each output loaded by britia_fb in the mode to an AC ground at the
+# summing node's DC level and by 0.5 pF. The responses are written
+# inverted, so that each is the model's v(outp, outn) / v(inn, inp), beside
+# the input admittance of one side.
 proc model::transistor_open {header netlist} {
+    set runs {}
+    foreach mode [mode_names] {
+        lappend runs [mode_lines $mode] \
+            "ac dec 20 1e4 1e10" \
+            "let h = (v(outn) - v(outp))/(v(inp) - v(inn))" \
+            "let y = i(vainp)/v(inp)" \
+            "wrdata open_$mode.txt h y"
+    }
     return [join [list \
         "* model_open: the OTA's open-loop response at the channel's point" \
         ".include $header" \
@@ -185,15 +271,14 @@ proc model::transistor_open {header netlist} {
         "Vd1 d1 0 0" \
         "Vd0 d0 0 0" \
         "Vclkc clkc 0 0" \
+        "Vbw1 bw1 0 0" \
+        "Vbw0 bw0 0 0" \
         "Xota  vdd 0 inp inn outp outn cmc ib1 ib2 ibff      britia_ota" \
         "Xcmfb vdd 0 outp outn vcm cmc ibc                  britia_cmfb" \
         "Xbias vdd 0 iref ib1 ib2 ibff ibc ibd vcm          britia_bias" \
         "Xdac  vdd 0 d5 d4 d3 d2 d1 d0 inp inn ibd          britia_dac" \
         "Xcomp vdd 0 outp outn clkc q qb                    britia_comp" \
-        "XRfp gp outp 0 rppd w=2u l=15.2u b=0" \
-        "XRfn gn outn 0 rppd w=2u l=15.2u b=0" \
-        "XCfp outp gp cap_cmim w=73u l=73u" \
-        "XCfn outn gn cap_cmim w=73u l=73u" \
+        "Xfb   vdd 0 gp gn outp outn bw1 bw0                britia_fb" \
         "Cgp gp 0 1" \
         "Cgn gn 0 1" \
         "Lgp gp inp 1G" \
@@ -208,31 +293,55 @@ proc model::transistor_open {header netlist} {
         ".control" \
         "set wr_vecnames" \
         "set wr_singlescale" \
-        "ac dec 20 1e4 1e10" \
-        "let h = (v(outn) - v(outp))/(v(inp) - v(inn))" \
-        "wrdata open.txt h" \
-        "let cin_side = imag(i(vainp)/v(inp))/(2*pi*frequency)" \
-        "meas ac cin find cin_side at=1e9" \
+        "op" \
+        "let vh0 = v(vdd)" \
+        "set vh = \"\$&vh0\"" \
+        "let vin_cm = 0.5*(v(inp) + v(inn))" \
+        "let vout_cm = 0.5*(v(outp) + v(outn))" \
+        "echo \"vin_cm = \$&vin_cm\"" \
+        "echo \"vout_cm = \$&vout_cm\"" \
+        {*}$runs \
         ".endc" \
         ".end"] \n]
 }
 
-# Rf and Cf as drawn in britia_ana, one side each.
-proc model::transistor_passives {header} {
+# britia_fb alone in each mode, its summing-node side at VIN and its output
+# side at VOUT, the channel's levels. The admittance between the two sides
+# is read at 10 kHz and at the mode's nominal edge, with the capacitance
+# that the network adds to the summing node.
+proc model::transistor_feedback {header netlist vin vout} {
+    set runs {}
+    foreach mode [mode_names] {
+        set edge [edge $mode]
+        lappend runs [mode_lines $mode] \
+            "ac lin 1 1e4 1e4" \
+            "let g_low_$mode = real(i(vout))" \
+            "echo \"g_low_$mode = \$&g_low_$mode\"" \
+            "ac lin 1 $edge $edge" \
+            "let yf_re_$mode = real(i(vout))" \
+            "let yf_im_$mode = imag(i(vout))" \
+            "let cs_$mode = imag(-i(vin) - i(vout))/(2*pi*$edge)" \
+            "echo \"yf_re_$mode = \$&yf_re_$mode\"" \
+            "echo \"yf_im_$mode = \$&yf_im_$mode\"" \
+            "echo \"cs_$mode = \$&cs_$mode\""
+    }
     return [join [list \
-        "* model_passives: Rf and Cf as drawn" \
+        "* model_feedback: britia_fb as drawn, in each mode" \
         ".include $header" \
-        "V1 a 0 1" \
-        "XR1 a 0 0 rppd w=2u l=15.2u b=0" \
-        "V2 c 0 0 ac 1" \
-        "XC1 c 0 cap_cmim w=73u l=73u" \
+        ".include $netlist" \
+        "Vdd vdd 0 {vdd}" \
+        "Vbw1 bw1 0 0" \
+        "Vbw0 bw0 0 0" \
+        "Vin sp 0 dc $vin ac 1" \
+        "Vinn sn 0 dc $vin" \
+        "Vout op 0 dc $vout" \
+        "Voutn on 0 dc $vout" \
+        "Xfb vdd 0 sp sn op on bw1 bw0 britia_fb" \
         ".control" \
         "op" \
-        "let rf = 1/abs(i(v1))" \
-        "echo \"rf = \$&rf\"" \
-        "ac lin 1 1e6 1e6" \
-        "let cf = abs(i(v2))/(2*pi*1e6)" \
-        "echo \"cf = \$&cf\"" \
+        "let vh0 = v(vdd)" \
+        "set vh = \"\$&vh0\"" \
+        {*}$runs \
         ".endc" \
         ".end"] \n]
 }
@@ -266,42 +375,68 @@ proc model::compile {folder} {
 proc model::main {} {
     lassign [ota::setting] header netlist folder
     if {![info exists ::env(SIGNOFF_VDD)]} { error "SIGNOFF_VDD is not set: run this bench through signoff" }
+    set modes [mode_names]
     set channel_names {vout_reset vcm_out vin_cm idd vout_code0 vout_code63 zt_ohm vout_vpp hd3_dbc}
+    foreach mode $modes {
+        lappend channel_names edge_mhz_$mode
+        if {$mode != 10} { lappend channel_names zt_ohm_$mode }
+    }
 
-    # block runs on the transistors
-    set passives [run $folder passives [transistor_passives $header] {rf cf}]
-    set rf [dict get $passives rf]
-    set cf [dict get $passives cf]
-
-    set open [run $folder open [transistor_open $header $netlist] {cin}]
-    set response [fit::response [file join $folder open.txt] h]
-    set freqs [dict get $response freqs]
-    set ota [fit::ota $freqs [dict get $response responses] [fit::weights $freqs $model::bands]]
+    # block runs on the transistors: the loaded open loop and the
+    # feedback network, each in every mode
+    set open [run $folder open [transistor_open $header $netlist] {vin_cm vout_cm}]
+    set feedback_names {}
+    foreach mode $modes { lappend feedback_names g_low_$mode yf_re_$mode yf_im_$mode cs_$mode }
+    set feedback [run $folder feedback \
+                      [transistor_feedback $header $netlist [dict get $open vin_cm] [dict get $open vout_cm]] \
+                      $feedback_names]
+    set networks [dict create]
+    set fits [dict create]
+    foreach mode $modes {
+        set network [fit::feedback [dict get $feedback g_low_$mode] [dict get $feedback yf_re_$mode] \
+                         [dict get $feedback yf_im_$mode] [edge $mode]]
+        set response [fit::response [file join $folder open_$mode.txt] h]
+        set freqs [dict get $response freqs]
+        set responses [dict get $response responses]
+        set admittances [dict get [fit::response [file join $folder open_$mode.txt] y] responses]
+        set ota [fit::ota $freqs $responses [fit::weights $freqs [bands $mode]]]
+        set input [fit::input $freqs $responses $admittances 1e6 [expr {2e6 * $mode}] \
+                       [dict get $network rf] [dict get $network cf]]
+        dict set input cin [expr {[dict get $input cin] + [dict get $feedback cs_$mode]}]
+        foreach name {cin cc} {
+            if {[dict get $input $name] < 0} { error "$name came out negative in the $mode MHz mode" }
+        }
+        dict set fits $mode [dict merge $ota $input]
+        dict set networks $mode $network
+    }
+    set rf [dict get $networks 10 rf]
 
     set closed [run $folder closed [transistor_channel $header $netlist] $channel_names]
     level $closed "the transistors'"
     # DAC step and offset as the model's own loop passes them
-    set share [fit::loop_share [dict get $ota a0] $rf [dict get $model::fixed rsrc]]
+    set share [fit::loop_share [dict get $fits 10 a0] $rf [dict get $model::fixed rsrc]]
     set iu [fit::unit_current [dict get $closed vout_code0] [dict get $closed vout_code63] $rf $share]
     set vos [fit::offset [dict get $closed vout_reset] $iu $rf $share]
 
     # parameters, the cubic from its starting value
     set params [dict create]
-    foreach name {a0 fp1 fp2 fz} {
-        dict set params $name [dict get $ota $name]
+    foreach mode $modes {
+        foreach name {a0 fp1 fp2 fz cin cc} {
+            dict set params ${name}_$mode [dict get $fits $mode $name]
+        }
+        foreach name {cf rsw} {
+            dict set params ${name}_$mode [dict get $networks $mode $name]
+        }
     }
     dict set params a3 $model::a3_start
     dict set params vos $vos
     dict set params vcm [dict get $closed vcm_out]
-    dict set params cin [dict get $open cin]
     dict set params rf $rf
-    dict set params cf $cf
     dict set params iu $iu
     dict set params idd [dict get $closed idd]
     dict for {name value} $model::fixed {
         dict set params $name $value
     }
-    if {[dict get $params cin] < 0} { error "the input capacitance came out negative" }
 
     # the cubic, corrected by one model run
     set osdi [compile $folder]
@@ -317,16 +452,35 @@ proc model::main {} {
         error [format "the model's HD3 is %.2f dB off the transistors' after the correction" $hd3_error]
     }
     set zt_error [fit::error_db [dict get $final zt_ohm] [dict get $closed zt_ohm]]
+    set edge_errors [dict create]
+    foreach mode $modes {
+        if {$mode == 10} continue
+        dict set edge_errors zt_err_db_$mode \
+            [fit::error_db [dict get $final zt_ohm_$mode] [dict get $closed zt_ohm_$mode]]
+    }
 
     # figures
-    foreach name {a0 fp1 fp2 fz a3 vos vcm cin rf cf iu idd ro rsrc} {
+    foreach name $model::printed {
         puts [format "%s = %.6g" $name [dict get $params $name]]
     }
     puts "vdd = $::env(SIGNOFF_VDD)"
-    puts [format "fit_rms_db = %.4f" [dict get $ota rms_db]]
+    foreach mode $modes {
+        puts [format "fit_rms_db_%s = %.4f" $mode [dict get $fits $mode rms_db]]
+    }
     puts [format "zt_ohm = %.6g" [dict get $closed zt_ohm]]
     puts [format "model_zt_ohm = %.6g" [dict get $final zt_ohm]]
     puts [format "zt_err_db = %.4f" $zt_error]
+    foreach mode $modes {
+        if {$mode == 10} continue
+        puts [format "zt_ohm_%s = %.6g" $mode [dict get $closed zt_ohm_$mode]]
+        puts [format "model_zt_ohm_%s = %.6g" $mode [dict get $final zt_ohm_$mode]]
+        puts [format "zt_err_db_%s = %.4f" $mode [dict get $edge_errors zt_err_db_$mode]]
+    }
+    puts [format "zt_modes_err_db = %.4f" [lindex [fit::largest $edge_errors] 1]]
+    foreach mode $modes {
+        puts [format "edge_mhz_%s = %.4f" $mode [dict get $closed edge_mhz_$mode]]
+        puts [format "model_edge_mhz_%s = %.4f" $mode [dict get $final edge_mhz_$mode]]
+    }
     puts [format "hd3_dbc = %.3f" [dict get $closed hd3_dbc]]
     puts [format "model_hd3_dbc = %.3f" [dict get $final hd3_dbc]]
     puts [format "vout_reset_mv = %.4f" [expr {1000*[dict get $closed vout_reset]}]]

@@ -387,3 +387,82 @@ proc fit::error_db {model transistors} {
     }
     expr {abs(20*log10(double($model) / $transistors))}
 }
+
+# The largest of a dict of figures, as {name value}.
+proc fit::largest {figures} {
+    if {![dict size $figures]} { error "no figures to compare" }
+    set best ""
+    dict for {name value} $figures {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "$name is not a number: $value"
+        }
+        if {$best eq "" || $value > [lindex $best 1]} {
+            set best [list $name $value]
+        }
+    }
+    return $best
+}
+
+# ---- input and feedback networks --------------------------------------------
+
+# Rf, Cf and the series resistance of Cf's branch from britia_fb's
+# admittance: its conductance G_LOW at a low frequency, and Y = YRE + j YIM
+# at FREQUENCY. The branch Y - 1/Rf is taken as Cf in series with rsw. A
+# series resistance below zero, which the resistor's own spread capacitance
+# can leave where no switch is on, is taken as zero. Returns a dict rf cf
+# rsw.
+proc fit::feedback {g_low yre yim frequency} {
+    foreach value [list $g_low $yre $yim $frequency] {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            error "not a number: $value"
+        }
+    }
+    if {$g_low <= 0} { error "the feedback network conducts no current at a low frequency" }
+    if {$frequency <= 0} { error "a frequency is not positive: $frequency" }
+    set rf [expr {1.0 / $g_low}]
+    set br [expr {double($yre) - $g_low}]
+    set bi [expr {double($yim)}]
+    if {$bi <= 0} { error "the feedback network is not capacitive at $frequency Hz" }
+    # Z = 1/(br + j bi) = rsw - j/(w cf)
+    set d [expr {$br*$br + $bi*$bi}]
+    set rsw [expr {max(0.0, $br / $d)}]
+    set cf [expr {$d / (2 * acos(-1) * $frequency * $bi)}]
+    return [dict create rf $rf cf $cf rsw $rsw]
+}
+
+# The OTA's input admittance Y (a list of {re im}) fitted as the model
+# writes it, j w (cin + cc (1 + H)), with H the open-loop response: cin to
+# ground and cc from each input to the output that H drives. The error is
+# weighed against the admittance that the feedback network shows the same
+# input in the closed loop, (1/rf + j w cf)(1 + H), from FMIN to FMAX.
+# Returns a dict cin cc.
+proc fit::input {freqs responses admittances fmin fmax rf cf} {
+    set n [llength $freqs]
+    if {$n == 0 || [llength $responses] != $n || [llength $admittances] != $n} {
+        error "the input fit needs equal lists of frequencies, responses and admittances"
+    }
+    set pi [expr {acos(-1)}]
+    set rows {}
+    set rhs {}
+    foreach f $freqs h $responses y $admittances {
+        foreach value [list $f {*}$h {*}$y] {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "not a number in the input admittance: $value"
+            }
+        }
+        if {$f < $fmin || $f > $fmax} continue
+        lassign $h hr hi
+        lassign $y yr yi
+        set w [expr {2 * $pi * $f}]
+        # weight 1/|(1/rf + j w cf)(1 + H)|
+        set scale [expr {1.0 / (hypot(1.0/$rf, $w*$cf) * hypot(1 + $hr, $hi))}]
+        # j w cin + j w cc (1 + hr + j hi) = -w cc hi + j w (cin + cc (1 + hr))
+        lappend rows [list 0.0 [expr {-$scale*$w*$hi}]]
+        lappend rhs [expr {$scale*$yr}]
+        lappend rows [list [expr {$scale*$w}] [expr {$scale*$w*(1 + $hr)}]]
+        lappend rhs [expr {$scale*$yi}]
+    }
+    if {[llength $rows] < 4} { error "too few frequencies from $fmin to $fmax Hz for the input fit" }
+    lassign [least_squares $rows $rhs] cin cc
+    return [dict create cin $cin cc $cc]
+}
