@@ -489,7 +489,9 @@ proc model::main {} {
     puts [format "model_vin_cm = %.5f" [dict get $final vin_cm]]
 }
 
-if {[catch model::main message]} {
-    puts stderr "model: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch model::main message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
 }

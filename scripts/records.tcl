@@ -13,7 +13,13 @@ namespace eval records {
     variable config signoff/britia.toml
 
     # the model's parameters as the model bench prints them
-    variable names {a0 fp1 fp2 fz a3 vos vcm cin rf cf iu idd ro rsrc vdd}
+    variable names {}
+    foreach mode {10 20 40} {
+        foreach name {a0 fp1 fp2 fz cin cc cf rsw} {
+            lappend names ${name}_$mode
+        }
+    }
+    lappend names a3 vos vcm rf iu idd ro rsrc vdd
 }
 
 # ---- parameters -------------------------------------------------------------
@@ -83,8 +89,9 @@ proc records::model_card {params} {
 }
 
 # A deck of the model in the closed channel, with the bench's source and
-# load, the DAC at reset code and the comparator idle. SOURCES are the lines
-# that drive sigp and sign; CONTROL the analyses.
+# load, the DAC at reset code, the comparator idle and the mode pins at vss
+# (the 10 MHz mode). SOURCES are the lines that drive sigp and sign; CONTROL
+# the analyses.
 proc records::model_deck {title osdi params sources control} {
     return [join [list \
         "* $title" \
@@ -103,7 +110,7 @@ proc records::model_deck {title osdi params sources control} {
         "Vclkc clkc 0 0" \
         $sources \
         "Xmix inp inn sigp sign tb_mixer" \
-        "Nana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb britia_model" \
+        "Nana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb 0 0 britia_model" \
         "CLp outp 0 0.5p" \
         "CLn outn 0 0.5p" \
         ".control" \

@@ -58,7 +58,7 @@ proc trimsweep::main {} {
     for {set k 0} {$k <= $count} {incr k} {
         set mv [expr {$from + $k * $step}]
         set offset [expr {$mv * 1e-3}]
-        if {[catch {row [logic::simulate $folder sweep $offset 0 {{0 0.4 2.2 0}}] $offset} result]} {
+        if {[catch {row [logic::simulate $folder sweep $offset 0 10 {{0 0.4 2.2 0}}] $offset} result]} {
             set result [list "" "" "" "" "no result: $result"]
         }
         lappend rows [list [format %.2f $mv] {*}$result]
@@ -105,7 +105,7 @@ proc trimsweep::main {} {
         "" \
         "Made by `make trimsweep` (`tclsh scripts/trimsweep.tcl`) on $date, in $seconds s:\
 the trim logic through d_cosim around the Verilog-A model with the logic bench's\
-fixed typical parameters, one trim for each offset (the model's vos) from\
+fixed typical parameters in the 10 MHz mode, one trim for each offset (the model's vos) from\
 $from to $to mV in steps of $step mV. Generated file; failures are recorded, not dropped." \
         "" \
         "The sweep's figures are these." \

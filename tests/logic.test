@@ -115,20 +115,30 @@ test logic-21 {every case of the bench passes on the logic as it stands} -setup 
 } -cleanup {
     unset ::env(SIGNOFF_DIR)
     removeDirectory logic_run
-} -match glob -output "code_below_far = 0\n*code_reset_done = 49\ncases = 15\nrun_s = *\nfailures = 0\n" -result 0
+} -match glob -output "code_below_far = 0\n*code_reset_done = 49\ncode_mode_20 = 11\ncode_mode_40 = 54\ncases = 17\nrun_s = *\nfailures = 0\n" -result 0
 
 test logic-22 {a case whose build is missing cannot run, and every such case is a failure} -setup {
     set ::env(SIGNOFF_DIR) [makeDirectory logic_nobuild]
     set kept $logic::root
     set logic::root [makeDirectory logic_noroot]
 } -body {
-    list [catch {logic::simulate $::env(SIGNOFF_DIR) zero 0 0 {{0 0.4 2.2 0}}} message] $message [logic::main]
+    list [catch {logic::simulate $::env(SIGNOFF_DIR) zero 0 0 10 {{0 0.4 2.2 0}}} message] $message [logic::main]
 } -cleanup {
     set logic::root $kept
     unset ::env(SIGNOFF_DIR)
     removeDirectory logic_nobuild
     removeDirectory logic_noroot
-} -match glob -output "logic: below_far: build/britia_sar_cosim.so is missing (make)\n*failures = 15\n" \
-  -result {1 {build/britia_sar_cosim.so is missing (make)} 15}
+} -match glob -output "logic: below_far: build/britia_sar_cosim.so is missing (make)\n*failures = 17\n" \
+  -result {1 {build/britia_sar_cosim.so is missing (make)} 17}
+
+# the mode pins
+
+test logic-23 {the deck sets the mode pins from the case's mode, and an unknown mode fails} -body {
+    set pins {}
+    foreach mode {10 20 40} {
+        lappend pins [regexp -all -inline -line {^Vbw[01] .*$} [logic::deck zero 0 0 $mode {{0 0.4 2.2 0}}]]
+    }
+    list {*}$pins [catch {logic::deck zero 0 0 30 {{0 0.4 2.2 0}}} a] $a
+} -result {{{Vbw1 bw1 0 0.0} {Vbw0 bw0 0 0.0}} {{Vbw1 bw1 0 0.0} {Vbw0 bw0 0 1.2}} {{Vbw1 bw1 0 1.2} {Vbw0 bw0 0 0.0}} 1 {logic.tcl: no mode 30}}
 
 cleanupTests

@@ -4,8 +4,7 @@
 package require tcltest 2
 namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches ota_netlist.tcl]
-source [file join $root benches model_fit.tcl]
+source [file join $root benches model.tcl]
 set cases [file join $root tests cases]
 
 # known responses
@@ -155,5 +154,90 @@ test model-19 {the error in dB is the same either way round, and a bad value fai
     list [format %.4f [fit::error_db 3560 3556]] [format %.4f [fit::error_db 3556 3560]] \
          [format %.3f [fit::error_db 7112 3556]] [catch {fit::error_db 0 3556}] [catch {fit::error_db nan 3556}]
 } -result {0.0098 0.0098 6.021 1 1}
+
+test model-20 {the largest figure is picked in either order, and a garbled one fails} -body {
+    list [fit::largest {zt_err_db_20 0.011 zt_err_db_40 0.034}] [fit::largest {zt_err_db_40 0.034 zt_err_db_20 0.011}] \
+         [fit::largest {zt_err_db_20 0.4 zt_err_db_40 0.034}] \
+         [catch {fit::largest {zt_err_db_20 nan zt_err_db_40 0.1}} a] $a [catch {fit::largest {}}]
+} -result {{zt_err_db_40 0.034} {zt_err_db_40 0.034} {zt_err_db_20 0.4} 1 {zt_err_db_20 is not a number: nan} 1}
+
+# ---- feedback network -------------------------------------------------------
+
+# admittance of rf in parallel with cf in series with rsw, at f
+proc network {rf cf rsw f} {
+    set w [expr {2*acos(-1)*$f}]
+    # j w cf / (1 + j w rsw cf)
+    set x [expr {$w*$rsw*$cf}]
+    set d [expr {1 + $x*$x}]
+    list [expr {1.0/$rf}] [expr {1.0/$rf + $w*$cf*$x/$d}] [expr {$w*$cf/$d}] $f
+}
+proc rounded {result} {
+    list [format %.6g [dict get $result rf]] [format %.6g [dict get $result cf]] [format %.6g [dict get $result rsw]]
+}
+
+test model-21 {Rf, Cf and the series resistance come back from a known network} -body {
+    list [rounded [fit::feedback {*}[network 2000 4e-12 40 19.9e6]]] \
+         [rounded [fit::feedback {*}[network 2000 8e-12 40 19.9e6]]] \
+         [rounded [fit::feedback {*}[network 1000 2e-12 0 39.8e6]]]
+} -result {{2000 4e-12 40} {2000 8e-12 40} {1000 2e-12 0}}
+
+test model-22 {a conductance at the edge below the low one gives no series resistance} -body {
+    lassign [network 2000 2e-12 0 39.8e6] g yre yim f
+    set result [fit::feedback $g [expr {$yre - 1e-6}] $yim $f]
+    list [format %.4g [dict get $result cf]] [dict get $result rsw]
+} -result {2e-12 0.0}
+
+test model-23 {no current, no capacitance or a garbled value fails} -body {
+    list [catch {fit::feedback 0 5e-4 5e-4 1e7} a] $a \
+         [catch {fit::feedback 5e-4 5e-4 -5e-4 1e7} b] $b \
+         [catch {fit::feedback 5e-4 nan 5e-4 1e7} c] $c
+} -result {1 {the feedback network conducts no current at a low frequency} 1 {the feedback network is not capacitive at 1e7 Hz} 1 {not a number: nan}}
+
+# ---- input admittance -------------------------------------------------------
+
+# j w (cin + cc (1 + H)) on the grid, for the known response
+proc admittance {cin cc} {
+    lmap f [grid] h [synthetic $::known] {
+        lassign $h hr hi
+        set w [expr {2*acos(-1)*$f}]
+        list [expr {-$w*$cc*$hi}] [expr {$w*($cin + $cc*(1 + $hr))}]
+    }
+}
+proc capacitances {result} {
+    list [format %.4g [dict get $result cin]] [format %.4g [dict get $result cc]]
+}
+
+test model-24 {input capacitance and coupling come back, each on its own and together} -body {
+    set freqs [grid]
+    set h [synthetic $known]
+    list [capacitances [fit::input $freqs $h [admittance 1.2e-12 90e-15] 1e6 4e7 2000 4e-12]] \
+         [capacitances [fit::input $freqs $h [admittance 2.4e-12 90e-15] 1e6 4e7 2000 4e-12]] \
+         [capacitances [fit::input $freqs $h [admittance 1.2e-12 180e-15] 1e6 4e7 2000 4e-12]]
+} -result {{1.2e-12 9e-14} {2.4e-12 9e-14} {1.2e-12 1.8e-13}}
+
+test model-25 {unequal lists, a NaN and a band without enough points fail} -body {
+    set freqs [grid]
+    set h [synthetic $known]
+    set y [admittance 1.2e-12 90e-15]
+    list [catch {fit::input [lrange $freqs 1 end] $h $y 1e6 4e7 2000 4e-12} a] $a \
+         [catch {fit::input $freqs $h [lreplace $y 5 5 {nan 0}] 1e6 4e7 2000 4e-12} b] $b \
+         [catch {fit::input $freqs $h $y 1e6 1.1e6 2000 4e-12} c] $c
+} -result {1 {the input fit needs equal lists of frequencies, responses and admittances} 1 {not a number in the input admittance: nan} 1 {too few frequencies from 1e6 to 1.1e6 Hz for the input fit}}
+
+# ---- modes ------------------------------------------------------------------
+
+test model-26 {each mode's nominal edge is 1/(2 pi 2 kOhm Cf), and no other mode exists} -body {
+    list [format %.4f [expr {[model::edge 10]/1e6}]] [format %.4f [expr {[model::edge 20]/1e6}]] \
+         [format %.4f [expr {[model::edge 40]/1e6}]] [catch {model::edge 30} a] $a
+} -result {9.9472 19.8944 39.7887 1 {no mode 30}}
+
+test model-27 {the in-band weight reaches twice the mode's frequency} -body {
+    list [lindex [model::bands 10] 4] [lindex [model::bands 40] 4] \
+         [fit::weights {3e7 6e7} [model::bands 20]] [fit::weights {3e7 6e7} [model::bands 40]]
+} -result {20000000.0 80000000.0 {4.0 2.0} {4.0 4.0}}
+
+test model-28 {the mode pins: 0 0, 0 1 and 1 0} -body {
+    list [model::mode_lines 10] [model::mode_lines 20] [model::mode_lines 40]
+} -result [list "alter vbw1 dc = 0\nalter vbw0 dc = 0" "alter vbw1 dc = 0\nalter vbw0 dc = \$vh" "alter vbw1 dc = \$vh\nalter vbw0 dc = 0"]
 
 cleanupTests

@@ -23,17 +23,17 @@ test records-1 {the corners come from the sign-off configuration} -body {
 
 test records-2 {every parameter is read from a model bench's log} -body {
     lassign [records::read_parameters [ota::load [file join $cases model_command.log]] typ] params error
-    list $error [dict get $params a0] [dict get $params a3] [dict get $params vdd] [dict size $params]
-} -result {{} 215.093 0.111548 1.2 15}
+    list $error [dict get $params a0_10] [dict get $params cf_40] [dict get $params a3] [dict get $params vdd] [dict size $params]
+} -result {{} 229.33 2.00423e-12 0.127559 1.2 33}
 
 test records-3 {a log that lacks a parameter, or a failed bench, gives an error entry} -body {
     set text [ota::load [file join $cases model_command.log]]
-    set cut [regsub -line {^fz = .*$} $text ""]
+    set cut [regsub -line {^fz_40 = .*$} $text ""]
     set garbled [regsub -line {^iu = .*$} $text "iu = nan"]
     list [lindex [records::read_parameters $cut typ] 1] \
          [lindex [records::read_parameters $garbled typ] 1] \
          [lindex [records::read_parameters "model: ngspice failed on open.sp" slow_hot] 1]
-} -result {{the model bench printed no fz at typ} {the model bench printed no iu at typ} {the model bench failed at slow_hot: ngspice failed on open.sp}}
+} -result {{the model bench printed no fz_40 at typ} {the model bench printed no iu at typ} {the model bench failed at slow_hot: ngspice failed on open.sp}}
 
 test records-4 {the model card carries every parameter but the supply} -body {
     records::model_card {a0 200 a3 0.1 vdd 1.2}
