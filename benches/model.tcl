@@ -38,13 +38,15 @@ namespace eval model {
     variable fixed {ro 10 rsrc 1e3}
 
     # the parameters as printed, each mode's set first
-    variable printed {}
-    foreach mode {10 20 40} {
-        foreach name {a0 fp1 fp2 fz cin cc cf rsw} {
-            lappend printed ${name}_$mode
-        }
+    variable printed {
+        a0_10  fp1_10  fp2_10  fz_10  cin_10  cc_10  cf_10  rsw_10
+        a0_20  fp1_20  fp2_20  fz_20  cin_20  cc_20  cf_20  rsw_20
+        a0_40  fp1_40  fp2_40  fz_40  cin_40  cc_40  cf_40  rsw_40
+        a3     vos     vcm     rf     iu      idd    ro     rsrc
     }
-    lappend printed a3 vos vcm rf iu idd ro rsrc
+
+    # differential output over the current into one summing node
+    variable transimpedance {mag((v(outp) - v(outn))/(0.5*(i(v.xmix.vip) - i(v.xmix.vin))))}
 }
 
 # ---- modes ------------------------------------------------------------------
@@ -100,20 +102,20 @@ proc model::channel_body {instance} {
         "CLn outn 0 0.5p"] \n]
 }
 
-# The transimpedance at one frequency as NAME, and each mode's -3 dB edge
-# against 100 kHz as edge_mhz_MODE.
-proc model::transimpedance {name frequency} {
-    set zt "mag((v(outp) - v(outn))/(0.5*(i(v.xmix.vip) - i(v.xmix.vin))))"
+# The transimpedance at one frequency, printed as NAME.
+proc model::transimpedance_lines {name frequency} {
     return [join [list \
         "ac lin 1 $frequency $frequency" \
-        "let $name = $zt" \
+        "let $name = $model::transimpedance" \
         "echo \"$name = \$&$name\""] \n]
 }
+
+# The -3 dB edge against the transimpedance at 100 kHz, printed as
+# edge_mhz_MODE.
 proc model::edge_lines {mode} {
-    set zt "mag((v(outp) - v(outn))/(0.5*(i(v.xmix.vip) - i(v.xmix.vin))))"
     return [join [list \
         "ac dec 50 1e5 4e8" \
-        "let zmag_$mode = $zt" \
+        "let zmag_$mode = $model::transimpedance" \
         "let zrel_$mode = zmag_$mode/zmag_$mode\[0\]" \
         "meas ac edge_$mode when zrel_$mode=0.70711 fall=1" \
         "let edge_mhz_$mode = edge_$mode/1e6" \
@@ -131,12 +133,13 @@ proc model::channel_control {divide} {
         set title "* ---- $mode MHz mode "
         lappend modes "$title[string repeat - [expr {80 - [string length $title]}]]" [mode_lines $mode]
         if {$mode != 10} {
-            lappend modes [transimpedance zt_ohm_$mode [edge $mode]]
+            lappend modes [transimpedance_lines zt_ohm_$mode [edge $mode]]
         }
         lappend modes [edge_lines $mode] ""
     }
     lappend modes [mode_lines 10]
-    return [string map [list @divide@ $divide @modes@ [join $modes \n]] {
+    set zt [transimpedance_lines zt_ohm 5e6]
+    return [string map [list @divide@ $divide @zt@ $zt @modes@ [join $modes \n]] {
 op
 let vh0 = v(vdd)
 set vh = "$&vh0"
@@ -170,9 +173,7 @@ alter vd1 dc = 0
 alter vd0 dc = 0
 
 * ---- transimpedance at 5 MHz -------------------------------------------------
-ac lin 1 5e6 5e6
-let zt_ohm = mag((v(outp) - v(outn))/(0.5*(i(v.xmix.vip) - i(v.xmix.vin))))
-echo "zt_ohm = $&zt_ohm"
+@zt@
 
 @modes@
 * ---- HD3 at 600 mVpp ---------------------------------------------------------

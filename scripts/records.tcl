@@ -13,13 +13,12 @@ namespace eval records {
     variable config signoff/britia.toml
 
     # the model's parameters as the model bench prints them
-    variable names {}
-    foreach mode {10 20 40} {
-        foreach name {a0 fp1 fp2 fz cin cc cf rsw} {
-            lappend names ${name}_$mode
-        }
+    variable names {
+        a0_10  fp1_10  fp2_10  fz_10  cin_10  cc_10  cf_10  rsw_10
+        a0_20  fp1_20  fp2_20  fz_20  cin_20  cc_20  cf_20  rsw_20
+        a0_40  fp1_40  fp2_40  fz_40  cin_40  cc_40  cf_40  rsw_40
+        a3     vos     vcm     rf     iu      idd    ro     rsrc    vdd
     }
-    lappend names a3 vos vcm rf iu idd ro rsrc vdd
 }
 
 # ---- parameters -------------------------------------------------------------

@@ -357,3 +357,45 @@ corners, so the row bias_ratio fails, while model_zt still holds (0.0021 to
     36.02 dB and 58 mV at the worst crossings; power 2.11 mW at typ (2.04).
     The loop's phase margin fell from 71.2 to 64.9 degrees at fast_cold,
     which is the price of the gain.
+
+## The model in the three bandwidth modes
+
+67. **The three-mode model's edges lay 2.6 to 4.3 % above the transistors'**
+    (`signoff sim signoff/britia.toml model --corner typ --samples 0` with the
+    first three-mode model, 2026-12-20 18:00 UTC: 10.03, 20.32 and 42.39 MHz
+    against 9.78, 19.55 and 40.65 MHz, and 0.158 dB off at both nominal
+    edges of the 20 and 40 MHz modes). Cause: the model lacked two parts of
+    the loop. The OTA couples each input to the output it drives by 80 to
+    100 fF, which in the closed loop lies across Cf. Its Miller image gave
+    the OTA's input 0.55 mS of conductance at 40 MHz in the 40 MHz mode,
+    where the model held only the 0.94 pF read at 1 GHz. Britia_fb's switches
+    also put 33 Ohm (typ) to 167 Ohm (slow_cold) in series with the switched
+    capacitors, which raises the network's conductance by 2.2 % at 19.9 MHz
+    in the 20 MHz mode. Fix: each mode carries cc and rsw. cin and cc are
+    fitted to the OTA's input admittance from the open-loop run, weighed
+    against the feedback network's own admittance in the loop, and rsw and
+    Cf come from britia_fb's admittance at the mode's nominal edge. The
+    errors at typ fell to 0.0045 dB at 5 MHz and 0.011 and 0.034 dB at the
+    two edges.
+68. **The logic bench stalled with the three-mode model.** Cause: the poles
+    were written as ddt(V(x1)) / wp1 with wp1 following the mode pins, which
+    OpenVAF turned into an implicit equation whose Jacobian left Newton
+    converging slowly (16 iterations a time point without the logic, no
+    progress with it). Fix: every charge is written whole, as
+    ddt(V(x1) / wp1), and the bench runs its 17 cases in 4.6 s.
+
+The transistors' HD3 at slow_cold fell from -87.75 to -102.51 dBc once
+britia_fb's first-cut switches were in the channel (`signoff sim
+signoff/britia.toml hd3 --corner slow_cold,typ --samples 0`, 2026-12-20
+18:37 UTC), while typ held at -84.61 dBc. The model's cubic, set to match
+at 600 mVpp, fell there from 0.111 to 0.020 1/V^2, and `make iip3` now
+reads 18.1 mA at slow_cold against 7.8 mA before. The switches carry the
+most resistance at slow_cold, and a cancellation between their distortion
+and the OTA's is the likely cause. No run has shown it yet, so the
+slow_cold intercept stands only for the switches as first cut.
+
+The planted fault bias_ib1_copy_single still moves the model's figures. On
+a copy with the patch applied, `signoff sim signoff/britia.toml model
+--corner typ --samples 0` (2026-12-20 18:38 UTC) gave a0_10 167.5 (229.3
+clean), fp1_10 3.00 MHz (4.35), fz_10 69.0 MHz (165) and idd 1.577 mA
+(1.767), while model_zt and model_zt_modes held at 0.0065 and 0.0613 dB.
