@@ -10,8 +10,9 @@
 * the DC loop is closed through the very Rf of the load and every DC level is
 * the channel's. The differential input comes from an ideal source through
 * 1 F (DC free). Figures: gain_db at 10 MHz (the specification's row),
-* dc_gain_db at 1 kHz (below the feedforward coupling corners), ugf_mhz, and
-* vin_cm, the summing nodes' common mode.
+* edge_gain_db at the mode's edge (10, 20 or 40 MHz), dc_gain_db at 1 kHz
+* (below the feedforward coupling corners), ugf_mhz, and vin_cm, the summing
+* nodes' common mode.
 .include benches/tb_lib.spice
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
@@ -33,6 +34,8 @@ Xfb vdd 0 gp gn outp outn bw1 bw0 britia_fb
 Vctl1 ctl1 0 {bw > 1.5 ? vdd : 0}
 Vctl0 ctl0 0 {(bw > 0.5 && bw < 1.5) ? vdd : 0}
 Xreg ctl1 ctl0 bw1 bw0 vdd tb_modereg
+* the mode's edge in MHz, as a level for the control block
+Vfe fedge 0 {10 * (bw > 1.5 ? 4 : (bw > 0.5 ? 2 : 1))}
 Cgp gp 0 1
 Cgn gn 0 1
 Lgp gp inp 1G
@@ -47,10 +50,13 @@ CLn outn 0 0.5p
 op
 let vincm = 0.5*(v(inp)+v(inn))
 echo "vin_cm = $&vincm"
+let fe = 1e6*v(fedge)
+set fedge = "$&fe"
 ac dec 40 1e3 1e10
 let a = (v(outp)-v(outn))/(v(inp)-v(inn))
 let adb = vdb(outp,outn) - vdb(inp,inn)
 meas ac gain_db find adb at=10e6
+meas ac edge_gain_db find adb at=$fedge
 meas ac dc_gain_db find adb at=1e3
 meas ac ugf when adb=0 fall=1
 let ugf_mhz = ugf/1e6

@@ -32,10 +32,15 @@ Vctl1 ctl1 0 {bw > 1.5 ? vdd : 0}
 Vctl0 ctl0 0 {(bw > 0.5 && bw < 1.5) ? vdd : 0}
 Xreg ctl1 ctl0 bw1 bw0 vdd tb_modereg
 
+* nominal edge 1/(2 pi Rf Cf) in MHz, 2 kOhm with 8, 4 or 2 pF, as a level
+Vnom fnom 0 {9.94718 * (bw > 1.5 ? 4 : (bw > 0.5 ? 2 : 1))}
+
 .control
 op
 let vincm = 0.5*(v(inp)+v(inn))
 echo "vin_cm = $&vincm"
+let fn = v(fnom)
+set fnom = "$&fn"
 
 ac dec 40 1e4 1e9
 
@@ -54,6 +59,10 @@ let edge = zt_db[0] - 3
 meas ac f3db when zt_db=$&edge fall=1
 let f3db_mhz = f3db/1e6
 echo "f3db_mhz = $&f3db_mhz"
+
+* against the mode's nominal edge
+let edge_ratio = f3db_mhz/$fnom
+echo "edge_ratio = $&edge_ratio"
 
 * columns for the datasheet's curve
 set wr_singlescale

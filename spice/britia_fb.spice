@@ -1,10 +1,10 @@
 * ----------------------------------------------------------------------------
 * britia_fb.spice: feedback network with the bandwidth switches
 * ----------------------------------------------------------------------------
-* Per side, from the summing node to its own output: Rf, a fixed Cf, and two
-* switched capacitors. bw1 bw0 = 0 0 gives 8 pF (10 MHz), 0 1 gives 4 pF
-* (20 MHz), 1 x gives 2 pF (40 MHz). Each switch is a transmission gate on
-* the summing-node side, where the loop holds the voltage still, so its
+* Per side, from the summing node to its own output: Rf, a fixed capacitor
+* and two switched ones. bw1 bw0 = 0 0 closes both (10 MHz), 0 1 the smaller
+* (20 MHz), 1 x neither (40 MHz). Each switch is a transmission gate on the
+* summing-node side, where the loop holds the voltage still, so its
 * on-resistance does not move with the signal. An off capacitor's
 * switch-side plate is tied to its own output by a small gate, so the
 * capacitor keeps no charge. Top plates face the outputs, so the bottom
@@ -28,18 +28,23 @@ XB4P  en4b  en4   vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 * ---- P side ------------------------------------------------------------------
 XRFP  inp   outp  vss        rppd          w=2u    l=15.2u  b=0
 *   2 kOhm: 7.6 squares at 260 Ohm/sq plus the heads; 2 um for the 77 uA peak
-XC1P  outp  inp              cap_cmim      w=36.5u l=36.5u
-*   fixed 2 pF, the 40 MHz mode alone
-XC2P  outp  x2p              cap_cmim      w=36.5u l=36.5u
-*   switched 2 pF, on while bw1 = 0
-XC4P  outp  x4p              cap_cmim      w=51.6u l=51.6u
-*   switched 4 pF, on while bw1 = bw0 = 0
-XS2PN inp   en2   x2p   vss  sg13_lv_nmos  w=40u   l=0.13u  ng=8
-XS2PP inp   en2b  x2p   vdd  sg13_lv_pmos  w=40u   l=0.13u  ng=8
-XS4PN inp   en4   x4p   vss  sg13_lv_nmos  w=80u   l=0.13u  ng=16
-XS4PP inp   en4b  x4p   vdd  sg13_lv_pmos  w=80u   l=0.13u  ng=16
-*   transmission gates: a tenth of the width for a 2 GHz branch zero, so
-*   their capacitance on the summing node stays small (first cut)
+XC1P  outp  inp              cap_cmim      w=37.43u l=37.43u
+XC2P  outp  x2p              cap_cmim      w=36.26u l=36.26u
+XC4P  outp  x4p              cap_cmim      w=51.96u l=51.96u
+*   2.108, 1.978 and 4.058 pF: 2.108, 4.086 and 8.144 pF in the 40, 20 and
+*   10 MHz modes. Each mode's edge sits at 0.970 of nominal at typ, not on
+*   it, which centres the +-25 % window on the passives' spread of x0.819
+*   (slow_hot) to x1.242 (fast_cold).
+XS2PN inp   en2   x2p   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4
+XS2PP inp   en2b  x2p   vdd  sg13_lv_pmos  w=80u   l=0.13u  ng=16
+XS4PN inp   en4   x4p   vss  sg13_lv_nmos  w=40u   l=0.13u  ng=8
+XS4PP inp   en4b  x4p   vdd  sg13_lv_pmos  w=160u  l=0.13u  ng=32
+*   The PMOS carries the gate. At the summing node's 0.63 V at slow_cold
+*   the NMOS has 0.51 V of drive against a threshold raised by its body,
+*   and a wider one only adds load. Widths from the sweep of the 4 pF gate
+*   (runs/fbsweep.md): narrower gates move the slow edges toward the window,
+*   wider ones load the summing node and cost phase margin at fast_cold.
+*   The 2 pF gate is half of it, for the same branch zero.
 XH2PN x2p   en2b  outp  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XH2PP x2p   en2   outp  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XH4PN x4p   en4b  outp  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
@@ -48,15 +53,33 @@ XH4PP x4p   en4   outp  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * ---- N side ------------------------------------------------------------------
 XRFN  inn   outn  vss        rppd          w=2u    l=15.2u  b=0
-XC1N  outn  inn              cap_cmim      w=36.5u l=36.5u
-XC2N  outn  x2n              cap_cmim      w=36.5u l=36.5u
-XC4N  outn  x4n              cap_cmim      w=51.6u l=51.6u
-XS2NN inn   en2   x2n   vss  sg13_lv_nmos  w=40u   l=0.13u  ng=8
-XS2NP inn   en2b  x2n   vdd  sg13_lv_pmos  w=40u   l=0.13u  ng=8
-XS4NN inn   en4   x4n   vss  sg13_lv_nmos  w=80u   l=0.13u  ng=16
-XS4NP inn   en4b  x4n   vdd  sg13_lv_pmos  w=80u   l=0.13u  ng=16
+XC1N  outn  inn              cap_cmim      w=37.43u l=37.43u
+XC2N  outn  x2n              cap_cmim      w=36.26u l=36.26u
+XC4N  outn  x4n              cap_cmim      w=51.96u l=51.96u
+XS2NN inn   en2   x2n   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4
+XS2NP inn   en2b  x2n   vdd  sg13_lv_pmos  w=80u   l=0.13u  ng=16
+XS4NN inn   en4   x4n   vss  sg13_lv_nmos  w=40u   l=0.13u  ng=8
+XS4NP inn   en4b  x4n   vdd  sg13_lv_pmos  w=160u  l=0.13u  ng=32
 XH2NN x2n   en2b  outn  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XH2NP x2n   en2   outn  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XH4NN x4n   en4b  outn  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XH4NP x4n   en4   outn  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
+
+* ---- wire loads ----------------------------------------------------------------
+* Estimates until the cell is drawn, then dropped: Metal3 at 0.2 um with a
+* neighbour each side, 0.14 fF/um from the kit's extraction figures (12
+* aF/um2 area, 31 aF/um fringe an edge, 38 aF/um to each neighbour), and the
+* MIM bottom plates on Metal5 (7.1 aF/um2, 28 aF/um of edge), which the
+* kit's cap_cmim model leaves out.
+CWIP  inp   vss   42f
+CWIN  inn   vss   42f
+*   summing node: 200 um from the OTA's input past Rf, the switches and the DAC, and C1's bottom plate
+CWOP  outp  vss   42f
+CWON  outn  vss   42f
+*   output: 300 um past the OTA's output, the capacitors' top plates, the CMFB and the comparator
+CW2P  x2p   vss   18f
+CW2N  x2n   vss   18f
+CW4P  x4p   vss   29f
+CW4N  x4n   vss   29f
+*   switch nodes: 30 um each and the switched capacitor's bottom plate
 .ends britia_fb
