@@ -3,11 +3,12 @@
 # fbsweep.tcl: britia_fb's mode switches swept in width
 # ----------------------------------------------------------------------------
 #
-#   tclsh scripts/fbsweep.tcl ?-ratio P/N? ?-corners A,B? ?-jobs N? ?-out DIR? WIDTH ...
+#   tclsh scripts/fbsweep.tcl ?-ratio P/N,...? ?-corners A,B? ?-jobs N? ?-out DIR? WIDTH ...
 #
 # WIDTH is the NMOS width of the 4 pF branch's transmission gate in um; the
 # 2 pF branch's gate takes half of it, and each PMOS takes -ratio times its
-# NMOS (default: the ratio drawn in the cell).
+# NMOS (default: the ratio drawn in the cell). Every ratio is run with every
+# width.
 
 source [file join [file dirname [file normalize [info script]]] corners.tcl]
 
@@ -273,8 +274,8 @@ proc fbsweep::main {argv} {
     variable root
     variable cell
     variable modes
-    set usage "usage: fbsweep.tcl ?-ratio P/N? ?-corners A,B? ?-jobs N? ?-out DIR? WIDTH ?WIDTH ...?"
-    set ratio ""
+    set usage "usage: fbsweep.tcl ?-ratio P/N,...? ?-corners A,B? ?-jobs N? ?-out DIR? WIDTH ?WIDTH ...?"
+    set ratios {}
     set chosen {}
     set jobs 3
     set out runs
@@ -282,7 +283,7 @@ proc fbsweep::main {argv} {
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
         switch -- $a {
-            -ratio   { set ratio [lindex $argv [incr i]] }
+            -ratio   { set ratios [split [lindex $argv [incr i]] ,] }
             -corners { set chosen [split [lindex $argv [incr i]] ,] }
             -jobs    { set jobs [lindex $argv [incr i]] }
             -out     { set out [lindex $argv [incr i]] }
@@ -298,9 +299,11 @@ proc fbsweep::main {argv} {
     set text [read $f]
     close $f
     if {[catch {
-        if {$ratio eq ""} { set ratio [ratio $text] }
+        if {![llength $ratios]} { set ratios [list [ratio $text]] }
         set sizes [capacitors $text]
-        foreach width $widths { scale $text $width $ratio }
+        foreach ratio $ratios {
+            foreach width $widths { scale $text $width $ratio }
+        }
         set known [corners::config signoff/britia.toml]
     } message]} {
         puts stderr "fbsweep.tcl: $message"
@@ -317,7 +320,11 @@ proc fbsweep::main {argv} {
 
     set rows {}
     set started [clock seconds]
-    foreach width $widths {
+    set cases {}
+    foreach ratio $ratios {
+        foreach width $widths { lappend cases $ratio $width }
+    }
+    foreach {ratio width} $cases {
         set tag n[string map {. p} [format %g $width]]_p[string map {. p} [format %g [expr {$width * $ratio}]]]
         file mkdir $folder/$tag
         set cellpath $folder/$tag/britia_fb.spice

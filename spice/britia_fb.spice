@@ -41,10 +41,13 @@ XS4PN inp   en4   x4p   vss  sg13_lv_nmos  w=40u   l=0.13u  ng=8
 XS4PP inp   en4b  x4p   vdd  sg13_lv_pmos  w=160u  l=0.13u  ng=32
 *   The PMOS carries the gate. At the summing node's 0.63 V at slow_cold
 *   the NMOS has 0.51 V of drive against a threshold raised by its body,
-*   and a wider one only adds load. Widths from the sweep of the 4 pF gate
-*   (runs/fbsweep.md): narrower gates move the slow edges toward the window,
-*   wider ones load the summing node and cost phase margin at fast_cold.
-*   The 2 pF gate is half of it, for the same branch zero.
+*   and a wider one only adds load. The 2 pF gate is half of the 4 pF one,
+*   for the same branch zero. Widths from `tclsh scripts/fbsweep.tcl -ratio
+*   1,4 20 40 60 80` (runs/fbsweep.md, 2026-12-20 18:42 UTC): the loop
+*   keeps 57.9 to 59.5 deg at any width, narrower gates move the slow edges
+*   toward the window (0.769 at 20/80 um), wider ones load the summing
+*   node (1.18 pF at 80/320 um). At 40/160 um Ron is 207 Ohm at slow_cold,
+*   the load 0.65 pF, the slow edges 0.780 of nominal, the margin 58.4 deg.
 XH2PN x2p   en2b  outp  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XH2PP x2p   en2   outp  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XH4PN x4p   en4b  outp  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1

@@ -357,3 +357,41 @@ corners, so the row bias_ratio fails, while model_zt still holds (0.0021 to
     36.02 dB and 58 mV at the worst crossings; power 2.11 mW at typ (2.04).
     The loop's phase margin fell from 71.2 to 64.9 degrees at fast_cold,
     which is the price of the gain.
+
+## The bandwidth modes (britia_fb)
+
+67. **Gates of equal NMOS and PMOS put the slow corners' edges at the
+    window.** At 80/80 um on the 4 pF branch, the first cut's width, the
+    20 MHz mode's edge at slow_cold came to 0.762 of nominal after the trim,
+    against the window's 0.75 (`tclsh scripts/fbsweep.tcl -ratio 1,4 20 40
+    60 80`, 2026-12-20 18:42 UTC, runs/fbsweep.md). Cause: the
+    on-resistance at slow_cold was 4.5 times typ's, and the NMOS carried
+    almost none of it. At the summing node's 0.63 V it has 0.51 V of gate
+    drive against a threshold raised by its body: a quarter of the NMOS
+    (20/80 um) raised Ron from 393 to only 408 Ohm. Fix: PMOS four times
+    the NMOS, 40/160 um on the 4 pF branch and half of that on the 2 pF
+    one. Ron is 207 Ohm at slow_cold, the slow edges 0.780 of nominal or
+    more, and the summing node carries 0.65 pF where 80/320 um would carry
+    1.18 pF.
+68. **The 10 MHz mode lost 6 to 9 degrees of loop margin to the switches,
+    whatever their width.** The sweep above held the worst margin between
+    57.9 and 59.5 deg from 20 to 320 um, against 64.0 to 67.5 deg with the
+    gates replaced by 1 mOhm in a scratch copy of the cell (wire loads
+    kept, first-cut capacitors; `signoff sim` of loop in the 10 MHz mode at
+    the four corners, 18:31 UTC). Cause: each branch's zero, 1/(2 pi Ron C), lies near the loop's
+    230 to 310 MHz crossover, and Ron spreads six times from fast_cold to
+    slow_cold, so some corner always has it there. Wider gates push it up
+    and load the summing node in its place. Not fixed: the row holds with
+    3.4 deg to spare at slow_cold, and the width was chosen for the edges.
+69. **The zt deck stopped on `{bw}` in its control block.** Cause: ngspice
+    substitutes parameters in the netlist only. Fix: the nominal edge is a
+    voltage source's level set from bw, read after the operating point (the
+    hd3 and ota_ol decks take their tone and edge frequency the same way).
+70. **The modes bench read 32.5 mV in the 40 MHz window at typ, where the
+    waveform held 1.53 mV.** Cause: the windows' indices assumed a 2 ns
+    grid, but linearize took the transient's 0.5 ns step, so every window
+    read the trim's staircase before 2.2 us. A second slip lost the trim's
+    verdict: a vector made before linearize is gone after it. Fix: the grid
+    step is read from the linearized time, and the verdict is kept in a
+    control variable. A window shifted by 5 mV in its last 0.2 us, planted
+    in the analysis of the saved waveform, now drops both figures.
