@@ -1,6 +1,6 @@
 # modes over the corners
 
-Made by `tclsh scripts/corners.tcl -jobs 3 -out runs/modes zt loop cmloop hd3 noise ota_ol modes` on 2026-12-20 19:07 UTC, which ran `signoff sim signoff/britia.toml zt loop cmloop hd3 noise ota_ol modes --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 3`.
+Made by `tclsh scripts/corners.tcl -jobs 3 -out runs/modes modes` on 2026-12-20 19:12 UTC, which ran `signoff sim signoff/britia.toml modes --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 3`.
 Generated file; failures are recorded, not dropped.
 
 | run | dlow | dmin | cmax | tdone | done_us | off10_mv | off40_mv | off20_mv | off10b_mv | settle1_us | settle2_us | settle3_us | kick_mv | mode_settle_us | mode_offset_mv | failure |
@@ -12,5 +12,5 @@ Generated file; failures are recorded, not dropped.
 
 The rows on this bench, as signoff printed them:
 
-    row mode_settle, not measured: mode_settle_us is 0.0005 against at most 1 us, so it seems not to be printed in us; if it is right, give the [[bench]] as_printed = ["mode_settle_us"]
+    row mode_settle, met on the schematic: 0.0005 us (at most 1) at typ; 4 values from 0.0005 to 0.0005
     row mode_offset, met on the schematic: 1.68579 mV (at most 20) at slow_hot; 4 values from 1.3751 to 1.6858
