@@ -395,3 +395,13 @@ corners, so the row bias_ratio fails, while model_zt still holds (0.0021 to
     step is read from the linearized time, and the verdict is kept in a
     control variable. A window shifted by 5 mV in its last 0.2 us, planted
     in the analysis of the saved waveform, now drops both figures.
+71. **The stretch gain at the mode's edge is missed in the 40 MHz mode.**
+    ota_ol gives 25.05 dB at 40 MHz at slow_hot (27.31 typ, 28.41 slow_cold,
+    29.83 fast_cold), and 31.35 to 35.93 dB at 20 MHz in the 20 MHz mode
+    (`tclsh scripts/corners.tcl -jobs 3 -out runs/modes ... ota_ol ...`,
+    2026-12-20 19:07 UTC). Cause: the OTA's own roll-off into 2.1 pF of Cf
+    and the next stage's 0.5 pF. britia_fb adds only its 42 fF output wire
+    estimate and the off branches' switch-side capacitance behind the hold
+    gates, and the OTA's bias stays the same in every mode (design review,
+    M-3). Not attempted in britia_fb, since nothing there can move the
+    figure by the 5 dB it lacks; the row is a stretch row and gates nothing.
