@@ -48,7 +48,6 @@ Xreg ctl1 ctl0 bw1 bw0 vdd tb_modereg
 .save v(outp) v(outn) v(done) v(vdd) v(clkc)
 .control
 tran 0.5n 7.2u 0 2n
-let vdo = v(outp) - v(outn)
 let vdone = v(done)/v(vdd)
 
 * ---- trim --------------------------------------------------------------------

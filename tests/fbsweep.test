@@ -129,4 +129,9 @@ test fbsweep-18 {the edges need typ} -body {
     fbsweep::edges $data slow_hot $modes 0.970
 } -returnCodes error -result {the edge spread needs the typ corner}
 
+test fbsweep-19 {a mode labelled without decimals, as a row's own values print it, is read alike} -body {
+    set plain [dict get [corners::parse [string map {bw=0.0 bw=0 bw=1.0 bw=1 bw=2.0 bw=2} $output]] runs]
+    fbsweep::worst [fbsweep::collect $plain $benches $corners $modes] loop pm_deg min $corners $modes
+} -result {59.5 slow_hot 0}
+
 cleanupTests
