@@ -20,9 +20,9 @@ Vd2 d2 0 0
 Vd1 d1 0 0
 Vd0 d0 0 0
 Vclkc clkc 0 0
-Vsigp sigp 0 0
-Vsign sign 0 0
-Xmix inp inn sigp sign tb_mixer
+Vsigp sigp mixcm 0
+Vsign sign mixcm 0
+Xmix inp inn sigp sign mixcm tb_mixer ccm={ccm_held}
 Xana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb britia_ana
 CLp outp 0 0.5p
 CLn outn 0 0.5p

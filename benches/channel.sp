@@ -45,9 +45,9 @@ Vclk clk_a 0 pulse(0 1 50n 1n 1n 49n 100n)
 Vrst rstn_a 0 pwl(0 0 {trel} 0 {trel+1n} 1)
 Xsar clk_a rstn_a q d5 d4 d3 d2 d1 d0 clkc done vdd tb_sar
 * the tone: 37.5 mV peak a side gives about 150 mV peak differential output
-Vsigp sigp 0 dc 0 sin(0 37.5m 1e6 {ttone})
-Vsign sign 0 dc 0 sin(0 -37.5m 1e6 {ttone})
-Xmix inp inn sigp sign tb_mixer
+Vsigp sigp mixcm dc 0 sin(0 37.5m 1e6 {ttone})
+Vsign sign mixcm dc 0 sin(0 -37.5m 1e6 {ttone})
+Xmix inp inn sigp sign mixcm tb_mixer ccm={ccm_mixer}
 Xana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb britia_ana
 CLp outp 0 0.5p
 CLn outn 0 0.5p

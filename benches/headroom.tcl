@@ -1,14 +1,15 @@
 # ----------------------------------------------------------------------------
-# headroom.tcl: Vds - Vdsat of every OTA signal-path device
+# headroom.tcl: Vds - Vdsat of the OTA's and CMFB's signal devices
 # ----------------------------------------------------------------------------
 # The closed channel at its operating point. Each signal-path device of the
-# OTA is found by its nets and named by its role; its margin Vds - Vdsat
-# (PSP's vdss) is read at the operating point, the worst of its pieces where
-# the netlist splits it. The output devices are read again over two periods
-# of a 600 mVpp differential tone at 1.9 MHz (design review DR-5: each output
-# at its 150 mV peak). Figures: hr_ROLE_mv, ota_headroom_mv (the smallest),
+# OTA and of the global CMFB is found by its nets and named by its role; its
+# margin Vds - Vdsat (PSP's vdss) is read at the operating point, the worst
+# of its pieces where the netlist splits it. The OTA's output devices are
+# read again over two periods of a 600 mVpp differential tone at 1.9 MHz
+# (design review DR-5: each output at its 150 mV peak). Figures: hr_ROLE_mv,
+# ota_headroom_mv and cmfb_headroom_mv (the smallest of each cell),
 # out_margin_mv (the output devices' smallest over the tone), vout_vpp,
-# vin_cm; for the cell's header, the branch currents i_ROLE_ua of the tail,
+# vin_cm; for the cells' headers, the branch currents i_ROLE_ua of the tail,
 # stage 2 and FF2 (P side, pieces summed) and the stack's node voltages.
 # out_margin_mv is printed only if the tone is 600 mVpp within 3 %.
 
@@ -37,25 +38,64 @@ namespace eval headroom {
         MF2PP  sg13_lv_pmos  f2p    gpp    vdd
         MF2PN  sg13_lv_pmos  f2n    gpn    vdd
     }
+    # the CMFB's sense pair, half-tails and mirror load
+    variable cmfb {
+        CMFB_MT1  sg13_lv_nmos  ct1    ibc    vss
+        CMFB_MT2  sg13_lv_nmos  ct2    ibc    vss
+        CMFB_MA   sg13_lv_nmos  da     avg    ct1
+        CMFB_MB2  sg13_lv_nmos  cmc    vcm    ct2
+        CMFB_MPA  sg13_lv_pmos  da     da     vdd
+        CMFB_MPB  sg13_lv_pmos  cmc    da     vdd
+    }
     variable outputs {M2P M2N MCP MCN MF1P MF1N}
     variable currents {MT M2P MCP MF1P MF2NP}
     variable nodes {tail c1p s1p g2p s1cm vcasc}
+    # the CMFB's nodes, cmc on the level above since it is a port
+    variable cmfb_nodes {
+        avg  xana.xcmfb.avg
+        da   xana.xcmfb.da
+        ct1  xana.xcmfb.ct1
+        ct2  xana.xcmfb.ct2
+        cmc  xana.cmc
+    }
+}
+
+# The smallest margin of one cell's roles, as {role value}: CELL is cmfb for
+# the CMFB_ roles and ota for the others.
+proc headroom::cell_worst {margins cell} {
+    set cmfb [expr {$cell eq "cmfb"}]
+    if {!$cmfb && $cell ne "ota"} { error "no cell $cell: ota or cmfb" }
+    set own [dict filter $margins script {role value} {
+        expr {[string match CMFB_* $role] == $cmfb}
+    }]
+    if {![dict size $own]} { error "no margin of the $cell" }
+    return [ota::worst $own]
 }
 
 proc headroom::main {} {
     variable roles
+    variable cmfb
     variable outputs
     variable currents
     variable nodes
+    variable cmfb_nodes
     lassign [ota::setting] header netlist folder
 
-    # pieces of every role
-    set cell [ota::subckt [ota::load $netlist] britia_ota]
-    set located [ota::locate [dict get $cell elements] $roles]
+    # pieces of every role, with the instance each cell sits in
+    set text [ota::load $netlist]
+    set located [ota::locate [dict get [ota::subckt $text britia_ota] elements] $roles]
+    set located_cmfb [ota::locate [dict get [ota::subckt $text britia_cmfb] elements] $cmfb]
     set models [dict create]
+    set path [dict create]
     foreach {role model drain gate source} $roles {
         dict set models $role $model
+        dict set path $role xana.xota
     }
+    foreach {role model drain gate source} $cmfb {
+        dict set models $role $model
+        dict set path $role xana.xcmfb
+    }
+    set located [dict merge $located $located_cmfb]
 
     # probes: one index a piece
     set probes {}
@@ -66,7 +106,7 @@ proc headroom::main {} {
     dict for {role names} $located {
         foreach name $names {
             incr k
-            set device "@n.xana.xota.[string tolower $name].n[dict get $models $role]"
+            set device "@n.[dict get $path $role].[string tolower $name].n[dict get $models $role]"
             dict set owner $k $role
             lappend probes "let hr$k = 1000*(abs($device\[vds\]) - abs($device\[vdss\]))" "print hr$k"
             if {$role in $currents} {
@@ -87,12 +127,13 @@ proc headroom::main {} {
         ".include [file join $ota::root benches tb_lib.spice]" \
         ".include [file join $ota::root spice britia_ana.spice]" \
         [ota::channel "dc 0 ac 0.5 sin(0 0.01 1.9e6)" "dc 0 ac -0.5 sin(0 -0.01 1.9e6)"] \
-        ".save v(outp) v(outn) v(inp) v(inn) [join [lmap node $nodes {string cat v(xana.xota. $node )}]] [join $saves]" \
+        ".save v(outp) v(outn) v(inp) v(inn) [join [lmap node $nodes {string cat v(xana.xota. $node )}]] [join [lmap {node net} $cmfb_nodes {string cat v( $net )}]] [join $saves]" \
         ".control" \
         "op" \
         "let vin_cm = 0.5*(v(inp)+v(inn))" \
         "print vin_cm" \
         {*}[lmap node $nodes {string cat "let v_$node = v(xana.xota.$node)\nprint v_$node"}] \
+        {*}[lmap {node net} $cmfb_nodes {string cat "let v_cmfb_$node = v($net)\nprint v_cmfb_$node"}] \
         {*}$probes \
         "ac lin 1 1.9e6 1.9e6" \
         "let gain = mag(v(outp)-v(outn))" \
@@ -140,7 +181,7 @@ proc headroom::main {} {
         }
     }
     puts "vin_cm = [dict get $figures vin_cm]"
-    foreach node $nodes {
+    foreach node [concat $nodes [lmap {node net} $cmfb_nodes {string cat cmfb_ $node}]] {
         if {![dict exists $figures v_$node]} { error "the deck printed no v_$node" }
         puts [format "%s_v = %.4f" $node [dict get $figures v_$node]]
     }
@@ -150,9 +191,12 @@ proc headroom::main {} {
     dict for {role value} $margins {
         puts [format "hr_%s_mv = %.2f" [string tolower $role] $value]
     }
-    lassign [ota::worst $margins] role value
+    lassign [cell_worst $margins ota] role value
     puts [format "ota_headroom_mv = %.2f" $value]
-    puts "headroom: smallest margin at $role"
+    puts "headroom: smallest margin of the OTA at $role"
+    lassign [cell_worst $margins cmfb] role value
+    puts [format "cmfb_headroom_mv = %.2f" $value]
+    puts "headroom: smallest margin of the CMFB at $role"
     set vpp [dict get $figures vout_vpp]
     puts "vout_vpp = $vpp"
     if {abs($vpp - 0.6) < 0.018} {
@@ -164,7 +208,9 @@ proc headroom::main {} {
     }
 }
 
-if {[catch headroom::main message]} {
-    puts stderr "headroom: $message"
-    exit 1
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch headroom::main message]} {
+        puts stderr "headroom: $message"
+        exit 1
+    }
 }

@@ -217,9 +217,9 @@ proc logic::deck {name vos vcos segments} {
         "Iplp inp 0 [pwl $fromp]" \
         "Ipln inn 0 [pwl $fromn]" \
         "Xsar clk_a rstn_a q d5 d4 d3 d2 d1 d0 clkc done vdd tb_sar" \
-        "Vsigp sigp 0 0" \
-        "Vsign sign 0 0" \
-        "Xmix inp inn sigp sign tb_mixer" \
+        "Vsigp sigp mixcm 0" \
+        "Vsign sign mixcm 0" \
+        "Xmix inp inn sigp sign mixcm tb_mixer ccm={ccm_mixer}" \
         "Nana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb ana" \
         "CLp outp 0 0.5p" \
         "CLn outn 0 0.5p" \

@@ -43,9 +43,9 @@ proc model::channel_body {instance} {
         "Vd1 d1 0 0" \
         "Vd0 d0 0 0" \
         "Vclkc clkc 0 0" \
-        "Vsigp sigp 0 dc 0 ac 0.5 sin(0 0.01 1.9e6)" \
-        "Vsign sign 0 dc 0 ac -0.5 sin(0 -0.01 1.9e6)" \
-        "Xmix inp inn sigp sign tb_mixer" \
+        "Vsigp sigp mixcm dc 0 ac 0.5 sin(0 0.01 1.9e6)" \
+        "Vsign sign mixcm dc 0 ac -0.5 sin(0 -0.01 1.9e6)" \
+        "Xmix inp inn sigp sign mixcm tb_mixer ccm={ccm_held}" \
         $instance \
         "CLp outp 0 0.5p" \
         "CLn outn 0 0.5p"] \n]

@@ -1,30 +1,34 @@
-* ota_alone: open-loop gain of the OTA core alone at 10 MHz
+* ota_alone: open-loop gain of the drawn OTA core at 10 MHz, in its own cells
 * ----------------------------------------------------------------------------
-* ota_alone.sp: OTA core with bench bias and CM stand-in
+* ota_alone.sp: drawn OTA core with its bias, CMFB and DAC
 * ----------------------------------------------------------------------------
-* The OTA alone, as signoff simulates it from its extracted layout. Bench
-* current sources feed the bias pins at britia_bias's currents, and draw the
-* DAC's common-mode current at reset code from the summing nodes (31 and 32
-* units of 0.77 uA), so vin_cm sits where it sits in the channel. An ideal
-* stand-in for britia_cmfb holds the outputs' mean at vcm = 0.6 vdd. Loads
-* as in ota_ol: Rf || Cf to an AC ground gp/gn (1 F, with a 1 GH choke back
-* to the summing node for DC) and 0.5 pF per side.
-* Figures: gain_db at 10 MHz, dc_gain_db at 1 kHz, ugf_mhz, vin_cm. None is
-* printed when the outputs' mean misses vcm by more than 20 mV.
+* The OTA as signoff simulates it from its extracted layout, with the cells
+* that serve it in the channel as schematics: britia_bias from the bench's
+* 10 uA reference, britia_cmfb holding the outputs' common mode, britia_dac
+* at its reset code (100000) on the summing nodes (design review DR-4), and
+* the comparator idle on the outputs. Loads as in ota_ol: Rf || Cf to an AC
+* ground gp/gn (1 F, with a 1 GH choke back to the summing node for DC) and
+* 0.5 pF per side. The differential input comes from an ideal source
+* through 1 F (DC free).
+* Figures: gain_db at 10 MHz, dc_gain_db at 1 kHz, ugf_mhz, vin_cm.
+.include spice/britia_cmfb.spice
+.include spice/britia_bias.spice
+.include spice/britia_dac.spice
+.include spice/britia_comp.spice
 Vdd vdd 0 {vdd}
-Xota vdd 0 inp inn outp outn cmc ib1 ib2 ibff britia_ota
-
-* ---- bias and DAC stand-ins
-Iib1  vdd ib1  24u
-Iib2  vdd ib2  20u
-Iibff vdd ibff 10u
-Idacp inp 0 23.9u
-Idacn inn 0 24.6u
-
-* ---- CMFB stand-in: a higher output mean raises cmc, kept within the rails
-Vcm vcm 0 {0.6*vdd}
-Bcm cmc 0 V = {vdd}*(0.5 + 0.5*tanh(40*(0.5*(v(outp)+v(outn)) - v(vcm))))
-.nodeset v(outp)={0.6*vdd} v(outn)={0.6*vdd} v(inp)={0.6*vdd-0.05} v(inn)={0.6*vdd-0.05}
+Iref vdd iref 10u
+Vd5 d5 0 {vdd}
+Vd4 d4 0 0
+Vd3 d3 0 0
+Vd2 d2 0 0
+Vd1 d1 0 0
+Vd0 d0 0 0
+Vclkc clkc 0 0
+Xota  vdd 0 inp inn outp outn cmc ib1 ib2 ibff      britia_ota
+Xcmfb vdd 0 outp outn vcm cmc ibc                  britia_cmfb
+Xbias vdd 0 iref ib1 ib2 ibff ibc ibd vcm          britia_bias
+Xdac  vdd 0 d5 d4 d3 d2 d1 d0 inp inn ibd          britia_dac
+Xcomp vdd 0 outp outn clkc q qb                    britia_comp
 
 * ---- feedback network and load
 XRfp gp outp 0 rppd w=2u l=15.2u b=0
@@ -47,18 +51,13 @@ Cinn sn inn 1
 .control
 op
 let vincm = 0.5*(v(inp)+v(inn))
-let cmerr = abs(0.5*(v(outp)+v(outn)) - v(vcm))
 echo "vin_cm = $&vincm"
-if cmerr < 0.02
-  ac dec 40 1e3 1e10
-  let adb = vdb(outp,outn) - vdb(inp,inn)
-  meas ac gain_db find adb at=10e6
-  meas ac dc_gain_db find adb at=1e3
-  meas ac ugf when adb=0 fall=1
-  let ugf_mhz = ugf/1e6
-  echo "ugf_mhz = $&ugf_mhz"
-else
-  echo "ota_alone: outputs' mean $&cmerr V off vcm, no figure"
-end
+ac dec 40 1e3 1e10
+let adb = vdb(outp,outn) - vdb(inp,inn)
+meas ac gain_db find adb at=10e6
+meas ac dc_gain_db find adb at=1e3
+meas ac ugf when adb=0 fall=1
+let ugf_mhz = ugf/1e6
+echo "ugf_mhz = $&ugf_mhz"
 .endc
 .end

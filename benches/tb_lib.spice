@@ -4,27 +4,31 @@
 * tb_lib: bench fixtures shared by the britia benches. Bench parts only: they
 * hold ideal elements on purpose and are never part of a cell.
 
-* tb_mixer: the bench's stand-in for the current-mode passive mixer and the
-* LNTA, both sides of one channel (specification, the bench's source). Per
-* side an ideal source in series with 1 kOhm || 2 pF. A passive mixer carries
-* no DC, so the sources' common mode follows the summing nodes' common mode
-* through a 1 MHz low-pass and no DC common-mode current enters; the
-* differential DC level of the sources is 0 V, so the input-referred offset
-* sees the noise gain 1 + Rf/Rs (design review DR-10). sigp and sign are the
-* ground-referred signal voltages added on each side. The source resistors
-* are noiseless (the noise row counts the channel's own noise). Ammeters
-* vip and vin read the current into each summing node.
-.subckt tb_mixer inp inn sigp sign
-Bcm cmr 0 V = 0.5*(v(inp)+v(inn))
-Rcm cmr cmf 1k noisy=0
-Ccm cmf 0 160p
-Bp sp 0 V = v(cmf) + v(sigp)
-Bn sn 0 V = v(cmf) + v(sign)
-Rsp sp ap 1k noisy=0
-Csp sp ap 2p
+* tb_mixer: the stand-in for the current-mode passive mixer and the LNTA,
+* both sides of one channel. Per side the bench's ideal signal source, from
+* cm to sigp (or sign), in series with 1 kOhm || 2 pF. The two sources meet
+* at cm, which reaches ground only through Ccm, since a passive mixer carries
+* no DC. The summing nodes' common mode therefore sets cm's level, and no DC
+* current enters them. The differential DC level of the sources is 0 V, so
+* the input-referred offset sees the noise gain 1 + Rf/Rs (design review
+* DR-10). The source resistors are noiseless (the noise row counts the
+* channel's own noise). Ammeters vip and vin read the current into each
+* summing node. Every bench gives Ccm by name, one of the two values below.
+*
+* ccm_held, 1 F: the AC, loop and short transient benches hold the sources'
+* common mode at its operating point, as a literal source does.
+* ccm_mixer, 40 pF: the power-up and trim transients take a passive mixer's
+* own common-mode path to ground, its LNTA coupling capacitors seen through
+* the switches, about 20 pF a side and the two sides in parallel. Start-up is
+* judged again at ten times this value.
+.param ccm_held=1 ccm_mixer=40p
+.subckt tb_mixer inp inn sigp sign cm ccm=1
+Ccm cm 0 {ccm}
+Rsp sigp ap 1k noisy=0
+Csp sigp ap 2p
 Vip ap inp 0
-Rsn sn an 1k noisy=0
-Csn sn an 2p
+Rsn sign an 1k noisy=0
+Csn sign an 2p
 Vin an inn 0
 .ends tb_mixer
 

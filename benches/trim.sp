@@ -38,9 +38,9 @@ Vrst rstn_a 0 pwl(0 0 0.4u 0 0.401u 1 3.2u 1 3.201u 0 3.6u 0 3.601u 1 6.4u 1 6.4
 Iplp inp 0 pwl(0 0 3.2u 0 3.21u 20u 6.4u 20u 6.41u 0)
 Ipln inn 0 pwl(0 0 6.4u 0 6.41u 20u)
 Xsar clk_a rstn_a q d5 d4 d3 d2 d1 d0 clkc done vdd tb_sar
-Vsigp sigp 0 0
-Vsign sign 0 0
-Xmix inp inn sigp sign tb_mixer
+Vsigp sigp mixcm 0
+Vsign sign mixcm 0
+Xmix inp inn sigp sign mixcm tb_mixer ccm={ccm_mixer}
 Xana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb britia_ana
 CLp outp 0 0.5p
 CLn outn 0 0.5p

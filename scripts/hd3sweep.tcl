@@ -16,8 +16,8 @@ namespace eval hd3sweep {
 proc hd3sweep::sources {} {
     variable tone
     return [join [list \
-        "Vsigp sigp 0 dc 0 ac 0.5 sin(0 0.01 $tone)" \
-        "Vsign sign 0 dc 0 ac -0.5 sin(0 -0.01 $tone)"] \n]
+        "Vsigp sigp mixcm dc 0 ac 0.5 sin(0 0.01 $tone)" \
+        "Vsign sign mixcm dc 0 ac -0.5 sin(0 -0.01 $tone)"] \n]
 }
 
 # Drive set from an AC run so that the fundamental is LEVEL peak to peak,

@@ -23,9 +23,9 @@ proc iip3::sources {amplitude} {
     variable tone_high
     return [join [list \
         "Vsigp1 sigp sigpx dc 0 sin(0 $amplitude $tone_low)" \
-        "Vsigp2 sigpx 0 dc 0 sin(0 $amplitude $tone_high)" \
+        "Vsigp2 sigpx mixcm dc 0 sin(0 $amplitude $tone_high)" \
         "Vsign1 sign signx dc 0 sin(0 -$amplitude $tone_low)" \
-        "Vsign2 signx 0 dc 0 sin(0 -$amplitude $tone_high)"] \n]
+        "Vsign2 signx mixcm dc 0 sin(0 -$amplitude $tone_high)"] \n]
 }
 
 # Transient, then a discrete Fourier sum over the whole window at each tone

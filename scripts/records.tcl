@@ -102,7 +102,7 @@ proc records::model_deck {title osdi params sources control} {
         "Vd0 d0 0 0" \
         "Vclkc clkc 0 0" \
         $sources \
-        "Xmix inp inn sigp sign tb_mixer" \
+        "Xmix inp inn sigp sign mixcm tb_mixer ccm={ccm_held}" \
         "Nana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb britia_model" \
         "CLp outp 0 0.5p" \
         "CLn outn 0 0.5p" \

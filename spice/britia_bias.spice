@@ -16,12 +16,6 @@
 * because its current then depends little on that Vds step (design notes).
 * A smaller RN would saturate MN1C but starve MN1 or MN2C, since at 1.14 V
 * the NMOS copy stack shares what the PMOS diode leaves.
-*
-* Figures (tclsh scripts/corners.tcl bias, runs/bias.md, and the crossings
-* in runs/crossed/bias.md, 2026-12-20):
-*   ratio error of the five outputs       0.37 to 0.65 %, 1.08 % worst crossing
-*   smallest Vds - Vdsat of the mirrors   51 mV (MN2C, slow_hot), 50 mV (MN1, ss 85 C bcs)
-*   vcm / vdd                             0.5999 at every corner
 .subckt britia_bias vdd vss iref ib1 ib2 ibff ibc ibd vcm
 
 * ---- NMOS input diode --------------------------------------------------------
@@ -74,5 +68,23 @@ XRT    vdd  vcm  vss rppd w=1u l={(1-fcm)*ltot*1u} b=0
 XRB    vcm  vss  vss rppd w=1u l={fcm*ltot*1u} b=0
 * 2 pF: pole at 1.4 MHz with the divider's 57 kOhm, tau 0.11 us for start-up
 XCV    vcm  vss  cap_cmim w=36.5u l=36.5u
+
+* ---- wire estimates ----------------------------------------------------------
+* Stated parasitics of the schematic, to go when the cell is drawn: the
+* output lines to their consumers, Metal2 at minimum width, 0.1 fF/um (the
+* kit's extraction rules: 18 aF/um2 area and 35 aF/um fringe a side to
+* substrate, 41 aF/um to a neighbour at minimum space).
+Cwire_ib1   ib1   vss  20f
+*   200 um: along the OTA to its ib1 diode
+Cwire_ib2   ib2   vss  20f
+*   200 um: along the OTA to its ib2 diode (FF1 bias)
+Cwire_ibff  ibff  vss  20f
+*   200 um: along the OTA to its ibff diode (FF2 bias)
+Cwire_ibc   ibc   vss  10f
+*   100 um: to the CMFB's diode
+Cwire_ibd   ibd   vss  15f
+*   150 um: to the DAC's diode
+Cwire_vcm   vcm   vss  10f
+*   100 um: to the CMFB's reference gate
 
 .ends britia_bias

@@ -12,18 +12,6 @@
 * at cmc. At start-up, with the outputs at 0 V, the sense device is off, the
 * mirror gives nothing and the vcm device pulls cmc down, so the cmc pull-ups
 * turn fully on.
-*
-* The loop broken at cmc, and the output common mode's error against vcm at
-* the end of railstart's starts (nominal devices), with the OTA's extracted
-* core, from `make corners` of 2026-12-20 (runs/cmloop.md, runs/railstart.md):
-*              phase margin  crossover  output CM error
-*              deg           MHz        mV
-*   typ        63.3          4.6        2.9
-*   slow_cold  61.1          4.7        0.5
-*   slow_hot   63.4          4.2        4.1
-*   fast_cold  63.7          5.1        1.9
-* Over the 13 crossings (`make crossed`, runs/crossed/cmloop.md) the margin is
-* 61.3 to 66.2 deg, the least at ss_cold_hv_bcs.
 .subckt britia_cmfb vdd vss outp outn vcm cmc ibc
 
 * ---- tails and degeneration ------------------------------------------------
@@ -46,11 +34,25 @@ XMA   da   avg  ct1  vss  sg13_lv_nmos  w=10u   l=0.5u  ng=1
 XMB2  cmc  vcm  ct2  vss  sg13_lv_nmos  w=10u   l=0.5u  ng=1
 *   sense pair, separate instances (matching sets the output CM error);
 *   NMOS because vcm is 0.68 to 0.76 V (a PMOS would need 0.53 V above it)
-XMPA  da   da   vdd  vdd  sg13_lv_pmos  w=16u   l=2u    ng=2
-XMPB  cmc  da   vdd  vdd  sg13_lv_pmos  w=16u   l=2u    ng=2
+XMPA  da   da   vdd  vdd  sg13_lv_pmos  w=32u   l=1u    ng=4
+XMPB  cmc  da   vdd  vdd  sg13_lv_pmos  w=32u   l=1u    ng=4
 *   mirror load: cmc can swing from near the tail to near vdd (start-up
 *   range); WL 32 um2 for matching, since its mismatch too reaches the input
-*   through the degeneration
+*   through the degeneration. l = 1 um, not 2: the diode's Vsg sets XMA's
+*   drain, and at fs, 1.14 V, 85 C the longer mirror left XMA 10 mV into
+*   triode (design notes)
 XCC   cmc  vdd                 cap_cmim      w=10u   l=10u
 *   0.15 pF to vdd: holds cmc to the pull-ups' source against supply steps
+
+* ---- wire estimates ----------------------------------------------------------
+* Stated parasitics of the schematic, to go when the cell is drawn. Metal2
+* at minimum width, 0.1 fF/um: the kit's extraction rules give 18 aF/um2 of
+* area and 35 aF/um of fringe a side to substrate, and 41 aF/um to a
+* neighbour at minimum space.
+Cwire_cmc  cmc  vss  10f
+*   100 um: across the cell and on to the OTA's cmc pin
+Cwire_avg  avg  vss  4f
+*   40 um: the two sense strings' taps to XMA's gate
+Cwire_da   da   vss  2f
+*   20 um: XMA's drain to the mirror's gates
 .ends britia_cmfb

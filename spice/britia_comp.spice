@@ -16,11 +16,6 @@
 * for sg13_lv_nmos and 2.2 mV um / sqrt(WL) for sg13_lv_pmos. The input
 * pair sets the main share. The latch pairs' shares reach the input divided
 * by the pair's integration gain, which the weak tail raises.
-*
-* Figures (tclsh scripts/corners.tcl comp, runs/comp.md; crossings in
-* runs/crossed/comp.md; 2026-12-20), 1 mV of alternating sign on the
-* channel's outputs, every decision right:
-*   delay, clkc to q    3.7 ns typ, 3.8 slow_cold, 5.3 slow_hot, 2.5 fast_cold
 .subckt britia_comp vdd vss inp inn clkc q qb
 
 * ---- tail ------------------------------------------------------------------
@@ -80,5 +75,18 @@ XM23 qb   rb   vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
 XM24 qb   q    vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
 XM25 qb   rb   n2   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1
 XM26 n2   q    vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1
+
+* ---- wire estimates ----------------------------------------------------------
+* Stated parasitics of the schematic, to go when the cell is drawn, equal on
+* both halves as the mirrored layout will make them. Metal1 and Metal2 at
+* minimum width, 0.1 fF/um (the kit's extraction rules: 35 and 18 aF/um2 of
+* area, 40 and 35 aF/um of fringe a side to substrate, and about 30 to
+* 40 aF/um to a neighbour at minimum space).
+Cwire_sn  sn  vss  1.5f
+Cwire_rn  rn  vss  1.5f
+*   15 um each: latch node to its cross-coupled gates and its buffer
+Cwire_xa  xa  vss  1.5f
+Cwire_xb  xb  vss  1.5f
+*   15 um each: the interdigitated pair's drain strap to the latch NMOS
 
 .ends britia_comp

@@ -17,14 +17,6 @@
 * drain yd then sits up to 20 mV below the units' drains, and the units run
 * up to 0.27 % above ibd / 13. The error is common to every bit, so it moves
 * the span and not the linearity, and it is left as it is.
-*
-* Figures (tclsh scripts/corners.tcl dac, runs/dac.md; crossings in
-* runs/crossed/dac.md; 2026-12-20):
-*   Iu                                     0.770 to 0.776 uA
-*   Iu against ibd / 13                    +0.07 to +0.27 %
-*   units, least Vds - Vdsat               91 mV (slow_hot)
-*   on-switches, least Vds - Vdsat         78 mV (slow_hot)
-*   yd against the units' drains           -6 to -20 mV
 .subckt britia_dac vdd vss d5 d4 d3 d2 d1 d0 ioutp ioutn ibd
 
 * ---- gate line -------------------------------------------------------------
@@ -193,5 +185,42 @@ XI2P0 gn0 gp0 vhi vhi sg13_lv_pmos w=0.6u l=0.13u
 XI2N0 gn0 gp0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XSP0  ioutp gp0 s0 vss sg13_lv_nmos w=0.5u l=0.13u m=1
 XSN0  ioutn gn0 s0 vss sg13_lv_nmos w=0.5u l=0.13u m=1
+
+* ---- wire estimates ----------------------------------------------------------
+* Stated parasitics of the schematic, to go when the cell is drawn, for the
+* array of the plan: 63 units and a ring of dummies, each bit's units spread
+* about the centre, the switches in a row beside it. Metal2 at minimum width,
+* 0.1 fF/um (the kit's extraction rules: 18 aF/um2 area and 35 aF/um fringe
+* a side to substrate, 41 aF/um to a neighbour at minimum space). The
+* summing nodes ioutp and ioutn take theirs with the feedback network.
+Cwire_s5   s5   vss  25f
+*   250 um: 32 units across the array to the switch row
+Cwire_s4   s4   vss  15f
+*   150 um: 16 units
+Cwire_s3   s3   vss  10f
+*   100 um: 8 units
+Cwire_s2   s2   vss  7f
+*   70 um: 4 units
+Cwire_s1   s1   vss  5f
+*   50 um: 2 units
+Cwire_s0   s0   vss  4f
+*   40 um: the centre unit to the switch row
+Cwire_vgf  vgf  vss  30f
+*   300 um: the filtered gate line through every row of the array
+Cwire_vhi  vhi  vss  10f
+*   100 um: along the twelve drivers
+* each steering gate, 20 um from its driver to its switch
+Cwire_gp5  gp5  vss  2f
+Cwire_gn5  gn5  vss  2f
+Cwire_gp4  gp4  vss  2f
+Cwire_gn4  gn4  vss  2f
+Cwire_gp3  gp3  vss  2f
+Cwire_gn3  gn3  vss  2f
+Cwire_gp2  gp2  vss  2f
+Cwire_gn2  gn2  vss  2f
+Cwire_gp1  gp1  vss  2f
+Cwire_gn1  gn1  vss  2f
+Cwire_gp0  gp0  vss  2f
+Cwire_gn0  gn0  vss  2f
 
 .ends britia_dac
