@@ -34,13 +34,14 @@ XMA   da   avg  ct1  vss  sg13_lv_nmos  w=10u   l=0.5u  ng=1
 XMB2  cmc  vcm  ct2  vss  sg13_lv_nmos  w=10u   l=0.5u  ng=1
 *   sense pair, separate instances (matching sets the output CM error);
 *   NMOS because vcm is 0.68 to 0.76 V (a PMOS would need 0.53 V above it)
-XMPA  da   da   vdd  vdd  sg13_lv_pmos  w=32u   l=1u    ng=4
-XMPB  cmc  da   vdd  vdd  sg13_lv_pmos  w=32u   l=1u    ng=4
+XMPA  da   da   vdd  vdd  sg13_lv_pmos  w=24u   l=0.75u ng=3
+XMPB  cmc  da   vdd  vdd  sg13_lv_pmos  w=24u   l=0.75u ng=3
 *   mirror load: cmc can swing from near the tail to near vdd (start-up
-*   range); WL 32 um2 for matching, since its mismatch too reaches the input
-*   through the degeneration. l = 1 um, not 2: the diode's Vsg sets XMA's
-*   drain, and at fs, 1.14 V, 85 C the longer mirror left XMA 10 mV into
-*   triode (design notes)
+*   range). The diode's Vsg sets XMA's drain, so it is kept low (l = 0.75 um,
+*   W/L 32); a 16u/2u mirror left XMA 10 mV into triode at fs, 1.14 V, 85 C.
+*   The gate area at da is kept small too (WL 18 um2, for matching no less):
+*   a slower mirror let the output common mode ring on a fast supply ramp
+*   once the source's common mode was free (design notes)
 XCC   cmc  vdd                 cap_cmim      w=10u   l=10u
 *   0.15 pF to vdd: holds cmc to the pull-ups' source against supply steps
 
