@@ -1,15 +1,15 @@
 # cmloop over the corners
 
-Made by `tclsh scripts/corners.tcl -jobs 8 ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp model channel trim` on 2026-12-20 15:06 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp model channel trim --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 8`.
+Made by `tclsh scripts/corners.tcl -jobs 3 ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp startup model channel trim` on 2026-12-20 18:42 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp startup model channel trim --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 3`.
 Generated file; failures are recorded, not dropped.
 
 | run | vin_cm | pm_deg | ugf_mhz | failure |
 |---|---|---|---|---|
-| typ | 0.67725 | 66.593 | 4.0783 |  |
-| slow_cold | 0.63365 | 63.242 | 4.329 |  |
-| slow_hot | 0.6379 | 66.683 | 3.7022 |  |
-| fast_cold | 0.71661 | 66.83 | 4.5432 |  |
+| typ | 0.66311 | 66.844 | 4.0652 |  |
+| slow_cold | 0.6215 | 63.347 | 4.3047 |  |
+| slow_hot | 0.62115 | 65.779 | 3.7304 |  |
+| fast_cold | 0.70469 | 68.56 | 4.4955 |  |
 
 The rows on this bench, as signoff printed them:
 
-    row cm_pm, met on the schematic: 63.242 deg (at least 55) at slow_cold; 4 values from 63.242 to 66.83
+    row cm_pm, met on the schematic: 63.3469 deg (at least 55) at slow_cold; 4 values from 63.347 to 68.56
