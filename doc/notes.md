@@ -357,3 +357,65 @@ corners, so the row bias_ratio fails, while model_zt still holds (0.0021 to
     36.02 dB and 58 mV at the worst crossings; power 2.11 mW at typ (2.04).
     The loop's phase margin fell from 71.2 to 64.9 degrees at fast_cold,
     which is the price of the gain.
+
+## The bench source, the CMFB's headroom and the wire estimates
+
+67. **The bench's source set the start-up figure and part of cm_pm.**
+    Cause: tb_mixer held its sources on the summing nodes' common mode
+    through a behavioural follower and a 1 MHz low-pass (entry 6), a loop
+    that belonged to no circuit. Fix: a passive source. Per side the signal
+    source is in series with 1 kOhm || 2 pF, and the two sources meet at a
+    node that reaches ground only through Ccm. The AC, loop and short
+    transient benches hold that node (1 F). The power-up and trim transients
+    take 40 pF, a passive mixer's coupling of about 20 pF a side, and the
+    startup bench judges the power-up again at 400 pF (row startup_ccm10).
+    `tclsh scripts/corners.tcl -jobs 3 ... startup model channel trim` of
+    2026-12-20 18:42 UTC: start_us 0.58 to 0.82 us at 40 pF, 2.04 to
+    2.55 us at 400 pF (slow_cold the worst), cm_pm 63.3 to 68.6 degrees.
+    Entry 6's trap does not return at 40 pF: the rail starts of railstart
+    end within 9.6 mV of vcm.
+68. **The CMFB's sense device XMA left saturation at a crossing** (Vds -
+    Vdsat -10.5 mV at fs, 1.14 V, 85 C, 34.8 mV at slow_hot), and no row
+    read the CMFB. Cause: XMA's drain sits one mirror Vsg below vdd and its
+    source one Vgs below the outputs' common mode, and the 16u/2u mirror
+    diode took 0.63 V at slow_hot. Fix: the headroom bench reads the CMFB's
+    pair, half-tails and mirror (row cmfb_headroom), and the mirror is
+    24u/0.75u, W/L 32 instead of 8. XMA then keeps 188 mV at slow_hot, and
+    the CMFB's least margin is 99.5 mV (a half-tail at slow_hot), from the
+    same corner run. Over the crossings (`tclsh scripts/corners.tcl -jobs 3
+    -config signoff/crossed/britia_crossed.toml -out runs/crossed ...` of
+    18:47 UTC) XMA keeps 144 mV and the CMFB at least 85.7 mV (XMB2 at
+    fs_hot_lv_wcs). The output common mode now sits up to 9.6 mV below vcm,
+    since the diode's Vsd is lower than the copy's, and vin_cm with it; the
+    DAC's switches keep 62 mV (dac_headroom at slow_hot, 77.7 mV before).
+69. **With the source's common mode free, the outputs' common mode rang
+    near 19 MHz on the 1 us supply ramp.** railstart_fast_fall read
+    37.3 mV at slow_cold with a 32u/1u mirror, and 155 mV with the old
+    16u/2u one, against 3.6 mV with the follower. Seen in a copy of
+    railstart's deck with the fast start alone, run by hand at slow_cold:
+    while vdd passes 0.85 to 1.0 V the stage-1 tail node is at 10 to 80 mV
+    (the tail in triode), the input common mode swings with the outputs'
+    through Rf and Cf, stage 1's and stage 2's common modes swing with
+    them, and cmc swings against them. The ring grew as Ccm fell (76 mV at
+    10 pF, none at 100 pF) and as the mirror's gate area at da grew (48u/1u
+    gave 117 mV, 16u/1u and 24u/0.75u under 1 mV), so the CMFB's mirror
+    pole sets how well the start is damped. Fix: the mirror at 24u/0.75u
+    (WL 18 um2). From the corner run of 18:42 UTC railstart_fast_fall is
+    0.32 to 0.74 mV and cm_pm at slow_cold 63.3 degrees (61.6 with 32u/1u).
+70. **The drawn OTA's own row was held with an ideal CMFB and ideal bias.**
+    Cause: benches/ota_alone.sp fed the bias pins from current sources and
+    held cmc with a tanh behavioural source, since the configuration of kind
+    analog lists only the OTA. Fix: the deck includes the schematics of
+    britia_bias, britia_cmfb, britia_dac and britia_comp and wires them as
+    ota_ol does. signoff simulates them beside the extracted core and notes
+    "decks with kit devices that are in no layout: ota_alone (184)".
+    `signoff run signoff/britia_ota.toml --only spec -j 3` of 2026-12-20
+    19:19 UTC: 36.78 dB at slow_hot, against 36.77 dB from ota_ol in the
+    corner run of 18:42 UTC.
+71. **The schematic leaves carried no wire capacitance.** Fix: each leaf
+    that is not drawn (britia_cmfb, britia_bias, britia_dac, britia_comp)
+    carries stated wire estimates as plain capacitors to vss, each with its
+    length, at 0.1 fF/um of minimum-width Metal2 from the kit's extraction
+    rules; they go when the cell is drawn. The largest are the bias lines
+    along the OTA (20 fF), the DAC's gate line (30 fF) and its MSB node s5
+    (25 fF). Every row holds in the corner run of 18:42 UTC, which has them.
