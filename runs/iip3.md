@@ -1,6 +1,6 @@
 # Two-tone in-band IIP3 of the channel's model
 
-Made by `tclsh scripts/iip3.tcl` (make iip3) on 2026-12-20 15:23 UTC. Generated file; failures are recorded, not dropped.
+Made by `tclsh scripts/iip3.tcl` (make iip3) on 2026-12-20 19:51 UTC. Generated file; failures are recorded, not dropped.
 
 Each corner's model takes the parameters that the model bench printed at that corner
 (`signoff sim signoff/britia.toml model --corner C --samples 0`), so the figures come from
@@ -22,7 +22,7 @@ The intercepts per corner are listed below.
 
 | corner | IIP3 (uA peak per tone) | IIP3 (dBm-equivalent) | from step (uA) | fundamental slope | IM3 slope | a3 (1/V^2) |
 |---|---|---|---|---|---|---|
-| typ | 6880 | 16.8 | 2.48 | 1.000 | 2.999 | 0.1276 |
-| slow_cold | 7785 | 17.8 | 2.48 | 1.000 | 2.992 | 0.1105 |
-| slow_hot | 4614 | 13.3 | 2.47 | 1.000 | 2.998 | 0.1881 |
-| fast_cold | 9889 | 19.9 | 2.48 | 1.000 | 3.001 | 0.09652 |
+| typ | 7230 | 17.2 | 2.48 | 1.000 | 2.998 | 0.1157 |
+| slow_cold | 8159 | 18.2 | 2.48 | 1.000 | 2.991 | 0.1005 |
+| slow_hot | 4957 | 13.9 | 2.47 | 1.000 | 2.998 | 0.1633 |
+| fast_cold | 10209 | 20.2 | 2.48 | 1.000 | 2.994 | 0.09026 |

@@ -1,6 +1,6 @@
 # Trim over offsets on the model
 
-Made by `make trimsweep` (`tclsh scripts/trimsweep.tcl`) on 2026-12-20 14:13 UTC, in 133 s: the trim logic through d_cosim around the Verilog-A model with the logic bench's fixed typical parameters, one trim for each offset (the model's vos) from -130.0 to 130.0 mV in steps of 0.25 mV. Generated file; failures are recorded, not dropped.
+Made by `make trimsweep` (`tclsh scripts/trimsweep.tcl`) on 2026-12-20 19:52 UTC, in 130 s: the trim logic through d_cosim around the Verilog-A model with the logic bench's fixed typical parameters, one trim for each offset (the model's vos) from -130.0 to 130.0 mV in steps of 0.25 mV. Generated file; failures are recorded, not dropped.
 
 The sweep's figures are these.
 
