@@ -33,9 +33,9 @@ Iref vdd iref 10u
 Vclk clk_a 0 pulse(0 1 50n 1n 1n 49n 100n)
 Vrst rstn_a 0 pwl(0 0 0.4u 0 0.401u 1)
 Xsar clk_a rstn_a q d5 d4 d3 d2 d1 d0 clkc done vdd tb_sar
-Vsigp sigp 0 0
-Vsign sign 0 0
-Xmix inp inn sigp sign tb_mixer
+Vsigp sigp mixcm 0
+Vsign sign mixcm 0
+Xmix inp inn sigp sign mixcm tb_mixer ccm={ccm_mixer}
 Xana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb bw1 bw0 britia_ana
 CLp outp 0 0.5p
 CLn outn 0 0.5p
