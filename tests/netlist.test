@@ -108,7 +108,7 @@ test netlist-4 {a behavioural follower, a DC path or a second capacitor is found
 } -result {{{not a passive element: Bcm cmr 0 V=0.5*(v(inp)+v(inn))}} {{a DC path from cm to ground: Rcm cm 0 1k}} {{a source that is not an ammeter: Vip ap inp 1} {2 capacitors from cm to ground}}}
 
 test netlist-5 {every bench gives the source's Ccm by name, the transients the mixer's} -body {
-    set transients {channel.sp trim.sp railstart.sp startup.sp logic.tcl}
+    set transients {channel.sp trim.sp railstart.sp startup.sp modes.sp logic.tcl}
     set faults {}
     set lines [mixer_lines]
     foreach entry $lines {
