@@ -6,7 +6,7 @@
 #   make test     tcltest, then signoff run on every configuration in signoff/,
 #                 then the pending list (what .ci/run calls)
 #   make channel  the whole channel at typical, printing its figures
-#   make sweep    channel and trim over the four corners, recorded in runs/
+#   make sweep    channel, trim and modes over the four corners, recorded in runs/
 #   make corners  every transistor bench over the four corners, in runs/
 #   make crossed  the blocks' short benches over the crossed corners, in runs/crossed/
 #   make trimsweep  the trim on the model over offsets across and beyond the reach, in runs/
@@ -88,13 +88,13 @@ test: all
 channel: all
 	$(SIGNOFF) sim signoff/britia.toml channel --corner typ
 
-SHORT := ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp
+SHORT := ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup
 
 sweep: all
-	tclsh scripts/corners.tcl -jobs $(JOBS) channel trim
+	tclsh scripts/corners.tcl -jobs $(JOBS) channel trim modes
 
 corners: all
-	tclsh scripts/corners.tcl -jobs $(JOBS) $(SHORT) model channel trim
+	tclsh scripts/corners.tcl -jobs $(JOBS) $(SHORT) model channel trim modes
 
 crossed: all
 	tclsh scripts/corners.tcl -jobs $(JOBS) -config signoff/crossed/britia_crossed.toml -out runs/crossed $(SHORT)
