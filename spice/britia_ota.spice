@@ -19,48 +19,16 @@
 * loop. FF2 is a current-reuse inverter MF2N/MF2P behind CAC2, its NMOS gate
 * biased from ibff and its PMOS gate tied to its own output through rppd.
 *
-* Headroom (DR-5, R-1). The pair sits at vin_cm = 0.6 vdd - 49 mV (the DAC
-* sinks), so the tail node is vin_cm - Vgs1. Between it and vdd the pair,
+* Headroom (DR-5, R-1). The pair sits at vin_cm, below the outputs' common
+* mode by the DAC's sunk current over Rf, so the tail node is vin_cm - Vgs1. Between it and vdd the pair,
 * cascode and load each need Vdsat + 50 mV; the loads' Vsd is their Vsg less
 * the shift. Where the stack is tightest (1.14 V, 85 C, fast NMOS) the tail
 * node is highest, so the shift is set by a Vgs difference over rppd (the
 * ratio RB/RS holds it against the rppd corners), and the pair's Vds by the
 * replica MK at five times the pair's density plus 6 uA in one rppd segment.
-* At slow_hot the tail node is at 0.299 V, and the pair, cascode and loads
-* take 0.239, 0.257 and 0.344 V: 92, 120 and 153 mV above Vdsat (tail 111).
-*
-* The figures below are the extracted core's (capacitance only), from the
-* project's benches of 2026-12-20: `make corners` at the four corners
-* (runs/), and `make crossed` at the 13 crossings (runs/crossed/).
-*
-* Stack nodes and branch currents at the channel's operating point (headroom
-* bench; tail in all, the others a side):
-*              vin_cm  tail   c1p    s1p    g2p   | MT   M2P  MCP  MF1P  MF2NP
-*              V       V      V      V      V     | uA   uA   uA   uA    uA
-*   typ        0.677   0.343  0.566  0.854  0.697 | 347  362  137  476   121
-*   slow_cold  0.634   0.229  0.427  0.715  0.583 | 304  310  165  451   106
-*   slow_hot   0.638   0.299  0.538  0.796  0.618 | 334  347  134  457   113
-*   fast_cold  0.717   0.384  0.590  0.917  0.783 | 360  378  142  496   129
-* Stage 2 carries 450 uA a side or more at every corner (4 x 77 uA needed).
-*
-* Margins and loops (headroom, s1loop, ff2loop, ota_ol, loop, cmloop):
-*              Vds-Vdsat     at 600 mVpp  s1 CMFB    FF2 loop   10 MHz  loop  CM
-*              mV (device)   mV           deg/MHz    deg/MHz    dB      deg   deg
-*   typ          95 (M1P)    135          105/27     66/2.3     38.8    67.0  66.6
-*   slow_cold    96 (MT)     142          105/32     67/2.0     40.3    67.9  63.2
-*   slow_hot     92 (M1P)     88          105/27     68/1.8     36.8    68.4  66.7
-*   fast_cold   100 (M1P)    187          105/26     63/2.9     40.9    64.9  66.8
-* The smallest of each at the 13 crossings:
-*   Vds - Vdsat         58 mV     ML1N at ff_hot_lv_wcs
-*   at 600 mVpp         80 mV     fs_hot_lv_bcs
-*   s1 CMFB loop        99 deg    ss_hot_lv_bcs
-*   FF2 loop            62 deg    ss_cold_hv_bcs
-*   gain at 10 MHz      36.0 dB   sf_hot_lv_bcs
-*   loop                64.8 deg  fs_cold_hv_bcs
-*   CM loop             63.4 deg  ss_cold_hv_bcs
-* On the schematic the gain at 10 MHz is 38.0 dB at slow_hot (signoff sim
-* signoff/britia.toml ota_ol --corner slow_hot --schematic); the drawn core's
-* wiring adds about 170 fF to each stage-1 output and takes 1.2 dB of it.
+* Node voltages, branch currents, margins and loop figures at every corner
+* are the headroom, s1loop, ff2loop, ota_ol, loop and cmloop benches' own
+* (tables in runs/ and in the datasheet).
 .subckt britia_ota vdd vss inp inn outp outn cmc ib1 ib2 ibff
 
 * ---- bias diodes ------------------------------------------------------------
