@@ -8,7 +8,8 @@
 * the bench's exact 10 uA reference. Headroom is Vds - Vdsat (PSP's vdss) of
 * every mirror device that must stay saturated for its ratio to hold. The
 * cascodes inside the two diodes (MN1C, MP1C) are printed on their own,
-* because their state moves the ratio but not the diode.
+* because their state moves the ratio but not the diode. The iref pin's
+* level and the outputs' common mode are printed for the datasheet's pins.
 .include benches/tb_lib.spice
 .include spice/britia_ana.spice
 Vdd vdd 0 {vdd}
@@ -33,6 +34,12 @@ Vctl0 ctl0 0 {(bw > 0.5 && bw < 1.5) ? vdd : 0}
 Xreg ctl1 ctl0 bw1 bw0 vdd tb_modereg
 .control
 op
+
+* ---- pin levels for the datasheet ------------------------------------------
+let iref_v = v(iref)
+let outcm_v = 0.5*(v(outp) + v(outn))
+echo "iref_v = $&iref_v"
+echo "outcm_v = $&outcm_v"
 
 * ---- output currents ----------------------------------------------------
 let iref = 10e-6

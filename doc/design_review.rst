@@ -5,9 +5,11 @@
 Design review record
 ====================
 
-Three reviews have been held: one of the plan before any circuit existed
-(DR-1 to DR-10), a second reading of the plan (S-1 to S-3), and one of the
-first channel as landed (R-1 to R-10). Each finding is listed below with its
+Five reviews have been held: one of the plan before any circuit existed
+(DR-1 to DR-10), a second reading of the plan (S-1 to S-3), one of the first
+channel as landed (R-1 to R-10), one of the built specification (R2-1 to
+R2-5), and one of the second plan for the bandwidth modes and the drawn
+leaves (M-1 to M-4). Each finding is listed below with its
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A run names a bench of the sign-off configuration
 (``signoff/britia.toml``); every bench there runs at the four corners in
@@ -189,3 +191,93 @@ run that covers it. A run names a bench of the sign-off configuration
        their cells
      - bias (project row bias_ratio, <= 3 %), dac (dac_headroom, replica
        margin printed)
+   * - R2-1
+     - the mixer stand-in fed the summing nodes' common mode back to its
+       sources through a behavioural follower: it set the start-up figure
+       (0.32 us with a fixed level, 1.83 us as committed, none with
+       1.6 nF) and about 5 deg of cm_pm (57.9 deg at slow_cold with a fixed
+       level)
+     - high
+     - tb_mixer is passive: per side a source in series with 1 kOhm || 2 pF,
+       the two sources' far ends on a node held only by Ccm (1 F in the AC,
+       loop and short benches; 40 pF, a passive mixer's coupling, in the
+       power-up and trim transients); the CMFB mirror resized for the
+       fast-ramp ring that the free common mode showed (design notes 74,
+       76)
+     - netlist-3 to netlist-5 (the source is passive, every bench names its
+       Ccm); startup (project row startup_ccm10, 400 pF: 2.55 us at
+       slow_cold); channel (row startup: 0.82 us at slow_cold); cmloop (row
+       cm_pm: 63.8 deg at slow_cold), `make corners` of 2026-12-20
+       20:29 UTC
+   * - R2-2
+     - the CMFB's sense device XMA left saturation at a crossing (Vds -
+       Vdsat -10.5 mV at fs, 1.14 V, 85 C) and no row read the CMFB
+     - medium
+     - the mirror XMPA/XMPB at 24u/0.75u, so its Vsg no longer pushes XMA's
+       drain down; the headroom bench reads the CMFB's pair, half-tails and
+       mirror by their nets
+     - headroom (project row cmfb_headroom, >= 50 mV: 99.5 mV at slow_hot
+       in `make corners` of 2026-12-20 20:29 UTC; 85.7 mV at fs_hot_lv_wcs in `make
+       crossed` of 20:52 UTC)
+   * - R2-3
+     - the drawn OTA's own row held cmc with a tanh behavioural source and
+       fed its bias pins from ideal sources
+     - medium
+     - benches/ota_alone.sp wires the schematics of britia_bias,
+       britia_cmfb, britia_dac (reset code) and britia_comp around the
+       extracted core, and britia_fb in the 10 MHz mode as the load
+     - ota_alone (row ota_alone_gain of signoff/britia_ota.toml)
+   * - R2-4
+     - the schematic leaves carried no estimated wire loads
+     - low
+     - stated wire estimates as capacitors to vss, each with its length, in
+       britia_cmfb (cmc, avg, da), britia_bias (output lines), britia_dac
+       (s5 to s0, gate lines, steering gates), britia_comp (sn, rn, xa, xb)
+       and britia_fb (summing nodes, outputs, switch nodes, with the MIM
+       bottom plates); each goes when its cell is drawn
+     - read in the cells; every row of ``make corners`` of 2026-12-20
+       20:29 UTC has them
+   * - R2-5
+     - the README's claim that each matched group of the OTA is in a row of
+       its own is not quite right, and M1P and M1N are gated from opposite
+       sides (c1p 104.3 fF against c1n 97.2 fF)
+     - low
+     - next issue that draws: the claim corrected and both halves wired
+       alike
+     - next issue
+   * - M-1
+     - switches sized for a branch zero at 2 GHz add about 8.4 pF to each
+       summing node and leave loop_pm at 41.7 deg in the 10 MHz mode
+     - high
+     - the transmission gates sized from sweeps of their width in every mode
+       and corner (scripts/fbsweep.tcl, runs/fbsweep.md): PMOS-heavy gates,
+       40/160 um on the 4 pF branch and 20/80 um on the 2 pF branch, the
+       NMOS carrying little current at the summing nodes' level
+     - loop (row loop_pm: 57.9 deg at slow_cold; loop_pm_modes: 60.7 deg
+       at slow_cold, 20 MHz), cmloop (cm_pm_modes: 69.8 deg), `make
+       corners` of 2026-12-20 20:29 UTC
+   * - M-2
+     - with typ trimmed onto nominal the 20 MHz mode read +25.03 % at
+       fast_cold
+     - high
+     - each mode's capacitors trimmed so that its edge at typ is 0.970 of
+       nominal (0.9697, 0.9696, 0.9709)
+     - zt (project row bandwidth, +-25 % in each mode: 0.772 at slow_cold,
+       20 MHz, to 1.210 at fast_cold, 20 MHz)
+   * - M-3
+     - a mode-switched stage-2 bias starves the cmc devices (536 uA against
+       134 uA at slow_hot)
+     - medium
+     - the OTA's bias is the same in every mode; the modes switch only
+       britia_fb's capacitors
+     - hd3 (project row power_modes: 2.12 mW in every mode at typ;
+       hd3_modes: -72.2 dBc at slow_hot, 40 MHz)
+   * - M-4
+     - a model held only at 5 MHz cannot see the mode (its 40 MHz edge
+       50.1 MHz against 40.3 MHz)
+     - medium
+     - the model takes bw1 bw0 and carries Cf, the switches' resistance and
+       the OTA's fit per mode, each fitted with that mode's britia_fb as
+       the load
+     - model (project row model_zt_modes, at the 19.9 and 39.8 MHz edges:
+       0.034 dB at worst)

@@ -305,7 +305,7 @@ proc plots::transimpedance {out data png stamp} {
     variable corners
     set series [dict create]
     foreach corner $corners {
-        set columns [columns [file join [folder $out zt $corner] zt.txt] {zt_db zt_phase}]
+        set columns [columns [file join [folder $out zt ${corner}_bw_0] zt.txt] {zt_db zt_phase}]
         dict set series $corner $columns
         set f [dict get $columns frequency]
         set z [dict get $columns zt_db]
@@ -314,6 +314,24 @@ proc plots::transimpedance {out data png stamp} {
     }
     blocks $data $series {frequency zt_db}
     gnuplot doc/plots/zt.gp [dict create data $data output $png corners $corners stamp $stamp]
+}
+
+# The three bandwidth modes at typ; the zt bench runs each mode (bw 0, 1, 2)
+# for the bandwidth row.
+proc plots::modes {out data png stamp} {
+    set series [dict create]
+    set names {}
+    foreach bw {0 1 2} mode {10 20 40} {
+        set columns [columns [file join [folder $out zt typ_bw_$bw] zt.txt] {zt_db zt_phase}]
+        dict set series $mode $columns
+        lappend names $mode
+        set f [dict get $columns frequency]
+        set z [dict get $columns zt_db]
+        puts [format "plots: modes  %2d MHz    %6.2f dBOhm at 1 MHz, -3 dB at %5.2f MHz" $mode \
+                  [at $f $z 1e6] [expr {[falls $f $z [expr {[lindex $z 0] - 3}]]/1e6}]]
+    }
+    blocks $data $series {frequency zt_db}
+    gnuplot doc/plots/modes.gp [dict create data $data output $png modes $names stamp $stamp]
 }
 
 proc plots::trim {out data png stamp} {
@@ -401,9 +419,10 @@ proc plots::main {argv} {
         if {$simulate} { simulate {ota_ol zt} [set [namespace current]::corners] $ac }
         openloop $ac build/plots/openloop.dat doc/ota_gain.png $stamp
         transimpedance $ac build/plots/zt.dat doc/channel_zt.png $stamp
+        modes $ac build/plots/modes.dat doc/modes_zt.png $stamp
     } message]} {
         puts stderr "plots: $message"
-        lappend failed "open loop and transimpedance"
+        lappend failed "open loop, transimpedance and modes"
     }
     if {[catch {
         if {$simulate} { simulate trim typ $transient }
