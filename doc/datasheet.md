@@ -5,12 +5,13 @@
 britia is one differential channel of a baseband transimpedance amplifier
 for the receive chain of a 2.4 GHz direct-conversion radio. It takes the
 current of a current-mode passive mixer at its summing nodes and delivers a
-differential voltage across a 10 MHz baseband, with 4 kOhm of differential
-transimpedance (72.0 dBOhm) and a feedback pole near 10 MHz. At power-up a
-successive-approximation loop cancels the output offset. The Q channel is a
-copy of this one.
+differential voltage across a 10, 20 or 40 MHz baseband, chosen by two
+static mode pins, with 4 kOhm of differential transimpedance (72.0 dBOhm)
+in every mode. At power-up a successive-approximation loop cancels the
+output offset, and a later mode change needs no new trim. The Q channel is
+a copy of this one.
 
-The channel is built from five transistor-level cells on IHP SG13G2 (sg13_lv
+The channel is built from six transistor-level cells on IHP SG13G2 (sg13_lv
 MOS, rppd, cap_cmim) and one logic block:
 
 - britia_ota, a two-stage OTA compensated by two feedforward paths and no
@@ -26,13 +27,18 @@ MOS, rppd, cap_cmim) and one logic block:
 - britia_dac, a 6-bit binary-weighted sinking current-steering DAC on the
   summing nodes (unit current 0.77 uA).
 - britia_comp, a StrongARM comparator with an SR latch.
+- britia_fb, the feedback network of both sides with its mode switches.
 - britia_sar, the SystemVerilog trim logic.
 
-Each side closes its loop through 2 kOhm of rppd in parallel with 8 pF of
-cap_cmim from the summing node to its own output.
+Each side closes its loop through britia_fb from the summing node to its own
+output: 2 kOhm of rppd in parallel with a fixed 2 pF of cap_cmim, a 2 pF
+switched in while bw1 = 0 and a 4 pF switched in while bw1 = bw0 = 0. Each
+switch is a transmission gate on the summing-node side of its capacitor,
+where the loop holds the voltage still, and a small hold gate ties an off
+capacitor's switch-side plate to its own output.
 
 ```
-              Cf 8 pF cap_cmim
+     britia_fb: Cf 8, 4 or 2 pF cap_cmim (bw1 bw0), switches at inp/inn
           +------||-------------+
           +--/\/\/\ Rf 2k rppd -+
           |                     |        0.5 pF next stage
@@ -46,6 +52,26 @@ cap_cmim from the summing node to its own output.
           [ britia_dac ]<-- d[5:0] --------- [ britia_sar  (SystemVerilog) ]
                                               clk 10 MHz, rst_n -> done
 ```
+
+The key figures over the four corners are listed below (minimum, typ and
+maximum over typ, slow_cold, slow_hot and fast_cold, from `make corners` of
+2026-12-20 20:29 UTC and the mismatch run of 21:05 UTC; section 4 gives each
+with its limit and source).
+
+| figure | min | typ | max | unit |
+|---|---|---|---|---|
+| transimpedance at 1 MHz, differential | 71.01 | 71.96 | 72.83 | dBOhm |
+| -3 dB edge, 10 MHz mode | 7.76 | 9.65 | 12.03 | MHz |
+| -3 dB edge, 20 MHz mode | 15.37 | 19.29 | 24.07 | MHz |
+| -3 dB edge, 40 MHz mode | 31.63 | 38.63 | 47.98 | MHz |
+| OTA open-loop gain at 10 MHz, 10 MHz mode | 36.65 | 38.69 | 40.87 | dB |
+| loop phase margin, worst mode | 57.9 | 61.4 | 61.9 | deg |
+| HD3 at 600 mVpp, tone at 0.19 of the mode, worst mode | -79.6 | -76.7 | -72.2 | dBc |
+| input noise current at 5 MHz, worst of codes and modes | 3.67 | 4.34 | 4.87 | pA/rtHz |
+| supply power while receiving | 1.85 | 2.10 | 2.34 | mW |
+| residual offset after trim, worst of 8 samples x 3 trims | 3.80 | 3.80 | 4.28 | mV |
+| trim time from reset release | 1.353 | 1.353 | 1.353 | us |
+| start-up after a 1 us supply ramp, Ccm 40 pF | 0.58 | 0.70 | 0.82 | us |
 
 ## 2. Pins
 
@@ -161,7 +187,23 @@ the CI run named in section 7.
 | stretch: OTA gain at 10 MHz (ol_gain_stretch) | >= 36 dB | 38.69 | 36.65 (slow_hot) | 0.65 dB | extracted |
 | stretch: offset sigma before trim, input-referred (offset_sigma_stretch) | <= 4 mV | 0.78 | 0.79 (slow_hot) | 3.21 mV | extracted, mismatch |
 
-The mode switches' capacitance on the summing nodes lowers the feedback
+The two rows that the OTA's layout moves most are listed below on the
+schematic OTA and on the extracted core side by side, in the 10 MHz mode
+(schematic: `signoff sim signoff/britia.toml ota_ol loop --corner
+typ,slow_cold,slow_hot,fast_cold --schematic` of 2026-12-20 21:20 UTC;
+extracted: `make corners` of 20:29 UTC).
+
+| row | view | typ | slow_cold | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| ol_gain (dB) | schematic | 39.83 | 41.35 | 37.88 | 41.87 |
+| | extracted | 38.69 | 40.10 | 36.65 | 40.87 |
+| loop_pm (deg) | schematic | 59.1 | 56.1 | 59.3 | 57.7 |
+| | extracted | 61.4 | 57.9 | 61.9 | 59.8 |
+
+The drawn wiring adds about 170 fF to each stage-1 output, which takes
+about 1.2 dB of the gain at 10 MHz and, by lowering the crossover, gives the
+loop about 2 degrees more margin. The mode switches' capacitance on the
+summing nodes lowers the feedback
 factor and moved the loop's crossover towards the OTA's phase dip, so the
 loop margin in the 10 MHz mode fell by about 6 degrees when britia_fb came in
 (design notes 70). ngspice has no periodic noise analysis, so the noise row
@@ -304,7 +346,7 @@ from the transistors' span bench at typ, 86.6 mV at fast_cold). An offset
 beyond the reach ends at code 0 or 63.
 
 The trim bench's sequences at typ are listed below (`make plots` of
-2026-12-20, nominal devices).
+2026-12-20 21:20 UTC, nominal devices, 10 MHz mode).
 
 | trim | codes | residual |
 |---|---|---|
@@ -313,7 +355,7 @@ The trim bench's sequences at typ are listed below (`make plots` of
 | -40 mV planted | 32, 16, 24, 20, 18, 19, 18 | 1.75 mV |
 
 On the model with the logic's fixed typical parameters, `make trimsweep` of
-2026-12-20 14:13 UTC (`runs/trim_sweep.md`) trimmed 1041 offsets from -130
+2026-12-20 21:10 UTC (`runs/trim_sweep.md`) trimmed 1041 offsets from -130
 to +130 mV in 0.25 mV steps with no failure. The largest residual inside the
 reach was 3.04 mV, and two offsets exactly on a code boundary (+-38.50 mV)
 took the neighbouring code, which is listed there as a tie.
@@ -404,26 +446,26 @@ carry the most resistance there, and a cancellation between their
 distortion and the OTA's is the likely cause, which no run has isolated, so
 the model's a3 and the IIP3 at slow_cold stand only for this design as it is.
 
-The model carries the two-tone in-band IIP3 record (`make iip3` of
-2026-12-20 15:23 UTC, `runs/iip3.md`). Two equal tones at 1.8 and 2.0 MHz
-drive the closed channel with the bench's source and load, and the
-intercept is extrapolated from the lowest step whose slopes are 1 and 3
+The model carries the two-tone in-band IIP3 record in the 10 MHz mode
+(`make iip3` of 2026-12-20 21:08 UTC, `runs/iip3.md`). Two equal tones at 1.8
+and 2.0 MHz drive the closed channel with the bench's source and load, and
+the intercept is extrapolated from the lowest step whose slopes are 1 and 3
 within 0.2. The dBm-equivalent is the power of one tone's differential
 current in the source's 2 kOhm differential resistance.
 
 | corner | IIP3, uA peak per tone | dBm-equivalent |
 |---|---|---|
-| typ | 6880 | 16.8 |
-| slow_cold | 7785 | 17.8 |
-| slow_hot | 4614 | 13.3 |
-| fast_cold | 9889 | 19.9 |
+| typ | 7363 | 17.3 |
+| slow_cold | 18074 | 25.1 |
+| slow_hot | 5148 | 14.2 |
+| fast_cold | 10324 | 20.3 |
 
 Note that these intercepts lie about 45 dB above the largest step and far
 beyond the channel's swing. They extrapolate the model's cubic only.
-`make hd3sweep` of 2026-12-20 15:24 UTC (`runs/hd3_sweep.md`) records the
-model's HD3 against output amplitude at typ, from -116 dBc at 0.1 Vpp to
--72 dBc at 1.2 Vpp, with -84.62 dBc at 600 mVpp against the transistors'
--84.66 dBc.
+`make hd3sweep` of 2026-12-20 21:10 UTC (`runs/hd3_sweep.md`) records the
+model's HD3 against output amplitude at typ, from -117 dBc at 0.1 Vpp to
+-73 dBc at 1.2 Vpp, with -85.76 dBc at 600 mVpp against the transistors'
+-85.77 dBc.
 
 ## 7. Trim logic and its flow
 
@@ -488,19 +530,25 @@ The views of the design are listed below.
 
 ## 9. Typical curves
 
-The curves are made by `make plots` of 2026-12-20 from the benches' own
-output, with the OTA core extracted.
+The curves are made by `make plots` of 2026-12-20 21:20 UTC from the
+benches' own output, with the OTA core extracted.
 
 ![OTA open-loop gain and phase at the four corners](ota_gain.png)
 
-At 10 MHz the OTA's loaded gain is 38.79, 40.35, 36.80 and 40.93 dB at typ,
-slow_cold, slow_hot and fast_cold.
+At 10 MHz the OTA's loaded gain in the 10 MHz mode is 38.69, 40.10, 36.64
+and 40.87 dB at typ, slow_cold, slow_hot and fast_cold.
 
 ![Closed-loop transimpedance at the four corners](channel_zt.png)
 
-The channel's transimpedance at 5 MHz is 71.02, 71.40, 71.50 and 70.38 dBOhm
-at the same corners, and its -3 dB edge lies at 9.91, 8.26, 8.12 and
-12.31 MHz.
+In the 10 MHz mode the channel's transimpedance at 5 MHz is 70.97, 71.25,
+71.42 and 70.35 dBOhm at the same corners, and its -3 dB edge lies at 9.64,
+7.76, 7.84 and 12.02 MHz.
+
+![Closed-loop transimpedance in the three modes at typ](modes_zt.png)
+
+At typ the three modes give 71.96, 71.99 and 72.00 dBOhm at 1 MHz and
+their -3 dB edges at 9.64, 19.28 and 38.61 MHz, 0.970 of each mode's
+nominal edge. The shoulder near 200 MHz is the loop's crossover.
 
 ![Offset trim at typ](trim.png)
 

@@ -1,6 +1,6 @@
 # Two-tone in-band IIP3 of the channel's model
 
-Made by `tclsh scripts/iip3.tcl` (make iip3) on 2026-12-20 18:34 UTC. Generated file; failures are recorded, not dropped.
+Made by `tclsh scripts/iip3.tcl` (make iip3) on 2026-12-20 21:08 UTC. Generated file; failures are recorded, not dropped.
 
 Each corner's model takes the parameters that the model bench printed at that corner
 (`signoff sim signoff/britia.toml model --corner C --samples 0`), so the figures come from
@@ -22,7 +22,7 @@ The intercepts per corner are listed below.
 
 | corner | IIP3 (uA peak per tone) | IIP3 (dBm-equivalent) | from step (uA) | fundamental slope | IM3 slope | a3 (1/V^2) |
 |---|---|---|---|---|---|---|
-| typ | 6861 | 16.7 | 2.48 | 1.000 | 2.995 | 0.1276 |
-| slow_cold | 18064 | 25.1 | 2.48 | 1.000 | 2.950 | 0.01997 |
-| slow_hot | 4659 | 13.4 | 2.47 | 1.000 | 3.000 | 0.1846 |
-| fast_cold | 9854 | 19.9 | 2.48 | 1.000 | 2.997 | 0.09651 |
+| typ | 7363 | 17.3 | 2.48 | 1.000 | 2.998 | 0.1114 |
+| slow_cold | 18074 | 25.1 | 2.48 | 1.000 | 2.962 | 0.02016 |
+| slow_hot | 5148 | 14.2 | 2.47 | 1.000 | 2.998 | 0.1514 |
+| fast_cold | 10324 | 20.3 | 2.48 | 1.000 | 2.997 | 0.0881 |
