@@ -233,7 +233,7 @@ corners`, and the last column from `make crossed` of 2026-12-20 20:52 UTC
 | DAC unit and switch Vds - Vdsat (dac_headroom) | >= 50 mV | 127 | 62 (slow_hot) | 53 (ff_hot_lv_wcs) |
 | comparator delay, 1 mV of either sign (comp_delay) | <= 25 ns | 3.8 | 5.5 (slow_hot) | 5.5 (ss_hot_lv_bcs) |
 | whole channel at typ (channel_typ) | 70.5 to 73.5 dBOhm | 71.96 | typ only | - |
-| OTA alone, gain at 10 MHz, drawn core (ota_alone_gain) | >= 30 dB | OTA_ALONE_TYP | OTA_ALONE_WORST | - |
+| OTA alone, gain at 10 MHz, drawn core (ota_alone_gain) | >= 30 dB | 38.70 | 36.65 (slow_hot) | - |
 
 The OTA-alone row belongs to the drawn core's own configuration
 (`signoff/britia_ota.toml`): the extracted core with the schematics of
@@ -486,7 +486,7 @@ derate. The strobe clkc is timed as a generated clock on its port.
 
 The figures below come from `signoff sim signoff/britia.toml logic reset
 flow --corner typ --samples 0` of 2026-12-20 and, for the logic bench's 17
-cases, from the CI run CI_RUN.
+cases, from `.ci/run` on a clean clone of 45dafde (2026-12-20 21:22 to 21:45 UTC, empty HOME, 1384 s on 8 cores).
 
 | figure | value |
 |---|---|
