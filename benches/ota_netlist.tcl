@@ -493,6 +493,18 @@ proc ota::save {path text} {
     close $f
 }
 
+# The deck's default mode (bw = 0, the 10 MHz mode), left out where the
+# header that signoff wrote sets bw for a row's `at`, since a later .param
+# would override the header's.
+proc ota::mode_default {} {
+    if {[info exists ::env(SIGNOFF_HEADER)] && [file readable $::env(SIGNOFF_HEADER)]} {
+        if {[regexp -line -nocase {^\s*\.param\s+bw\s*=} [load $::env(SIGNOFF_HEADER)]]} {
+            return "* bw set by the header"
+        }
+    }
+    return ".param bw=0"
+}
+
 # The channel at its operating point, as every bench has it: britia_ana
 # with the bench's mixer, the next stage's 0.5 pF a side, the DAC at reset
 # code and the comparator idle. SIGNAL is the source line pair's tail (the
@@ -515,7 +527,7 @@ proc ota::channel {{signal "dc 0"} {negative ""}} {
         "Xana vdd 0 iref inp inn outp outn d5 d4 d3 d2 d1 d0 clkc q qb bw1 bw0 britia_ana" \
         "CLp outp 0 0.5p" \
         "CLn outn 0 0.5p" \
-        ".param bw=0" \
+        [mode_default] \
         "Vctl1 ctl1 0 {bw > 1.5 ? vdd : 0}" \
         "Vctl0 ctl0 0 {(bw > 0.5 && bw < 1.5) ? vdd : 0}" \
         "Xreg ctl1 ctl0 bw1 bw0 vdd tb_modereg"] \n]

@@ -232,7 +232,8 @@ proc corners::logfigures {path} {
 }
 
 # Runs whose printed line was shortened take their figures from their log
-# under DIR/BENCH/LABEL (spaces in LABEL as _): run.log for a deck,
+# under DIR/BENCH/LABEL (spaces and the = of a row's `at` in LABEL as _, as
+# signoff names the folder "typ_bw_1" for "typ bw=1"): run.log for a deck,
 # command.log for a command bench. A log that is missing or holds fewer
 # figures than were printed turns the run into a failure.
 proc corners::complete {parsed dir} {
@@ -244,7 +245,7 @@ proc corners::complete {parsed dir} {
         }
         if {[lindex $run 4] eq "truncated"} {
             lassign $run bench label figures
-            set folder [file join $dir $bench [string map {" " _} $label]]
+            set folder [file join $dir $bench [string map {" " _ "=" _} $label]]
             set log [file join $folder run.log]
             if {![file readable $log] && [file readable [file join $folder command.log]]} {
                 set log [file join $folder command.log]

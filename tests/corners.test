@@ -82,6 +82,13 @@ test corners-25 {a command bench's shortened line takes its figures from command
     list [dict get [lindex $run 2] hr_m1p_mv] [dict get [lindex $run 2] ota_headroom_mv] [lindex $run 3]
 } -result {97.46 94.14 {}}
 
+test corners-28 {a shortened line of a row's mode takes its figures from the mode's folder} -body {
+    set short [corners::parse "headroom typ bw=2: vin_cm=0.674, hr_m1p_mv=97.12 and 2 more"]
+    set done [corners::complete $short [file join $root tests cases simdir]]
+    set run [lindex [dict get $done runs] 0]
+    list [lindex $run 1] [dict get [lindex $run 2] hr_m1p_mv] [dict get [lindex $run 2] ota_headroom_mv] [lindex $run 3]
+} -result {{typ bw=2} 97.12 93.88 {}}
+
 test corners-26 {a mismatch line becomes one run a sample, in the samples' order, from their logs} -body {
     set line "trim typ mismatch: pre_mv=-4.0297..0.5(sigma 2.3), resid_mv=1.4663..4.0118(sigma 1.8), done_us=1.3532..1.3532(sigma 0)"
     set done [corners::complete [corners::parse $line] [file join $root tests cases simdir]]

@@ -100,14 +100,18 @@ crossing (sf_hot_lv_bcs), which the row does not name. The mode switches'
 capacitance on the summing nodes took about 6 degrees of loop margin in the
 10 MHz mode (design notes 70).
 
-The project's own rows hold the reviews' margins, loops and start-up checks:
+The project's own rows hold the reviews' margins, loops and start-up checks.
+The headroom and local-loop rows run in all three modes, and the worst mode
+is shown; they come from `tclsh scripts/corners.tcl -jobs 8 headroom s1loop
+ff2loop` of 2026-12-20 21:50 UTC (headroom again at 21:53 UTC), their
+crossings from `make crossed` in the 10 MHz mode:
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|---|
 | OTA signal-path Vds - Vdsat at the channel's point (ota_headroom) | >= 50 mV | 97 | 86 | 94 | 102 | 57 (ff_hot_lv_wcs, ML1N) |
 | CMFB signal-path Vds - Vdsat at the channel's point (cmfb_headroom) | >= 50 mV | 175 | 107 | 99 | 245 | 86 (fs_hot_lv_wcs, XMB2) |
 | output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 149 | 154 | 105 | 198 | 97 (ff_hot_lv_bcs) |
-| stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 105 | 105 | 105 | 105 | 99 (ss_hot_lv_bcs) |
+| stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 104 | 105 | 105 | 104 | 99 (ss_hot_lv_bcs) |
 | FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.1 | 67.5 | 68.8 | 63.2 | 62.5 (ss_cold_hv_bcs) |
 | start-up after a 1 us ramp, Ccm 400 pF (startup_ccm10) | <= 3 us | 2.21 | 2.55 | 2.40 | 2.04 | 2.62 (ff_cold_hv_wcs) |
 | output CM error after the rail starts (railstart_cm) | <= 50 mV | 8.1 | 9.6 | 8.9 | 7.5 | 9.7 (sf_cold_lv_wcs) |

@@ -214,14 +214,18 @@ is an estimate from .noise of the channel at rest.
 The project adds rows for the margins and loops that the specification
 names only by their purpose. Their figures come from the same run of `make
 corners`, and the last column from `make crossed` of 2026-12-20 20:52 UTC
-(the worst of the 13 crossings in section 4.3).
+(the worst of the 13 crossings in section 4.3). The headroom and local-loop
+rows (ota_headroom, cmfb_headroom, out_headroom, s1_cm_pm, ff2_pm) run in
+all three modes and show the worst mode, from `tclsh scripts/corners.tcl
+-jobs 8 headroom s1loop ff2loop` of 21:50 UTC (headroom again at 21:53 UTC);
+their crossings were run in the 10 MHz mode only.
 
 | row | limit | typ | worst (corner) | worst crossing |
 |---|---|---|---|---|
 | OTA signal-path Vds - Vdsat at the channel's point (ota_headroom) | >= 50 mV | 97 | 86 (slow_cold) | 57 (ff_hot_lv_wcs, ML1N) |
 | CMFB signal-path Vds - Vdsat at the channel's point (cmfb_headroom) | >= 50 mV | 175 | 99 (slow_hot) | 86 (fs_hot_lv_wcs, XMB2) |
 | output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 149 | 105 (slow_hot) | 97 (ff_hot_lv_bcs) |
-| stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 105 | 105 (slow_cold) | 99 (ss_hot_lv_bcs) |
+| stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 104 | 104 (fast_cold, 40 MHz mode) | 99 (ss_hot_lv_bcs) |
 | FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.1 | 63.2 (fast_cold) | 62.5 (ss_cold_hv_bcs) |
 | start-up after a 1 us ramp, Ccm 400 pF (startup_ccm10) | <= 3 us | 2.21 | 2.55 (slow_cold) | 2.62 (ff_cold_hv_wcs) |
 | output CM error after starts from the rails and a ramp (railstart_cm) | <= 50 mV | 8.1 | 9.6 (slow_cold) | 9.7 (sf_cold_lv_wcs) |

@@ -509,3 +509,20 @@ clean), fp1_10 3.00 MHz (4.35), fz_10 69.0 MHz (165) and idd 1.577 mA
     rules; they go when the cell is drawn. The largest are the bias lines
     along the OTA (20 fF), the DAC's gate line (30 fF) and its MSB node s5
     (25 fF). Every row holds in the corner run of 18:42 UTC, which has them.
+
+## The command benches in the modes
+
+79. **The headroom, s1loop and ff2loop benches gave the 10 MHz figures in
+    every mode.** Cause: the channel that benches/ota_netlist.tcl writes set
+    `.param bw=0` after the header, where signoff puts a row's `at` value,
+    so the later default won; `signoff sim ... headroom s1loop ff2loop
+    --corner slow_hot --at bw=0,2` printed identical figures for both modes.
+    Fix: the default is left out when the header sets bw. The same run then
+    gave s1loop 104.97 and 105.17 deg and out_margin_mv 104.60 and 104.74 mV
+    in the 10 and 40 MHz modes, and the rows ota_headroom, cmfb_headroom,
+    out_headroom, s1_cm_pm and ff2_pm now run in each mode.
+80. **The first table of the headroom bench in each mode held no figure.**
+    Cause: scripts/corners.tcl looked for a shortened line's log in
+    `typ_bw=0`, where signoff names the folder of the run "typ bw=0"
+    `typ_bw_0`. Fix: the = of a row's `at` is mapped to _ as well (tcltest
+    corners-28, with a recorded log in tests/cases/simdir).
