@@ -227,7 +227,7 @@ run that covers it. A run names a bench of the sign-off configuration
        britia_cmfb, britia_dac (reset code) and britia_comp around the
        extracted core, and britia_fb in the 10 MHz mode as the load
      - ota_alone (row ota_alone_gain of signoff/britia_ota.toml: 36.65 dB
-       at slow_hot in ``.ci/run`` on a clean clone of 45dafde)
+       at slow_hot in ``.ci/run`` on a clean clone of 13142ba)
    * - R2-4
      - the schematic leaves carried no estimated wire loads
      - low

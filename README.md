@@ -185,7 +185,7 @@ schematics of britia_bias, britia_cmfb, britia_dac and britia_comp around
 it and britia_fb in the 10 MHz mode as its load, gain at 10 MHz >= 30 dB:
 38.70, 40.11, 36.65 and 40.87 dB at the four corners), and plants a crossed
 source connection of a cascode that LVS must catch. The core is 63.4 um x
-331.8 um, britia_ota.area_um2 = 21037 (`.ci/run` on a clean clone of 45dafde (2026-12-20 21:22 to 21:45 UTC, empty HOME, 1384 s on 8 cores)).
+331.8 um, britia_ota.area_um2 = 21037 (`.ci/run` on a clean clone of 13142ba (2026-12-20 21:56 to 22:17 UTC, empty HOME, 1250 s on 8 cores)).
 
 ![The OTA core as drawn](doc/britia_ota_layout.png)
 
@@ -306,9 +306,9 @@ sign-off, run whole by `make test` (and so by `.ci/run`) on
 listed in `signoff/pending`, which `make test` prints. CI also needs
 ngspice, Verilator, Magic, KLayout's Python module, Icarus Verilog, and
 OpenROAD with Yosys and the stock flow at `$FLOW_HOME` (`.ci/run` checks
-each). `.ci/run` on a clean clone of 45dafde (2026-12-20 21:22 to 21:45 UTC, empty HOME, 1384 s on 8 cores) ended SIGNOFF PASS on both configurations: 41 of 41
+each). `.ci/run` on a clean clone of 13142ba (2026-12-20 21:56 to 22:17 UTC, empty HOME, 1250 s on 8 cores) ended SIGNOFF PASS on both configurations: 41 of 41
 spec items and 4 of 4 faults on the channel, DRC, LVS, pex, 2 of 2 spec
-items and 1 of 1 fault on the drawn core; tcltest 242 passed.
+items and 1 of 1 fault on the drawn core; tcltest 243 passed.
 
 ## Open items
 

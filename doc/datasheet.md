@@ -490,7 +490,7 @@ derate. The strobe clkc is timed as a generated clock on its port.
 
 The figures below come from `signoff sim signoff/britia.toml logic reset
 flow --corner typ --samples 0` of 2026-12-20 and, for the logic bench's 17
-cases, from `.ci/run` on a clean clone of 45dafde (2026-12-20 21:22 to 21:45 UTC, empty HOME, 1384 s on 8 cores).
+cases, from `.ci/run` on a clean clone of 13142ba (2026-12-20 21:56 to 22:17 UTC, empty HOME, 1250 s on 8 cores).
 
 | figure | value |
 |---|---|
