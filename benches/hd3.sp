@@ -12,8 +12,8 @@
 * points a period. Figures: hd3_dbc, vout_vpp (the fundamental's
 * peak-to-peak; hd3_dbc is printed only if it is 600 mVpp within 3 %), p_mw
 * (vdd times the mean supply current, the reference included, over the two
-* periods) and vin_cm. The output devices' headroom at this tone is the
-* headroom bench's.
+* periods) and vin_cm. The output devices' headroom is the headroom bench's,
+* read at 1.9 MHz in every mode.
 .include benches/tb_lib.spice
 .include spice/britia_ana.spice
 Vdd vdd 0 {vdd}

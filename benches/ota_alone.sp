@@ -8,8 +8,8 @@
 * at its reset code (100000) on the summing nodes (design review DR-4), and
 * the comparator idle on the outputs. Loads as in ota_ol: britia_fb in the
 * 10 MHz mode to an AC ground gp/gn (1 F, with a 1 GH choke back to the
-* summing node for DC) and 0.5 pF per side. The differential input comes from an ideal source
-* through 1 F (DC free).
+* summing node for DC) and 0.5 pF per side. The differential input comes
+* from an ideal source through 1 F (DC free).
 * Figures: gain_db at 10 MHz, dc_gain_db at 1 kHz, ugf_mhz, vin_cm.
 .include spice/britia_cmfb.spice
 .include spice/britia_bias.spice

@@ -14,7 +14,8 @@
 * ---- mode decoding -----------------------------------------------------------
 XI2N  en2   bw1   vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XI2P  en2   bw1   vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-*   en2 = not bw1: the 2 pF branch
+*   en2 = not bw1: the 2 pF branch. Minimum gates: static levels, each
+*   driving only switch gates
 XB2N  en2b  en2   vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
 XB2P  en2b  en2   vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XO4N1 en4   bw1   vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1
@@ -52,7 +53,8 @@ XH2PN x2p   en2b  outp  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XH2PP x2p   en2   outp  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XH4PN x4p   en4b  outp  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XH4PP x4p   en4   outp  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
-*   hold gates: an off capacitor's plates both at the output
+*   hold gates: an off capacitor's plates both at the output. Minimum size:
+*   they carry only leakage, and their off capacitance loads the switch node
 
 * ---- N side ------------------------------------------------------------------
 XRFN  inn   outn  vss        rppd          w=2u    l=15.2u  b=0

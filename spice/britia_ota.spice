@@ -20,8 +20,9 @@
 * biased from ibff and its PMOS gate tied to its own output through rppd.
 *
 * Headroom (DR-5, R-1). The pair sits at vin_cm, below the outputs' common
-* mode by the DAC's sunk current over Rf, so the tail node is vin_cm - Vgs1. Between it and vdd the pair,
-* cascode and load each need Vdsat + 50 mV; the loads' Vsd is their Vsg less
+* mode by the DAC's sunk current over Rf, so the tail node is vin_cm - Vgs1.
+* Between it and vdd the pair, cascode and load each need Vdsat + 50 mV; the
+* loads' Vsd is their Vsg less
 * the shift. Where the stack is tightest (1.14 V, 85 C, fast NMOS) the tail
 * node is highest, so the shift is set by a Vgs difference over rppd (the
 * ratio RB/RS holds it against the rppd corners), and the pair's Vds by the

@@ -336,4 +336,6 @@ tb_lib.spice and tb_sar.spice), `rtl/` SystemVerilog, `scripts/` Tcl sweeps,
 planted patches), `signoff/` the configurations, the locked limits and the
 pending list (`signoff/crossed/` the crossed corners, run outside CI), `doc/`
 the design review record, the design notes and the layout's picture, `runs/`
-recorded corner tables.
+recorded corner tables (`runs/modes/` holds the mode rows as the switches
+were first sized, 19:07 UTC, before the passive source, for the design
+notes that cite them).
