@@ -13,9 +13,9 @@
 #   make iip3     the model's two-tone IIP3 at every corner, runs/iip3.csv and .md
 #   make hd3sweep the model's HD3 against output amplitude at typ, runs/hd3_sweep.*
 #   make model    the Verilog-A model alone, build/britia_ana.osdi
-#   make layout   the OTA core's GDS, build/britia_ota.gds (the layout fault's build)
-#   make extracted  its extraction reduced for the benches, build/britia_ota_reduced.spice
-#   make plot     the core's picture, doc/britia_ota_layout.png
+#   make layout   the drawn cells' GDS, build/CELL.gds (the layout faults' build)
+#   make extracted  the OTA's extraction reduced for the benches, build/britia_ota_reduced.spice
+#   make plot     the drawn cells' pictures, doc/CELL_layout.png
 #   make plots    the datasheet's curves from the benches, doc/*.png
 SHELL := /bin/bash
 SIGNOFF ?= signoff
@@ -26,12 +26,15 @@ COSIM := build/britia_sar_cosim.so
 OSDI := build/britia_ana.osdi
 RTL := rtl/britia_sar.sv rtl/britia_sar_cosim.v
 GDS := build/britia_ota.gds
+# cells drawn by layout/CELL.tcl, which writes the GDS named by CELL_GDS
+DRAWN :=
+DRAWN_GDS := $(DRAWN:%=build/%.gds)
 REDUCED := build/britia_ota_reduced.spice
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all model test channel sweep corners crossed trimsweep iip3 hd3sweep layout extracted plot plots clean
-all: $(COSIM) $(OSDI) $(GDS) $(REDUCED)
+all: $(COSIM) $(OSDI) $(GDS) $(REDUCED) $(DRAWN_GDS)
 
 model: $(OSDI)
 
@@ -49,10 +52,17 @@ $(OSDI): model/britia_ana.va
 
 # Magic draws the OTA core in batch; KLayout then adds the EXTBlock that
 # Magic leaves off rppd.
-$(GDS): layout/britia_ota.tcl layout/extblock.py
+$(GDS): layout/britia_ota.tcl layout/common.tcl layout/extblock.py
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && OTA_GDS=britia_ota_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/britia_ota.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/layout/britia_ota_magic.gds $@
+
+# the other drawn cells, each in a folder of its own; a cell with no rppd
+# passes through extblock.py unchanged
+$(DRAWN_GDS): build/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
+	rm -rf build/layout-$* && mkdir -p build/layout-$*
+	cd build/layout-$* && CELL_GDS=$*_magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py --optional build/layout-$*/$*_magic.gds $@
 
 # The benches simulate Magic's extraction reduced (parallel fingers as m
 # copies, shorted dummies out, couplings under 0.1 fF to vss); signoff holds
@@ -61,12 +71,14 @@ $(REDUCED): $(GDS) layout/reduce.tcl spice/britia_ota.spice
 	$(SIGNOFF) extract signoff/britia_ota.toml britia_ota > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
 	tclsh layout/reduce.tcl build/extracted/britia_ota.spice $@
 
-layout: $(GDS)
+layout: $(GDS) $(DRAWN_GDS)
 
 extracted: $(REDUCED)
 
-plot: $(GDS)
-	$(PYTHON_EXE) layout/plot.py $(GDS) doc/britia_ota_layout.png
+plot: $(GDS) $(DRAWN_GDS)
+	@for gds in $(GDS) $(DRAWN_GDS); do \
+	  $(PYTHON_EXE) layout/plot.py $$gds doc/$$(basename $$gds .gds)_layout.png || exit 1; \
+	done
 
 # Debian's gnuplot-nox (terminal pngcairo), installed when missing.
 plots: all

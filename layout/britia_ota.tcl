@@ -9,6 +9,14 @@
 # placement procedures and draws nothing.
 
 namespace eval ota_layout {}
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+# the shared drawing procedures under this script's names
+foreach {name target} {
+    snap snap  rect rect  square square  stack stack  cell gencell  place place
+} {
+    interp alias {} ota_layout::$name {} cell_layout::$target
+}
 
 # A series chain of equal segments NAME_1 .. NAME_n from one net to another,
 # its inner nodes named as in the schematic (rcp_1 ..).
@@ -184,7 +192,6 @@ set ota_layout::ports {vdd vss inp inn outp outn cmc ib1 ib2 ibff}
 
 # ---- drawing rules (um)
 namespace eval ota_layout {
-    variable grid       0.005
     variable pitch_gap  0.75    ;# strip to strip between units
     variable strap_w    0.3     ;# Metal3 strap
     variable power_w    0.6     ;# Metal3 strap of vdd or vss
@@ -325,52 +332,14 @@ proc ota_layout::row {name} {
     error "unknown row \"$name\""
 }
 
-proc ota_layout::snap {value} {
-    variable grid
-    return [format %.3f [expr {round($value / $grid) * $grid}]]
-}
-
 # ============================================================================
 #  Drawing (Magic)
 # ============================================================================
-
-proc ota_layout::rect {layer x1 y1 x2 y2} {
-    if {$x2 <= $x1 || $y2 <= $y1} {
-        error "empty rectangle $x1 $y1 $x2 $y2 on $layer"
-    }
-    if {[lsearch {m1 m2 m3 m4 m5 m6 via1 via2 via3 via4 via5 psd psc nsd nsc nwell} $layer] < 0} {
-        error "layer \"$layer\" is not drawn here"
-    }
-    box values [ota_layout::snap $x1]um [ota_layout::snap $y1]um [ota_layout::snap $x2]um [ota_layout::snap $y2]um
-    paint $layer
-}
-
-proc ota_layout::square {layer x y size} {
-    set h [expr {$size / 2.0}]
-    ota_layout::rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# One cell for each set of generator parameters.
-proc ota_layout::cell {device args} {
-    variable cells
-    set key [list $device {*}$args]
-    if {![info exists cells($key)]} {
-        set defaults [sg13g2::${device}_defaults]
-        set params [sg13g2::${device}_check [dict merge $defaults $args]]
-        set cells($key) [magic::gencell_makecell sg13g2::$device {*}$params]
-    }
-    return $cells($key)
-}
 
 # Instance names: the schematic's name and a unit number.
 proc ota_layout::instance {name} {
     variable used
     return ${name}_[incr used($name)]
-}
-
-proc ota_layout::place {cell name x y} {
-    getcell $cell child 0 0 parent [ota_layout::snap $x]um [ota_layout::snap $y]um
-    identify $name
 }
 
 # ---- net bookkeeping: straps and plate contacts that a trunk must reach
@@ -458,16 +427,6 @@ proc ota_layout::ring {kind x1 y1 x2 y2} {
     }
 }
 
-# Via stack from Metal$from up to Metal($to + 1), centred at x y.
-proc ota_layout::stack {x y from to {width 0.42}} {
-    set w [expr {max($width - 0.1, 0.32)}]
-    for {set m $from} {$m <= $to} {incr m} {
-        if {$m > $from} {
-            ota_layout::rect m$m [expr {$x - $w / 2 - 0.05}] [expr {$y - 0.21}] [expr {$x + $w / 2 + 0.05}] [expr {$y + 0.21}]
-        }
-        ota_layout::rect via$m [expr {$x - $w / 2 + 0.06}] [expr {$y - 0.1}] [expr {$x + $w / 2 - 0.06}] [expr {$y + 0.1}]
-    }
-}
 
 # ============================================================================
 #  Rows of transistors
@@ -1095,9 +1054,8 @@ proc ota_layout::draw {gds} {
     variable well_gap
     variable reach [dict create]
     variable straps {}
-    variable cells
     variable used
-    array unset cells
+    cell_layout::forget
     array unset used
 
     load britia_ota -silent
