@@ -17,6 +17,11 @@
 * drain yd then sits up to 20 mV below the units' drains, and the units run
 * up to 0.27 % above ibd / 13. The error is common to every bit, so it moves
 * the span and not the linearity, and it is left as it is.
+*
+* The cell is drawn (layout/britia_dac.tcl). The 63 units, the diode's 13
+* and XMC's four share one 9 x 9 array inside a ring of dummies, each bit's
+* units placed about the centre unit, which is bit 0. The steering pairs and
+* XMSD have a row of their own below it, and XCH and XCF lie over the rows.
 .subckt britia_dac vdd vss d5 d4 d3 d2 d1 d0 ioutp ioutn ibd
 
 * ---- gate line -------------------------------------------------------------
@@ -40,8 +45,10 @@ XMD13 yd  ibd vss vss sg13_lv_nmos w=0.5u l=10u
 
 * filter against the diode's and britia_bias's noise at the extreme codes:
 * 40 kOhm (154 squares) into 1.5 pF and the 63 unit gates
+* m=2: two 22.35 um squares in parallel, since the kit's generator draws
+* cap_cmim at most 30 um a side
 XRF   ibd vgf vss rppd w=0.5u l=77u b=0
-XCF   vgf vss cap_cmim w=31.6u l=31.6u
+XCF   vgf vss cap_cmim w=22.35u l=22.35u m=2
 
 * ---- vhi, the switch gates' high level ------------------------------------
 * XMC on the unfiltered line, so the generator is up while the gate line
@@ -56,11 +63,11 @@ XMPO  vhi xc  vdd vdd sg13_lv_pmos w=8u l=4u
 * m=4: the switches' current density; copies summed, one draw is right
 XMSR  vhi vhi vsr vss sg13_lv_nmos w=0.5u l=0.13u m=4
 XMV   vsr vsr vss vss sg13_lv_nmos w=3u l=8u
-* 4 pF to vdd (51.6 um square) supplies the switch gates' charge on a
-* full-scale flip. Tied to vdd, not vss, so that vhi rises with vdd at
-* power-up and XMSD conducts from the start. Otherwise ibd flies up and
-* overcharges the gate line.
-XCH   vhi vdd cap_cmim w=51.6u l=51.6u
+* 4 pF to vdd supplies the switch gates' charge on a full-scale flip. Tied
+* to vdd, not vss, so that vhi rises with vdd at power-up and XMSD conducts
+* from the start. Otherwise ibd flies up and overcharges the gate line.
+* m=4: four 25.8 um squares in parallel (the generator's 30 um limit)
+XCH   vhi vdd cap_cmim w=25.8u l=25.8u m=4
 
 * ---- unit sources ----------------------------------------------------------
 * w=0.5u l=10u: 5 um2 a unit for matching and a low gm for noise. Separate
@@ -185,42 +192,5 @@ XI2P0 gn0 gp0 vhi vhi sg13_lv_pmos w=0.6u l=0.13u
 XI2N0 gn0 gp0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XSP0  ioutp gp0 s0 vss sg13_lv_nmos w=0.5u l=0.13u m=1
 XSN0  ioutn gn0 s0 vss sg13_lv_nmos w=0.5u l=0.13u m=1
-
-* ---- wire estimates ----------------------------------------------------------
-* Stated parasitics of the schematic, to go when the cell is drawn, for the
-* array of the plan: 63 units and a ring of dummies, each bit's units spread
-* about the centre, the switches in a row beside it. Metal2 at minimum width,
-* 0.1 fF/um (the kit's extraction rules: 18 aF/um2 area and 35 aF/um fringe
-* a side to substrate, 41 aF/um to a neighbour at minimum space). The
-* summing nodes ioutp and ioutn take theirs with the feedback network.
-Cwire_s5   s5   vss  25f
-*   250 um: 32 units across the array to the switch row
-Cwire_s4   s4   vss  15f
-*   150 um: 16 units
-Cwire_s3   s3   vss  10f
-*   100 um: 8 units
-Cwire_s2   s2   vss  7f
-*   70 um: 4 units
-Cwire_s1   s1   vss  5f
-*   50 um: 2 units
-Cwire_s0   s0   vss  4f
-*   40 um: the centre unit to the switch row
-Cwire_vgf  vgf  vss  30f
-*   300 um: the filtered gate line through every row of the array
-Cwire_vhi  vhi  vss  10f
-*   100 um: along the twelve drivers
-* each steering gate, 20 um from its driver to its switch
-Cwire_gp5  gp5  vss  2f
-Cwire_gn5  gn5  vss  2f
-Cwire_gp4  gp4  vss  2f
-Cwire_gn4  gn4  vss  2f
-Cwire_gp3  gp3  vss  2f
-Cwire_gn3  gn3  vss  2f
-Cwire_gp2  gp2  vss  2f
-Cwire_gn2  gn2  vss  2f
-Cwire_gp1  gp1  vss  2f
-Cwire_gn1  gn1  vss  2f
-Cwire_gp0  gp0  vss  2f
-Cwire_gn0  gn0  vss  2f
 
 .ends britia_dac
