@@ -54,23 +54,48 @@ set dac_layout::unit {w 0.5 l 10}
 
 # ---- other transistors: total w, l, fingers, drain, gate, source
 set dac_layout::mos {
-    XMSD   nmos  6.5  0.13  13  ibd   vhi   yd
-    XMSR   nmos  2    0.13  4   vhi   vhi   vsr
-    XMV    nmos  3    8     1   vsr   vsr   vss
-    XMPD   pmos  8    4     2   xc    xc    vdd
-    XMPO   pmos  8    4     2   vhi   xc    vdd
+    XMSD   nmos  6.5  0.13  13  ibd    vhi   yd
+    XMSR   nmos  2    0.13  4   vhi    vhi   vsr
+    XMV    nmos  3    8     1   vsr    vsr   vss
+    XMPD   pmos  8    4     2   xc     xc    vdd
+    XMPO   pmos  8    4     2   vhi    xc    vdd
+    XSP5   nmos  16   0.13  32  ioutp  gp5   s5
+    XSN5   nmos  16   0.13  32  ioutn  gn5   s5
+    XI1P5  pmos  0.6  0.13  1   gp5    d5    vhi
+    XI1N5  nmos  0.3  0.13  1   gp5    d5    vss
+    XI2P5  pmos  0.6  0.13  1   gn5    gp5   vhi
+    XI2N5  nmos  0.3  0.13  1   gn5    gp5   vss
+    XSP4   nmos  8    0.13  16  ioutp  gp4   s4
+    XSN4   nmos  8    0.13  16  ioutn  gn4   s4
+    XI1P4  pmos  0.6  0.13  1   gp4    d4    vhi
+    XI1N4  nmos  0.3  0.13  1   gp4    d4    vss
+    XI2P4  pmos  0.6  0.13  1   gn4    gp4   vhi
+    XI2N4  nmos  0.3  0.13  1   gn4    gp4   vss
+    XSP3   nmos  4    0.13  8   ioutp  gp3   s3
+    XSN3   nmos  4    0.13  8   ioutn  gn3   s3
+    XI1P3  pmos  0.6  0.13  1   gp3    d3    vhi
+    XI1N3  nmos  0.3  0.13  1   gp3    d3    vss
+    XI2P3  pmos  0.6  0.13  1   gn3    gp3   vhi
+    XI2N3  nmos  0.3  0.13  1   gn3    gp3   vss
+    XSP2   nmos  2    0.13  4   ioutp  gp2   s2
+    XSN2   nmos  2    0.13  4   ioutn  gn2   s2
+    XI1P2  pmos  0.6  0.13  1   gp2    d2    vhi
+    XI1N2  nmos  0.3  0.13  1   gp2    d2    vss
+    XI2P2  pmos  0.6  0.13  1   gn2    gp2   vhi
+    XI2N2  nmos  0.3  0.13  1   gn2    gp2   vss
+    XSP1   nmos  1    0.13  2   ioutp  gp1   s1
+    XSN1   nmos  1    0.13  2   ioutn  gn1   s1
+    XI1P1  pmos  0.6  0.13  1   gp1    d1    vhi
+    XI1N1  nmos  0.3  0.13  1   gp1    d1    vss
+    XI2P1  pmos  0.6  0.13  1   gn1    gp1   vhi
+    XI2N1  nmos  0.3  0.13  1   gn1    gp1   vss
+    XSP0   nmos  0.5  0.13  1   ioutp  gp0   s0
+    XSN0   nmos  0.5  0.13  1   ioutn  gn0   s0
+    XI1P0  pmos  0.6  0.13  1   gp0    d0    vhi
+    XI1N0  nmos  0.3  0.13  1   gp0    d0    vss
+    XI2P0  pmos  0.6  0.13  1   gn0    gp0   vhi
+    XI2N0  nmos  0.3  0.13  1   gn0    gp0   vss
 }
-foreach bit {5 4 3 2 1 0} {
-    set n [expr {1 << $bit}]
-    lappend dac_layout::mos \
-        XSP$bit  nmos [expr {0.5 * $n}] 0.13 $n  ioutp  gp$bit  s$bit \
-        XSN$bit  nmos [expr {0.5 * $n}] 0.13 $n  ioutn  gn$bit  s$bit \
-        XI1P$bit pmos 0.6 0.13 1  gp$bit  d$bit   vhi \
-        XI1N$bit nmos 0.3 0.13 1  gp$bit  d$bit   vss \
-        XI2P$bit pmos 0.6 0.13 1  gn$bit  gp$bit  vhi \
-        XI2N$bit nmos 0.3 0.13 1  gn$bit  gp$bit  vss
-}
-unset bit n
 
 # ---- rppd w 0.5, drawn on its side: length, left and right ends
 set dac_layout::rppd {
