@@ -114,7 +114,8 @@ set dac_layout::cmim {
 # ============================================================================
 
 # ---- rows below the array, bottom to top: kind, ring net, order
-#   "-" is a dummy; a device named n times is drawn as n units
+#   "-" is a dummy; a device named n times is drawn as n units. The array's
+#   eleven rows follow, each an nmos row on vss.
 set dac_layout::rows {
     mirror     pmos  vdd  {- XMPD XMPO XMPO XMPD -}
     generator  nmos  vss  {- XMSR XMV -}
@@ -272,7 +273,8 @@ proc dac_layout::device {name} {
 # Units of a row in order: name, x of the unit's centre, kind, finger
 # width, l, fingers, the nets at its strips (left to right) and its gate.
 # A device named n times has nf / n fingers a unit. A dummy copies the
-# finger of its nearest device and ties every terminal to the ring net.
+# finger of its nearest device, or the array's unit in a row of dummies,
+# and ties every terminal to the ring net.
 proc dac_layout::row_units {kind ring order} {
     variable gap
     if {$kind ni {nmos pmos rppd}} {
@@ -294,8 +296,9 @@ proc dac_layout::row_units {kind ring order} {
                     if {$near eq "" && $v ne "" && $v ne "-"} { set near $v }
                 }
             }
-            if {$near eq ""} { set near XU5_0 }
-            set dev [dac_layout::device $near]
+            # a row of dummies alone is the array's ring
+            variable unit
+            set dev [expr {$near eq "" ? [dict merge $unit {nf 1}] : [dac_layout::device $near]}]
             set fw [expr {double([dict get $dev w]) / [dict get $dev nf]}]
             lappend sizes [list - $kind $fw [dict get $dev l] 1 [list $ring $ring] $ring]
             continue
