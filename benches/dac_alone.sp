@@ -5,11 +5,12 @@
 * britia_dac as signoff simulates it from its extracted layout, its diode fed
 * by britia_bias (schematic) from the bench's 10 uA reference. Stiff sources
 * hold both summing nodes at their level in the channel, vcm less the 49 mV
-* that the reset code's 31.5 Iu a side drops across Rf (0.663 V at typ in the
-* channel's dac bench). The bias's other outputs sink into one node held at
-* 0.5 V, inside their 0.25 to 0.65 V range, so that their branches conduct
-* as they do in the channel. The code comes from ideal 0 or vdd levels, as
-* the trim logic's outputs are.
+* that the reset code's 31.5 Iu a side drops across Rf (the channel's dac
+* bench read 0.663 V at typ, make corners of 2026-12-20 20:29 UTC). The
+* bias's other outputs sink into one node held at 0.5 V, inside their 0.25
+* to 0.65 V range, so that their branches conduct as they do in the
+* channel. The code comes from ideal 0 or vdd levels, as the trim logic's
+* outputs are.
 .include spice/britia_bias.spice
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
@@ -36,7 +37,8 @@ let vh0 = v(vdd)
 set vh = "$&vh0"
 
 * ---- differential current at codes 0, 31, 32 and 63 ------------------------
-* A clear bit sinks from ioutp, so ioutp - ioutn falls by two units a code.
+* A clear bit sinks from ioutp, so the current drawn from ioutp less that
+* from ioutn falls by two units a code.
 foreach code 0 31 32 63
   let c = $code
   let b5 = $vh*floor(c/32)
