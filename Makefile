@@ -29,7 +29,8 @@ GDS := build/britia_ota.gds
 # cells drawn by layout/CELL.tcl, which writes the GDS named by CELL_GDS
 DRAWN := britia_dac
 DRAWN_GDS := $(DRAWN:%=build/%.gds)
-REDUCED := build/britia_ota_reduced.spice
+# cells whose extraction the channel's benches simulate reduced
+REDUCED := build/britia_ota_reduced.spice build/britia_dac_reduced.spice
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -66,10 +67,14 @@ $(DRAWN_GDS): build/%.gds: layout/%.tcl layout/common.tcl layout/extblock.py
 
 # The benches simulate Magic's extraction reduced (parallel fingers as m
 # copies, shorted dummies out, couplings under 0.1 fF to vss); signoff holds
-# that netlist to the schematic and to Magic's capacitance.
-$(REDUCED): $(GDS) layout/reduce.tcl spice/britia_ota.spice
-	$(SIGNOFF) extract signoff/britia_ota.toml britia_ota > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
-	tclsh layout/reduce.tcl build/extracted/britia_ota.spice $@
+# that netlist to the schematic and to Magic's capacitance. The DAC's units
+# of one bit share every net, so each bit becomes one device of m units,
+# whose one mismatch draw the kit scales by 1/sqrt(m): the spread of the
+# bit's summed current, which is all the channel sees. Its own configuration
+# simulates the whole extraction, unit by unit.
+$(REDUCED): build/%_reduced.spice: build/%.gds layout/reduce.tcl spice/%.spice
+	$(SIGNOFF) extract signoff/$*.toml $* > build/extract-$*.log 2>&1 || { cat build/extract-$*.log; exit 1; }
+	tclsh layout/reduce.tcl build/extracted/$*.spice $@
 
 layout: $(GDS) $(DRAWN_GDS)
 
