@@ -120,7 +120,9 @@ test netlist-5 {every bench gives the source's Ccm by name, the transients the m
         set want [expr {$file in $transients ? "ccm_mixer" : "ccm_held"}]
         if {$name ne $want} { lappend faults "$file: $name, not $want" }
     }
-    list [expr {[llength $lines] >= 17}] $faults
+    # 15 source lines: the decks' own, and one for every command bench that
+    # builds its channel with ota::channel (bias, dac, headroom and others)
+    list [expr {[llength $lines] >= 15}] $faults
 } -result {1 {}}
 
 cleanupTests
