@@ -14,6 +14,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # the shared drawing procedures under this script's names
 foreach {name target} {
     snap snap  rect rect  square square  stack stack  cell gencell  place place
+    abba abba
 } {
     interp alias {} ota_layout::$name {} cell_layout::$target
 }
@@ -224,21 +225,6 @@ proc ota_layout::device {name} {
     error "unknown device \"$name\""
 }
 
-proc ota_layout::abba {a b n {middle {}}} {
-    if {![string is integer -strict $n] || $n < 2 || $n % 2} {
-        error "abba needs an even count of units, not \"$n\""
-    }
-    if {$a eq $b} {
-        error "abba needs two devices, not \"$a\" twice"
-    }
-    set order {}
-    for {set i 0} {$i < $n / 2} {incr i} {
-        lappend order $a $b $b $a
-    }
-    set half [expr {[llength $order] / 2}]
-    return [concat [lrange $order 0 [expr {$half - 1}]] $middle [lrange $order $half end]]
-}
-
 proc ota_layout::lseq {n} {
     set out {}
     for {set i 1} {$i <= $n} {incr i} { lappend out $i }
@@ -388,29 +374,9 @@ proc ota_layout::strap_width {net} {
 proc ota_layout::ring {kind x1 y1 x2 y2} {
     variable ring_w
     variable trunks
-    if {$kind eq "pmos"} {
-        lassign {nsd nsc vdd} diff cont net
-    } else {
-        lassign {psd psc vss} diff cont net
-    }
+    set net [expr {$kind eq "pmos" ? "vdd" : "vss"}]
     set w $ring_w
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $w}]] \
-        [list $x1 [expr {$y2 - $w}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + $w}] $y2] \
-        [list [expr {$x2 - $w}] $y1 $x2 $y2]]
-    foreach side $sides {
-        ota_layout::rect $diff {*}$side
-        ota_layout::rect m1 {*}$side
-    }
-    set c [expr {($w - 0.16) / 2.0}]
-    foreach side $sides {
-        lassign $side a b c2 d
-        ota_layout::rect $cont [expr {$a + $c}] [expr {$b + $c}] [expr {$c2 - $c}] [expr {$d - $c}]
-    }
-    if {$kind eq "pmos"} {
-        ota_layout::rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    }
+    cell_layout::tap_ring $kind $x1 $y1 $x2 $y2 $w
 
     # tie to the trunks: Metal1 to Metal4 at each crossing of the long sides
     set tied 0

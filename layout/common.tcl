@@ -68,3 +68,48 @@ proc cell_layout::place {cell name x y} {
     getcell $cell child 0 0 parent [snap $x]um [snap $y]um
     identify $name
 }
+
+# ---- matched orders ---------------------------------------------------------
+# n units of each of two devices in ABBA order, a middle unit on the axis.
+proc cell_layout::abba {a b n {middle {}}} {
+    if {![string is integer -strict $n] || $n < 2 || $n % 2} {
+        error "abba needs an even count of units, not \"$n\""
+    }
+    if {$a eq $b} {
+        error "abba needs two devices, not \"$a\" twice"
+    }
+    set order {}
+    for {set i 0} {$i < $n / 2} {incr i} {
+        lappend order $a $b $b $a
+    }
+    set half [expr {[llength $order] / 2}]
+    return [concat [lrange $order 0 [expr {$half - 1}]] $middle [lrange $order $half end]]
+}
+
+# ---- tap ring ---------------------------------------------------------------
+# Diffusion, contacts and Metal1 of width w around a box: ptap for an NMOS
+# or resistor row, ntap in its nwell for a PMOS row.
+proc cell_layout::tap_ring {kind x1 y1 x2 y2 w} {
+    if {$kind eq "pmos"} {
+        lassign {nsd nsc} diff cont
+    } else {
+        lassign {psd psc} diff cont
+    }
+    set sides [list \
+        [list $x1 $y1 $x2 [expr {$y1 + $w}]] \
+        [list $x1 [expr {$y2 - $w}] $x2 $y2] \
+        [list $x1 $y1 [expr {$x1 + $w}] $y2] \
+        [list [expr {$x2 - $w}] $y1 $x2 $y2]]
+    foreach side $sides {
+        rect $diff {*}$side
+        rect m1 {*}$side
+    }
+    set c [expr {($w - 0.16) / 2.0}]
+    foreach side $sides {
+        lassign $side a b c2 d
+        rect $cont [expr {$a + $c}] [expr {$b + $c}] [expr {$c2 - $c}] [expr {$d - $c}]
+    }
+    if {$kind eq "pmos"} {
+        rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
+    }
+}
