@@ -27,7 +27,7 @@ OSDI := build/britia_ana.osdi
 RTL := rtl/britia_sar.sv rtl/britia_sar_cosim.v
 GDS := build/britia_ota.gds
 # cells drawn by layout/CELL.tcl, which writes the GDS named by CELL_GDS
-DRAWN :=
+DRAWN := britia_comp
 DRAWN_GDS := $(DRAWN:%=build/%.gds)
 REDUCED := build/britia_ota_reduced.spice
 PYTHON_EXE ?= python3

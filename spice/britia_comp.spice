@@ -54,15 +54,18 @@ XM10 xb   clkc vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 * whatever the SR latch holds. A latch straight on sn and rn, or behind one
 * inverter, loaded them by its state and gave the comparator a memory (design
 * notes). The first inverter is skewed low, so it switches only once the
-* regeneration has separated sn and rn.
-XM11 sp   sn   vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+* regeneration has separated sn and rn. The weak devices are 0.6u/0.26u,
+* the strength of 0.3u/0.13u: the kit's generator draws a one-finger device
+* narrower than 0.6u with Metal1 and Metal2 under their minimum area and
+* space.
+XM11 sp   sn   vdd  vdd  sg13_lv_pmos w=0.6u l=0.26u ng=1
 XM12 sp   sn   vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-XM13 rp   rn   vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM13 rp   rn   vdd  vdd  sg13_lv_pmos w=0.6u l=0.26u ng=1
 XM14 rp   rn   vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 XM15 sb   sp   vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
-XM16 sb   sp   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM16 sb   sp   vss  vss  sg13_lv_nmos w=0.6u l=0.26u ng=1
 XM17 rb   rp   vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
-XM18 rb   rp   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM18 rb   rp   vss  vss  sg13_lv_nmos w=0.6u l=0.26u ng=1
 
 * ---- SR latch --------------------------------------------------------------
 * q = nand(sb, qb), qb = nand(rb, q). Small devices, since they drive only
@@ -75,18 +78,5 @@ XM23 qb   rb   vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
 XM24 qb   q    vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
 XM25 qb   rb   n2   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1
 XM26 n2   q    vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1
-
-* ---- wire estimates ----------------------------------------------------------
-* Stated parasitics of the schematic, to go when the cell is drawn, equal on
-* both halves as the mirrored layout will make them. Metal1 and Metal2 at
-* minimum width, 0.1 fF/um (the kit's extraction rules: 35 and 18 aF/um2 of
-* area, 40 and 35 aF/um of fringe a side to substrate, and about 30 to
-* 40 aF/um to a neighbour at minimum space).
-Cwire_sn  sn  vss  1.5f
-Cwire_rn  rn  vss  1.5f
-*   15 um each: latch node to its cross-coupled gates and its buffer
-Cwire_xa  xa  vss  1.5f
-Cwire_xb  xb  vss  1.5f
-*   15 um each: the interdigitated pair's drain strap to the latch NMOS
 
 .ends britia_comp
