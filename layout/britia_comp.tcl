@@ -66,7 +66,7 @@ set comp_layout::mos {
 set comp_layout::rows {
     pair     nmos  {- {abba XM1 XM2 6} -}
                    {{inp vss} {inn}}
-                   {{tail vss} {xa} {xb}}
+                   {{xa} {tail vss} {xb}}
     latch_n  nmos  {- XM3 XM0 XM4 -}
                    {{clkc} {sn} {rn} {vss}}
                    {{sn rn} {xa xb} {tail} {vss}}
@@ -74,10 +74,10 @@ set comp_layout::rows {
                    {{clkc} {sn} {rn} {vdd}}
                    {{xa xb} {sn rn} {vdd}}
     logic_p  pmos  {- XM20 XM19 XM15 XM11 XM13 XM17 XM23 XM24 -}
-                   {{sn rn} {sp rp} {sb rb} {q} {qb} {vdd}}
+                   {{sn rn} {sp rp} {vdd} {q} {sb rb} {qb}}
                    {{sp rp} {sb rb} {q qb} {vdd}}
     logic_n  nmos  {- XM22 XM21 XM16 XM12 XM14 XM18 XM25 XM26 -}
-                   {{sn rn} {sp rp} {sb rb} {q} {qb} {vss}}
+                   {{sn rn} {sp rp} {vss} {q} {sb rb} {qb}}
                    {{sp rp} {sb rb} {q qb} {n1 n2} {vss}}
 }
 
@@ -349,9 +349,10 @@ proc comp_layout::instance {name} {
     return ${name}_[incr used($name)]
 }
 
-proc comp_layout::touch {net y} {
+# Where a trunk must reach: its net and x, and the y of a via or ring tie.
+proc comp_layout::touch {net x y} {
     variable reach
-    dict lappend reach $net $y
+    dict lappend reach [list $net $x] $y
 }
 
 # Tracks stacked from edge outwards (direction 1 up, -1 down): a list of
@@ -405,22 +406,24 @@ proc comp_layout::mos_row {name y0} {
         }
     }
 
+    # Every stub and strip runs to the outermost track of its side, so that
+    # the nets of a matched pair carry equal Metal2 whichever track is theirs.
+    set gate_end [expr {$yc + [lindex $gates end-1] + 0.15}]
+    set sd_end [expr {$yc + [lindex $sd end-1] - 0.15}]
     foreach unit $placed {
         lassign $unit u xc w l left g right
         set cell [comp_layout::cell sg13_lv_$kind w $w l $l nf 1 guard 0 topc 1 botc 0]
         comp_layout::place $cell [comp_layout::instance [expr {$u eq "-" ? "dummy" : $u}]] $xc [expr {$yc + 0.095}]
 
-        # gate stub from the pad up to its track
-        set y [dict get $at gates:$g]
-        comp_layout::rect m2 [expr {$xc - 0.1}] [expr {$yc + $w / 2.0 + 0.2}] [expr {$xc + 0.1}] [expr {$y + 0.15}]
-        comp_layout::square via2 $xc $y 0.2
+        # gate stub from the pad up
+        comp_layout::rect m2 [expr {$xc - 0.1}] [expr {$yc + $w / 2.0 + 0.2}] [expr {$xc + 0.1}] $gate_end
+        comp_layout::square via2 $xc [dict get $at gates:$g] 0.2
 
-        # strips down to theirs
+        # strips down
         set half [expr {($l + 0.38) / 2.0}]
         foreach x [list [expr {$xc - $half}] [expr {$xc + $half}]] net [list $left $right] {
-            set y [dict get $at sd:$net]
-            comp_layout::rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] $yc
-            comp_layout::square via2 $x $y 0.2
+            comp_layout::rect m2 [expr {$x - 0.1}] $sd_end [expr {$x + 0.1}] $yc
+            comp_layout::square via2 $x [dict get $at sd:$net] 0.2
         }
     }
 
@@ -435,7 +438,7 @@ proc comp_layout::mos_row {name y0} {
                 foreach {n x tw} $trunks {
                     if {$n ne $net || $x < $a || $x > $b} continue
                     comp_layout::rect via3 [expr {$x - $tw / 2.0 + 0.06}] [expr {$y - 0.1}] [expr {$x + $tw / 2.0 - 0.06}] [expr {$y + 0.1}]
-                    comp_layout::touch $net $y
+                    comp_layout::touch $net $x $y
                 }
             }
         }
@@ -452,7 +455,7 @@ proc comp_layout::mos_row {name y0} {
         if {$n ne $body || $x - $tw / 2.0 < $x1 + $ring_w || $x + $tw / 2.0 > $x2 - $ring_w} continue
         foreach y [list [expr {$y0 + $ring_w / 2.0}] [expr {$ytop - $ring_w / 2.0}]] {
             comp_layout::stack $x $y 1 3 $tw
-            comp_layout::touch $n $y
+            comp_layout::touch $n $x $y
         }
         incr tied
     }
@@ -470,10 +473,10 @@ proc comp_layout::draw_trunks {} {
     variable reach
     variable spans {}
     foreach {net x w} $trunks {
-        if {![dict exists $reach $net]} { error "the $net trunk reaches nothing" }
+        if {![dict exists $reach [list $net $x]]} { error "the $net trunk at $x reaches nothing" }
     }
     foreach {net x w} $trunks {
-        set ys [dict get $reach $net]
+        set ys [dict get $reach [list $net $x]]
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
         foreach span $spans {
@@ -495,7 +498,7 @@ proc comp_layout::label_ports {} {
         set i [lsearch -exact $trunks $net]
         if {$i < 0} { error "port $net has no trunk" }
         set x [lindex $trunks [expr {$i + 1}]]
-        set y [tcl::mathfunc::max {*}[dict get $reach $net]]
+        set y [tcl::mathfunc::max {*}[dict get $reach [list $net $x]]]
         box values [comp_layout::snap [expr {$x - 0.1}]]um [comp_layout::snap [expr {$y - 0.1}]]um \
             [comp_layout::snap [expr {$x + 0.1}]]um [comp_layout::snap [expr {$y + 0.1}]]um
         label $net c metal4
