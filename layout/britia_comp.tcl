@@ -24,7 +24,7 @@ foreach {name target} {
 
 # ---- transistors: total w, l, fingers, drain, gate, source
 set comp_layout::mos {
-    XM0   nmos  0.5  1     1  tail  clkc  vss
+    XM0   nmos  1    2     2  tail  clkc  vss
     XM1   nmos  12   1     6  xa    inp   tail
     XM2   nmos  12   1     6  xb    inn   tail
     XM3   nmos  2    1.5   1  sn    rn    xa
@@ -62,23 +62,26 @@ set comp_layout::mos {
 #   {abba A B n} is n units of each in ABBA order. The sn half sits left of
 #   the axis and the rn half mirrors it. Tracks are listed from the devices
 #   outwards; nets in one track lie side by side, a left net beside its
-#   mirror image.
+#   mirror image. =NET is a shield of a supply across the whole channel,
+#   which also takes that net's contacts when it is its first track: the two
+#   nets of a pair that cross the axis (sn and rn, inp and inn) or share it
+#   (xa and xb in the input pair) lie between like neighbours.
 set comp_layout::rows {
     pair     nmos  {- {abba XM1 XM2 6} -}
-                   {{inp vss} {inn}}
-                   {{xa} {tail vss} {xb}}
-    latch_n  nmos  {- XM3 XM0 XM4 -}
-                   {{clkc} {sn} {rn} {vss}}
-                   {{sn rn} {xa xb} {tail} {vss}}
+                   {=vss inp inn =vss}
+                   {=vss xa tail xb =vss}
+    latch_n  nmos  {- XM3 XM0 XM0 XM4 -}
+                   {=vss sn clkc rn =vss}
+                   {{sn rn} {xa xb} tail vss}
     latch_p  pmos  {- XM9 XM7 XM5 XM6 XM8 XM10 -}
-                   {{clkc} {sn} {rn} {vdd}}
-                   {{xa xb} {sn rn} {vdd}}
+                   {=vdd sn clkc rn =vdd}
+                   {{xa xb} {sn rn} vdd}
     logic_p  pmos  {- XM20 XM19 XM15 XM11 XM13 XM17 XM23 XM24 -}
-                   {{sn rn} {sp rp} {vdd} {q} {sb rb} {qb}}
-                   {{sp rp} {sb rb} {q qb} {vdd}}
+                   {{sn rn} {sp rp} =vdd q {sb rb} qb =vdd}
+                   {{sp rp} {sb rb} {q qb} vdd}
     logic_n  nmos  {- XM22 XM21 XM16 XM12 XM14 XM18 XM25 XM26 -}
-                   {{sn rn} {sp rp} {vss} {q} {sb rb} {qb}}
-                   {{sp rp} {sb rb} {q qb} {n1 n2} {vss}}
+                   {{sn rn} {sp rp} =vss q {sb rb} qb =vss}
+                   {{sp rp} {sb rb} {q qb} {n1 n2} vss}
 }
 
 # ---- matched halves, mirrored about the axis
@@ -87,12 +90,15 @@ set comp_layout::mirrored {
     {XM15 XM17} {XM16 XM18} {XM19 XM23} {XM20 XM24} {XM21 XM25} {XM22 XM26}
 }
 
+# ---- nets of the two halves, in pairs
+set comp_layout::partners {sn rn xa xb inp inn sp rp sb rb q qb n1 n2}
+
 # ---- vertical Metal4 trunks: net, x (um), width
 #   the sn half's nets left of the axis, the rn half's mirrored; vss again
 #   over the input pair's dummies
 set comp_layout::trunks {
-    tail    0.0   0.5
-    clkc   -1.2   0.5   clkc   1.2  0.5
+    clkc    0.0   0.5
+    tail   -1.2   0.5   tail   1.2  0.5
     vss    -2.6   1.2   vss    2.6  1.2
     vdd    -4.2   1.2   vdd    4.2  1.2
     sn     -5.6   0.5   rn     5.6  0.5
@@ -159,9 +165,12 @@ proc comp_layout::expand {order} {
 }
 
 # Units of a row in order: name, x, finger width, l, and the nets of the
-# left strip, gate and right strip. A unit left of the axis has its drain on
-# the left, one right of it on the right, so the two halves mirror. A dummy
-# copies its nearest device and sits on the row's body net.
+# left strip, gate and right strip. Counted from the axis outwards, the
+# first unit on each side has its source towards the axis and the next
+# ones alternate, so neighbours face drain to drain and source to source (in
+# the input pair every xa strip faces an xb strip) and the two halves
+# mirror. A unit on the axis has its drain on the left. A dummy copies its
+# nearest device and sits on the row's body net.
 proc comp_layout::row_units {name} {
     variable unit_gap
     set row [comp_layout::row $name]
@@ -214,12 +223,20 @@ proc comp_layout::row_units {name} {
             set dev [comp_layout::device $u]
             lassign [list [dict get $dev d] [dict get $dev g] [dict get $dev s]] d g s
         }
-        if {$xc <= 0} {
-            lappend placed [list $u $xc $w $l $d $g $s]
-        } else {
-            lappend placed [list $u $xc $w $l $s $g $d]
-        }
+        lappend placed [list $u $xc $w $l $d $g $s]
         set x [expr {$x + $span + $unit_gap}]
+    }
+
+    # orientation, counted from the axis outwards on each side
+    set half [expr {$n / 2}]
+    for {set i 0} {$i < $n} {incr i} {
+        set k [expr {$i < $half ? $half - 1 - $i : $i - ($n - $half)}]
+        set outer [expr {$k % 2 == 0}]
+        if {$i >= $n - $half} { set outer [expr {!$outer}] }
+        if {!$outer} {
+            lassign [lindex $placed $i] u xc w l d g s
+            lset placed $i [list $u $xc $w $l $s $g $d]
+        }
     }
     return $placed
 }
@@ -264,9 +281,9 @@ proc comp_layout::contacts {name side} {
     return $points
 }
 
-# Pieces of a net's track: each contact runs to the nearest trunk of its net,
-# or to both on the axis, which joins two mirrored trunks (a net with no
-# trunk joins its contacts); pieces that touch merge.
+# Pieces of a net's track: each contact runs to the nearest trunk of its net
+# (a net with no trunk joins its contacts), and a net with contacts on both
+# sides of the axis runs across it, which joins two mirrored trunks.
 proc comp_layout::pieces {net xs} {
     variable trunks
     set reach {}
@@ -274,11 +291,9 @@ proc comp_layout::pieces {net xs} {
         if {$n eq $net} { lappend reach $x $w }
     }
     set spans {}
-    if {![llength $reach]} {
-        lappend spans [list [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]]
-    }
     foreach x $xs {
-        if {![llength $reach]} break
+        lappend spans [list [expr {$x - 0.15}] [expr {$x + 0.15}]]
+        if {![llength $reach]} continue
         set near {}
         foreach {tx tw} $reach {
             lappend near [expr {abs($tx - $x)}]
@@ -289,6 +304,15 @@ proc comp_layout::pieces {net xs} {
             lappend spans [list [expr {min($x - 0.15, $tx - $tw / 2.0)}] [expr {max($x + 0.15, $tx + $tw / 2.0)}]]
         }
     }
+    if {![llength $reach] || ([tcl::mathfunc::min {*}$xs] < 0 && [tcl::mathfunc::max {*}$xs] > 0)} {
+        set spans [list [list [tcl::mathfunc::min {*}[lmap s $spans {lindex $s 0}]] \
+            [tcl::mathfunc::max {*}[lmap s $spans {lindex $s 1}]]]]
+    }
+    return [comp_layout::merge $spans]
+}
+
+# Spans {a b} that overlap, merged.
+proc comp_layout::merge {spans} {
     set merged {}
     foreach span [lsort -real -index 0 $spans] {
         lassign $span a b
@@ -308,21 +332,54 @@ proc comp_layout::track_width {net} {
 }
 
 # The tracks of one side of a row, in order from the devices: each a list of
-# net and its pieces. Every net that the side needs has one track, and nets
-# in one track keep apart.
+# pieces, a net and its span. A net of a pair spans its partner's mirror
+# image too, so the two carry equal tracks whichever their contacts. Every
+# net that the side needs has a track, and nets in one track keep apart.
 proc comp_layout::tracks {name side} {
     variable track_keep
+    variable partners
     set row [comp_layout::row $name]
     set points [comp_layout::contacts $name $side]
+
+    set own [dict create]
+    dict for {net xs} $points {
+        dict set own $net [comp_layout::pieces $net $xs]
+    }
+    set spans $own
+    dict for {net list} $own {
+        set i [lsearch -exact $partners $net]
+        if {$i < 0} continue
+        set partner [lindex $partners [expr {$i ^ 1}]]
+        if {![dict exists $own $partner]} continue
+        foreach span [dict get $own $partner] {
+            lappend list [list [expr {-[lindex $span 1]}] [expr {-[lindex $span 0]}]]
+        }
+        dict set spans $net [comp_layout::merge $list]
+    }
+
+    # a shield covers every piece of its side
+    set ends {}
+    dict for {net list} $spans {
+        lappend ends {*}[concat {*}$list]
+    }
+    set extent [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
+
     set listed {}
     set out {}
     foreach track [dict get $row $side] {
         set pieces {}
-        foreach net $track {
-            if {$net in $listed} { error "row $name: $net has two $side tracks" }
+        foreach entry $track {
+            set net [string trimleft $entry =]
             if {![dict exists $points $net]} { error "row $name: $net has a $side track and no contact" }
+            if {$entry ne $net} {
+                if {[llength $track] > 1} { error "row $name: the $net shield shares a $side track" }
+                lappend pieces [list $net {*}$extent]
+                lappend listed $net
+                continue
+            }
+            if {$net in $listed} { error "row $name: $net has two $side tracks" }
             lappend listed $net
-            foreach piece [comp_layout::pieces $net [dict get $points $net]] {
+            foreach piece [dict get $spans $net] {
                 foreach other $pieces {
                     lassign $other n a b
                     if {[lindex $piece 0] < $b + $track_keep && $a < [lindex $piece 1] + $track_keep} {
@@ -401,7 +458,9 @@ proc comp_layout::mos_row {name y0} {
     foreach side {gates sd} table [list $gates $sd] {
         foreach pieces [comp_layout::tracks $name $side] {y w} $table {
             foreach piece $pieces {
-                dict set at $side:[lindex $piece 0] [expr {$yc + $y}]
+                if {![dict exists $at $side:[lindex $piece 0]]} {
+                    dict set at $side:[lindex $piece 0] [expr {$yc + $y}]
+                }
             }
         }
     }
@@ -465,9 +524,10 @@ proc comp_layout::mos_row {name y0} {
 
 # ---- trunks and ports -------------------------------------------------------
 
-# Each trunk runs over the tracks and ring ties of its net within its reach.
-# A trunk that serves no track of its own is an error, as are two trunks
-# of different nets that would overlap.
+# Each trunk runs over the tracks and ring ties of its net, and as far as
+# the trunk mirrored to it, so that a matched pair's trunks are equal. A
+# trunk that serves no track of its own is an error, as are two trunks of
+# different nets that would overlap.
 proc comp_layout::draw_trunks {} {
     variable trunks
     variable reach
@@ -477,6 +537,9 @@ proc comp_layout::draw_trunks {} {
     }
     foreach {net x w} $trunks {
         set ys [dict get $reach [list $net $x]]
+        foreach {n2 x2 w2} $trunks {
+            if {$x2 == -$x} { lappend ys {*}[dict get $reach [list $n2 $x2]] }
+        }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
         foreach span $spans {

@@ -19,10 +19,12 @@
 .subckt britia_comp vdd vss inp inn clkc q qb
 
 * ---- tail ------------------------------------------------------------------
-* Weak (0.5u/1u): the tail node stays up, the pair starts at a small
-* overdrive and integrates longer, and the latch devices' mismatch is
-* divided by a larger gain. It costs only speed.
-XM0  tail clkc vss  vss  sg13_lv_nmos w=0.5u l=1u    ng=1
+* Weak (0.5u/1u a finger, two fingers in series length, drawn as 1u/2u
+* ng=2): the tail node stays up, the pair starts at a small overdrive and
+* integrates longer, and the latch devices' mismatch is divided by a larger
+* gain. It costs only speed. Two fingers put the tail's drain on both sides
+* of the axis, so xa and xb see it alike.
+XM0  tail clkc vss  vss  sg13_lv_nmos w=1u   l=2u    ng=2
 
 * ---- input pair ------------------------------------------------------------
 * 12u/1u each: 1.6 mV of pair sigma from Vth (3.9 x sqrt(2) / sqrt(12)), and
