@@ -14,7 +14,8 @@
 #   make hd3sweep the model's HD3 against output amplitude at typ, runs/hd3_sweep.*
 #   make model    the Verilog-A model alone, build/britia_ana.osdi
 #   make layout   the drawn cells' GDS, build/CELL.gds (the layout faults' build)
-#   make extracted  the OTA's extraction reduced for the benches, build/britia_ota_reduced.spice
+#   make extracted  the OTA's extraction reduced for the benches, build/britia_ota_reduced.spice,
+#                 and the comparator's, build/extracted/britia_comp.spice
 #   make plot     the drawn cells' pictures, doc/CELL_layout.png
 #   make plots    the datasheet's curves from the benches, doc/*.png
 SHELL := /bin/bash
@@ -71,9 +72,14 @@ $(REDUCED): $(GDS) layout/reduce.tcl spice/britia_ota.spice
 	$(SIGNOFF) extract signoff/britia_ota.toml britia_ota > build/extract.log 2>&1 || { cat build/extract.log; exit 1; }
 	tclsh layout/reduce.tcl build/extracted/britia_ota.spice $@
 
+# the comparator's extraction, for its symmetry check (tests/symmetry.test)
+COMP_EXTRACTED := build/extracted/britia_comp.spice
+$(COMP_EXTRACTED): build/britia_comp.gds spice/britia_comp.spice
+	$(SIGNOFF) extract signoff/britia_comp.toml britia_comp > build/extract-comp.log 2>&1 || { cat build/extract-comp.log; exit 1; }
+
 layout: $(GDS) $(DRAWN_GDS)
 
-extracted: $(REDUCED)
+extracted: $(REDUCED) $(COMP_EXTRACTED)
 
 plot: $(GDS) $(DRAWN_GDS)
 	@for gds in $(GDS) $(DRAWN_GDS); do \
@@ -87,7 +93,7 @@ plots: all
 	  apt-get install -y -q gnuplot-nox || { apt-get update -q && apt-get install -y -q gnuplot-nox; }; }
 	tclsh scripts/plots.tcl
 
-test: all
+test: all $(COMP_EXTRACTED)
 	tclsh tests/all.tcl
 	@set -o pipefail; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
