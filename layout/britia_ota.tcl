@@ -114,22 +114,23 @@ set ota_layout::cmim {
 set ota_layout::rows {
     tail     nmos  1  {XMT XMB1 XMBP1}
              {- {repeat XMT 7} XMB1 {repeat XMT 8} XMK XMBP1 -}
-    pair     nmos  2  {XM1P}
-             {- {abba XM1P XM1N 6} -}
+    pair     nmos  2  {XM1P XM1N}
+             {- {abba XM1P XM1N 6 -} -}
     cascode  nmos  4  {XMC1P XMC1N}
-             {- {abba XMC1P XMC1N 6} -}
-    ff1      nmos  2  {XMF1P XMB2}
-             {- {abba XMF1P XMF1N 10 XMB2} -}
-    ff2n     nmos  1  {XMF2NP XMBF}
-             {- {abba XMF2NP XMF2NN 10 XMBF} -}
+             {- {abba XMC1P XMC1N 6 -} -}
+    ff1      nmos  2  {XMF1P XMF1N XMB2}
+             {- {abba XMF1P XMF1N 10 {- XMB2 -}} -}
+    ff2n     nmos  1  {XMF2NP XMF2NN XMBF}
+             {- {abba XMF2NP XMF2NN 10 {- XMBF -}} -}
     shift    nmos  7  {XMSP XMSN}
              {- XMSP - XMSN -}
-    pbias    pmos  1  {XMF2PP XMCP XMCN XMBP2 XMBP3}
-             {- {abba XMF2PP XMF2PN 4} - {abba XMCP XMCN 6} - XMBP2 XMBP3 XMBP2 -}
+    pbias    pmos  1  {XMF2PP XMF2PN XMCP XMCN XMBP2 XMBP3}
+             {- {abba XMF2PP XMF2PN 2 -} - {abba XMCP XMCN 6 {- XMBP2 XMBP3 XMBP2 -}}
+              - {abba XMF2PP XMF2PN 2 -} -}
     load     pmos  1  {XML1P XML1N}
-             {- {abba XML1P XML1N 10} -}
-    gm2      pmos  2  {XM2P}
-             {- {abba XM2P XM2N 10} -}
+             {- {abba XML1P XML1N 10 -} -}
+    gm2      pmos  2  {XM2P XM2N}
+             {- {abba XM2P XM2N 10 -} -}
     bias_res rppd  1  {}
              {XRSP XRBN XRF1P_2 XRF1P_1 XRNP_2 XRNP_1
               XRCP_1 XRCP_2 XRCP_3 XRCP_4 XRCP_5 XRCP_6 XRCP_7 XRCP_8
@@ -485,13 +486,13 @@ proc ota_layout::mos_row {name y0} {
     set nets [lsort -command [list ota_layout::by_reach $reach] [dict keys $reach]]
     set widths [dict create]
     foreach n $nets { dict set widths $n [ota_layout::strap_width $n] }
-    set sd [ota_layout::centre_straps $nets $widths]
+    set sd [ota_layout::band_straps $nets $widths]
     if {![ota_layout::straps_fit $sd $widths $reach]} {
         variable strap_w
         foreach n $nets { dict set widths $n $strap_w }
-        set sd [ota_layout::centre_straps $nets $widths]
+        set sd [ota_layout::band_straps $nets $widths]
         if {![ota_layout::straps_fit $sd $widths $reach]} {
-            error "row $name: straps [dict keys $sd] do not fit its narrowest fingers"
+            error "row $name: straps [lsort -unique [dict keys $sd]] do not fit its narrowest fingers"
         }
     }
 
@@ -572,20 +573,33 @@ proc ota_layout::mos_row {name y0} {
         # strips strapped
         foreach {sx net} $strips {
             if {$net eq $g && $net ne $body} continue
-            set y [expr {$yc + [dict get $sd $net]}]
-            ota_layout::square via2 $sx $y 0.2
+            foreach {n y} $sd {
+                if {$n eq $net} { ota_layout::square via2 $sx [expr {$yc + $y}] 0.2 }
+            }
             ota_layout::extend ends $net $sx
         }
 
-        # gate stub up or down to its strap
+        # gate stub up or down, through every strap of its side to the
+        # outermost, so that the two devices of a pair carry equal stubs
         if {$u ne "-"} {
             set table [expr {$up ? $gtop : $gbottom}]
             set y [expr {$yc + [dict get $table $g]}]
-            set y3 [expr {$y + $sign * 0.15}]
+            set far [lindex [lsort -real [lmap {n v} $table {expr {$sign * $v}}]] end]
+            set y3 [expr {$yc + $sign * ($far + 0.15)}]
             ota_layout::rect m2 [expr {$xc - 0.15}] [expr {min($y3, $gy2)}] [expr {$xc + 0.15}] [expr {max($y3, $gy2)}]
             ota_layout::square via2 $xc $y 0.2
             ota_layout::extend ends g$up:$g $xc
         }
+    }
+
+    # the two nets of a pair strapped over the same length
+    dict for {key range} $ends {
+        if {![regexp {^(.*)p$} $key - stem] || ![dict exists $ends ${stem}n]} continue
+        lassign $range x1 x2
+        lassign [dict get $ends ${stem}n] x3 x4
+        set both [list [expr {min($x1, $x3)}] [expr {max($x2, $x4)}]]
+        dict set ends $key $both
+        dict set ends ${stem}n $both
     }
 
     # straps
@@ -664,6 +678,48 @@ proc ota_layout::centre_straps {nets widths} {
             lappend placed $net [expr {$down - $w / 2.0}]
             set down [expr {$down - $w - $strap_gap}]
         }
+    }
+    return $placed
+}
+
+# Straps in the diffusion band of a row that holds a pair (outp, outn):
+# the first net without a partner in the middle, each further one as two
+# straps mirrored about it, and each pair's p net above at the distance of
+# its n net below, so the two nets of a pair have like neighbours. A row
+# with no pair keeps centre_straps.
+proc ota_layout::band_straps {nets widths} {
+    variable strap_gap
+    set pairs {}
+    foreach net $nets {
+        if {[regexp {^(.+)p$} $net - stem] && "${stem}n" in $nets} { lappend pairs $net }
+    }
+    if {![llength $pairs]} {
+        return [ota_layout::centre_straps $nets $widths]
+    }
+    set placed {}
+    set at 0.0
+    set first 1
+    foreach net $nets {
+        if {[regexp {^(.+)n$} $net - stem] && "${stem}p" in $pairs} continue
+        if {$first && $net ni $pairs} {
+            lappend placed $net 0.0
+            set at [expr {[dict get $widths $net] / 2.0 + $strap_gap}]
+            set first 0
+            continue
+        }
+        if {$first} {
+            set at [expr {$strap_gap / 2.0}]
+            set first 0
+        }
+        if {$net in $pairs} {
+            set other "[string range $net 0 end-1]n"
+        } else {
+            set other $net
+        }
+        set w [expr {max([dict get $widths $net], [dict get $widths $other])}]
+        set y [expr {$at + $w / 2.0}]
+        lappend placed $net $y $other [expr {-$y}]
+        set at [expr {$at + $w + $strap_gap}]
     }
     return $placed
 }

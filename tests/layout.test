@@ -131,7 +131,7 @@ test layout-4 {mirrored groups: x mirrored about the axis, on one level} -body {
 
 test layout-5 {a centroid check sees a group drawn off centre} -setup {
     set saved $ota_layout::rows
-    set ota_layout::rows [string map [list "{abba XM1P XM1N 6}" "{repeat XM1P 6} {repeat XM1N 6}"] $ota_layout::rows]
+    set ota_layout::rows [string map [list "{abba XM1P XM1N 6 -}" "{repeat XM1P 6} - {repeat XM1N 6}"] $ota_layout::rows]
 } -body {
     lassign [centre XM1P] xa
     lassign [centre XM1N] xb
