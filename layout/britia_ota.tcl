@@ -508,6 +508,8 @@ proc ota_layout::mos_row {name y0} {
             lappend bottom $g
         }
     }
+    set top [ota_layout::between $top]
+    set bottom [ota_layout::between $bottom]
     foreach n [concat $top $bottom] { dict set widths $n [ota_layout::strap_width $n] }
     set edge [expr {$wmax / 2.0 + 0.49 + 0.3}]
     lassign [ota_layout::stack_straps $top $widths $edge 1] gtop top_end
@@ -680,6 +682,21 @@ proc ota_layout::centre_straps {nets widths} {
         }
     }
     return $placed
+}
+
+# Gate straps of one side in order from the devices: with one pair (gpp,
+# gpn) and other nets beside it, the first other net goes between the two,
+# so that each of the pair has a strap of its own row on one side.
+proc ota_layout::between {nets} {
+    set pairs {}
+    foreach net $nets {
+        if {[regexp {^(.+)p$} $net - stem] && "${stem}n" in $nets} { lappend pairs $stem }
+    }
+    if {[llength $pairs] != 1} { return $nets }
+    set stem [lindex $pairs 0]
+    set others [lsearch -all -inline -exact -not [lsearch -all -inline -exact -not $nets ${stem}p] ${stem}n]
+    if {![llength $others]} { return $nets }
+    return [concat ${stem}p [lindex $others 0] ${stem}n [lrange $others 1 end]]
 }
 
 # Straps in the diffusion band of a row that holds a pair (outp, outn):
@@ -1022,6 +1039,8 @@ proc ota_layout::trunk_w {net x} {
 #  Trunks, ports, the whole cell
 # ============================================================================
 
+# Each trunk runs over every strap and landing of its net, and as far as
+# the trunk mirrored to it, so that the two trunks of a pair are equal.
 proc ota_layout::draw_trunks {} {
     variable trunks
     variable reach
@@ -1043,6 +1062,9 @@ proc ota_layout::draw_trunks {} {
             error "the $net trunk reaches nothing"
         }
         set ys [dict get $reach $net]
+        foreach {other x2 w2} $trunks {
+            if {$x2 == -$x && [dict exists $reach $other]} { lappend ys {*}[dict get $reach $other] }
+        }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
         ota_layout::rect m4 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
