@@ -352,14 +352,15 @@ proc ota_layout::strap {net y x1 x2 width} {
 }
 
 # ---- straps for one row: nets ordered from the middle outwards
+#   an element that lists two nets puts both at one level, side by side
 proc ota_layout::stack_straps {nets widths start direction} {
     variable strap_gap
     set at $start
     set placed {}
-    foreach net $nets {
-        set w [dict get $widths $net]
+    foreach level $nets {
+        set w [tcl::mathfunc::max {*}[lmap net $level {dict get $widths $net}]]
         set y [expr {$at + $direction * $w / 2.0}]
-        lappend placed $net $y
+        foreach net $level { lappend placed $net $y }
         set at [expr {$at + $direction * ($w + $strap_gap)}]
     }
     return [list $placed $at]
@@ -835,6 +836,24 @@ proc ota_layout::res_row {name y0} {
     }
     set widths [dict create]
     foreach net [concat $top $bottom] { dict set widths $net [ota_layout::strap_width $net] }
+
+    # the two nets of a pair share a level where their straps do not meet,
+    # so the chains' inner nodes see the same strap at the same distance
+    set spans [dict create]
+    foreach s $stubs {
+        lassign $s i side net
+        ota_layout::extend spans $side:$net [expr {($i - ($n - 1) / 2.0) * $res_pitch}]
+    }
+    foreach {tnet tx tw} $trunks {
+        foreach side {0 1} {
+            if {[dict exists $spans $side:$tnet]} {
+                ota_layout::extend spans $side:$tnet [expr {$tx - $tw / 2.0}]
+                ota_layout::extend spans $side:$tnet [expr {$tx + $tw / 2.0}]
+            }
+        }
+    }
+    set top [ota_layout::levels $top $spans 0]
+    set bottom [ota_layout::levels $bottom $spans 1]
     set edge [expr {$lmax / 2.0 + 0.24 + 0.185 + 0.6}]
     lassign [ota_layout::stack_straps $top $widths $edge 1] stop top_end
     lassign [ota_layout::stack_straps $bottom $widths [expr {-$edge}] -1] sbottom bottom_end
@@ -885,6 +904,32 @@ proc ota_layout::res_row {name y0} {
     set half [expr {($n - 1) * $res_pitch / 2.0 + 0.25 + 1.0 + $ring_w}]
     ota_layout::ring rppd [expr {-$half}] $y0 $half $ytop
     return $ytop
+}
+
+# Straps of one side of a resistor row as levels: a p net and its n partner
+# at one level when their spans keep 1 um apart, every other net alone.
+proc ota_layout::levels {nets spans side} {
+    set out {}
+    set done {}
+    foreach net $nets {
+        if {$net in $done} continue
+        lappend done $net
+        set partner {}
+        if {[regexp {^(.+)([pn])$} $net - stem end]} {
+            set partner $stem[expr {$end eq "p" ? "n" : "p"}]
+        }
+        if {$partner in $nets && $partner ni $done} {
+            lassign [dict get $spans $side:$net] a b
+            lassign [dict get $spans $side:$partner] c d
+            if {$b + 1.0 < $c || $d + 1.0 < $a} {
+                lappend out [list $net $partner]
+                lappend done $partner
+                continue
+            }
+        }
+        lappend out [list $net]
+    }
+    return $out
 }
 
 # Nets at the top and bottom head of each segment, so that neighbours on
