@@ -111,6 +111,10 @@ set ota_layout::cmim {
 # ---- rows, bottom to top: kind, fingers a unit, devices gated from above, order
 #   "-" is a dummy; {abba A B n ?middle?} is n units of each in ABBA order;
 #   {sequence NAME n} is NAME_1 .. NAME_n, {reverse NAME n} the same backwards
+#   Both devices of a pair are gated from above. An ABBA group ends in its A
+#   device, which faces the row's end dummies, so a dummy in the middle gives
+#   B as much dummy beside it. The FF2 PMOS are split in two halves about
+#   the axis around the cmc devices, so every row is mirrored about x = 0.
 set ota_layout::rows {
     tail     nmos  1  {XMT XMB1 XMBP1}
              {- {repeat XMT 7} XMB1 {repeat XMT 8} XMK XMBP1 -}
