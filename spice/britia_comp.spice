@@ -16,14 +16,20 @@
 * for sg13_lv_nmos and 2.2 mV um / sqrt(WL) for sg13_lv_pmos. The input
 * pair sets the main share. The latch pairs' shares reach the input divided
 * by the pair's integration gain, which the weak tail raises.
+*
+* The cell is drawn (layout/britia_comp.tcl), its two halves mirrored about
+* one axis, and the benches simulate Magic's extraction of it, so it
+* carries no wire estimates. Because a fraction of a femtofarad more on sn
+* than on rn moves the threshold by millivolts, the wiring of the two halves
+* is kept alike to a few tenths of a percent.
 .subckt britia_comp vdd vss inp inn clkc q qb
 
 * ---- tail ------------------------------------------------------------------
-* Weak (0.5u/1u a finger, two fingers in series length, drawn as 1u/2u
-* ng=2): the tail node stays up, the pair starts at a small overdrive and
-* integrates longer, and the latch devices' mismatch is divided by a larger
-* gain. It costs only speed. Two fingers put the tail's drain on both sides
-* of the axis, so xa and xb see it alike.
+* Weak (1u/2u in two fingers, the strength of 0.5u/1u): the tail node stays
+* up, the pair starts at a small overdrive and integrates longer, and the
+* latch devices' mismatch is divided by a larger gain. It costs only speed.
+* Two fingers put the tail's drain on both sides of the axis, so xa and xb
+* see it alike.
 XM0  tail clkc vss  vss  sg13_lv_nmos w=1u   l=2u    ng=2
 
 * ---- input pair ------------------------------------------------------------
