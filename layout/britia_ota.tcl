@@ -14,6 +14,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # the shared drawing procedures under this script's names
 foreach {name target} {
     snap snap  rect rect  square square  stack stack  cell gencell  place place
+    abba abba
 } {
     interp alias {} ota_layout::$name {} cell_layout::$target
 }
@@ -110,25 +111,30 @@ set ota_layout::cmim {
 # ---- rows, bottom to top: kind, fingers a unit, devices gated from above, order
 #   "-" is a dummy; {abba A B n ?middle?} is n units of each in ABBA order;
 #   {sequence NAME n} is NAME_1 .. NAME_n, {reverse NAME n} the same backwards
+#   Both devices of a pair are gated from above. An ABBA group ends in its A
+#   device, which faces the row's end dummies, so a dummy in the middle gives
+#   B as much dummy beside it. The FF2 PMOS are split in two halves about
+#   the axis around the cmc devices, so every row is mirrored about x = 0.
 set ota_layout::rows {
     tail     nmos  1  {XMT XMB1 XMBP1}
              {- {repeat XMT 7} XMB1 {repeat XMT 8} XMK XMBP1 -}
-    pair     nmos  2  {XM1P}
-             {- {abba XM1P XM1N 6} -}
+    pair     nmos  2  {XM1P XM1N}
+             {- {abba XM1P XM1N 6 -} -}
     cascode  nmos  4  {XMC1P XMC1N}
-             {- {abba XMC1P XMC1N 6} -}
-    ff1      nmos  2  {XMF1P XMB2}
-             {- {abba XMF1P XMF1N 10 XMB2} -}
-    ff2n     nmos  1  {XMF2NP XMBF}
-             {- {abba XMF2NP XMF2NN 10 XMBF} -}
+             {- {abba XMC1P XMC1N 6 -} -}
+    ff1      nmos  2  {XMF1P XMF1N XMB2}
+             {- {abba XMF1P XMF1N 10 {- XMB2 -}} -}
+    ff2n     nmos  1  {XMF2NP XMF2NN XMBF}
+             {- {abba XMF2NP XMF2NN 10 {- XMBF -}} -}
     shift    nmos  7  {XMSP XMSN}
              {- XMSP - XMSN -}
-    pbias    pmos  1  {XMF2PP XMCP XMCN XMBP2 XMBP3}
-             {- {abba XMF2PP XMF2PN 4} - {abba XMCP XMCN 6} - XMBP2 XMBP3 XMBP2 -}
+    pbias    pmos  1  {XMF2PP XMF2PN XMCP XMCN XMBP2 XMBP3}
+             {- {abba XMF2PP XMF2PN 2 -} - {abba XMCP XMCN 6 {- XMBP2 XMBP3 XMBP2 -}}
+              - {abba XMF2PP XMF2PN 2 -} -}
     load     pmos  1  {XML1P XML1N}
-             {- {abba XML1P XML1N 10} -}
-    gm2      pmos  2  {XM2P}
-             {- {abba XM2P XM2N 10} -}
+             {- {abba XML1P XML1N 10 -} -}
+    gm2      pmos  2  {XM2P XM2N}
+             {- {abba XM2P XM2N 10 -} -}
     bias_res rppd  1  {}
              {XRSP XRBN XRF1P_2 XRF1P_1 XRNP_2 XRNP_1
               XRCP_1 XRCP_2 XRCP_3 XRCP_4 XRCP_5 XRCP_6 XRCP_7 XRCP_8
@@ -222,21 +228,6 @@ proc ota_layout::device {name} {
         }
     }
     error "unknown device \"$name\""
-}
-
-proc ota_layout::abba {a b n {middle {}}} {
-    if {![string is integer -strict $n] || $n < 2 || $n % 2} {
-        error "abba needs an even count of units, not \"$n\""
-    }
-    if {$a eq $b} {
-        error "abba needs two devices, not \"$a\" twice"
-    }
-    set order {}
-    for {set i 0} {$i < $n / 2} {incr i} {
-        lappend order $a $b $b $a
-    }
-    set half [expr {[llength $order] / 2}]
-    return [concat [lrange $order 0 [expr {$half - 1}]] $middle [lrange $order $half end]]
 }
 
 proc ota_layout::lseq {n} {
@@ -365,14 +356,15 @@ proc ota_layout::strap {net y x1 x2 width} {
 }
 
 # ---- straps for one row: nets ordered from the middle outwards
+#   an element that lists two nets puts both at one level, side by side
 proc ota_layout::stack_straps {nets widths start direction} {
     variable strap_gap
     set at $start
     set placed {}
-    foreach net $nets {
-        set w [dict get $widths $net]
+    foreach level $nets {
+        set w [tcl::mathfunc::max {*}[lmap net $level {dict get $widths $net}]]
         set y [expr {$at + $direction * $w / 2.0}]
-        lappend placed $net $y
+        foreach net $level { lappend placed $net $y }
         set at [expr {$at + $direction * ($w + $strap_gap)}]
     }
     return [list $placed $at]
@@ -388,29 +380,9 @@ proc ota_layout::strap_width {net} {
 proc ota_layout::ring {kind x1 y1 x2 y2} {
     variable ring_w
     variable trunks
-    if {$kind eq "pmos"} {
-        lassign {nsd nsc vdd} diff cont net
-    } else {
-        lassign {psd psc vss} diff cont net
-    }
+    set net [expr {$kind eq "pmos" ? "vdd" : "vss"}]
     set w $ring_w
-    set sides [list \
-        [list $x1 $y1 $x2 [expr {$y1 + $w}]] \
-        [list $x1 [expr {$y2 - $w}] $x2 $y2] \
-        [list $x1 $y1 [expr {$x1 + $w}] $y2] \
-        [list [expr {$x2 - $w}] $y1 $x2 $y2]]
-    foreach side $sides {
-        ota_layout::rect $diff {*}$side
-        ota_layout::rect m1 {*}$side
-    }
-    set c [expr {($w - 0.16) / 2.0}]
-    foreach side $sides {
-        lassign $side a b c2 d
-        ota_layout::rect $cont [expr {$a + $c}] [expr {$b + $c}] [expr {$c2 - $c}] [expr {$d - $c}]
-    }
-    if {$kind eq "pmos"} {
-        ota_layout::rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
-    }
+    cell_layout::tap_ring $kind $x1 $y1 $x2 $y2 $w
 
     # tie to the trunks: Metal1 to Metal4 at each crossing of the long sides
     set tied 0
@@ -519,13 +491,13 @@ proc ota_layout::mos_row {name y0} {
     set nets [lsort -command [list ota_layout::by_reach $reach] [dict keys $reach]]
     set widths [dict create]
     foreach n $nets { dict set widths $n [ota_layout::strap_width $n] }
-    set sd [ota_layout::centre_straps $nets $widths]
+    set sd [ota_layout::band_straps $nets $widths]
     if {![ota_layout::straps_fit $sd $widths $reach]} {
         variable strap_w
         foreach n $nets { dict set widths $n $strap_w }
-        set sd [ota_layout::centre_straps $nets $widths]
+        set sd [ota_layout::band_straps $nets $widths]
         if {![ota_layout::straps_fit $sd $widths $reach]} {
-            error "row $name: straps [dict keys $sd] do not fit its narrowest fingers"
+            error "row $name: straps [lsort -unique [dict keys $sd]] do not fit its narrowest fingers"
         }
     }
 
@@ -541,6 +513,8 @@ proc ota_layout::mos_row {name y0} {
             lappend bottom $g
         }
     }
+    set top [ota_layout::between $top]
+    set bottom [ota_layout::between $bottom]
     foreach n [concat $top $bottom] { dict set widths $n [ota_layout::strap_width $n] }
     set edge [expr {$wmax / 2.0 + 0.49 + 0.3}]
     lassign [ota_layout::stack_straps $top $widths $edge 1] gtop top_end
@@ -606,20 +580,33 @@ proc ota_layout::mos_row {name y0} {
         # strips strapped
         foreach {sx net} $strips {
             if {$net eq $g && $net ne $body} continue
-            set y [expr {$yc + [dict get $sd $net]}]
-            ota_layout::square via2 $sx $y 0.2
+            foreach {n y} $sd {
+                if {$n eq $net} { ota_layout::square via2 $sx [expr {$yc + $y}] 0.2 }
+            }
             ota_layout::extend ends $net $sx
         }
 
-        # gate stub up or down to its strap
+        # gate stub up or down, through every strap of its side to the
+        # outermost, so that the two devices of a pair carry equal stubs
         if {$u ne "-"} {
             set table [expr {$up ? $gtop : $gbottom}]
             set y [expr {$yc + [dict get $table $g]}]
-            set y3 [expr {$y + $sign * 0.15}]
+            set far [lindex [lsort -real [lmap {n v} $table {expr {$sign * $v}}]] end]
+            set y3 [expr {$yc + $sign * ($far + 0.15)}]
             ota_layout::rect m2 [expr {$xc - 0.15}] [expr {min($y3, $gy2)}] [expr {$xc + 0.15}] [expr {max($y3, $gy2)}]
             ota_layout::square via2 $xc $y 0.2
             ota_layout::extend ends g$up:$g $xc
         }
+    }
+
+    # the two nets of a pair strapped over the same length
+    dict for {key range} $ends {
+        if {![regexp {^(.*)p$} $key - stem] || ![dict exists $ends ${stem}n]} continue
+        lassign $range x1 x2
+        lassign [dict get $ends ${stem}n] x3 x4
+        set both [list [expr {min($x1, $x3)}] [expr {max($x2, $x4)}]]
+        dict set ends $key $both
+        dict set ends ${stem}n $both
     }
 
     # straps
@@ -698,6 +685,63 @@ proc ota_layout::centre_straps {nets widths} {
             lappend placed $net [expr {$down - $w / 2.0}]
             set down [expr {$down - $w - $strap_gap}]
         }
+    }
+    return $placed
+}
+
+# Gate straps of one side in order from the devices: with one pair (gpp,
+# gpn) and other nets beside it, the first other net goes between the two,
+# so that each of the pair has a strap of its own row on one side.
+proc ota_layout::between {nets} {
+    set pairs {}
+    foreach net $nets {
+        if {[regexp {^(.+)p$} $net - stem] && "${stem}n" in $nets} { lappend pairs $stem }
+    }
+    if {[llength $pairs] != 1} { return $nets }
+    set stem [lindex $pairs 0]
+    set others [lsearch -all -inline -exact -not [lsearch -all -inline -exact -not $nets ${stem}p] ${stem}n]
+    if {![llength $others]} { return $nets }
+    return [concat ${stem}p [lindex $others 0] ${stem}n [lrange $others 1 end]]
+}
+
+# Straps in the diffusion band of a row that holds a pair (outp, outn):
+# the first net without a partner in the middle, each further one as two
+# straps mirrored about it, and each pair's p net above at the distance of
+# its n net below, so the two nets of a pair have like neighbours. A row
+# with no pair keeps centre_straps.
+proc ota_layout::band_straps {nets widths} {
+    variable strap_gap
+    set pairs {}
+    foreach net $nets {
+        if {[regexp {^(.+)p$} $net - stem] && "${stem}n" in $nets} { lappend pairs $net }
+    }
+    if {![llength $pairs]} {
+        return [ota_layout::centre_straps $nets $widths]
+    }
+    set placed {}
+    set at 0.0
+    set first 1
+    foreach net $nets {
+        if {[regexp {^(.+)n$} $net - stem] && "${stem}p" in $pairs} continue
+        if {$first && $net ni $pairs} {
+            lappend placed $net 0.0
+            set at [expr {[dict get $widths $net] / 2.0 + $strap_gap}]
+            set first 0
+            continue
+        }
+        if {$first} {
+            set at [expr {$strap_gap / 2.0}]
+            set first 0
+        }
+        if {$net in $pairs} {
+            set other "[string range $net 0 end-1]n"
+        } else {
+            set other $net
+        }
+        set w [expr {max([dict get $widths $net], [dict get $widths $other])}]
+        set y [expr {$at + $w / 2.0}]
+        lappend placed $net $y $other [expr {-$y}]
+        set at [expr {$at + $w + $strap_gap}]
     }
     return $placed
 }
@@ -796,6 +840,24 @@ proc ota_layout::res_row {name y0} {
     }
     set widths [dict create]
     foreach net [concat $top $bottom] { dict set widths $net [ota_layout::strap_width $net] }
+
+    # the two nets of a pair share a level where their straps do not meet,
+    # so the chains' inner nodes see the same strap at the same distance
+    set spans [dict create]
+    foreach s $stubs {
+        lassign $s i side net
+        ota_layout::extend spans $side:$net [expr {($i - ($n - 1) / 2.0) * $res_pitch}]
+    }
+    foreach {tnet tx tw} $trunks {
+        foreach side {0 1} {
+            if {[dict exists $spans $side:$tnet]} {
+                ota_layout::extend spans $side:$tnet [expr {$tx - $tw / 2.0}]
+                ota_layout::extend spans $side:$tnet [expr {$tx + $tw / 2.0}]
+            }
+        }
+    }
+    set top [ota_layout::levels $top $spans 0]
+    set bottom [ota_layout::levels $bottom $spans 1]
     set edge [expr {$lmax / 2.0 + 0.24 + 0.185 + 0.6}]
     lassign [ota_layout::stack_straps $top $widths $edge 1] stop top_end
     lassign [ota_layout::stack_straps $bottom $widths [expr {-$edge}] -1] sbottom bottom_end
@@ -846,6 +908,32 @@ proc ota_layout::res_row {name y0} {
     set half [expr {($n - 1) * $res_pitch / 2.0 + 0.25 + 1.0 + $ring_w}]
     ota_layout::ring rppd [expr {-$half}] $y0 $half $ytop
     return $ytop
+}
+
+# Straps of one side of a resistor row as levels: a p net and its n partner
+# at one level when their spans keep 1 um apart, every other net alone.
+proc ota_layout::levels {nets spans side} {
+    set out {}
+    set done {}
+    foreach net $nets {
+        if {$net in $done} continue
+        lappend done $net
+        set partner {}
+        if {[regexp {^(.+)([pn])$} $net - stem end]} {
+            set partner $stem[expr {$end eq "p" ? "n" : "p"}]
+        }
+        if {$partner in $nets && $partner ni $done} {
+            lassign [dict get $spans $side:$net] a b
+            lassign [dict get $spans $side:$partner] c d
+            if {$b + 1.0 < $c || $d + 1.0 < $a} {
+                lappend out [list $net $partner]
+                lappend done $partner
+                continue
+            }
+        }
+        lappend out [list $net]
+    }
+    return $out
 }
 
 # Nets at the top and bottom head of each segment, so that neighbours on
@@ -1000,6 +1088,8 @@ proc ota_layout::trunk_w {net x} {
 #  Trunks, ports, the whole cell
 # ============================================================================
 
+# Each trunk runs over every strap and landing of its net, and as far as
+# the trunk mirrored to it, so that the two trunks of a pair are equal.
 proc ota_layout::draw_trunks {} {
     variable trunks
     variable reach
@@ -1021,6 +1111,9 @@ proc ota_layout::draw_trunks {} {
             error "the $net trunk reaches nothing"
         }
         set ys [dict get $reach $net]
+        foreach {other x2 w2} $trunks {
+            if {$x2 == -$x && [dict exists $reach $other]} { lappend ys {*}[dict get $reach $other] }
+        }
         set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.5}]
         set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
         ota_layout::rect m4 [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2

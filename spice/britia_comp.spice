@@ -16,13 +16,21 @@
 * for sg13_lv_nmos and 2.2 mV um / sqrt(WL) for sg13_lv_pmos. The input
 * pair sets the main share. The latch pairs' shares reach the input divided
 * by the pair's integration gain, which the weak tail raises.
+*
+* The cell is drawn (layout/britia_comp.tcl), its two halves mirrored about
+* one axis, and the benches simulate Magic's extraction of it, so it
+* carries no wire estimates. Because a fraction of a femtofarad more on sn
+* than on rn moves the threshold by millivolts, the wiring of the two halves
+* is kept alike to a few tenths of a percent.
 .subckt britia_comp vdd vss inp inn clkc q qb
 
 * ---- tail ------------------------------------------------------------------
-* Weak (0.5u/1u): the tail node stays up, the pair starts at a small
-* overdrive and integrates longer, and the latch devices' mismatch is
-* divided by a larger gain. It costs only speed.
-XM0  tail clkc vss  vss  sg13_lv_nmos w=0.5u l=1u    ng=1
+* Weak (1u/2u in two fingers, the strength of 0.5u/1u): the tail node stays
+* up, the pair starts at a small overdrive and integrates longer, and the
+* latch devices' mismatch is divided by a larger gain. It costs only speed.
+* Two fingers put the tail's drain on both sides of the axis, so xa and xb
+* see it alike.
+XM0  tail clkc vss  vss  sg13_lv_nmos w=1u   l=2u    ng=2
 
 * ---- input pair ------------------------------------------------------------
 * 12u/1u each: 1.6 mV of pair sigma from Vth (3.9 x sqrt(2) / sqrt(12)), and
@@ -54,15 +62,18 @@ XM10 xb   clkc vdd  vdd  sg13_lv_pmos w=1u   l=0.13u ng=1
 * whatever the SR latch holds. A latch straight on sn and rn, or behind one
 * inverter, loaded them by its state and gave the comparator a memory (design
 * notes). The first inverter is skewed low, so it switches only once the
-* regeneration has separated sn and rn.
-XM11 sp   sn   vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+* regeneration has separated sn and rn. The weak devices are 0.6u/0.26u,
+* the strength of 0.3u/0.13u: the kit's generator draws a one-finger device
+* narrower than 0.6u with Metal1 and Metal2 under their minimum area and
+* space.
+XM11 sp   sn   vdd  vdd  sg13_lv_pmos w=0.6u l=0.26u ng=1
 XM12 sp   sn   vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
-XM13 rp   rn   vdd  vdd  sg13_lv_pmos w=0.3u l=0.13u ng=1
+XM13 rp   rn   vdd  vdd  sg13_lv_pmos w=0.6u l=0.26u ng=1
 XM14 rp   rn   vss  vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 XM15 sb   sp   vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
-XM16 sb   sp   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM16 sb   sp   vss  vss  sg13_lv_nmos w=0.6u l=0.26u ng=1
 XM17 rb   rp   vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
-XM18 rb   rp   vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+XM18 rb   rp   vss  vss  sg13_lv_nmos w=0.6u l=0.26u ng=1
 
 * ---- SR latch --------------------------------------------------------------
 * q = nand(sb, qb), qb = nand(rb, q). Small devices, since they drive only
@@ -75,18 +86,5 @@ XM23 qb   rb   vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
 XM24 qb   q    vdd  vdd  sg13_lv_pmos w=0.6u l=0.13u ng=1
 XM25 qb   rb   n2   vss  sg13_lv_nmos w=0.6u l=0.13u ng=1
 XM26 n2   q    vss  vss  sg13_lv_nmos w=0.6u l=0.13u ng=1
-
-* ---- wire estimates ----------------------------------------------------------
-* Stated parasitics of the schematic, to go when the cell is drawn, equal on
-* both halves as the mirrored layout will make them. Metal1 and Metal2 at
-* minimum width, 0.1 fF/um (the kit's extraction rules: 35 and 18 aF/um2 of
-* area, 40 and 35 aF/um of fringe a side to substrate, and about 30 to
-* 40 aF/um to a neighbour at minimum space).
-Cwire_sn  sn  vss  1.5f
-Cwire_rn  rn  vss  1.5f
-*   15 um each: latch node to its cross-coupled gates and its buffer
-Cwire_xa  xa  vss  1.5f
-Cwire_xb  xb  vss  1.5f
-*   15 um each: the interdigitated pair's drain strap to the latch NMOS
 
 .ends britia_comp
