@@ -3,15 +3,17 @@
 package require tcltest 2
 namespace import tcltest::*
 configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
-set failed 0
-set counts {0 0}
+set ::suite_failed 0
+set ::suite_counts {0 0}
 proc tcltest::cleanupTestsHook {} {
     variable numTests
-    upvar #0 failed failed counts counts
-    # the counts are the whole run's so far; the last call has them all
+    upvar #0 suite_failed failed suite_counts counts
+    # the counts are the whole run's so far; the last call has them all.
+    # Test bodies run at the global level, so the suite's own variables
+    # carry names that no test uses.
     set counts [list $numTests(Passed) $numTests(Failed)]
     if {$numTests(Failed) > 0} { set failed 1 }
 }
 runAllTests
-puts "tcltest: [lindex $counts 0] passed, [lindex $counts 1] failed"
-if {$failed} { exit 1 }
+puts "tcltest: [lindex $::suite_counts 0] passed, [lindex $::suite_counts 1] failed"
+if {$::suite_failed} { exit 1 }

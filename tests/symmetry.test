@@ -27,8 +27,8 @@ test symmetry-1 {a node's capacitance counts every capacitor on it once: a known
 } -result {10.5000 10.6575}
 
 test symmetry-2 {a pair 1.5 % apart passes at 2 %} -body {
-    lassign [symmetry::check {{a b}} [case symmetry_pair.spice]] rows failed
-    list [rounded $rows] $failed
+    lassign [symmetry::check {{a b}} [case symmetry_pair.spice]] rows over
+    list [rounded $rows] $over
 } -result {{{a 10.5000 b 10.6575 1.50}} {}}
 
 test symmetry-3 {a pair 3 % apart fails, p the larger} -body {
