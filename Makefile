@@ -4,7 +4,8 @@
 #   make          the trim logic's d_cosim library (Verilator), the Verilog-A
 #                 model (OpenVAF), the OTA's GDS and its extracted netlist
 #   make test     tcltest, then signoff run on every configuration in signoff/,
-#                 then the pending list (what .ci/run calls)
+#                 each followed by its benches' seconds, then the pending list
+#                 (what .ci/run calls)
 #   make channel  the whole channel at typical, printing its figures
 #   make sweep    channel, trim and modes over the four corners, recorded in runs/
 #   make corners  every transistor bench over the four corners, in runs/
@@ -93,6 +94,7 @@ test: all
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c -j $(JOBS) | tee build/signoff-$$(basename $$c .toml).log || exit 1; \
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || exit 1; \
+	  tclsh scripts/benchtime.tcl build/signoff/$$(basename $$c .toml) || exit 1; \
 	done
 	@echo "== signoff/pending (what is not met or not built yet)"
 	@cat signoff/pending
