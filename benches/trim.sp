@@ -6,14 +6,16 @@
 * signal), the next stage's 0.5 pF per side, and the SAR trim logic through
 * d_cosim and Verilator on a 10 MHz bench clock, from the operating point
 * with rst_n low. The bridges hold code 000000 at the operating point, and the
-* reset code 100000 is in place by 53 ns; pre_mv is read at 0.35 us, long
-* settled. Each mismatch sample is
+* reset code 100000 is in place by 53 ns; pre_mv is read at 0.28 us, when
+* the output drifts by about 0.1 mV a microsecond. Each mismatch sample is
 * trimmed three times: as drawn; with +40 mV planted at the output (a bench
 * DC current of 20 uA drawn from inp); with -40 mV planted (20 uA drawn from
-* inn). Reset is held 0.4 us before each release while the planted current
-* steps.
-*   release 1 at 0.4 us, reset 2 at 3.2 us, release 2 at 3.6 us,
-*   reset 3 at 6.4 us, release 3 at 6.8 us, end at 9.6 us
+* inn). Reset is held 0.2 us before each release while the planted current
+* steps. Each trim has 2.8 us from its release: the 2.5 us that the row
+* trim_time allows, the 0.2 us after done where the residual is read, and a
+* spare clock period. Each release falls 50 ns before a rising clock edge.
+*   release 1 at 0.3 us, reset 2 at 3.1 us, release 2 at 3.3 us,
+*   reset 3 at 6.1 us, release 3 at 6.3 us, end at 9.1 us
 * Figures:
 *   pre_mv     v(outp) - v(outn) before the first release (offset before trim)
 *   vin_cm     the summing nodes' common mode before the first release (DR-4)
@@ -34,9 +36,9 @@
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
 Vclk clk_a 0 pulse(0 1 50n 1n 1n 49n 100n)
-Vrst rstn_a 0 pwl(0 0 0.4u 0 0.401u 1 3.2u 1 3.201u 0 3.6u 0 3.601u 1 6.4u 1 6.401u 0 6.8u 0 6.801u 1)
-Iplp inp 0 pwl(0 0 3.2u 0 3.21u 20u 6.4u 20u 6.41u 0)
-Ipln inn 0 pwl(0 0 6.4u 0 6.41u 20u)
+Vrst rstn_a 0 pwl(0 0 0.3u 0 0.301u 1 3.1u 1 3.101u 0 3.3u 0 3.301u 1 6.1u 1 6.101u 0 6.3u 0 6.301u 1)
+Iplp inp 0 pwl(0 0 3.1u 0 3.11u 20u 6.1u 20u 6.11u 0)
+Ipln inn 0 pwl(0 0 6.1u 0 6.11u 20u)
 Xsar clk_a rstn_a q d5 d4 d3 d2 d1 d0 clkc done vdd tb_sar
 Vsigp sigp mixcm 0
 Vsign sign mixcm 0
@@ -54,30 +56,33 @@ Vrf rfa 0 1
 XRfc rfa 0 0 rppd w=2u l=15.2u b=0
 .save v(outp) v(outn) v(inp) v(inn) v(done) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(vdd) i(vrf) v(rstn_a)
 .control
-tran 0.5n 9.6u 0 2n
+* Largest step 10 ns. Every decision falls on a clock, strobe or code edge,
+* where the step starts again below 0.1 ns, and between edges the
+* truncation error sets it; a 2 ns cap only added points where nothing moved.
+tran 0.5n 9.1u 0 10n
 let vdo = v(outp) - v(outn)
-meas tran rfi find i(vrf) at=0.2u
+meas tran rfi find i(vrf) at=0.1u
 let rf = 1/abs(rfi)
-meas tran pre_v find vdo at=0.35u
+meas tran pre_v find vdo at=0.28u
 let pre_mv = 1000*pre_v
 let pre_in_mv = pre_mv/(1 + rf/1000)
 echo "pre_mv = $&pre_mv"
 echo "pre_in_mv = $&pre_in_mv"
 let vcmin = 0.5*(v(inp) + v(inn))
-meas tran vin_cm find vcmin at=0.35u
+meas tran vin_cm find vcmin at=0.28u
 let vdone = v(done)/v(vdd)
 * done at the end of each reset, and whether it rose after each release
-meas tran dlow1 find vdone at=0.39u
-meas tran dlow2 find vdone at=3.59u
-meas tran dlow3 find vdone at=6.79u
-meas tran dhi1 max vdone from=0.4u to=3.2u
-meas tran dhi2 max vdone from=3.6u to=6.4u
-meas tran dhi3 max vdone from=6.8u to=9.6u
+meas tran dlow1 find vdone at=0.29u
+meas tran dlow2 find vdone at=3.29u
+meas tran dlow3 find vdone at=6.29u
+meas tran dhi1 max vdone from=0.3u to=3.1u
+meas tran dhi2 max vdone from=3.3u to=6.1u
+meas tran dhi3 max vdone from=6.3u to=9.1u
 let ok = (dlow1 lt 0.5)*(dlow2 lt 0.5)*(dlow3 lt 0.5)*(dhi1 gt 0.5)*(dhi2 gt 0.5)*(dhi3 gt 0.5)
 if ok > 0
-  meas tran td1 when vdone=0.5 rise=1 from=0.4u
-  meas tran td2 when vdone=0.5 rise=1 from=3.6u
-  meas tran td3 when vdone=0.5 rise=1 from=6.8u
+  meas tran td1 when vdone=0.5 rise=1 from=0.3u
+  meas tran td2 when vdone=0.5 rise=1 from=3.3u
+  meas tran td3 when vdone=0.5 rise=1 from=6.3u
   let tr1 = td1 + 200n
   let tr2 = td2 + 200n
   let tr3 = td3 + 200n
@@ -95,9 +100,9 @@ if ok > 0
   let resid1_mv = 1000*r1
   let resid2_mv = 1000*r2
   let resid3_mv = 1000*r3
-  let done1_us = (td1 - 0.4u)*1e6
-  let done2_us = (td2 - 3.6u)*1e6
-  let done3_us = (td3 - 6.8u)*1e6
+  let done1_us = (td1 - 0.3u)*1e6
+  let done2_us = (td2 - 3.3u)*1e6
+  let done3_us = (td3 - 6.3u)*1e6
   let rm = abs(resid1_mv)
   if abs(resid2_mv) > rm
     let rm = abs(resid2_mv)
