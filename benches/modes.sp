@@ -7,9 +7,9 @@
 * in the 10 MHz mode. The trim runs with no signal from the release at
 * 0.4 us. From 2 us the channel receives a 1 MHz tone of 600 mVpp
 * differential output while the mode register steps the pins with 1 ns edges:
-*   5.25 us   10 to 40 MHz  (bw1 bw0 0 0 to 1 0)
-*   8.25 us   40 to 20 MHz  (1 0 to 0 1)
-*   11.25 us  20 to 10 MHz  (0 1 to 0 0), end at 14.25 us
+*   4.25 us   10 to 40 MHz  (bw1 bw0 0 0 to 1 0)
+*   7.25 us   40 to 20 MHz  (1 0 to 0 1)
+*   10.25 us  20 to 10 MHz  (0 1 to 0 0), end at 13.25 us
 * Each step falls on a peak of the tone, where a capacitor switched in takes
 * the most charge. Each window after a step is three tone periods long.
 .include benches/tb_lib.spice
@@ -30,14 +30,14 @@ CLp outp 0 0.5p
 CLn outn 0 0.5p
 
 * ---- mode register -----------------------------------------------------------
-Vctl1 ctl1 0 pwl(0 0 5.25u 0 5.251u {vdd} 8.25u {vdd} 8.251u 0)
-Vctl0 ctl0 0 pwl(0 0 8.25u 0 8.251u {vdd} 11.25u {vdd} 11.251u 0)
+Vctl1 ctl1 0 pwl(0 0 4.25u 0 4.251u {vdd} 7.25u {vdd} 7.251u 0)
+Vctl0 ctl0 0 pwl(0 0 7.25u 0 7.251u {vdd} 10.25u {vdd} 10.251u 0)
 Xreg ctl1 ctl0 bw1 bw0 vdd tb_modereg
 
 .save v(outp) v(outn) v(done) v(vdd) v(clkc) v(bw1) v(bw0) v(sigp) v(sign)
 .control
 
-* ---- tone ----------------------------------------------------------------------
+* ---- tone --------------------------------------------------------------------
 * 150 mV peak differential output at 1 MHz, from the channel's own gain
 ac lin 1 1e6 1e6
 let gain = mag(v(outp) - v(outn))
@@ -47,15 +47,15 @@ alter @vsigp[sin] = [ 0 $&amp 1e6 2e-6 ]
 alter @vsign[sin] = [ 0 $&mamp 1e6 2e-6 ]
 
 * tstep 1 ns: the grid of the record below
-tran 1n 14.25u 0 2n
+tran 1n 13.25u 0 2n
 let vdone = v(done)/v(vdd)
 
 * ---- trim --------------------------------------------------------------------
 * done_us: time from the release until done rose. Nothing more is read
 * unless done rose by 1.8 us and stayed high with clkc low.
 meas tran dlow find vdone at=0.39u
-meas tran dmin min vdone from=1.8u to=14.25u
-meas tran cmax max v(clkc) from=1.8u to=14.25u
+meas tran dmin min vdone from=1.8u to=13.25u
+meas tran cmax max v(clkc) from=1.8u to=13.25u
 let trimok = (dlow lt 0.5)*(dmin gt 0.5)*(cmax lt 0.1)
 if trimok > 0
   meas tran tdone when vdone=0.5 rise=1 from=0.4u
@@ -65,7 +65,7 @@ else
   echo "modes: done had not risen by 1.8 us or fell again, or clkc moved; no record"
 end
 
-* ---- record for the windows ----------------------------------------------------
+* ---- record for the windows --------------------------------------------------
 * benches/settle.tcl reads it after the run. A mode step changes the tone's
 * phase and gain at the output, so no fixed level can judge settling. Each
 * window's last whole tone period is its reference, and every earlier point

@@ -13,9 +13,6 @@ namespace eval settle {
     # a tone period in band, so that an error still growing or leaving the
     # band there is never read as a settling time.
     variable quiet 0.5
-
-    # figure names of the modes, by their pins
-    variable names {10 10 20 20 40 40}
 }
 
 # ---- record -----------------------------------------------------------------
@@ -150,7 +147,6 @@ proc settle::amplitude {values first period} {
 proc settle::figures {data frequency} {
     variable band
     variable quiet
-    variable names
     set dt [dict get $data dt]
     set period [expr {round(1.0 / ($frequency * $dt))}]
     if {abs($period * $dt * $frequency - 1) > 1e-3} {
@@ -170,7 +166,7 @@ proc settle::figures {data frequency} {
     for {set step 0} {$step < [llength $windows]} {incr step} {
         lassign [lindex $windows $step] first last mode
         set read [window $values $first $last $period $band $quiet]
-        set name off[dict get $names $mode]
+        set name off$mode
         set visit [llength [lsearch -all $seen $mode]]
         if {$visit > 0} { append name [string index "abcdefgh" $visit] }
         lappend seen $mode
@@ -208,7 +204,7 @@ proc settle::main {argv} {
         puts [format "%s = %.6g" $name $value]
     }
     if {!$settled} {
-        puts "settle: a window was still off in its last half period; no mode_settle_us, no mode_offset_mv"
+        puts "settle: a window was still off within half a period of its reference period; no mode_settle_us, no mode_offset_mv"
     }
 }
 
