@@ -10,7 +10,7 @@ set output output
 set multiplot
 set lmargin at screen 0.11
 set rmargin at screen 0.86
-set xrange [0:9.6]
+set xrange [0:9.1]
 set grid xtics ytics
 set format x ""
 
