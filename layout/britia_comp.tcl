@@ -600,15 +600,4 @@ proc comp_layout::draw {gds} {
     gds write $gds
 }
 
-if {[namespace exists ::magic] && [llength [info commands ::magic::gencell]]} {
-    if {![info exists ::env(CELL_GDS)]} {
-        puts stderr "britia_comp.tcl: set CELL_GDS to the GDS to write"
-        exit 1
-    }
-    if {[catch {comp_layout::draw $::env(CELL_GDS)} message]} {
-        puts stderr "britia_comp.tcl: $message"
-        puts stderr $::errorInfo
-        exit 1
-    }
-    quit -noprompt
-}
+cell_layout::batch britia_comp.tcl CELL_GDS comp_layout::draw

@@ -744,15 +744,4 @@ proc dac_layout::draw {gds} {
     gds write $gds
 }
 
-if {[namespace exists ::magic] && [llength [info commands ::magic::gencell]]} {
-    if {![info exists ::env(CELL_GDS)]} {
-        puts stderr "britia_dac.tcl: set CELL_GDS to the GDS to write"
-        exit 1
-    }
-    if {[catch {dac_layout::draw $::env(CELL_GDS)} message]} {
-        puts stderr "britia_dac.tcl: $message"
-        puts stderr $::errorInfo
-        exit 1
-    }
-    quit -noprompt
-}
+cell_layout::batch britia_dac.tcl CELL_GDS dac_layout::draw

@@ -1182,16 +1182,4 @@ proc ota_layout::draw {gds} {
     gds write $gds
 }
 
-if {[namespace exists ::magic] && [llength [info commands ::magic::gencell]]} {
-    if {![info exists ::env(OTA_GDS)]} {
-        puts stderr "britia_ota.tcl: set OTA_GDS to the GDS to write"
-        exit 1
-    }
-    set out $::env(OTA_GDS)
-    if {[catch {ota_layout::draw $out} message]} {
-        puts stderr "britia_ota.tcl: $message"
-        puts stderr $::errorInfo
-        exit 1
-    }
-    quit -noprompt
-}
+cell_layout::batch britia_ota.tcl OTA_GDS ota_layout::draw

@@ -113,3 +113,22 @@ proc cell_layout::tap_ring {kind x1 y1 x2 y2 w} {
         rect nwell [expr {$x1 - 0.4}] [expr {$y1 - 0.4}] [expr {$x2 + 0.4}] [expr {$y2 + 0.4}]
     }
 }
+
+# ---- batch run --------------------------------------------------------------
+# In Magic, draw the cell into the GDS that the environment variable names
+# and quit; sourced by tclsh, do nothing.
+proc cell_layout::batch {script variable draw} {
+    if {![namespace exists ::magic] || ![llength [info commands ::magic::gencell]]} {
+        return
+    }
+    if {![info exists ::env($variable)]} {
+        puts stderr "$script: set $variable to the GDS to write"
+        exit 1
+    }
+    if {[catch {uplevel #0 [list $draw $::env($variable)]} message]} {
+        puts stderr "$script: $message"
+        puts stderr $::errorInfo
+        exit 1
+    }
+    quit -noprompt
+}
