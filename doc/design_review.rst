@@ -5,11 +5,11 @@
 Design review record
 ====================
 
-Five reviews have been held: one of the plan before any circuit existed
+Six reviews have been held: one of the plan before any circuit existed
 (DR-1 to DR-10), a second reading of the plan (S-1 to S-3), one of the first
 channel as landed (R-1 to R-10), one of the built specification (R2-1 to
-R2-5), and one of the second plan for the bandwidth modes and the drawn
-leaves (M-1 to M-4). Each finding is listed below with its
+R2-5), one of the second plan for the bandwidth modes and the drawn leaves
+(M-1 to M-4), and one of the bandwidth modes as landed (R3-1 to R3-5). Each finding is listed below with its
 failing case, its severity, the fix or the reason for none, and the test or
 run that covers it. A run names a bench of the sign-off configuration
 (``signoff/britia.toml``); every bench there runs at the four corners in
@@ -243,9 +243,12 @@ run that covers it. A run names a bench of the sign-off configuration
        its own is not quite right, and M1P and M1N are gated from opposite
        sides (c1p 104.3 fF against c1n 97.2 fF)
      - low
-     - next issue that draws: the claim corrected and both halves wired
-       alike
-     - next issue
+     - the README names the rows that groups share; both halves of every
+       pair gated from the top and wired alike (design notes 89 and 90):
+       c1p 107.4 against c1n 107.3 fF, every one of 42 matched node pairs
+       within 2 %
+     - tests/symmetry.test holds every pair of the extraction that `make`
+       builds to 2 %; ota_alone_gain and loop_pm on the redrawn core
    * - M-1
      - switches sized for a branch zero at 2 GHz add about 8.4 pF to each
        summing node and leave loop_pm at 41.7 deg in the 10 MHz mode
@@ -282,3 +285,42 @@ run that covers it. A run names a bench of the sign-off configuration
        the load
      - model (project row model_zt_modes, at the 19.9 and 39.8 MHz edges:
        0.034 dB at worst)
+   * - R3-1
+     - the 40 MHz mode's edge sits 0.4 % inside its window at one crossing
+       (1.2458 at ss_hot_lv_bcs)
+     - medium
+     - next issue, which draws britia_fb: the 40 MHz mode centred on its own
+       spread
+     - next issue
+   * - R3-2
+     - mode_settle is read with no signal, where its row says receiving
+     - low
+     - the modes bench receives a 1 MHz tone at 600 mVpp through every step
+       after the trim; settling is read against each window's last whole
+       tone period and the offset as its mean (benches/settle.tcl, design
+       note 93)
+     - modes (rows mode_settle: 0.092 us at slow_cold; mode_offset:
+       1.68 mV at slow_hot), `make corners` of 2026-12-21 02:38 UTC;
+       tests/settle.test
+   * - R3-3
+     - a pending 'tool:' row that is no tool fault
+     - low
+     - the row dropped; the README's sign-off section says that a
+       ``--corner`` summary judges every row at the corners given
+     - signoff/pending
+   * - R3-4
+     - loop_pm in the 10 MHz mode keeps 2.9 deg, set by the switches' Ron
+       zero near the crossover
+     - note
+     - next issue, which draws britia_fb with short switch nodes
+     - next issue
+   * - R3-5
+     - half of CI's time is one bench
+     - medium
+     - each bench's seconds printed by ``make test`` (scripts/benchtime.tcl);
+       the trim bench shortened where nothing is decided (first release at
+       0.3 us, resets of 0.2 us, 2.8 us a trim, largest step 10 ns); the
+       DAC's extraction simulated reduced in the channel (design note 86);
+       the comparator's own search shortened (design note 91)
+     - the CI run named in the README's sign-off section, with each
+       bench's seconds

@@ -505,29 +505,79 @@ cases, from `.ci/run` on a clean clone of 13142ba (2026-12-20 21:56 to 22:17 UTC
 
 ## 8. Layout
 
-The OTA core is drawn by `layout/britia_ota.tcl` in Magic from the kit's
-device generators. Each matched group (input pair, cascodes, loads, gm2, cmc
-devices, FF1 and FF2) sits in a row of its own in common centroid with
-dummies at the ends. The coupling and level-shift capacitors and every rppd
-chain are mirrored about the axis, each row has a guard ring, and only vss
-taps the substrate. The core measures 63.4 um x 331.8 um (21037 um^2) and is
-clean in DRC and LVS (`signoff run signoff/britia_ota.toml` of 2026-12-20).
-The channel's benches simulate its extraction (capacitance only, equal
-fingers merged into copies by `layout/reduce.tcl`). The CMFB, bias, DAC,
-comparator and feedback network are not drawn yet. They carry stated wire
-estimates (capacitors to vss with their lengths, 0.1 to 0.14 fF/um of
-Metal2, and the MIM bottom plates in britia_fb), which go when each cell is
-drawn. The trim logic's routed layout is made by the flow.
+Three cells are drawn in Magic from the kit's device generators, each by a
+short Tcl script, and each is signed off on its own by a configuration of
+kind analog (zero DRC errors, an LVS match, one row of its own at the four
+corners and a planted layout slip that LVS must catch). Every row of
+devices has its own guard ring, and only vss taps the substrate. The cells
+are listed below with their sizes and own rows (`signoff run` of each
+configuration on 2026-12-21 between 01:35 and 02:26 UTC).
+
+| cell | size | area | own row | worst of 4 corners |
+|---|---|---|---|---|
+| britia_ota | 63.4 um x 331.8 um | 21037 um^2 | gain at 10 MHz with the schematic cells around it, >= 30 dB | 36.52 dB (slow_hot) |
+| britia_dac | 123 um x 147 um | 18120 um^2 | step at the major carry against the mean step, 8 samples, within +-0.5 LSB | 0.316 LSB (slow_cold, sample 2) |
+| britia_comp | 31.3 um x 54.2 um | 1698 um^2 | input-referred threshold after a 1 and a 0, 8 samples, <= 5 mV | 1.68 mV (slow_hot, sample 1) |
+
+The OTA core keeps the input pair, the cascodes, the level-shift sinks, the
+loads and gm2 each in a row of their own, in ABBA order with dummies at the
+ends and in the middle of each group. The tail row also holds the ib1
+diode, XMK and XMBP1, the FF1 and FF2 NMOS rows hold the ib2 and ibff
+diodes in their middles, and one PMOS row holds the cmc pair and XMBP2/3
+with the FF2 PMOS split in halves at its ends. The coupling and level-shift
+capacitors and every rppd chain are mirrored about the axis, and both
+halves of every pair are gated from the same side and wired alike. The
+extraction holds every one of its 42 matched node pairs within 2 % of each
+other (`tests/symmetry.test`, by `layout/symmetry.tcl`); the node
+capacitances of the main pairs are listed below (`tclsh layout/symmetry.tcl
+britia_ota build/extracted/britia_ota.spice` on the extraction of
+2026-12-21 that `make` builds).
+
+| nodes | P side | N side | spread |
+|---|---|---|---|
+| c1p, c1n (pair drains) | 107.44 fF | 107.26 fF | 0.17 % |
+| s1p, s1n (stage-1 outputs) | 172.46 fF | 173.07 fF | 0.36 % |
+| g2p, g2n (stage-2 gates) | 159.56 fF | 159.78 fF | 0.14 % |
+| outp, outn | 222.83 fF | 222.63 fF | 0.09 % |
+| inp, inn | 62.80 fF | 62.97 fF | 0.28 % |
+| xsp, xsn (shift sinks) | 31.28 fF | 30.73 fF | 1.77 % |
+
+The DAC's 63 unit sources, its 13-unit diode and the four units of its vhi
+mirror share one 9 x 9 array inside a ring of dummies. Every bit is
+point-symmetric about bit 0's unit at the centre, so each bit's centroid
+lies on the array's; the diode's 13th unit pairs with the one spare dummy,
+so its centroid sits a thirteenth of a column off. The steering pairs and
+their drivers are in rows of their own below the array, and the gate-line
+filter and the vhi generator beside them, with the two MIMs over the rows.
+The comparator's input pair is interdigitated in ABBA order with dummies,
+and the latch, the precharge devices and the buffers are mirrored about
+one axis, with clkc's track between those of sn and rn and supply shields
+outside them (sn and rn within 0.03 %, xa and xb within 0.33 %).
+
+The channel's benches simulate the three extractions, capacitance only: the
+OTA's and the DAC's with equal fingers merged into copies by
+`layout/reduce.tcl` (one device a DAC bit, whose single mismatch draw the
+kit scales to the bit's summed current), the comparator's as Magic writes
+it. The CMFB, bias and feedback network are not drawn yet. They carry
+stated wire estimates (capacitors to vss with their lengths, 0.1 to
+0.14 fF/um of Metal2, and the MIM bottom plates in britia_fb), which go
+when each cell is drawn. The trim logic's routed layout is made by the
+flow.
 
 ![The OTA core as drawn](britia_ota_layout.png)
+
+![The offset DAC as drawn](britia_dac_layout.png)
+
+![The comparator as drawn](britia_comp_layout.png)
 
 The views of the design are listed below.
 
 | view | where | made by |
 |---|---|---|
 | SPICE | spice/*.spice | hand-written |
-| extracted OTA core | build/britia_ota_reduced.spice | `make extracted` |
-| GDS of the OTA core | build/britia_ota.gds | `make layout` |
+| extracted OTA core and DAC, reduced | build/britia_ota_reduced.spice, build/britia_dac_reduced.spice | `make extracted` |
+| extracted comparator | build/extracted/britia_comp.spice | `make extracted` |
+| GDS of the drawn cells | build/britia_ota.gds, build/britia_dac.gds, build/britia_comp.gds | `make layout` |
 | Verilog-A model | model/britia_ana.va, build/britia_ana.osdi | `make model` |
 | RTL | rtl/britia_sar.sv | hand-written |
 | logic netlist and routed layout | build/flow/results/ihp-sg13g2/britia_sar/base/ | `tclsh scripts/flow.tcl` (ORFS) |

@@ -526,3 +526,94 @@ clean), fp1_10 3.00 MHz (4.35), fz_10 69.0 MHz (165) and idd 1.577 mA
     `typ_bw=0`, where signoff names the folder of the run "typ bw=0"
     `typ_bw_0`. Fix: the = of a row's `at` is mapped to _ as well (tcltest
     corners-28, with a recorded log in tests/cases/simdir).
+
+## The drawn DAC and comparator
+
+81. **The DAC's MIMs were beyond the generator's size.** Cause: Magic's
+    cap_cmim generator draws at most 30 um a side and only warns, so XCH
+    (51.6 um) and XCF (31.6 um) came out as 30 um squares. Fix: the
+    schematic gives them as parallel units of the same area, XCH four
+    25.8 um squares (m=4) and XCF two 22.35 um squares (m=2).
+82. **Vias on the strips of minimum-length devices broke Metal2 spacing.**
+    Cause: with the generator's own Via1 and Metal2 on the strips, a 0.5 um
+    finger at l 0.13 um leaves 0.105 um from the strips' Metal2 to the gate
+    bar (M2.b), and a 0.3 um finger breaks M1.b and V1.b. Fix: the DAC's
+    devices are generated with `viasrc 0 viadrn 0`, and each strip reaches
+    its strap through a Via1 below the diffusion.
+83. **A gate stub at the centre of an even-fingered device.** Cause: it
+    lands on a strip, 0.005 um from the next gate contact's Metal2, a notch
+    that M2.b flags. Fix: the stub lands on a gate contact, half a pitch off
+    centre.
+84. **A tap ring sized from the wrong field crossed a resistor.** Cause: the
+    ring's width was read from the placed unit's record with its x inserted,
+    so the filter row's ring crossed XRF and LVS saw a device of W 0.18 um,
+    L 0.82 um. Fix: the ring is sized from the unit without its position.
+85. **A schematic fault no longer reached the benches.** Cause: once the
+    DAC's layout is listed, the channel simulates its extraction, so
+    dac_msb_swapped, a patch of the schematic alone, left dac_span met at
+    96.3 mV. Fix: the patch exchanges the MSB pair's drains in the schematic
+    and in the layout script alike and is rebuilt with `make layout`; LVS
+    still matches, and dac_span reads -1.53 mV at typ.
+86. **The extracted DAC doubled the trim bench's time.** Cause: Magic
+    writes 303 fingers, 51 shorted dummies and 420 couplings; the trim at
+    typ took 4.8 minutes against 3.0 with the schematic. Fix: the channel
+    simulates the DAC's extraction reduced by layout/reduce.tcl, as the
+    OTA's is: 60 devices, one a bit with m units. The units of one bit share
+    every net, and the kit scales one draw by 1/sqrt(m), so the spread of a
+    bit's summed current, which is all the channel sees, is kept; the DAC's
+    own configuration simulates every unit. Trim at typ then took 2.4
+    minutes with every figure of trim, dac and span unchanged (`signoff sim
+    ... trim dac span --corner typ --samples 0` of 2026-12-21 01:38 UTC).
+87. **The generator's narrow one-finger devices fail DRC.** Cause: below
+    0.6 um the kit's Magic generator draws a one-finger MOS with Metal1
+    under minimum area and Metal1, Metal2 and Via1 spacing errors (M1.d,
+    M1.b, M2.b, V1.b); the comparator's 0.3 um buffer devices failed. Fix:
+    0.6u/0.26u, the same strength. The tail went from 0.5u/1u to 1u/2u in
+    two fingers, the same strength, so that it sits on both sides of the
+    axis.
+88. **Clock coupling set the comparator's offset.** Cause: clkc's track lay
+    beside sn's gate track and one track away from rn's (1.54 fF against
+    0.68 fF), so the extracted threshold was 6.1 mV with no mismatch. Fix:
+    clkc between sn and rn with supply shields outside them, and each pair's
+    tracks equally long. The threshold is 0.12 mV with no mismatch.
+89. **Track position and dummies set a node's capacitance.** Cause: longer
+    strips to farther tracks, and the units at the ends of an ABBA group
+    facing the end dummies; in the OTA's cascode row c1p's longer straps
+    gave it 3.4 fF more than c1n. Fix: every strip and gate stub runs to the
+    outermost track, a dummy stands in the middle of each ABBA group, and
+    the two straps of a pair are stretched to the same length (in the
+    comparator the units also face drain to drain).
+90. **The OTA's halves were wired unlike (review R2-5).** Cause: pairs gated
+    from opposite sides, unpaired straps beside one side of a pair, mirrored
+    trunks of unequal length, and a resistor row's mirrored straps at
+    different levels: c1p 104.3 fF against c1n 97.2 fF, f2p 73.7 against
+    f2n 80.4 fF, 13 of 42 matched node pairs over 2 %. Fix: both halves
+    gated from the top, straps mirrored about an unpaired middle net, a
+    pair's gate straps placed about another net, trunks as long as their
+    mirror, a pair's resistor-row straps side by side on one level. Every
+    pair is within 2 % (c1p/c1n 0.17 %, outp/outn 0.09 %, xsp/xsn 1.77 %
+    at worst), held by layout/symmetry.tcl in tests/symmetry.test. The core
+    keeps its 63.4 um x 331.8 um.
+91. **The comparator's offset search cost 24 CPU minutes.** Cause: 26
+    transients of 79 ns for each of 32 samples, about 1.9 s each at
+    0.75 ms an iteration of the kit's models. Fix: 9 bisections in a
+    window of -+20 mV (0.08 mV), a bound that never moved standing for the
+    two end checks, and a 50 ns trial: about 25 s a run, with thresholds
+    of 1.52 and 1.68 mV where the longer search gave 1.49 and 1.68 mV
+    (`signoff sim signoff/britia_comp.toml comp_alone --corner
+    typ,slow_hot --samples 2` of 2026-12-21 02:25 UTC).
+
+## The modes bench while receiving, and the trim bench's time
+
+92. **A trim release on a clock edge.** Cause: with trims of 2.75 us,
+    release 2 fell at 3.15 us, exactly on a rising edge of the bench clock,
+    so the synchroniser caught it 50 ns early and done2_us read 1.3032.
+    Fix: trims of 2.8 us, so every release is 50 ns before a rising edge
+    (0.3, 3.3 and 6.3 us).
+93. **A mode step kicks the output while receiving.** Cause: a capacitor
+    switched in at the tone's peak has 0 V across it where it should hold
+    the output signal, so it takes its charge from the summing node. The
+    output jumps 133 to 137 mV and settles in 59 to 92 ns, where with no
+    signal a step moved it 0.8 mV. Fix: none; mode_settle keeps more than
+    ten times its margin. The hold gates keep an off capacitor free of
+    charge only while no signal is present.
