@@ -32,8 +32,8 @@ logic) cancels the output offset. The Q channel is a copy.
 | britia_ota | spice/britia_ota.spice, layout/britia_ota.tcl | dual-feedforward two-stage OTA, no Miller capacitor: cascoded NMOS stage 1 with a local CMFB, a level shift to the PMOS stage 2 whose NMOS load is feedforward path 1, and a current-reuse inverter behind cap_cmim as feedforward path 2 (Yun et al., "A 2.4/5 GHz dual-band low-noise and highly linear receiver with a new power-efficient feedforward OPAMP for WiFi-6", section II, Version 4); drawn in Magic from the kit's device generators |
 | britia_cmfb | spice/britia_cmfb.spice | global CMFB of the outputs, driving the OTA's PMOS cmc devices |
 | britia_bias | spice/britia_bias.spice | cascode mirrors from the bench's 10 uA reference, and vcm = 0.6 vdd |
-| britia_dac | spice/britia_dac.spice | 6-bit binary-weighted sinking current-steering DAC on the summing nodes, Iu = 0.77 uA |
-| britia_comp | spice/britia_comp.spice | StrongARM comparator with an SR latch |
+| britia_dac | spice/britia_dac.spice, layout/britia_dac.tcl | 6-bit binary-weighted sinking current-steering DAC on the summing nodes, Iu = 0.77 uA; drawn in Magic, its units, diode and vhi mirror in one common-centroid array |
+| britia_comp | spice/britia_comp.spice, layout/britia_comp.tcl | StrongARM comparator with an SR latch; drawn in Magic, its halves mirrored about one axis |
 | britia_fb | spice/britia_fb.spice | the feedback network of both sides: Rf, a fixed 2 pF, a 2 pF and a 4 pF switched by transmission gates on the summing-node side, hold gates for an off capacitor, and the gates that decode bw1 bw0 |
 | britia_ana | spice/britia_ana.spice | the channel: the five blocks and britia_fb |
 | britia_sar | rtl/britia_sar.sv | the trim logic, run in ngspice through d_cosim and Verilator (wrapper rtl/britia_sar_cosim.v) |
@@ -56,14 +56,15 @@ Each mode's edge is trimmed at typ to 0.970 of nominal, which centres the
 The datasheet (`doc/datasheet.md`) states every figure with its limit,
 margin, source and run, and shows the main curves.
 
-The OTA core is drawn and every bench simulates its extracted layout
-(capacitance only, Magic's netlist reduced as `signoff/britia.toml` says).
-The CMFB, bias, DAC, comparator and feedback network are schematics with
-stated wire-load estimates, and the Verilog-A model is fitted to them at
-each corner (see "Verilog-A model" below). The figures below come from
-`make corners` of 2026-12-20 20:29 UTC (tables in `runs/`, one for each
-bench, nominal devices) and, in the last column, from `make crossed` of
-20:52 UTC the same day (`runs/crossed/`, the worst of the 13 crossings).
+The OTA core, the offset DAC and the comparator are drawn, and every bench
+simulates their extracted layouts (capacitance only; the OTA's and the
+DAC's netlists reduced as the Makefile says). The CMFB, bias and feedback
+network are schematics with stated wire-load estimates, and the Verilog-A
+model is fitted to the channel at each corner (see "Verilog-A model"
+below). The figures below come from `make corners` of 2026-12-21 02:38 UTC
+(tables in `runs/`, one for each bench, nominal devices) and, in the last
+column, from `make crossed` of 03:13 UTC the same day (`runs/crossed/`, the
+worst of the 13 crossings, every mode).
 Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, rppd and
 cap_cmim +10 %), slow_hot (ss, 1.14 V, 85 C, +10 %), fast_cold (ff, 1.26 V,
 -40 C, -10 %). The crossings pair fs, sf, ff and ss devices with the other
@@ -77,51 +78,53 @@ reaches ground only through Ccm: 1 F in the AC, loop and short benches
 passive mixer's coupling, about 20 pF a side), and 400 pF for one more
 start-up row. No behavioural element sits in any bench's source.
 
-The specification's rows, in the 10 MHz mode, each on the extracted OTA core:
+The specification's rows, in the 10 MHz mode, each on the extracted cells:
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|---|
-| OTA open-loop gain at 10 MHz (ol_gain) | >= 30 dB | 38.7 | 40.1 | 36.6 | 40.9 | 35.9 (sf_hot_lv_bcs) |
-| loop phase margin (loop_pm) | >= 55 deg | 61.4 | 57.9 | 61.9 | 59.8 | 58.4 (fs_cold_lv_wcs) |
-| CM loop phase margin, broken at cmc (cm_pm) | >= 55 deg | 67.0 | 63.8 | 66.0 | 68.8 | 64.9 (sf_cold_lv_wcs) |
-| HD3, 600 mVpp diff., 1.9 MHz (hd3) | <= -50 dBc | -85.8 | -102.4 | -81.3 | -89.9 | -72.5 (ff_hot_lv_bcs) |
-| input noise current at 5 MHz, worst of codes 0/32/63 (noise) | <= 8 pA/rtHz | 4.34 | 3.67 | 4.87 | 3.76 | 5.23 (ss_hot_lv_bcs) |
+| OTA open-loop gain at 10 MHz (ol_gain) | >= 30 dB | 38.6 | 40.0 | 36.5 | 40.7 | 35.8 (sf_hot_lv_bcs) |
+| loop phase margin (loop_pm) | >= 55 deg | 61.1 | 57.6 | 61.6 | 59.5 | 58.1 (fs_cold_lv_wcs) |
+| CM loop phase margin, broken at cmc (cm_pm) | >= 55 deg | 67.0 | 63.7 | 66.0 | 68.7 | 64.8 (sf_cold_lv_wcs) |
+| HD3, 600 mVpp diff., 1.9 MHz (hd3) | <= -50 dBc | -85.6 | -101.5 | -81.2 | -89.7 | -72.4 (ff_hot_lv_bcs) |
+| input noise current at 5 MHz, worst of codes 0/32/63 (noise) | <= 8 pA/rtHz | 4.32 | 3.65 | 4.86 | 3.74 | 5.22 (ss_hot_lv_bcs) |
 | supply power (power, judged at typ) | <= 3.6 mW at typ | 2.10 | 1.85 | 1.92 | 2.30 | - |
 | whole channel, 1 MHz tone after trim (channel_zt) | 70.5 to 73.5 dBOhm | 71.96 | 72.69 | 72.83 | 71.01 | - |
-| start-up after a 1 us ramp, Ccm 40 pF (startup) | <= 3 us | 0.70 | 0.82 | 0.82 | 0.58 | - |
+| start-up after a 1 us ramp, Ccm 40 pF (startup) | <= 3 us | 0.68 | 0.80 | 0.80 | 0.57 | - |
 | DAC reach (dac_span) | >= 80 mV | 96.3 | 104.7 | 106.2 | 86.6 | 86.4 (ss_cold_hv_bcs) |
-| Verilog-A model against the transistors, Zt at 5 MHz (model_zt) | <= 0.5 dB | 0.005 | 0.002 | 0.002 | 0.007 | - |
-| trim, residual offset, nominal devices | <= 20 mV | 1.75 | 1.70 | 1.79 | 1.68 | - |
-| trim time, nominal devices | <= 2.5 us | 1.353 | 1.353 | 1.353 | 1.353 | - |
-| stretch: OTA gain at 10 MHz (ol_gain_stretch) | >= 36 dB | 38.7 | 40.1 | 36.6 | 40.9 | 35.9 (sf_hot_lv_bcs) |
+| Verilog-A model against the transistors, Zt at 5 MHz (model_zt) | <= 0.5 dB | 0.005 | 0.003 | 0.002 | 0.007 | - |
+| trim, residual offset, nominal devices | <= 20 mV | 1.77 | 1.73 | 1.82 | 1.70 | - |
+| trim time, nominal devices | <= 2.5 us | 1.353 | 1.354 | 1.354 | 1.353 | - |
+| stretch: OTA gain at 10 MHz (ol_gain_stretch) | >= 36 dB | 38.6 | 40.0 | 36.5 | 40.7 | 35.8 (sf_hot_lv_bcs) |
 
-The stretch gain is met at every locked corner and missed by 0.06 dB at one
+The stretch gain is met at every locked corner and missed by 0.19 dB at one
 crossing (sf_hot_lv_bcs), which the row does not name. The mode switches'
 capacitance on the summing nodes took about 6 degrees of loop margin in the
-10 MHz mode (design notes 70).
+10 MHz mode (design notes 70). Against the corner run before the DAC and
+comparator were drawn and the OTA's halves rewired (2026-12-20 20:29 UTC),
+the gain at slow_hot fell by 0.14 dB, the loop margin at slow_cold by 0.3
+degrees, and the comparator's delay in the channel rose from 5.5 to 8.7 ns
+at slow_hot with its drawn wiring.
 
 The project's own rows hold the reviews' margins, loops and start-up checks.
 The headroom and local-loop rows run in all three modes, and the worst mode
-is shown; they come from `tclsh scripts/corners.tcl -jobs 8 headroom s1loop
-ff2loop` of 2026-12-20 21:50 UTC (headroom again at 21:53 UTC), their
-crossings from `make crossed` in the 10 MHz mode:
+is shown, at the corners and at the crossings (same runs):
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|---|
 | OTA signal-path Vds - Vdsat at the channel's point (ota_headroom) | >= 50 mV | 97 | 86 | 94 | 102 | 57 (ff_hot_lv_wcs, ML1N) |
 | CMFB signal-path Vds - Vdsat at the channel's point (cmfb_headroom) | >= 50 mV | 175 | 107 | 99 | 245 | 86 (fs_hot_lv_wcs, XMB2) |
-| output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 149 | 154 | 105 | 198 | 97 (ff_hot_lv_bcs) |
-| stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 104 | 105 | 105 | 104 | 99 (ss_hot_lv_bcs) |
-| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.1 | 67.5 | 68.8 | 63.2 | 62.5 (ss_cold_hv_bcs) |
-| start-up after a 1 us ramp, Ccm 400 pF (startup_ccm10) | <= 3 us | 2.21 | 2.55 | 2.40 | 2.04 | 2.62 (ff_cold_hv_wcs) |
+| output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 149 | 154 | 104 | 198 | 97 (ff_hot_lv_bcs) |
+| stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 105 | 105 | 105 | 104 | 98 (ss_hot_lv_bcs) |
+| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.1 | 67.4 | 68.7 | 63.1 | 62.4 (ss_cold_hv_bcs) |
+| start-up after a 1 us ramp, Ccm 400 pF (startup_ccm10) | <= 3 us | 2.20 | 2.54 | 2.39 | 2.03 | 2.61 (ff_cold_hv_wcs) |
 | output CM error after the rail starts (railstart_cm) | <= 50 mV | 8.1 | 9.6 | 8.9 | 7.5 | 9.7 (sf_cold_lv_wcs) |
 | differential output after the rail starts (railstart_diff) | <= 100 mV | 1.5 | 1.7 | 1.7 | 1.4 | 1.7 (fs_hot_lv_wcs) |
 | CM ripple, vdd 0.9 to 1.14 V on a 1 ms ramp (railstart_cm_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
 | differential ripple, same window (railstart_diff_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
-| CM fall after vdd passes 0.9 V on a 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.58 | 0.31 | 0.41 | 0.73 | 1.00 (ss_hot_lv_bcs) |
+| CM fall after vdd passes 0.9 V on a 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.79 | 0.50 | 0.61 | 0.92 | 1.24 (ss_hot_lv_bcs) |
 | bias mirror ratio error (bias_ratio) | <= 3 % | 0.44 | 0.61 | 0.37 | 0.65 | 1.08 (ff_hot_lv_wcs) |
 | DAC unit and switch Vds - Vdsat (dac_headroom) | >= 50 mV | 127 | 101 | 62 | 158 | 53 (ff_hot_lv_wcs) |
-| comparator delay, 1 mV of either sign (comp_delay) | <= 25 ns | 3.8 | 3.9 | 5.5 | 2.6 | 5.5 (ss_hot_lv_bcs) |
+| comparator delay, 1 mV of either sign (comp_delay) | <= 25 ns | 5.9 | 6.2 | 8.7 | 3.9 | 8.7 (ss_hot_lv_bcs) |
 | whole channel at typical (channel_typ) | 70.5 to 73.5 dBOhm | 71.96 | - | - | - | - |
 
 The bandwidth modes' rows (the project's own; HD3 with the tone at 0.19 of
@@ -130,43 +133,66 @@ the mode, 3.8 and 7.6 MHz):
 | row | limit | mode | typ | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|---|---|
 | closed-loop -3 dB edge against nominal (bandwidth) | 0.75 to 1.25 | 10 | 0.970 | 0.780 | 0.788 | 1.209 | 0.793, 1.208 |
-| | | 20 | 0.970 | 0.772 | 0.786 | 1.210 | 0.792, 1.209 |
-| | | 40 | 0.971 | 0.797 | 0.795 | 1.206 | 0.786, 1.246 (ss_hot_lv_bcs) |
-| loop phase margin (loop_pm_modes) | >= 55 deg | 20 | 62.5 | 60.7 | 63.1 | 60.9 | 59.8 (fs_cold_hv_bcs) |
-| | | 40 | 64.7 | 65.6 | 66.5 | 62.2 | 61.9 (fs_cold_hv_bcs) |
-| CM loop phase margin (cm_pm_modes) | >= 55 deg | 20 | 72.0 | 69.8 | 71.6 | 73.2 | 69.8 (ss_cold_hv_bcs) |
-| | | 40 | 74.9 | 73.5 | 74.8 | 75.7 | 72.5 (ss_cold_hv_bcs) |
-| HD3 at 600 mVpp (hd3_modes) | <= -50 dBc | 20 | -80.3 | -83.7 | -76.6 | -83.5 | -70.3 (ff_hot_lv_bcs) |
-| | | 40 | -76.7 | -77.1 | -72.2 | -79.6 | -69.1 (ff_hot_lv_bcs) |
-| input noise current at 5 MHz (noise_modes) | <= 8 pA/rtHz | 20 | 4.29 | 3.60 | 4.79 | 3.73 | 5.18 (ss_hot_lv_bcs) |
-| | | 40 | 4.27 | 3.58 | 4.77 | 3.72 | 5.16 (ss_hot_lv_bcs) |
+| | | 20 | 0.970 | 0.773 | 0.787 | 1.211 | 0.792, 1.211 |
+| | | 40 | 0.974 | 0.799 | 0.798 | 1.210 | 0.788, **1.257 (ss_hot_lv_bcs), missed** |
+| loop phase margin (loop_pm_modes) | >= 55 deg | 20 | 62.2 | 60.4 | 62.8 | 60.6 | 59.5 (fs_cold_hv_bcs) |
+| | | 40 | 64.4 | 65.3 | 66.3 | 61.8 | 61.6 (fs_cold_hv_bcs) |
+| CM loop phase margin (cm_pm_modes) | >= 55 deg | 20 | 72.0 | 69.7 | 71.5 | 73.1 | 69.7 (ss_cold_hv_bcs) |
+| | | 40 | 74.8 | 73.4 | 74.8 | 75.6 | 72.4 (ss_cold_hv_bcs) |
+| HD3 at 600 mVpp (hd3_modes) | <= -50 dBc | 20 | -80.1 | -83.5 | -76.5 | -83.4 | -70.1 (ff_hot_lv_bcs) |
+| | | 40 | -76.5 | -76.9 | -72.0 | -79.4 | -68.9 (ff_hot_lv_bcs) |
+| input noise current at 5 MHz (noise_modes) | <= 8 pA/rtHz | 20 | 4.27 | 3.58 | 4.78 | 3.70 | 5.16 (ss_hot_lv_bcs) |
+| | | 40 | 4.25 | 3.56 | 4.76 | 3.69 | 5.15 (ss_hot_lv_bcs) |
 | supply power (power_modes, judged at typ) | <= 3.6 mW at typ | 20 | 2.12 | - | - | - | - |
-| | | 40 | 2.12 | - | - | - | - |
-| settling after a mode step, 2 mV (mode_settle) | <= 1 us | all | 0.0005 | 0.0005 | 0.0005 | 0.0005 | not run |
-| offset in each mode after the trim (mode_offset) | <= 20 mV | all | 1.53 | 1.66 | 1.69 | 1.37 | not run |
-| Verilog-A model at the 19.9 and 39.8 MHz edges (model_zt_modes) | <= 0.5 dB | 20, 40 | 0.034 | 0.025 | 0.034 | 0.034 | - |
-| stretch: OTA gain at the mode's edge (ota_gain_modes) | >= 30 dB | 20 | 33.5 | 34.6 | 31.3 | 35.9 | 31.0 (ss_hot_lv_bcs) |
-| | | 40 | 27.3 | 28.4 | 25.0 | 29.8 | 24.8 (ss_hot_lv_bcs) |
+| | | 40 | 2.10 | - | - | - | - |
+| settling after a mode step while receiving, 2 mV (mode_settle) | <= 1 us | all | 0.073 | 0.092 | 0.090 | 0.059 | not run |
+| offset in each mode after the trim, tone present (mode_offset) | <= 20 mV | all | 1.53 | 1.66 | 1.68 | 1.37 | not run |
+| Verilog-A model at the 19.9 and 39.8 MHz edges (model_zt_modes) | <= 0.5 dB | 20, 40 | 0.036 | 0.027 | 0.036 | 0.035 | - |
+| stretch: OTA gain at the mode's edge (ota_gain_modes) | >= 30 dB | 20 | 33.3 | 34.4 | 31.1 | 35.7 | 30.9 (ss_hot_lv_bcs) |
+| | | 40 | 27.1 | 28.2 | 24.8 | 29.6 | 24.6 (ss_hot_lv_bcs) |
 
-A mode step moves the trimmed output by 0.7 to 0.8 mV at most, so it never
-leaves the 2 mV band and mode_settle reads one time step (0.5 ns). The hold
-gates keep an off capacitor's plates at its output, so it carries no charge
-onto the summing node when it is switched in. The stretch gain at the mode's
-edge is missed in the 40 MHz mode (signoff/pending).
+The 40 MHz mode's edge leaves its window at one crossing, ss_hot_lv_bcs
+(1.257 against 1.25), where the review of the modes had found 1.246 with the
+DAC and comparator as schematics. The drawn cells' extraction moved it
+there: with the DAC and comparator as schematics (without their former wire
+estimates) and the OTA as now drawn, the same crossing reads 1.249 (`signoff
+sim` of the crossed configuration, 03:18 UTC). The four locked corners hold,
+and the miss stands in `signoff/pending` until the 40 MHz mode is centred on
+its own spread.
+
+The modes bench receives a 1 MHz tone at 600 mVpp differential through
+every mode step. A capacitor switched in at the tone's peak has no voltage
+across it where it should hold the output signal, so the output jumps by
+133 to 137 mV and settles within 2 mV in 59 to 92 ns; settling is read
+against the window's own last tone period, so the tone is not taken for an
+error. The offset is the same in every mode to 0.001 mV. The hold gates
+keep an off capacitor free of charge while no signal is present. The stretch
+gain at the mode's edge is missed in the 40 MHz mode (signoff/pending).
 
 With mismatch (`tclsh scripts/corners.tcl -jobs 8 -samples 8 -out
-runs/mismatch trim headroom` of 2026-12-20 21:05 UTC, tables in
+runs/mismatch trim headroom` of 2026-12-21 03:30 UTC, tables in
 `runs/mismatch/`: 8 fixed seeds at each corner, each sample trimmed three
 times, as drawn and with +40 mV and -40 mV planted):
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| residual offset after trim, worst of 8 samples x 3 trims (resid_offset) | <= 20 mV | 3.80 | 4.28 | 4.10 | 3.80 |
-| trim time, worst (trim_time) | <= 2.5 us | 1.353 | 1.353 | 1.353 | 1.353 |
-| output offset before trim, the 8 samples (printed beside resid_offset) | - | -5.66 to +1.24 mV | -6.07 to +1.20 | -6.17 to +1.47 | -5.17 to +1.17 |
-| input-referred offset sigma before trim (offset_sigma_stretch, stretch) | <= 4 mV | 0.78 | 0.78 | 0.79 | 0.76 |
+| residual offset after trim, worst of 8 samples x 3 trims (resid_offset) | <= 20 mV | 4.86 | 4.56 | 4.40 | 3.93 |
+| trim time, worst (trim_time) | <= 2.5 us | 1.353 | 1.354 | 1.354 | 1.354 |
+| output offset before trim, the 8 samples (printed beside resid_offset) | - | -3.43 to +0.70 mV | -4.43 to -0.16 | -3.79 to +1.14 | -3.35 to +0.27 |
+| input-referred offset sigma before trim (offset_sigma_stretch, stretch) | <= 4 mV | 0.45 | 0.47 | 0.47 | 0.44 |
 
-The same run holds the headroom bench with mismatch, as a record: the OTA's signal path keeps at least 75.8 mV (slow_cold, sample 7), the CMFB's 91.6 mV (slow_hot, sample 2) and the output devices 91.5 mV at 600 mVpp (slow_hot, sample 6).
+The same run holds the headroom bench with mismatch, as a record: the OTA's
+signal path keeps at least 73.9 mV (slow_cold, sample 7), the CMFB's
+88.9 mV (slow_hot, sample 7) and the output devices 86.0 mV at 600 mVpp
+(slow_hot, sample 6). The DAC's extraction is simulated with one device a
+bit, whose single mismatch draw the kit scales to the bit's summed current.
+The offsets before trim differ from the run made before the OTA's halves
+were rewired and the DAC and comparator drawn (sigma 0.76 to 0.79 mV then):
+with another list of devices the fixed seeds give other draws (the bias
+cell, listed ahead of the changed cells, kept its draws to the last digit in
+a two-sample check of 03:35 UTC), and eight samples estimate a sigma only to
+about +-30 %; the same seeds serve every corner, so all four moved
+together.
 
 `make test` leaves the whole sign-off table in
 build/signoff/britia/spec/table.md; see "Open items" below for what is not
@@ -174,20 +200,56 @@ met or not built.
 
 ## Layout
 
-The OTA core is drawn by `layout/britia_ota.tcl` in Magic from the kit's
-device generators: every matched group (input pair, cascodes, loads, gm2,
-cmc devices, FF1 and FF2) in a row of its own in common centroid with
-dummies at the ends, the coupling and level-shift capacitors and every rppd
-chain mirrored about the axis, a guard ring around each row, and only vss
-tapping the substrate. `signoff run signoff/britia_ota.toml` holds it to
-zero DRC errors, an LVS match and its own row (the OTA alone with the
-schematics of britia_bias, britia_cmfb, britia_dac and britia_comp around
-it and britia_fb in the 10 MHz mode as its load, gain at 10 MHz >= 30 dB:
-38.70, 40.11, 36.65 and 40.87 dB at the four corners), and plants a crossed
-source connection of a cascode that LVS must catch. The core is 63.4 um x
-331.8 um, britia_ota.area_um2 = 21037 (`.ci/run` on a clean clone of 13142ba (2026-12-20 21:56 to 22:17 UTC, empty HOME, 1250 s on 8 cores)).
+Three cells are drawn in Magic from the kit's device generators, each by a
+short Tcl script (`layout/CELL.tcl`, with the drawing procedures they share
+in `layout/common.tcl`), and each has its own configuration of kind analog
+that holds it to zero DRC errors, an LVS match, one row of its own at the
+four corners and a planted layout slip that LVS must catch. Only vss taps
+the substrate, and every row of devices sits in its own guard ring.
+
+| cell | size | area | own row | planted slip |
+|---|---|---|---|---|
+| britia_ota | 63.4 um x 331.8 um | 21037 um2 | gain at 10 MHz with the schematic cells around it, >= 30 dB | a cascode's source on the other side's net |
+| britia_dac | 123 um x 147 um | 18120 um2 | step at the major carry (31 to 32) against the mean step, 8 samples a corner, within +-0.5 LSB | bit 0's unit on bit 1's node |
+| britia_comp | 31.3 um x 54.2 um | 1698 um2 | input-referred threshold after a 1 and after a 0, 8 samples a corner, <= 5 mV | the latch's NMOS gates on their own drains |
+
+The OTA core keeps the input pair, the cascodes, the level-shift sinks, the
+loads and gm2 each in a row of their own, in ABBA order with dummies at the
+ends and one in the middle of each group. The other rows are shared: the
+tail row holds the tail with the ib1 diode, XMK and XMBP1; the FF1 row the
+FF1 pair with the ib2 diode in the middle; the FF2 NMOS row its pair with
+the ibff diode in the middle; and one PMOS row holds the cmc pair and
+XMBP2/3 in the middle with the FF2 PMOS split in halves at its ends. The
+coupling and level-shift capacitors and every rppd chain are mirrored about
+the axis. Both halves of every pair are gated from the same side and wired
+alike, and `layout/symmetry.tcl` holds every matched node pair of the
+extraction (42 in the core, rppd chains' inner nodes included) to within
+2 % of each other in tcltest: c1p and c1n are 107.4 and 107.3 fF, outp and
+outn 222.8 and 222.6 fF, and the widest pair, xsp and xsn, 1.8 % apart.
+
+The DAC's 63 unit sources, its 13-unit diode and the four units of its vhi
+mirror share one 9 x 9 array inside a ring of dummies, every bit
+point-symmetric about bit 0's unit at the centre, so each bit's centroid is
+the array's. The steering pairs and their drivers are in rows of their own
+below it, and the gate-line filter and the vhi generator beside them, with
+the two MIMs over the rows. The comparator's input pair is interdigitated
+in ABBA order with dummies, and the latch, the precharge devices and the
+buffers are mirrored about one axis, with clkc's track between sn's and
+rn's and supply shields outside them, so that the two halves carry equal
+capacitance (sn and rn within 0.03 %).
+
+The channel's benches simulate the three extractions, capacitance only: the
+OTA's and the DAC's reduced by `layout/reduce.tcl` (parallel fingers as m
+copies, shorted dummies out), the comparator's as Magic writes it. Sizes and
+areas are from `signoff run` of each configuration on 2026-12-21 (01:35 to
+01:57 UTC); the node capacitances from `tclsh layout/symmetry.tcl` on the
+extractions of the same day.
 
 ![The OTA core as drawn](doc/britia_ota_layout.png)
+
+![The offset DAC as drawn](doc/britia_dac_layout.png)
+
+![The comparator as drawn](doc/britia_comp_layout.png)
 
 ## Trim logic
 
@@ -251,9 +313,9 @@ runs the model and the transistors in the same closed channel and prints
 zt_err_db, the error on closed-loop transimpedance at 5 MHz in the 10 MHz
 mode (row model_zt, at most 0.5 dB), and the larger error at the nominal
 edges of the other two modes, 19.9 and 39.8 MHz (the project's row
-model_zt_modes, at most 0.5 dB). `make corners` of 2026-12-20 20:29 UTC
-(runs/model.md, with every fitted parameter) gives 0.0046, 0.0022, 0.0018
-and 0.0072 dB at 5 MHz and 0.034, 0.025, 0.034 and 0.034 dB at the edges,
+model_zt_modes, at most 0.5 dB). `make corners` of 2026-12-21 02:38 UTC
+(runs/model.md, with every fitted parameter) gives 0.0049, 0.0026, 0.0023
+and 0.0071 dB at 5 MHz and 0.036, 0.027, 0.036 and 0.035 dB at the edges,
 at typ, slow_cold, slow_hot and fast_cold. `make iip3` and `make hd3sweep`
 record the model's two-tone IIP3 at every corner and its HD3 against
 amplitude at typ in the 10 MHz mode (runs/iip3.md, runs/hd3_sweep.md).
@@ -265,8 +327,9 @@ The design's views are listed below.
 | view | file | made by |
 |---|---|---|
 | SPICE, every cell (britia_fb included) | spice/*.spice | hand-written |
-| OTA core, extracted | build/britia_ota_reduced.spice | `make extracted` (Magic, then layout/reduce.tcl) |
-| OTA core, GDS | build/britia_ota.gds | `make layout` |
+| OTA core and offset DAC, extracted | build/britia_ota_reduced.spice, build/britia_dac_reduced.spice | `make extracted` (Magic through `signoff extract`, then layout/reduce.tcl) |
+| comparator, extracted | build/extracted/britia_comp.spice | `make extracted` (Magic through `signoff extract`) |
+| OTA core, DAC and comparator, GDS | build/britia_ota.gds, build/britia_dac.gds, build/britia_comp.gds | `make layout` |
 | Verilog-A model | model/britia_ana.va, build/britia_ana.osdi | `make model` (OpenVAF) |
 | trim logic, RTL | rtl/britia_sar.sv | hand-written |
 | trim logic, d_cosim library | build/britia_sar_cosim.so | `make` (Verilator through ngspice's vlnggen) |
@@ -278,9 +341,10 @@ The design's views are listed below.
     make test       # tcltest, then signoff run on every configuration in signoff/, then signoff/pending
 
 `make` builds the trim logic's d_cosim library (build/britia_sar_cosim.so,
-Verilator through ngspice's vlnggen) and the OTA core's GDS
-(build/britia_ota.gds, Magic, then KLayout's Python module for the EXTBlock
-layer that Magic leaves off rppd); `make plot` redraws the layout's picture.
+Verilator through ngspice's vlnggen), the model, and the drawn cells' GDS
+(build/CELL.gds, Magic, then KLayout's Python module for the EXTBlock layer
+that Magic leaves off rppd) with their extractions; `make plot` redraws the
+layouts' pictures (doc/CELL_layout.png).
 `make plots` redraws the datasheet's curves from the ota_ol, zt and trim
 benches (doc/ota_gain.png, doc/channel_zt.png, doc/modes_zt.png, doc/trim.png) and, from
 runs/iip3.csv, doc/iip3.png; it fails when that record is missing, and it

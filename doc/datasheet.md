@@ -55,23 +55,23 @@ capacitor's switch-side plate to its own output.
 
 The key figures over the four corners are listed below (minimum, typ and
 maximum over typ, slow_cold, slow_hot and fast_cold, from `make corners` of
-2026-12-20 20:29 UTC and the mismatch run of 21:05 UTC; section 4 gives each
-with its limit and source).
+2026-12-21 02:38 UTC and the mismatch run of 03:30 UTC; section 4 gives
+each with its limit and source).
 
 | figure | min | typ | max | unit |
 |---|---|---|---|---|
 | transimpedance at 1 MHz, differential | 71.01 | 71.96 | 72.83 | dBOhm |
 | -3 dB edge, 10 MHz mode | 7.76 | 9.65 | 12.03 | MHz |
-| -3 dB edge, 20 MHz mode | 15.37 | 19.29 | 24.07 | MHz |
-| -3 dB edge, 40 MHz mode | 31.63 | 38.63 | 47.98 | MHz |
-| OTA open-loop gain at 10 MHz, 10 MHz mode | 36.65 | 38.69 | 40.87 | dB |
-| loop phase margin, worst mode | 57.9 | 61.4 | 61.9 | deg |
-| HD3 at 600 mVpp, tone at 0.19 of the mode, worst mode | -79.6 | -76.7 | -72.2 | dBc |
-| input noise current at 5 MHz, worst of codes and modes | 3.67 | 4.34 | 4.87 | pA/rtHz |
+| -3 dB edge, 20 MHz mode | 15.37 | 19.31 | 24.09 | MHz |
+| -3 dB edge, 40 MHz mode | 31.74 | 38.77 | 48.16 | MHz |
+| OTA open-loop gain at 10 MHz, 10 MHz mode | 36.51 | 38.56 | 40.74 | dB |
+| loop phase margin, worst mode | 57.6 | 61.1 | 61.6 | deg |
+| HD3 at 600 mVpp, tone at 0.19 of the mode, worst mode | -79.4 | -76.5 | -72.0 | dBc |
+| input noise current at 5 MHz, worst of codes and modes | 3.65 | 4.32 | 4.86 | pA/rtHz |
 | supply power while receiving | 1.85 | 2.10 | 2.34 | mW |
-| residual offset after trim, worst of 8 samples x 3 trims | 3.80 | 3.80 | 4.28 | mV |
-| trim time from reset release | 1.353 | 1.353 | 1.353 | us |
-| start-up after a 1 us supply ramp, Ccm 40 pF | 0.58 | 0.70 | 0.82 | us |
+| residual offset after trim, worst of 8 samples x 3 trims | 3.93 | 4.86 | 4.86 | mV |
+| trim time from reset release | 1.353 | 1.353 | 1.354 | us |
+| start-up after a 1 us supply ramp, Ccm 40 pF | 0.57 | 0.68 | 0.80 | us |
 
 ## 2. Pins
 
@@ -154,38 +154,38 @@ extreme) were run once outside CI, as section 4.3 states.
 The table holds every row of the specification with its limit, its value at
 typ, its worst value over the four corners with that corner, and the margin
 to the limit. The rows are those of the 10 MHz mode. Transistor figures come
-from the whole channel with the OTA core as extracted from its layout
-(capacitance only) and the CMFB, bias, DAC, comparator and feedback network
-as schematics with stated wire estimates. Unless the table names another
-run, a figure comes from `make corners` of 2026-12-20 20:29 UTC (tables in
-`runs/`, one a bench, nominal devices), the model row included
-(`runs/model.md`). Mismatch rows come from `tclsh scripts/corners.tcl -jobs
-8 -samples 8 -out runs/mismatch trim headroom` of 2026-12-20 21:05 UTC (8
+from the whole channel with the OTA core, the offset DAC and the comparator
+as extracted from their layouts (capacitance only) and the CMFB, bias and
+feedback network as schematics with stated wire estimates. Unless the table
+names another run, a figure comes from `make corners` of 2026-12-21 02:38
+UTC (tables in `runs/`, one a bench, nominal devices), the model row
+included (`runs/model.md`). Mismatch rows come from `tclsh scripts/corners.tcl -jobs
+8 -samples 8 -out runs/mismatch trim headroom` of 2026-12-21 03:30 UTC (8
 fixed seeds at each corner, each sample trimmed three times, as drawn and
 with +40 mV and -40 mV planted at the output). The logic rows come from
 the CI run named in section 7.
 
 | row | limit | typ | worst (corner) | margin | source |
 |---|---|---|---|---|---|
-| OTA open-loop gain at 10 MHz, loaded (ol_gain) | >= 30 dB | 38.69 | 36.65 (slow_hot) | 6.65 dB | extracted |
-| differential loop phase margin (loop_pm) | >= 55 deg | 61.4 | 57.9 (slow_cold) | 2.9 deg | extracted |
-| common-mode loop phase margin, broken at cmc (cm_pm) | >= 55 deg | 67.0 | 63.8 (slow_cold) | 8.8 deg | extracted |
-| HD3 at 600 mVpp differential, 1.9 MHz (hd3) | <= -50 dBc | -85.8 | -81.3 (slow_hot) | 31.3 dB | extracted |
-| input noise current at 5 MHz, worst of codes 0, 32, 63 (noise) | <= 8 pA/rtHz | 4.34 | 4.87 (slow_hot) | 3.13 pA/rtHz | extracted, .noise estimate |
+| OTA open-loop gain at 10 MHz, loaded (ol_gain) | >= 30 dB | 38.56 | 36.51 (slow_hot) | 6.51 dB | extracted |
+| differential loop phase margin (loop_pm) | >= 55 deg | 61.1 | 57.6 (slow_cold) | 2.6 deg | extracted |
+| common-mode loop phase margin, broken at cmc (cm_pm) | >= 55 deg | 67.0 | 63.7 (slow_cold) | 8.7 deg | extracted |
+| HD3 at 600 mVpp differential, 1.9 MHz (hd3) | <= -50 dBc | -85.6 | -81.2 (slow_hot) | 31.2 dB | extracted |
+| input noise current at 5 MHz, worst of codes 0, 32, 63 (noise) | <= 8 pA/rtHz | 4.32 | 4.86 (slow_hot) | 3.14 pA/rtHz | extracted, .noise estimate |
 | supply power at 1.2 V, 27 C (power) | <= 3.6 mW | 2.10 | judged at typ only | 1.50 mW | extracted |
 | whole channel, 1 MHz tone after trim (channel_zt) | 70.5 to 73.5 dBOhm | 71.96 | 71.01 (fast_cold), 72.83 (slow_hot) | 0.51 dB, 0.67 dB | extracted |
-| start-up after a 1 us supply ramp, Ccm 40 pF (startup) | <= 3 us | 0.70 | 0.82 (slow_cold) | 2.18 us | extracted |
-| residual offset after trim, 8 samples x 3 trims (resid_offset) | <= 20 mV | 3.80 | 4.28 (slow_cold, sample 1) | 15.72 mV | extracted, mismatch |
-| trim time from reset release (trim_time) | <= 2.5 us | 1.3532 | 1.3534 (slow_cold, sample 5) | 1.15 us | extracted, mismatch |
+| start-up after a 1 us supply ramp, Ccm 40 pF (startup) | <= 3 us | 0.68 | 0.80 (slow_hot) | 2.20 us | extracted |
+| residual offset after trim, 8 samples x 3 trims (resid_offset) | <= 20 mV | 4.86 | 4.86 (typ, sample 7) | 15.14 mV | extracted, mismatch |
+| trim time from reset release (trim_time) | <= 2.5 us | 1.3534 | 1.3535 (fast_cold, sample 2) | 1.15 us | extracted, mismatch |
 | DAC reach at the output (dac_span) | >= 80 mV | 96.3 | 86.6 (fast_cold) | 6.6 mV | extracted |
-| model against transistors, closed-loop Zt at 5 MHz (model_zt) | <= 0.5 dB | 0.0046 | 0.0072 (fast_cold) | 0.49 dB | model and extracted |
+| model against transistors, closed-loop Zt at 5 MHz (model_zt) | <= 0.5 dB | 0.0049 | 0.0071 (fast_cold) | 0.49 dB | model and extracted |
 | failed cases of the logic's self-checking bench (logic_bench) | 0 | 0 of 17 | typ only | met | model and RTL |
 | unknown outputs after reset, Icarus (logic_reset) | 0 | 0 of 8 | typ only | met | RTL |
 | route DRC and antenna violations (flow_violations) | 0 | 0 | typ only | met | routed netlist |
 | worst slack, slow Liberty, 5 % derate (flow_slack_slow) | >= 0 ns | 0.306 (hold) | typ only | 0.306 ns | routed netlist |
 | worst slack, fast Liberty, 5 % derate (flow_slack_fast) | >= 0 ns | 0.093 (hold) | typ only | 0.093 ns | routed netlist |
-| stretch: OTA gain at 10 MHz (ol_gain_stretch) | >= 36 dB | 38.69 | 36.65 (slow_hot) | 0.65 dB | extracted |
-| stretch: offset sigma before trim, input-referred (offset_sigma_stretch) | <= 4 mV | 0.78 | 0.79 (slow_hot) | 3.21 mV | extracted, mismatch |
+| stretch: OTA gain at 10 MHz (ol_gain_stretch) | >= 36 dB | 38.56 | 36.51 (slow_hot) | 0.51 dB | extracted |
+| stretch: offset sigma before trim, input-referred (offset_sigma_stretch) | <= 4 mV | 0.45 | 0.47 (slow_cold) | 3.53 mV | extracted, mismatch |
 
 The two rows that the OTA's layout moves most are listed below on the
 schematic OTA and on the extracted core side by side, in the 10 MHz mode
@@ -213,66 +213,82 @@ is an estimate from .noise of the channel at rest.
 
 The project adds rows for the margins and loops that the specification
 names only by their purpose. Their figures come from the same run of `make
-corners`, and the last column from `make crossed` of 2026-12-20 20:52 UTC
+corners`, and the last column from `make crossed` of 2026-12-21 03:13 UTC
 (the worst of the 13 crossings in section 4.3). The headroom and local-loop
 rows (ota_headroom, cmfb_headroom, out_headroom, s1_cm_pm, ff2_pm) run in
-all three modes and show the worst mode, from `tclsh scripts/corners.tcl
--jobs 8 headroom s1loop ff2loop` of 21:50 UTC (headroom again at 21:53 UTC);
-their crossings were run in the 10 MHz mode only.
+all three modes and show the worst mode, at the corners and the crossings.
 
 | row | limit | typ | worst (corner) | worst crossing |
 |---|---|---|---|---|
 | OTA signal-path Vds - Vdsat at the channel's point (ota_headroom) | >= 50 mV | 97 | 86 (slow_cold) | 57 (ff_hot_lv_wcs, ML1N) |
 | CMFB signal-path Vds - Vdsat at the channel's point (cmfb_headroom) | >= 50 mV | 175 | 99 (slow_hot) | 86 (fs_hot_lv_wcs, XMB2) |
-| output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 149 | 105 (slow_hot) | 97 (ff_hot_lv_bcs) |
-| stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 104 | 104 (fast_cold, 40 MHz mode) | 99 (ss_hot_lv_bcs) |
-| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.1 | 63.2 (fast_cold) | 62.5 (ss_cold_hv_bcs) |
-| start-up after a 1 us ramp, Ccm 400 pF (startup_ccm10) | <= 3 us | 2.21 | 2.55 (slow_cold) | 2.62 (ff_cold_hv_wcs) |
+| output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 149 | 104 (slow_hot) | 97 (ff_hot_lv_bcs) |
+| stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 105 | 104 (fast_cold, 40 MHz mode) | 98 (ss_hot_lv_bcs) |
+| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.1 | 63.1 (fast_cold) | 62.4 (ss_cold_hv_bcs) |
+| start-up after a 1 us ramp, Ccm 400 pF (startup_ccm10) | <= 3 us | 2.20 | 2.54 (slow_cold) | 2.61 (ff_cold_hv_wcs) |
 | output CM error after starts from the rails and a ramp (railstart_cm) | <= 50 mV | 8.1 | 9.6 (slow_cold) | 9.7 (sf_cold_lv_wcs) |
 | differential output after the same starts (railstart_diff) | <= 100 mV | 1.5 | 1.7 (slow_hot) | 1.7 (fs_hot_lv_wcs) |
 | CM ripple while vdd passes 0.9 to 1.14 V, 1 ms ramp (railstart_cm_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 |
 | differential ripple, same window (railstart_diff_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 |
-| CM fall after vdd passes 0.9 V, 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.58 | 0.73 (fast_cold) | 1.00 (ss_hot_lv_bcs) |
+| CM fall after vdd passes 0.9 V, 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.79 | 0.92 (fast_cold) | 1.24 (ss_hot_lv_bcs) |
 | bias mirror ratio error (bias_ratio) | <= 3 % | 0.44 | 0.65 (fast_cold) | 1.08 (ff_hot_lv_wcs) |
 | DAC unit and switch Vds - Vdsat (dac_headroom) | >= 50 mV | 127 | 62 (slow_hot) | 53 (ff_hot_lv_wcs) |
-| comparator delay, 1 mV of either sign (comp_delay) | <= 25 ns | 3.8 | 5.5 (slow_hot) | 5.5 (ss_hot_lv_bcs) |
+| comparator delay, 1 mV of either sign (comp_delay) | <= 25 ns | 5.9 | 8.7 (slow_hot) | 8.7 (ss_hot_lv_bcs) |
 | whole channel at typ (channel_typ) | 70.5 to 73.5 dBOhm | 71.96 | typ only | - |
-| OTA alone, gain at 10 MHz, drawn core (ota_alone_gain) | >= 30 dB | 38.70 | 36.65 (slow_hot) | - |
+| OTA alone, gain at 10 MHz, drawn core (ota_alone_gain) | >= 30 dB | 38.57 | 36.52 (slow_hot) | - |
+| DAC alone, carry step against the mean step, 8 samples (dac_carry_dnl) | +-0.5 LSB | 0.27 | 0.32 (slow_cold, sample 2) | - |
+| comparator alone, threshold after a 1 and a 0, 8 samples (comp_offset) | <= 5 mV | 1.52 | 1.68 (slow_hot, sample 1) | - |
 
-The OTA-alone row belongs to the drawn core's own configuration
-(`signoff/britia_ota.toml`): the extracted core with the schematics of
-britia_bias, britia_cmfb, britia_dac at reset code and britia_comp around
-it, loaded by britia_fb in the 10 MHz mode; its figures come from the CI
-run of section 7. With 8 fixed mismatch seeds at each corner (the mismatch
-run above), the OTA's signal path keeps at least 75.8 mV (slow_cold, sample 7), the CMFB's 91.6 mV (slow_hot, sample 2) and the output devices 91.5 mV at 600 mVpp (slow_hot, sample 6). These runs are records, not rows.
+The last three rows belong to the drawn cells' own configurations
+(`signoff/britia_ota.toml`, `britia_dac.toml`, `britia_comp.toml`). The
+OTA-alone row holds the extracted core with the schematics of britia_bias,
+britia_cmfb, britia_dac at reset code and britia_comp around it, loaded by
+britia_fb in the 10 MHz mode. The DAC-alone row sinks from summing nodes
+held at their channel level, its diode fed by britia_bias's schematic, and
+takes the step from code 31 to 32 against full scale over 63 for each of 8
+mismatch samples at each corner. The comparator-alone row bisects the
+threshold to 0.08 mV at 0.6 vdd after a previous decision of each sign,
+with clkc from a strobe gate's output stage and q and qb on the logic's
+inputs, 8 samples at each corner. Their figures come from `signoff run` of
+each configuration on 2026-12-21 (OTA 01:57 UTC, DAC 02:27 UTC, comparator
+02:34 UTC). With 8 fixed mismatch seeds at each corner (the mismatch
+run above), the OTA's signal path keeps at least 73.9 mV (slow_cold, sample 7), the CMFB's 88.9 mV (slow_hot, sample 7) and the output devices 86.0 mV at 600 mVpp (slow_hot, sample 6). These runs are records, not rows.
 
 ### 4.3 Crossed corners
 
 The crossed corners pair fs, sf, ff and ss devices with the other end of
 supply or temperature and the passives at the opposite extreme
 (`signoff/crossed/britia_crossed.toml`, 13 crossings). They were run once
-by `make crossed` of 2026-12-20 20:52 UTC on the short benches in every
-mode, and every row of those benches held. The stretch gain at 10 MHz was
-missed by 0.06 dB at sf_hot_lv_bcs (35.94 dB), a crossing that the row does
+by `make crossed` of 2026-12-21 03:13 UTC on the short benches in every
+mode, with the OTA, the DAC and the comparator extracted. Every row of
+those benches held but one: the bandwidth row in the 40 MHz mode reads
+1.257 x nominal at ss_hot_lv_bcs, outside its 0.75 to 1.25 window
+(1.249 there with the DAC and comparator as schematics, 1.246 before the
+OTA's halves were rewired). The miss is listed in signoff/pending until the
+40 MHz mode is centred on its own spread. The stretch gain at 10 MHz was
+missed by 0.19 dB at sf_hot_lv_bcs (35.82 dB), a crossing that the row does
 not name. The margins that shrink most are listed below.
 
 | figure | worst crossing | value |
 |---|---|---|
-| OTA open-loop gain at 10 MHz | sf_hot_lv_bcs | 35.94 dB |
-| HD3 at 600 mVpp, 10 MHz mode | ff_hot_lv_bcs | -72.5 dBc |
-| HD3 at 600 mVpp, 40 MHz mode | ff_hot_lv_bcs | -69.1 dBc |
-| bandwidth against nominal, 40 MHz mode | ss_hot_lv_bcs | 1.246 |
+| bandwidth against nominal, 40 MHz mode | ss_hot_lv_bcs | 1.257 (missed) |
+| bandwidth against nominal, 40 MHz mode, low end | ff_hot_lv_wcs | 0.788 |
+| OTA open-loop gain at 10 MHz | sf_hot_lv_bcs | 35.82 dB |
+| HD3 at 600 mVpp, 10 MHz mode | ff_hot_lv_bcs | -72.4 dBc |
+| HD3 at 600 mVpp, 40 MHz mode | ff_hot_lv_bcs | -68.9 dBc |
 | OTA signal-path headroom | ff_hot_lv_wcs | 57 mV |
 | DAC headroom | ff_hot_lv_wcs | 53 mV |
-| loop phase margin, 10 MHz mode | fs_cold_lv_wcs | 58.4 deg |
+| loop phase margin, 10 MHz mode | fs_cold_lv_wcs | 58.1 deg |
+| comparator delay | ss_hot_lv_bcs | 8.7 ns |
 
-The channel, trim, modes and model benches were not run at the crossings.
+The channel, trim, modes and model benches were not run at the crossings,
+nor the drawn cells' own rows.
 
 ### 4.4 Bandwidth modes
 
 The modes are judged by the project's own rows at the four corners, by the
 same run of `make corners` (a row's `at` runs the bench in each mode) and
-`make crossed`. The 10 MHz mode's rows are those of section 4.1. HD3 is
+`make crossed` (section 4.3). The 10 MHz mode's rows are those of section 4.1. HD3 is
 read with the tone at 0.19 of the mode (3.8 and 7.6 MHz). The edge is the
 closed-loop -3 dB frequency against the mode's nominal 1/(2 pi Rf Cf); each
 mode's edge is trimmed at typ to 0.970 of nominal, so the passives' spread
@@ -281,26 +297,26 @@ mode's edge is trimmed at typ to 0.970 of nominal, so the passives' spread
 | row | limit | mode | typ | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|---|---|
 | closed-loop edge against nominal (bandwidth) | 0.75 to 1.25 | 10 | 0.970 | 0.780 | 0.788 | 1.209 | 0.793, 1.208 |
-| | | 20 | 0.970 | 0.772 | 0.786 | 1.210 | 0.792, 1.209 |
-| | | 40 | 0.971 | 0.797 | 0.795 | 1.206 | 0.786, 1.246 |
+| | | 20 | 0.970 | 0.773 | 0.787 | 1.211 | 0.792, 1.211 |
+| | | 40 | 0.974 | 0.799 | 0.798 | 1.210 | 0.788, 1.257 (missed) |
 | closed-loop edge | - | 10 | 9.65 MHz | 7.76 | 7.84 | 12.03 | - |
-| | | 20 | 19.29 MHz | 15.37 | 15.65 | 24.07 | - |
-| | | 40 | 38.63 MHz | 31.73 | 31.63 | 47.98 | - |
-| loop phase margin (loop_pm_modes) | >= 55 deg | 20 | 62.5 | 60.7 | 63.1 | 60.9 | 59.8 |
-| | | 40 | 64.7 | 65.6 | 66.5 | 62.2 | 61.9 |
-| CM loop phase margin (cm_pm_modes) | >= 55 deg | 20 | 72.0 | 69.8 | 71.6 | 73.2 | 69.8 |
-| | | 40 | 74.9 | 73.5 | 74.8 | 75.7 | 72.5 |
-| HD3 at 600 mVpp (hd3_modes) | <= -50 dBc | 20 | -80.3 | -83.7 | -76.6 | -83.5 | -70.3 |
-| | | 40 | -76.7 | -77.1 | -72.2 | -79.6 | -69.1 |
-| input noise current at 5 MHz (noise_modes) | <= 8 pA/rtHz | 20 | 4.29 | 3.60 | 4.79 | 3.73 | 5.18 |
-| | | 40 | 4.27 | 3.58 | 4.77 | 3.72 | 5.16 |
-| supply power (power_modes, judged at typ) | <= 3.6 mW | 20 | 2.12 | 1.85 | 1.93 | 2.34 | - |
-| | | 40 | 2.12 | 1.85 | 1.93 | 2.30 | - |
-| settling within 2 mV after a mode step (mode_settle) | <= 1 us | all | 0.0005 | 0.0005 | 0.0005 | 0.0005 | not run |
-| offset in each mode after the trim (mode_offset) | <= 20 mV | all | 1.53 | 1.66 | 1.69 | 1.37 | not run |
-| model at the 19.9 and 39.8 MHz edges (model_zt_modes) | <= 0.5 dB | 20, 40 | 0.034 | 0.025 | 0.034 | 0.034 | not run |
-| stretch: OTA gain at the mode's edge (ota_gain_modes) | >= 30 dB | 20 | 33.5 | 34.6 | 31.3 | 35.9 | 31.0 |
-| | | 40 | 27.3 | 28.4 | 25.0 | 29.8 | 24.8 |
+| | | 20 | 19.31 MHz | 15.37 | 15.66 | 24.09 | - |
+| | | 40 | 38.77 MHz | 31.79 | 31.74 | 48.16 | - |
+| loop phase margin (loop_pm_modes) | >= 55 deg | 20 | 62.2 | 60.4 | 62.8 | 60.6 | 59.5 |
+| | | 40 | 64.4 | 65.3 | 66.3 | 61.8 | 61.6 |
+| CM loop phase margin (cm_pm_modes) | >= 55 deg | 20 | 72.0 | 69.7 | 71.5 | 73.1 | 69.7 |
+| | | 40 | 74.8 | 73.4 | 74.8 | 75.6 | 72.4 |
+| HD3 at 600 mVpp (hd3_modes) | <= -50 dBc | 20 | -80.1 | -83.5 | -76.5 | -83.4 | -70.1 |
+| | | 40 | -76.5 | -76.9 | -72.0 | -79.4 | -68.9 |
+| input noise current at 5 MHz (noise_modes) | <= 8 pA/rtHz | 20 | 4.27 | 3.58 | 4.78 | 3.70 | 5.16 |
+| | | 40 | 4.25 | 3.56 | 4.76 | 3.69 | 5.15 |
+| supply power (power_modes, judged at typ) | <= 3.6 mW | 20 | 2.12 | 1.85 | 1.92 | 2.34 | - |
+| | | 40 | 2.10 | 1.85 | 1.92 | 2.34 | - |
+| settling within 2 mV after a mode step, tone present (mode_settle) | <= 1 us | all | 0.073 | 0.092 | 0.090 | 0.059 | not run |
+| offset in each mode after the trim, tone present (mode_offset) | <= 20 mV | all | 1.53 | 1.66 | 1.68 | 1.37 | not run |
+| model at the 19.9 and 39.8 MHz edges (model_zt_modes) | <= 0.5 dB | 20, 40 | 0.036 | 0.027 | 0.036 | 0.035 | not run |
+| stretch: OTA gain at the mode's edge (ota_gain_modes) | >= 30 dB | 20 | 33.3 | 34.4 | 31.1 | 35.7 | 30.9 |
+| | | 40 | 27.1 | 28.2 | 24.8 | 29.6 | 24.6 |
 
 The power row reads the hd3 bench's two tone periods at 600 mVpp, whose
 channel draws what the trimmed one does (the DAC steers a constant current
@@ -308,14 +324,17 @@ and the comparator is idle). At typ in the 10 MHz mode it reads 2.12 mW
 against 2.10 mW from the channel bench.
 
 The mode-change bench (`benches/modes.sp`) trims the channel through its
-logic with the source's Ccm at 40 pF, then steps the mode 10, 40, 20 and
-10 MHz through the register's buffers with the channel receiving and clkc
-low. A step moves the differential output by 0.66 to 0.80 mV at most
-(kick_mv), so the output never leaves the 2 mV band and mode_settle reads
-one time step. The hold gates keep an off capacitor's plates both at its
-output, so it brings no charge to the summing node when it is switched in,
-and the offset is the same in every mode to 0.1 mV. The bench loses both
-figures when the trim did not finish or a window did not settle. The
+logic with the source's Ccm at 40 pF and no signal, then the channel
+receives a 1 MHz tone at 600 mVpp differential while the register's buffers
+step the mode 10, 40, 20 and 10 MHz on the tone's peaks, clkc low. A
+capacitor switched in at the tone's peak has no voltage across it where it
+should hold the output signal, so the output jumps by 133 to 137 mV and
+settles within 2 mV in 59 to 92 ns. The settling error is read against the
+same phase of the window's own last whole tone period, so the tone itself
+is never taken for an error, and the offset is each window's mean over that
+period; it is the same in every mode to 0.001 mV. The hold gates keep an
+off capacitor free of charge while no signal is present. The bench loses
+both figures when the trim did not finish or a window did not settle. The
 stretch gain at the mode's edge is missed in the 40 MHz mode and is listed
 in signoff/pending. It would need about 1.8 times the transconductance of
 stage 2 and both feedforward paths, since the OTA's bias does not change
@@ -396,56 +415,56 @@ channel in each mode. It prints the error on transimpedance at 5 MHz in the
 10 MHz mode (row model_zt) and the larger error at the nominal edges of the
 20 and 40 MHz modes, 19.9 and 39.8 MHz (row model_zt_modes). A model held
 only at 5 MHz would pass with its 40 MHz edge 25 % off. The fitted
-parameters are listed below (`make corners` of 2026-12-20 20:29 UTC,
+parameters are listed below (`make corners` of 2026-12-21 02:38 UTC,
 `runs/model.md`).
 
 | parameter | unit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| a0, 10 MHz mode | V/V | 230.4 | 332.9 | 197.0 | 270.6 |
-| fp1, 10 MHz mode | MHz | 4.295 | 3.502 | 4.144 | 4.570 |
-| fp2, 10 MHz mode | MHz | 22.95 | 19.38 | 17.80 | 30.59 |
-| fz, 10 MHz mode | MHz | 186.7 | 96.0 | 126.4 | 262.1 |
-| cin, 10 MHz mode | pF | 2.623 | 2.670 | 2.323 | 3.060 |
-| cc, 10 MHz mode | fF | 78.6 | 78.9 | 83.8 | 72.0 |
+| a0, 10 MHz mode | V/V | 229.7 | 331.8 | 196.5 | 269.7 |
+| fp1, 10 MHz mode | MHz | 4.230 | 3.452 | 4.083 | 4.500 |
+| fp2, 10 MHz mode | MHz | 22.89 | 19.30 | 17.75 | 30.53 |
+| fz, 10 MHz mode | MHz | 184.9 | 95.4 | 125.3 | 259.5 |
+| cin, 10 MHz mode | pF | 2.776 | 2.821 | 2.466 | 3.221 |
+| cc, 10 MHz mode | fF | 79.8 | 80.3 | 85.4 | 72.9 |
 | cf, 10 MHz mode | pF | 8.143 | 8.942 | 8.956 | 7.329 |
 | rsw, 10 MHz mode | Ohm | 22.2 | 111.4 | 43.3 | 12.9 |
-| a0, 20 MHz mode | V/V | 230.5 | 333.4 | 197.8 | 269.7 |
-| fp1, 20 MHz mode | MHz | 4.594 | 3.684 | 4.412 | 4.925 |
-| fp2, 20 MHz mode | MHz | 37.94 | 34.30 | 30.12 | 49.35 |
-| fz, 20 MHz mode | MHz | 209.0 | 150.1 | 153.8 | 282.0 |
-| cin, 20 MHz mode | pF | 1.819 | 1.829 | 1.646 | 2.076 |
-| cc, 20 MHz mode | fF | 87.4 | 87.0 | 91.7 | 81.9 |
+| a0, 20 MHz mode | V/V | 229.8 | 332.3 | 197.2 | 268.8 |
+| fp1, 20 MHz mode | MHz | 4.520 | 3.627 | 4.342 | 4.844 |
+| fp2, 20 MHz mode | MHz | 37.77 | 34.10 | 29.98 | 49.13 |
+| fz, 20 MHz mode | MHz | 206.8 | 148.6 | 152.2 | 278.9 |
+| cin, 20 MHz mode | pF | 1.942 | 1.949 | 1.767 | 2.203 |
+| cc, 20 MHz mode | fF | 89.6 | 89.2 | 94.1 | 83.7 |
 | cf, 20 MHz mode | pF | 4.085 | 4.461 | 4.489 | 3.677 |
 | rsw, 20 MHz mode | Ohm | 28.1 | 141.6 | 55.2 | 16.3 |
-| a0, 40 MHz mode | V/V | 230.6 | 332.0 | 198.1 | 269.4 |
-| fp1, 40 MHz mode | MHz | 4.721 | 3.833 | 4.529 | 5.082 |
-| fp2, 40 MHz mode | MHz | 60.15 | 55.37 | 49.59 | 75.44 |
-| fz, 40 MHz mode | MHz | 256.6 | 256.5 | 217.1 | 319.8 |
-| cin, 40 MHz mode | pF | 1.320 | 1.341 | 1.242 | 1.450 |
-| cc, 40 MHz mode | fF | 96.7 | 95.1 | 100.1 | 92.3 |
+| a0, 40 MHz mode | V/V | 229.9 | 331.0 | 197.5 | 268.6 |
+| fp1, 40 MHz mode | MHz | 4.643 | 3.769 | 4.454 | 4.997 |
+| fp2, 40 MHz mode | MHz | 59.68 | 54.97 | 49.22 | 74.84 |
+| fz, 40 MHz mode | MHz | 253.2 | 252.8 | 214.1 | 315.6 |
+| cin, 40 MHz mode | pF | 1.433 | 1.451 | 1.357 | 1.560 |
+| cc, 40 MHz mode | fF | 99.5 | 97.8 | 103.2 | 94.9 |
 | cf, 40 MHz mode | pF | 2.108 | 2.317 | 2.318 | 1.897 |
 | rsw, 40 MHz mode | Ohm | 0.0 | 0.0 | 0.0 | 0.0 |
-| a3 | 1/V^2 | 0.1114 | 0.0202 | 0.1514 | 0.0881 |
-| vos | uV | -0.015 | -0.016 | -0.050 | -0.011 |
+| a3 | 1/V^2 | 0.1116 | 0.0222 | 0.1516 | 0.0881 |
+| vos | uV | -0.026 | -0.016 | -0.050 | -0.011 |
 | vcm | V | 0.7118 | 0.6743 | 0.6750 | 0.7484 |
 | rf | Ohm | 1999.2 | 2177.1 | 2217.9 | 1788.1 |
 | iu | uA | 0.7746 | 0.7708 | 0.7723 | 0.7769 |
-| idd | mA | 1.759 | 1.614 | 1.680 | 1.815 |
-| Zt at 5 MHz, 10 MHz mode, transistors | Ohm | 3536.3 | 3650.7 | 3722.4 | 3292.7 |
-| Zt at 5 MHz, 10 MHz mode, model | Ohm | 3534.5 | 3649.8 | 3721.7 | 3289.9 |
-| zt_err_db (5 MHz) | dB | 0.0046 | 0.0022 | 0.0018 | 0.0072 |
-| Zt at 19.9 MHz, 20 MHz mode, transistors | Ohm | 2776.6 | 2670.3 | 2743.1 | 2747.5 |
-| Zt at 19.9 MHz, 20 MHz mode, model | Ohm | 2773.1 | 2666.1 | 2739.5 | 2744.4 |
-| Zt at 39.8 MHz, 40 MHz mode, transistors | Ohm | 2779.3 | 2721.6 | 2770.8 | 2741.0 |
-| Zt at 39.8 MHz, 40 MHz mode, model | Ohm | 2768.4 | 2713.7 | 2760.0 | 2730.3 |
-| zt_modes_err_db (worse of the two edges) | dB | 0.0341 | 0.0254 | 0.0340 | 0.0338 |
-| HD3 at 600 mVpp, transistors | dBc | -85.77 | -102.43 | -81.29 | -89.87 |
-| HD3 at 600 mVpp, model | dBc | -85.75 | -102.52 | -81.20 | -89.89 |
+| idd | mA | 1.759 | 1.614 | 1.672 | 1.846 |
+| Zt at 5 MHz, 10 MHz mode, transistors | Ohm | 3536.5 | 3650.9 | 3722.7 | 3292.7 |
+| Zt at 5 MHz, 10 MHz mode, model | Ohm | 3534.5 | 3649.8 | 3721.8 | 3290.0 |
+| zt_err_db (5 MHz) | dB | 0.0049 | 0.0026 | 0.0023 | 0.0071 |
+| Zt at 19.9 MHz, 20 MHz mode, transistors | Ohm | 2777.9 | 2671.3 | 2744.6 | 2748.5 |
+| Zt at 19.9 MHz, 20 MHz mode, model | Ohm | 2774.2 | 2666.9 | 2740.9 | 2745.2 |
+| Zt at 39.8 MHz, 40 MHz mode, transistors | Ohm | 2784.2 | 2725.3 | 2777.2 | 2744.6 |
+| Zt at 39.8 MHz, 40 MHz mode, model | Ohm | 2772.8 | 2717.0 | 2765.8 | 2733.4 |
+| zt_modes_err_db (worse of the two edges) | dB | 0.0357 | 0.0266 | 0.0358 | 0.0353 |
+| HD3 at 600 mVpp, transistors | dBc | -85.63 | -101.48 | -81.16 | -89.75 |
+| HD3 at 600 mVpp, model | dBc | -85.61 | -101.57 | -81.07 | -89.77 |
 
 vos is near zero because the runs use nominal devices, and the reset code's
 own -1.5 mV is carried by the DAC term. rsw is zero in the 40 MHz mode,
 where only the fixed capacitor is in the loop. The transistors' HD3 at
-slow_cold, -102.4 dBc, lies 15 dB below the other corners. The switches
+slow_cold, -101.5 dBc, lies 11.7 dB or more below the other corners. The switches
 carry the most resistance there, and a cancellation between their
 distortion and the OTA's is the likely cause, which no run has isolated, so
 the model's a3 and the IIP3 at slow_cold stand only for this design as it is.
