@@ -377,29 +377,36 @@ items and 1 of 1 fault on the drawn core; tcltest 243 passed.
 ## Open items
 
 `signoff/pending` lists every row that is not met or whose part is not built
-yet. Besides findings in files the project can't touch, it holds one figure:
-the stretch row ota_gain_modes is missed in the 40 MHz mode (25.0 dB at
-slow_hot against 30 dB). It gates nothing, and raising it would take a
-faster OTA and a redrawn core. Five planted faults are in place: the DAC's
-MSB pair with its drains exchanged (caught by dac_span), the ib1 mirror of
-britia_bias drawn without its m=2, which halves stage 1's current and moves
-the model's a0, poles and zero (caught by bias_ratio), britia_fb's two
-decoded enables exchanged, so the 20 MHz mode closes the 4 pF branch
-(caught by bandwidth), a cascode's source drawn on the other side's net
-(caught by LVS), and the trim logic's reset synchroniser reversed (caught by
-logic_bench). The channel, trim, modes and model benches have not been run
-at the crossed corners. britia_fb, the CMFB, bias, DAC and comparator are
-not drawn yet.
+yet. Besides findings in files the project can't touch, it holds two
+figures. The stretch row ota_gain_modes is missed in the 40 MHz mode (24.8
+dB at slow_hot against 30 dB); it gates nothing, and raising it would take a
+faster OTA and a redrawn core. The project's row bandwidth, met at the four
+corners, is missed at one crossing in the 40 MHz mode (1.257 against 1.25 at
+ss_hot_lv_bcs); centring that mode on its own spread, with britia_fb drawn,
+is the fix. Seven planted faults are in place: the DAC's MSB pair with its
+drains exchanged in the schematic and the layout script alike (caught by
+dac_span), the ib1 mirror of britia_bias drawn without its m=2, which
+halves stage 1's current and moves the model's a0, poles and zero (caught
+by bias_ratio), britia_fb's two decoded enables exchanged, so the 20 MHz
+mode closes the 4 pF branch (caught by bandwidth), a cascode's source drawn
+on the other side's net in the OTA core, bit 0's unit drawn on bit 1's node
+in the DAC, and the comparator's latch NMOS gates drawn on their own drains
+(each caught by LVS), and the trim logic's reset synchroniser reversed
+(caught by logic_bench). The channel, trim, modes and model benches and the
+drawn cells' own rows have not been run at the crossed corners. britia_fb,
+the CMFB and the bias are not drawn yet.
 
 ## Layout of the project
 
-`spice/` cells, `layout/` the OTA core's Magic Tcl and its GDS helpers,
-`benches/` ngspice decks and Tcl command benches (and their fixtures
-tb_lib.spice and tb_sar.spice), `rtl/` SystemVerilog, `scripts/` Tcl sweeps,
-`tests/` tcltest (`tests/cases/` the project's own inputs, `tests/faults/`
-planted patches), `signoff/` the configurations, the locked limits and the
-pending list (`signoff/crossed/` the crossed corners, run outside CI), `doc/`
-the design review record, the design notes and the layout's picture, `runs/`
-recorded corner tables (`runs/modes/` holds the mode rows as the switches
-were first sized, 19:07 UTC, before the passive source, for the design
-notes that cite them).
+`spice/` cells, `layout/` the drawn cells' Magic Tcl with their shared
+procedures, the extraction's reduction and symmetry check and the GDS
+helpers, `benches/` ngspice decks and Tcl command benches (and their
+fixtures tb_lib.spice and tb_sar.spice), `rtl/` SystemVerilog, `scripts/`
+Tcl sweeps and the bench timing, `tests/` tcltest (`tests/cases/` the
+project's own inputs, `tests/faults/` planted patches), `signoff/` the
+configurations, the locked limits and the pending list (`signoff/crossed/`
+the crossed corners, run outside CI), `doc/` the datasheet, the design
+review record, the design notes, the layouts' pictures and the curves,
+`runs/` recorded corner tables (`runs/modes/` holds the mode rows as the
+switches were first sized, 2026-12-20 19:07 UTC, before the passive source,
+for the design notes that cite them).

@@ -25,8 +25,8 @@ MOS, rppd, cap_cmim) and one logic block:
 - britia_cmfb, the global common-mode loop of the outputs.
 - britia_bias, cascode mirrors from the 10 uA reference, and vcm = 0.6 vdd.
 - britia_dac, a 6-bit binary-weighted sinking current-steering DAC on the
-  summing nodes (unit current 0.77 uA).
-- britia_comp, a StrongARM comparator with an SR latch.
+  summing nodes (unit current 0.77 uA), drawn in Magic.
+- britia_comp, a StrongARM comparator with an SR latch, drawn in Magic.
 - britia_fb, the feedback network of both sides with its mode switches.
 - britia_sar, the SystemVerilog trim logic.
 
@@ -77,7 +77,7 @@ each with its limit and source).
 
 The analog channel britia_ana has the following pins. The levels are those
 of the channel at its operating point over the four corners, from the bias
-bench (`tclsh scripts/corners.tcl -jobs 4 bias`, 2026-12-20 21:07 UTC,
+bench (`make corners` of 2026-12-21 02:38 UTC,
 `runs/bias.md`).
 
 | pin | direction | range | function |
@@ -187,22 +187,35 @@ the CI run named in section 7.
 | stretch: OTA gain at 10 MHz (ol_gain_stretch) | >= 36 dB | 38.56 | 36.51 (slow_hot) | 0.51 dB | extracted |
 | stretch: offset sigma before trim, input-referred (offset_sigma_stretch) | <= 4 mV | 0.45 | 0.47 (slow_cold) | 3.53 mV | extracted, mismatch |
 
-The two rows that the OTA's layout moves most are listed below on the
-schematic OTA and on the extracted core side by side, in the 10 MHz mode
-(schematic: `signoff sim signoff/britia.toml ota_ol loop --corner
-typ,slow_cold,slow_hot,fast_cold --schematic` of 2026-12-20 21:20 UTC;
-extracted: `make corners` of 20:29 UTC).
+The rows that the drawn cells move most are listed below on the schematics
+and on the extractions side by side, in the 10 MHz mode (schematic:
+`signoff sim signoff/britia.toml ota_ol loop comp dac span --corner
+typ,slow_cold,slow_hot,fast_cold --schematic` of 2026-12-21 03:38 UTC, in
+which the DAC and the comparator carry no wiring at all and the CMFB, bias
+and feedback network their wire estimates; extracted: `make corners` of
+02:38 UTC).
 
 | row | view | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | ol_gain (dB) | schematic | 39.83 | 41.35 | 37.88 | 41.87 |
-| | extracted | 38.69 | 40.10 | 36.65 | 40.87 |
-| loop_pm (deg) | schematic | 59.1 | 56.1 | 59.3 | 57.7 |
-| | extracted | 61.4 | 57.9 | 61.9 | 59.8 |
+| | extracted | 38.56 | 39.96 | 36.51 | 40.74 |
+| loop_pm (deg) | schematic | 59.1 | 56.1 | 59.4 | 57.7 |
+| | extracted | 61.1 | 57.6 | 61.6 | 59.5 |
+| comp_delay (ns) | schematic | 3.75 | 3.68 | 5.30 | 2.57 |
+| | extracted | 5.95 | 6.22 | 8.73 | 3.95 |
+| dac_headroom (mV) | schematic | 127.3 | 101.4 | 62.1 | 158.2 |
+| | extracted | 127.4 | 101.1 | 61.9 | 158.3 |
+| dac_span (mV) | schematic | 96.31 | 104.72 | 106.18 | 86.62 |
+| | extracted | 96.31 | 104.72 | 106.18 | 86.62 |
 
-The drawn wiring adds about 170 fF to each stage-1 output, which takes
-about 1.2 dB of the gain at 10 MHz and, by lowering the crossover, gives the
-loop about 2 degrees more margin. The mode switches' capacitance on the
+The OTA's drawn wiring adds about 170 fF to each stage-1 output, which
+takes about 1.3 dB of the gain at 10 MHz and, by lowering the crossover,
+gives the loop about 2 degrees more margin. The comparator's drawn wiring
+(21.1 fF of wiring and coupling on each of sn and rn, and 21.4 fF on each
+of xa and xb, by `layout/symmetry.tcl` on its extraction, against the
+1.5 fF estimates that the schematic carried before) adds 1.4 to 3.4 ns to
+its delay, inside the strobe's 25 ns; the DAC's reach and
+headroom are set by currents and levels that its wiring does not move. The mode switches' capacitance on the
 summing nodes lowers the feedback
 factor and moved the loop's crossover towards the OTA's phase dip, so the
 loop margin in the 10 MHz mode fell by about 6 degrees when britia_fb came in
@@ -369,16 +382,16 @@ from the transistors' span bench at typ, 86.6 mV at fast_cold). An offset
 beyond the reach ends at code 0 or 63.
 
 The trim bench's sequences at typ are listed below (`make plots` of
-2026-12-20 21:20 UTC, nominal devices, 10 MHz mode).
+2026-12-21 03:47 UTC, nominal devices, 10 MHz mode).
 
 | trim | codes | residual |
 |---|---|---|
 | as drawn | 32, 16, 24, 28, 30, 31 | 1.53 mV |
-| +40 mV planted | 32, 48, 40, 44, 46, 45, 44 | 1.30 mV |
-| -40 mV planted | 32, 16, 24, 20, 18, 19, 18 | 1.75 mV |
+| +40 mV planted | 32, 48, 40, 44, 46, 45, 44 | 1.29 mV |
+| -40 mV planted | 32, 16, 24, 20, 18, 19, 18 | 1.77 mV |
 
 On the model with the logic's fixed typical parameters, `make trimsweep` of
-2026-12-20 21:10 UTC (`runs/trim_sweep.md`) trimmed 1041 offsets from -130
+2026-12-21 03:39 UTC (`runs/trim_sweep.md`) trimmed 1041 offsets from -130
 to +130 mV in 0.25 mV steps with no failure. The largest residual inside the
 reach was 3.04 mV, and two offsets exactly on a code boundary (+-38.50 mV)
 took the neighbouring code, which is listed there as a tie.
@@ -470,7 +483,7 @@ distortion and the OTA's is the likely cause, which no run has isolated, so
 the model's a3 and the IIP3 at slow_cold stand only for this design as it is.
 
 The model carries the two-tone in-band IIP3 record in the 10 MHz mode
-(`make iip3` of 2026-12-20 21:08 UTC, `runs/iip3.md`). Two equal tones at 1.8
+(`make iip3` of 2026-12-21 03:37 UTC, `runs/iip3.md`). Two equal tones at 1.8
 and 2.0 MHz drive the closed channel with the bench's source and load, and
 the intercept is extrapolated from the lowest step whose slopes are 1 and 3
 within 0.2. The dBm-equivalent is the power of one tone's differential
@@ -478,17 +491,17 @@ current in the source's 2 kOhm differential resistance.
 
 | corner | IIP3, uA peak per tone | dBm-equivalent |
 |---|---|---|
-| typ | 7363 | 17.3 |
-| slow_cold | 18074 | 25.1 |
-| slow_hot | 5148 | 14.2 |
-| fast_cold | 10324 | 20.3 |
+| typ | 7328 | 17.3 |
+| slow_cold | 17122 | 24.7 |
+| slow_hot | 5133 | 14.2 |
+| fast_cold | 10308 | 20.3 |
 
 Note that these intercepts lie about 45 dB above the largest step and far
 beyond the channel's swing. They extrapolate the model's cubic only.
-`make hd3sweep` of 2026-12-20 21:10 UTC (`runs/hd3_sweep.md`) records the
+`make hd3sweep` of 2026-12-21 03:39 UTC (`runs/hd3_sweep.md`) records the
 model's HD3 against output amplitude at typ, from -117 dBc at 0.1 Vpp to
--73 dBc at 1.2 Vpp, with -85.76 dBc at 600 mVpp against the transistors'
--85.77 dBc.
+-73 dBc at 1.2 Vpp, with -85.62 dBc at 600 mVpp against the transistors'
+-85.63 dBc.
 
 ## 7. Trim logic and its flow
 
@@ -603,30 +616,32 @@ The views of the design are listed below.
 
 ## 9. Typical curves
 
-The curves are made by `make plots` of 2026-12-20 21:20 UTC from the
-benches' own output, with the OTA core extracted.
+The curves are made by `make plots` of 2026-12-21 03:41 to 03:47 UTC from
+the benches' own output, with the OTA core, the DAC and the comparator
+extracted.
 
 ![OTA open-loop gain and phase at the four corners](ota_gain.png)
 
-At 10 MHz the OTA's loaded gain in the 10 MHz mode is 38.69, 40.10, 36.64
-and 40.87 dB at typ, slow_cold, slow_hot and fast_cold.
+At 10 MHz the OTA's loaded gain in the 10 MHz mode is 38.56, 39.96, 36.51
+and 40.74 dB at typ, slow_cold, slow_hot and fast_cold.
 
 ![Closed-loop transimpedance at the four corners](channel_zt.png)
 
 In the 10 MHz mode the channel's transimpedance at 5 MHz is 70.97, 71.25,
 71.42 and 70.35 dBOhm at the same corners, and its -3 dB edge lies at 9.64,
-7.76, 7.84 and 12.02 MHz.
+7.76, 7.84 and 12.03 MHz.
 
 ![Closed-loop transimpedance in the three modes at typ](modes_zt.png)
 
 At typ the three modes give 71.96, 71.99 and 72.00 dBOhm at 1 MHz and
-their -3 dB edges at 9.64, 19.28 and 38.61 MHz, 0.970 of each mode's
-nominal edge. The shoulder near 200 MHz is the loop's crossover.
+their -3 dB edges at 9.64, 19.30 and 38.75 MHz, 0.970, 0.970 and 0.974 of
+each mode's nominal edge. The shoulder near 200 MHz is the loop's crossover.
 
 ![Offset trim at typ](trim.png)
 
 The trim at typ runs three times, as drawn and with +40 mV and -40 mV
-planted, and done rises 1.3532 us after each release.
+planted, each release 0.3 us after its reset, and done rises 1.3532 to
+1.3533 us after each release.
 
 ![Two-tone IIP3 of the model](iip3.png)
 

@@ -1,6 +1,6 @@
 # Two-tone in-band IIP3 of the channel's model
 
-Made by `tclsh scripts/iip3.tcl` (make iip3) on 2026-12-20 21:08 UTC. Generated file; failures are recorded, not dropped.
+Made by `tclsh scripts/iip3.tcl` (make iip3) on 2026-12-21 03:37 UTC. Generated file; failures are recorded, not dropped.
 
 Each corner's model takes the parameters that the model bench printed at that corner
 (`signoff sim signoff/britia.toml model --corner C --samples 0`), so the figures come from
@@ -22,7 +22,7 @@ The intercepts per corner are listed below.
 
 | corner | IIP3 (uA peak per tone) | IIP3 (dBm-equivalent) | from step (uA) | fundamental slope | IM3 slope | a3 (1/V^2) |
 |---|---|---|---|---|---|---|
-| typ | 7363 | 17.3 | 2.48 | 1.000 | 2.998 | 0.1114 |
-| slow_cold | 18074 | 25.1 | 2.48 | 1.000 | 2.962 | 0.02016 |
-| slow_hot | 5148 | 14.2 | 2.47 | 1.000 | 2.998 | 0.1514 |
-| fast_cold | 10324 | 20.3 | 2.48 | 1.000 | 2.997 | 0.0881 |
+| typ | 7328 | 17.3 | 2.48 | 1.000 | 2.997 | 0.1116 |
+| slow_cold | 17122 | 24.7 | 2.48 | 1.000 | 2.963 | 0.02217 |
+| slow_hot | 5133 | 14.2 | 2.47 | 1.000 | 3.001 | 0.1516 |
+| fast_cold | 10308 | 20.3 | 2.48 | 1.000 | 3.000 | 0.08813 |
