@@ -194,19 +194,17 @@ proc corners::samples {run dir} {
     foreach pair [lsort -integer -index 0 $numbered] {
         lassign $pair n folder
         set label "$corner sample $n"
-        set log [file join $folder run.log]
-        if {![file readable $log]} { set log [file join $folder command.log] }
-        if {![file readable $log]} {
-            lappend runs [list $bench $label {} "no log in $folder"]
+        if {[catch {runfigures $folder} found]} {
+            lappend runs [list $bench $label {} $found]
             continue
         }
-        set figures [logfigures $log]
+        lassign $found figures logs
         set lost {}
         foreach name $names {
             if {![dict exists $figures $name]} { lappend lost $name }
         }
         if {[llength $lost]} {
-            lappend runs [list $bench $label {} "log $log lacks figures: $lost"]
+            lappend runs [list $bench $label {} "log [join $logs {, }] lacks figures: $lost"]
         } else {
             lappend runs [list $bench $label $figures ""]
         }
@@ -231,11 +229,34 @@ proc corners::logfigures {path} {
     return $figures
 }
 
-# Runs whose printed line was shortened take their figures from their log
+# The figures of one run folder: its deck's run.log or its command's
+# command.log, and then the post.log of a deck's post script, whose figures
+# signoff prints on the same line. Returns the figures and the logs read, or
+# an error when the folder holds neither run.log nor command.log.
+proc corners::runfigures {folder} {
+    set logs {}
+    foreach name {run.log command.log} {
+        if {[file readable [file join $folder $name]]} {
+            lappend logs [file join $folder $name]
+            break
+        }
+    }
+    if {![llength $logs]} { error "no log in $folder" }
+    if {[file readable [file join $folder post.log]]} {
+        lappend logs [file join $folder post.log]
+    }
+    set figures [dict create]
+    foreach log $logs {
+        set figures [dict merge $figures [logfigures $log]]
+    }
+    return [list $figures $logs]
+}
+
+# Runs whose printed line was shortened take their figures from their logs
 # under DIR/BENCH/LABEL (spaces and the = of a row's `at` in LABEL as _, as
-# signoff names the folder "typ_bw_1" for "typ bw=1"): run.log for a deck,
-# command.log for a command bench. A log that is missing or holds fewer
-# figures than were printed turns the run into a failure.
+# signoff names the folder "typ_bw_1" for "typ bw=1"): run.log and post.log
+# for a deck, command.log for a command bench. A log that is missing or
+# holds fewer figures than were printed turns the run into a failure.
 proc corners::complete {parsed dir} {
     set runs {}
     foreach run [dict get $parsed runs] {
@@ -246,20 +267,16 @@ proc corners::complete {parsed dir} {
         if {[lindex $run 4] eq "truncated"} {
             lassign $run bench label figures
             set folder [file join $dir $bench [string map {" " _ "=" _} $label]]
-            set log [file join $folder run.log]
-            if {![file readable $log] && [file readable [file join $folder command.log]]} {
-                set log [file join $folder command.log]
-            }
-            if {![file readable $log]} {
-                set run [list $bench $label {} "figures cut short and no log at $log"]
+            if {[catch {runfigures $folder} found]} {
+                set run [list $bench $label {} "figures cut short and $found"]
             } else {
-                set all [logfigures $log]
+                lassign $found all logs
                 set lost {}
                 foreach name [dict keys $figures] {
                     if {![dict exists $all $name]} { lappend lost $name }
                 }
                 if {[llength $lost]} {
-                    set run [list $bench $label {} "log $log lacks printed figures: $lost"]
+                    set run [list $bench $label {} "logs [join $logs {, }] lack printed figures: $lost"]
                 } else {
                     set run [list $bench $label $all ""]
                 }

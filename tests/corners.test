@@ -89,6 +89,20 @@ test corners-28 {a shortened line of a row's mode takes its figures from the mod
     list [lindex $run 1] [dict get [lindex $run 2] hr_m1p_mv] [dict get [lindex $run 2] ota_headroom_mv] [lindex $run 3]
 } -result {{typ bw=2} 97.12 93.88 {}}
 
+test corners-29 {a deck's shortened line takes the figures of its post script from post.log too} -body {
+    set short [corners::parse "modes typ: done_us=1.3532, mode_settle_us=0.073 and 2 more"]
+    set done [corners::complete $short [file join $root tests cases simdir]]
+    set run [lindex [dict get $done runs] 0]
+    list [dict get [lindex $run 2] done_us] [dict get [lindex $run 2] mode_offset_mv] [lindex $run 3]
+} -result {1.3532 1.5282 {}}
+
+test corners-30 {a post script's figure missing from every log is a failure, not a blank} -body {
+    set short [corners::parse "modes slow_hot: done_us=1.3532, mode_settle_us=0.09 and 2 more"]
+    set done [corners::complete $short [file join $root tests cases simdir]]
+    set run [lindex [dict get $done runs] 0]
+    list [lindex $run 2] [string match "*lack printed figures: mode_settle_us" [lindex $run 3]]
+} -result {{} 1}
+
 test corners-26 {a mismatch line becomes one run a sample, in the samples' order, from their logs} -body {
     set line "trim typ mismatch: pre_mv=-4.0297..0.5(sigma 2.3), resid_mv=1.4663..4.0118(sigma 1.8), done_us=1.3532..1.3532(sigma 0)"
     set done [corners::complete [corners::parse $line] [file join $root tests cases simdir]]
