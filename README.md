@@ -240,10 +240,9 @@ capacitance (sn and rn within 0.03 %).
 
 The channel's benches simulate the three extractions, capacitance only: the
 OTA's and the DAC's reduced by `layout/reduce.tcl` (parallel fingers as m
-copies, shorted dummies out), the comparator's as Magic writes it. Sizes and
-areas are from `signoff run` of each configuration on 2026-12-21 (01:35 to
-01:57 UTC); the node capacitances from `tclsh layout/symmetry.tcl` on the
-extractions of the same day.
+copies, shorted dummies out), the comparator's as Magic writes it. Sizes, areas
+and the rows come from `.ci/run` on a clean clone of 92c40a2 (2026-12-21 04:40 to 05:05 UTC, empty HOME, 1498 s on 8 cores); the node capacitances from `tclsh
+layout/symmetry.tcl` on the extractions that `make` builds.
 
 ![The OTA core as drawn](doc/britia_ota_layout.png)
 
@@ -363,16 +362,61 @@ need and then the model alone, into `runs/`.
 ## Sign-off
 
 The project needs the machine's `signoff` command; it is the project's
-sign-off, run whole by `make test` (and so by `.ci/run`) on
-`signoff/britia.toml` (the channel, kind models) and `signoff/britia_ota.toml`
-(the drawn core, kind analog). Its last line is the verdict: only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed is
-listed in `signoff/pending`, which `make test` prints. CI also needs
-ngspice, Verilator, Magic, KLayout's Python module, Icarus Verilog, and
-OpenROAD with Yosys and the stock flow at `$FLOW_HOME` (`.ci/run` checks
-each). `.ci/run` on a clean clone of 13142ba (2026-12-20 21:56 to 22:17 UTC, empty HOME, 1250 s on 8 cores) ended SIGNOFF PASS on both configurations: 41 of 41
-spec items and 4 of 4 faults on the channel, DRC, LVS, pex, 2 of 2 spec
-items and 1 of 1 fault on the drawn core; tcltest 243 passed.
+sign-off, run whole by `make test` (and so by `.ci/run`) on every
+configuration in `signoff/`: `britia.toml` (the channel, kind models) and
+`britia_ota.toml`, `britia_dac.toml` and `britia_comp.toml` (the drawn
+cells, kind analog). Its last line is the verdict: only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that all that failed is listed in
+`signoff/pending`, which `make test` prints. CI also needs ngspice,
+Verilator, Magic, KLayout's Python module, Icarus Verilog, and OpenROAD with
+Yosys and the stock flow at `$FLOW_HOME` (`.ci/run` checks each).
+
+While designing, `signoff sim signoff/britia.toml BENCH --corner typ` runs
+one bench. Note that `--corner` replaces each row's own corners, so the
+summary line of such a run judges every row at the corners given, even a
+row that `signoff run` judges at typ alone (power, power_modes); the
+verdict of `signoff run` is the one that counts.
+
+`.ci/run` on a clean clone of 92c40a2 (2026-12-21 04:40 to 05:05 UTC, empty HOME, 1498 s on 8 cores) ended SIGNOFF PASS on all four configurations: 41 of 41 spec items and
+4 of 4 faults on the channel; DRC, LVS, pex, 2 of 2 spec items (the row and
+its corners) and 1 of 1 fault on each drawn cell; tcltest 344 passed.
+`make test` prints each bench's seconds after each configuration
+(`scripts/benchtime.tcl`: the wall time of each run folder, from the first
+file signoff writes in it to the last write of its logs, one ngspice thread
+a run, so on a core for each of the 8 workers the run's CPU seconds). That
+run's figures are listed below.
+
+| configuration | bench | runs | seconds |
+|---|---|---|---|
+| britia | trim | 32 | 5190 |
+| | railstart | 4 | 798 |
+| | channel | 4 | 470 |
+| | modes | 4 | 394 |
+| | hd3 | 12 | 390 |
+| | headroom | 12 | 323 |
+| | noise | 12 | 299 |
+| | model | 4 | 280 |
+| | startup | 4 | 183 |
+| | ff2loop | 12 | 162 |
+| | comp | 4 | 157 |
+| | cmloop | 12 | 129 |
+| | flow | 1 | 126 |
+| | loop | 12 | 123 |
+| | s1loop | 12 | 109 |
+| | ota_ol, zt, span, dac, bias, logic, reset | 38 | 287 |
+| | the four faults' reruns | 21 | 131 |
+| britia_comp | comp_alone | 32 | 618 |
+| britia_dac | dac_alone | 32 | 225 |
+| britia_ota | ota_alone | 4 | 65 |
+| all | | | 10459 |
+
+The sum, 10459 s, is about 5 % over the 10,000 CPU seconds that the whole
+of `make test` should stay within on a machine of 2 cores (the builds,
+tcltest and the drawn cells' DRC and LVS add about two minutes more); it is
+listed in `signoff/pending`. The trim bench is more than half of it: its 32
+runs (8 samples at each corner, three trims a sample) each simulate the
+whole channel for 9.1 us, of which only the waits that the trim time's
+2.5 us limit requires are not decided.
 
 ## Open items
 

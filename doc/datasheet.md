@@ -262,9 +262,7 @@ takes the step from code 31 to 32 against full scale over 63 for each of 8
 mismatch samples at each corner. The comparator-alone row bisects the
 threshold to 0.08 mV at 0.6 vdd after a previous decision of each sign,
 with clkc from a strobe gate's output stage and q and qb on the logic's
-inputs, 8 samples at each corner. Their figures come from `signoff run` of
-each configuration on 2026-12-21 (OTA 01:57 UTC, DAC 02:27 UTC, comparator
-02:34 UTC). With 8 fixed mismatch seeds at each corner (the mismatch
+inputs, 8 samples at each corner. Their figures come from `.ci/run` on a clean clone of 92c40a2 (2026-12-21 04:40 to 05:05 UTC, empty HOME, 1498 s on 8 cores). With 8 fixed mismatch seeds at each corner (the mismatch
 run above), the OTA's signal path keeps at least 73.9 mV (slow_cold, sample 7), the CMFB's 88.9 mV (slow_hot, sample 7) and the output devices 86.0 mV at 600 mVpp (slow_hot, sample 6). These runs are records, not rows.
 
 ### 4.3 Crossed corners
@@ -522,7 +520,7 @@ derate. The strobe clkc is timed as a generated clock on its port.
 
 The figures below come from `signoff sim signoff/britia.toml logic reset
 flow --corner typ --samples 0` of 2026-12-20 and, for the logic bench's 17
-cases, from `.ci/run` on a clean clone of 13142ba (2026-12-20 21:56 to 22:17 UTC, empty HOME, 1250 s on 8 cores).
+cases, from `.ci/run` on a clean clone of 92c40a2 (2026-12-21 04:40 to 05:05 UTC, empty HOME, 1498 s on 8 cores).
 
 | figure | value |
 |---|---|
@@ -542,8 +540,7 @@ short Tcl script, and each is signed off on its own by a configuration of
 kind analog (zero DRC errors, an LVS match, one row of its own at the four
 corners and a planted layout slip that LVS must catch). Every row of
 devices has its own guard ring, and only vss taps the substrate. The cells
-are listed below with their sizes and own rows (`signoff run` of each
-configuration on 2026-12-21 between 01:35 and 02:26 UTC).
+are listed below with their sizes and own rows (`.ci/run` on a clean clone of 92c40a2 (2026-12-21 04:40 to 05:05 UTC, empty HOME, 1498 s on 8 cores)).
 
 | cell | size | area | own row | worst of 4 corners |
 |---|---|---|---|---|

@@ -552,8 +552,14 @@ clean), fp1_10 3.00 MHz (4.35), fz_10 69.0 MHz (165) and idd 1.577 mA
     DAC's layout is listed, the channel simulates its extraction, so
     dac_msb_swapped, a patch of the schematic alone, left dac_span met at
     96.3 mV. Fix: the patch exchanges the MSB pair's drains in the schematic
-    and in the layout script alike and is rebuilt with `make layout`; LVS
-    still matches, and dac_span reads -1.53 mV at typ.
+    and in the layout script alike; LVS still matches, and dac_span reads
+    -1.53 mV at typ. Once the channel took the DAC's reduced extraction, a
+    rebuild by `make layout` left that netlist stale, and signoff refused it
+    as no extraction of the patched cell, so every run gave no value and
+    the fault was not caught in a clean-clone CI run of 2026-12-21 (a run
+    with no value is no catch). The fault's build is now `make extracted`,
+    which draws, extracts and reduces the patched cell again; dac_span then
+    reads -1.69 mV at slow_hot (`signoff run --only faults`, 04:22 UTC).
 86. **The extracted DAC doubled the trim bench's time.** Cause: Magic
     writes 303 fingers, 51 shorted dummies and 420 couplings; the trim at
     typ took 4.8 minutes against 3.0 with the schematic. Fix: the channel
