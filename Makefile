@@ -2,7 +2,7 @@
 # Makefile: build, test and sweep the britia channel
 # ----------------------------------------------------------------------------
 #   make          the trim logic's d_cosim library (Verilator), the Verilog-A
-#                 model (OpenVAF), the OTA's GDS and its extracted netlist
+#                 model (OpenVAF), the drawn cells' GDS and their extractions
 #   make test     tcltest, then signoff run on every configuration in signoff/,
 #                 each followed by its benches' seconds, then the pending list
 #                 (what .ci/run calls)
@@ -15,8 +15,8 @@
 #   make hd3sweep the model's HD3 against output amplitude at typ, runs/hd3_sweep.*
 #   make model    the Verilog-A model alone, build/britia_ana.osdi
 #   make layout   the drawn cells' GDS, build/CELL.gds (the layout faults' build)
-#   make extracted  the OTA's extraction reduced for the benches, build/britia_ota_reduced.spice,
-#                 and the comparator's, build/extracted/britia_comp.spice
+#   make extracted  the OTA's and the DAC's extractions reduced for the benches,
+#                 build/CELL_reduced.spice, and the comparator's, build/extracted/britia_comp.spice
 #   make plot     the drawn cells' pictures, doc/CELL_layout.png
 #   make plots    the datasheet's curves from the benches, doc/*.png
 SHELL := /bin/bash

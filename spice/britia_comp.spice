@@ -21,7 +21,7 @@
 * one axis, and the benches simulate Magic's extraction of it, so it
 * carries no wire estimates. Because a fraction of a femtofarad more on sn
 * than on rn moves the threshold by millivolts, the wiring of the two halves
-* is kept alike to a few tenths of a percent.
+* is kept alike: sn and rn within 0.03 %, inp and inn within 1.1 %.
 .subckt britia_comp vdd vss inp inn clkc q qb
 
 * ---- tail ------------------------------------------------------------------

@@ -623,3 +623,18 @@ clean), fp1_10 3.00 MHz (4.35), fz_10 69.0 MHz (165) and idd 1.577 mA
     signal a step moved it 0.8 mV. Fix: none; mode_settle keeps more than
     ten times its margin. The hold gates keep an off capacitor free of
     charge only while no signal is present.
+94. **The 40 MHz mode's edge left its window at one crossing.** Cause: the
+    drawn DAC's extraction adds capacitance on the summing nodes and its
+    steering nodes, and the 40 MHz mode, whose loop gain at its edge is
+    smallest, peaks more: at ss_hot_lv_bcs its edge reads 1.2567 x nominal
+    (`make crossed` of 2026-12-21 03:13 UTC) against 1.2491 with the DAC and
+    comparator as schematics (03:18 UTC) and 1.2458 at the review of the
+    modes. The four locked corners hold (0.798 to 1.210). Fix: none yet;
+    the mode is to be centred on its own spread with britia_fb drawn, and
+    the miss stands in signoff/pending.
+95. **The tcltest suite stopped exiting cleanly.** Cause: tcltest runs a
+    test's body at the global level, and a new symmetry test assigned the
+    global `failed` that tests/all.tcl used for its verdict, so the last
+    line raised an error after every test had passed. Fix: the suite's own
+    globals are named suite_failed and suite_counts, and the test uses
+    another name.
