@@ -415,7 +415,7 @@ changed only; 2026-12-21 05:14 to 05:36 UTC, empty HOME, 1325 s on 8
 cores) ended SIGNOFF PASS on all four configurations again, with 9043 s of
 runs (trim 4325 s, railstart 639 s, comp_alone 610 s). The same benches
 thus measured 10459 s and 9043 s on one machine, so these wall seconds move
-by about 15 % with its load. The first sum is about 5 % over the 10,000
+by about 15 % between runs. The first sum is about 5 % over the 10,000
 CPU seconds that the whole of `make test` should stay within on a machine
 of 2 cores, the second 10 % under it (the builds,
 tcltest and the drawn cells' DRC and LVS add about two minutes more); it is
