@@ -81,12 +81,14 @@ proc fbsweep::scale {text width ratio {finger 5.0}} {
     return [join $lines \n]
 }
 
-# The capacitors' sizes in TEXT: a dict c1, c2, c4 -> {w l} in um.
+# The capacitors' sizes in TEXT: a dict c1, c2, c4 -> {w l m}, w and l in
+# um, m the units (1 when not given).
 proc fbsweep::capacitors {text} {
     set sizes [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^XC([124])P\s.*cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u} $line -> n w l]} {
-            dict set sizes c$n [list $w $l]
+        if {[regexp {^XC([124])P\s.*cap_cmim\s+w=([0-9.]+)u\s+l=([0-9.]+)u(?:\s+m=([0-9]+))?} $line -> n w l m]} {
+            if {$m eq ""} { set m 1 }
+            dict set sizes c$n [list $w $l $m]
         }
     }
     foreach name {c1 c2 c4} {
@@ -119,8 +121,8 @@ proc fbsweep::config {tag cellpath deckpath} {
 proc fbsweep::deck {sizes} {
     set copies {}
     foreach name {c1 c2 c4} {
-        lassign [dict get $sizes $name] w l
-        lappend copies "V$name $name 0 dc 0 ac 1" "X$name $name 0 cap_cmim w=${w}u l=${l}u"
+        lassign [dict get $sizes $name] w l m
+        lappend copies "V$name $name 0 dc 0 ac 1" "X$name $name 0 cap_cmim w=${w}u l=${l}u m=$m"
     }
     return [join [list \
         "* fbsw: britia_fb alone, its switches' resistance and load" \

@@ -49,7 +49,12 @@ test fbsweep-3 {fingers stay within 5 um, and a narrow gate keeps one} -body {
 test fbsweep-4 {the hold gates and the capacitors are left as drawn} -body {
     set text [fbsweep::scale $cell 400 1]
     list [device $text XH4PN] [dict get [fbsweep::capacitors $text] c4]
-} -result {{1u 1} {51.6 51.6}}
+} -result {{1u 1} {51.6 51.6 1}}
+
+test fbsweep-4b {a capacitor drawn as units gives its count} -body {
+    set text [regsub -line {(XC2P\s.*l=[0-9.]+u)} $cell {\1 m=7}]
+    dict get [fbsweep::capacitors $text] c2
+} -result {36.5 36.5 7}
 
 test fbsweep-5 {a cell that lacks a switch fails} -body {
     fbsweep::scale [string map {XS2NP XQ2NP} $cell] 100 1
