@@ -29,16 +29,16 @@ XB4P  en4b  en4   vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 * ---- P side ------------------------------------------------------------------
 XRFP  inp   outp  vss        rppd          w=2u    l=15.2u  b=0
 *   2 kOhm: 7.6 squares at 260 Ohm/sq plus the heads; 2 um for the 77 uA peak
-XC1P  outp  inp              cap_cmim      w=13.36u l=13.36u m=8
-XC2P  outp  x2p              cap_cmim      w=13.36u l=13.36u m=7
-XC4P  outp  x4p              cap_cmim      w=13.36u l=13.36u m=15
-*   units of 0.2699 pF: 8, 15 and 30 in the 40, 20 and 10 MHz modes, so
-*   the sides and the modes match by count. The 10 and 20 MHz edges sit
-*   just under nominal at typ, which centres the +-25 % window on the
-*   passives' spread. The 40 MHz edge sits lower, near 0.95: the OTA's
-*   small loop gain at 40 MHz lifts that mode's edge most where the
-*   transistors are slow and the passives fast, so its own spread is
-*   centred instead.
+XC1P  outp  inp              cap_cmim      w=12.595u l=12.595u m=9
+XC2P  outp  x2p              cap_cmim      w=12.595u l=12.595u m=8
+XC4P  outp  x4p              cap_cmim      w=12.595u l=12.595u m=17
+*   units of 0.2400 pF: 9, 17 and 34 in the 40, 20 and 10 MHz modes, so
+*   the sides and the modes match by count. The counts put every mode's
+*   edge where its spread over the corners and crossings is centred on the
+*   +-25 % window: the 10 and 20 MHz edges just under nominal at typ, the
+*   40 MHz edge near 0.95, because the OTA's small loop gain at 40 MHz lifts
+*   that mode's edge most where the transistors are slow and the passives
+*   fast.
 XS2PN inp   en2   x2p   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4
 XS2PP inp   en2b  x2p   vdd  sg13_lv_pmos  w=80u   l=0.13u  ng=16
 XS4PN inp   en4   x4p   vss  sg13_lv_nmos  w=40u   l=0.13u  ng=8
@@ -61,9 +61,9 @@ XH4PP x4p   en4   outp  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * ---- N side ------------------------------------------------------------------
 XRFN  inn   outn  vss        rppd          w=2u    l=15.2u  b=0
-XC1N  outn  inn              cap_cmim      w=13.36u l=13.36u m=8
-XC2N  outn  x2n              cap_cmim      w=13.36u l=13.36u m=7
-XC4N  outn  x4n              cap_cmim      w=13.36u l=13.36u m=15
+XC1N  outn  inn              cap_cmim      w=12.595u l=12.595u m=9
+XC2N  outn  x2n              cap_cmim      w=12.595u l=12.595u m=8
+XC4N  outn  x4n              cap_cmim      w=12.595u l=12.595u m=17
 XS2NN inn   en2   x2n   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4
 XS2NP inn   en2b  x2n   vdd  sg13_lv_pmos  w=80u   l=0.13u  ng=16
 XS4NN inn   en4   x4n   vss  sg13_lv_nmos  w=40u   l=0.13u  ng=8
