@@ -10,6 +10,10 @@
 #   make sweep    channel, trim and modes over the four corners, recorded in runs/
 #   make corners  every transistor bench over the four corners, in runs/
 #   make crossed  the blocks' short benches over the crossed corners, in runs/crossed/
+#   make mismatch the trim and headroom over 8 mismatch samples a corner, in runs/mismatch/
+#   make schematic  corners and mismatch again with every drawn cell from its
+#                 schematic, in runs/schematic/
+#   make views    each row's schematic and extracted figures, runs/views.md
 #   make trimsweep  the trim on the model over offsets across and beyond the reach, in runs/
 #   make iip3     the model's two-tone IIP3 at every corner, runs/iip3.csv and .md
 #   make hd3sweep the model's HD3 against output amplitude at typ, runs/hd3_sweep.*
@@ -36,7 +40,7 @@ REDUCED := build/britia_ota_reduced.spice build/britia_dac_reduced.spice
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all model test channel sweep corners crossed trimsweep iip3 hd3sweep layout extracted plot plots clean
+.PHONY: all model test channel sweep corners crossed mismatch schematic views trimsweep iip3 hd3sweep layout extracted plot plots clean
 all: $(COSIM) $(OSDI) $(GDS) $(REDUCED) $(DRAWN_GDS)
 
 model: $(OSDI)
@@ -123,6 +127,16 @@ corners: all
 
 crossed: all
 	tclsh scripts/corners.tcl -jobs $(JOBS) -config signoff/crossed/britia_crossed.toml -out runs/crossed $(SHORT)
+
+mismatch: all
+	tclsh scripts/corners.tcl -jobs $(JOBS) -samples 8 -out runs/mismatch trim headroom
+
+schematic: all
+	tclsh scripts/corners.tcl -jobs $(JOBS) -schematic -out runs/schematic $(SHORT) model channel trim modes
+	tclsh scripts/corners.tcl -jobs $(JOBS) -schematic -samples 8 -out runs/schematic/mismatch trim headroom
+
+views:
+	tclsh scripts/views.tcl
 
 trimsweep: $(COSIM) $(OSDI)
 	tclsh scripts/trimsweep.tcl

@@ -3,7 +3,7 @@
 # corners.tcl: benches over a configuration's corners, tabled in runs/
 # ----------------------------------------------------------------------------
 #
-#   tclsh scripts/corners.tcl ?-config FILE? ?-corners A,B? ?-samples N? ?-jobs N? ?-out DIR? BENCH ...
+#   tclsh scripts/corners.tcl ?-config FILE? ?-corners A,B? ?-samples N? ?-jobs N? ?-out DIR? ?-schematic? BENCH ...
 #
 # The corners are those of the configuration and the files it includes, or
 # the ones named by -corners. For each bench it writes DIR/BENCH.md (one row
@@ -12,7 +12,10 @@
 # run that printed no figure, a line that can't be read, or a missing corner
 # is written as a failure, never skipped. Exit code 0 when the tables were
 # written, whatever the figures; 1 when signoff could not run; 2 on a usage
-# error or a configuration without corners.
+# error or a configuration without corners. With -schematic every drawn
+# cell is simulated from its schematic (signoff sim --schematic). signoff
+# keeps its runs in build/corners/ under DIR's path with its slashes made
+# underscores, so two records made at once never share a folder.
 
 namespace eval corners {}
 
@@ -358,13 +361,24 @@ proc corners::write {path header lines} {
     close $f
 }
 
+# ---- the run ------------------------------------------------------------------
+proc corners::command {config benches corners samples jobs schematic {out runs}} {
+    set folder [file join build corners [string map {/ _} [string trim $out /]]]
+    set cmd [list signoff sim $config {*}$benches --corner [join $corners ,] --samples $samples -j $jobs --out $folder]
+    if {$schematic} {
+        lappend cmd --schematic
+    }
+    return $cmd
+}
+
 proc corners::main {argv} {
-    set usage "usage: corners.tcl ?-config FILE? ?-corners A,B? ?-samples N? ?-jobs N? ?-out DIR? BENCH ?BENCH ...?"
+    set usage "usage: corners.tcl ?-config FILE? ?-corners A,B? ?-samples N? ?-jobs N? ?-out DIR? ?-schematic? BENCH ?BENCH ...?"
     set config signoff/britia.toml
     set chosen {}
     set samples 0
     set jobs 2
     set out runs
+    set schematic 0
     set benches {}
     for {set i 0} {$i < [llength $argv]} {incr i} {
         set a [lindex $argv $i]
@@ -374,6 +388,7 @@ proc corners::main {argv} {
             -samples { set samples [lindex $argv [incr i]] }
             -jobs    { set jobs [lindex $argv [incr i]] }
             -out     { set out [lindex $argv [incr i]] }
+            -schematic { set schematic 1 }
             default  { lappend benches $a }
         }
     }
@@ -406,7 +421,7 @@ proc corners::main {argv} {
         set corners $chosen
     }
 
-    set cmd [list signoff sim $config {*}$benches --corner [join $corners ,] --samples $samples -j $jobs]
+    set cmd [command $config $benches $corners $samples $jobs $schematic $out]
     if {[catch {exec {*}$cmd 2>@1} text opts]} {
         # signoff sim exits non-zero on a configuration it can't read; a bench
         # that fails still prints its line, which is recorded below

@@ -47,11 +47,22 @@ test corners-7 {the CSV has one line a figure and one for each failure} -body {
 
 test corners-8 {no bench: usage and exit code 2} -body {
     corners::main {}
-} -result 2 -errorOutput "usage: corners.tcl ?-config FILE? ?-corners A,B? ?-samples N? ?-jobs N? ?-out DIR? BENCH ?BENCH ...?\n"
+} -result 2 -errorOutput "usage: corners.tcl ?-config FILE? ?-corners A,B? ?-samples N? ?-jobs N? ?-out DIR? ?-schematic? BENCH ?BENCH ...?\n"
 
 test corners-9 {a sample count that is not a count is refused} -body {
     corners::main {-samples many span}
 } -result 2 -errorOutput "corners.tcl: -samples takes a count, not 'many'\n"
+
+test corners-9b {-schematic asks signoff for the schematics, and only then} -body {
+    list [lrange [corners::command c.toml {span zt} {typ slow_hot} 0 2 1] end-2 end] \
+         [lsearch [corners::command c.toml {span zt} {typ slow_hot} 0 2 0] --schematic] \
+         [lrange [corners::command c.toml {span zt} {typ slow_hot} 8 2 0] 2 end]
+} -result {{--out build/corners/runs --schematic} -1 {c.toml span zt --corner typ,slow_hot --samples 8 -j 2 --out build/corners/runs}}
+
+test corners-9c {each output folder has its own run folder} -body {
+    list [lindex [corners::command c.toml span typ 0 2 0 runs/crossed] end] \
+         [lindex [corners::command c.toml span typ 0 2 1 runs/schematic/] end-1]
+} -result {build/corners/runs_crossed build/corners/runs_schematic}
 
 test corners-10 {a configuration signoff can't read: exit code 1, no table} -setup {
     set out [makeDirectory corners_out]
