@@ -12,6 +12,10 @@
 * at cmc. At start-up, with the outputs at 0 V, the sense device is off, the
 * mirror gives nothing and the vcm device pulls cmc down, so the cmc pull-ups
 * turn fully on.
+*
+* The cell is drawn (layout/britia_cmfb.tcl), so it carries no wire
+* estimates: the benches simulate its extraction. Every finger and segment
+* below is one unit of the drawing.
 .subckt britia_cmfb vdd vss outp outn vcm cmc ibc
 
 * ---- tails and degeneration ------------------------------------------------
@@ -22,38 +26,38 @@ XMT2  ct2  ibc  vss  vss  sg13_lv_nmos  w=16u   l=4u    ng=4
 *   two 20 uA half-tails, 4u fingers like the diode; long and large (WL
 *   64 um2, Vov near 0.2 V) because their mismatch reaches the input through
 *   the degeneration (design notes, output CM error with mismatch)
-XRDG  ct1  ct2  vss       rppd          w=0.5u  l=130u  b=0
+XRDG_1  ct1    rdg_1  vss  rppd  w=0.5u  l=65u  b=0
+XRDG_2  rdg_1  ct2    vss  rppd  w=0.5u  l=65u  b=0
 *   68 kOhm degeneration: sets the loop gain so the CM loop crosses where the
-*   OTA's own CM impedance has fallen (design notes, CM loop margin)
+*   OTA's own CM impedance has fallen (design notes, CM loop margin). Two
+*   equal 65 um halves, which flank the sense segments in their row.
 
 * ---- sense and compare -----------------------------------------------------
-XRSP  outp avg  vss       rppd          w=0.5u  l=192u  b=0
-XRSN  outn avg  vss       rppd          w=0.5u  l=192u  b=0
-*   100 kOhm sense resistors: 50 x Rf, they take 1 % of the output current
-XMA   da   avg  ct1  vss  sg13_lv_nmos  w=10u   l=0.5u  ng=1
-XMB2  cmc  vcm  ct2  vss  sg13_lv_nmos  w=10u   l=0.5u  ng=1
+XRSP_1  outp   rsp_1  vss  rppd  w=0.5u  l=48u  b=0
+XRSP_2  rsp_1  rsp_2  vss  rppd  w=0.5u  l=48u  b=0
+XRSP_3  rsp_2  rsp_3  vss  rppd  w=0.5u  l=48u  b=0
+XRSP_4  rsp_3  avg    vss  rppd  w=0.5u  l=48u  b=0
+XRSN_1  outn   rsn_1  vss  rppd  w=0.5u  l=48u  b=0
+XRSN_2  rsn_1  rsn_2  vss  rppd  w=0.5u  l=48u  b=0
+XRSN_3  rsn_2  rsn_3  vss  rppd  w=0.5u  l=48u  b=0
+XRSN_4  rsn_3  avg    vss  rppd  w=0.5u  l=48u  b=0
+*   100 kOhm sense resistors: 50 x Rf, they take 1 % of the output current.
+*   Each is four equal 48 um segments in series, interleaved ABBA ABBA with
+*   the other's in one row so that a gradient along the row cancels.
+XMA   da   avg  ct1  vss  sg13_lv_nmos  w=10u   l=0.5u  ng=2
+XMB2  cmc  vcm  ct2  vss  sg13_lv_nmos  w=10u   l=0.5u  ng=2
 *   sense pair, separate instances (matching sets the output CM error);
-*   NMOS because vcm is 0.68 to 0.76 V (a PMOS would need 0.53 V above it)
-XMPA  da   da   vdd  vdd  sg13_lv_pmos  w=24u   l=0.75u ng=3
-XMPB  cmc  da   vdd  vdd  sg13_lv_pmos  w=24u   l=0.75u ng=3
+*   NMOS because vcm is 0.68 to 0.76 V (a PMOS would need 0.53 V above it).
+*   Two fingers each for one ABBA row.
+XMPA  da   da   vdd  vdd  sg13_lv_pmos  w=24u   l=0.75u ng=4
+XMPB  cmc  da   vdd  vdd  sg13_lv_pmos  w=24u   l=0.75u ng=4
 *   mirror load: cmc can swing from near the tail to near vdd (start-up
 *   range). The diode's Vsg sets XMA's drain, so it is kept low (l = 0.75 um,
 *   W/L 32); a 16u/2u mirror left XMA 10 mV into triode at fs, 1.14 V, 85 C.
 *   The gate area at da is kept small too (WL 18 um2, for matching no less):
 *   a slower mirror let the output common mode ring on a fast supply ramp
-*   once the source's common mode was free (design notes)
+*   once the source's common mode was free (design notes). Four 6 um
+*   fingers each, ABBA ABBA about one centre.
 XCC   cmc  vdd                 cap_cmim      w=10u   l=10u
 *   0.15 pF to vdd: holds cmc to the pull-ups' source against supply steps
-
-* ---- wire estimates ----------------------------------------------------------
-* Stated parasitics of the schematic, to go when the cell is drawn. Metal2
-* at minimum width, 0.1 fF/um: the kit's extraction rules give 18 aF/um2 of
-* area and 35 aF/um of fringe a side to substrate, and 41 aF/um to a
-* neighbour at minimum space.
-Cwire_cmc  cmc  vss  10f
-*   100 um: across the cell and on to the OTA's cmc pin
-Cwire_avg  avg  vss  4f
-*   40 um: the two sense strings' taps to XMA's gate
-Cwire_da   da   vss  2f
-*   20 um: XMA's drain to the mirror's gates
 .ends britia_cmfb
