@@ -35,9 +35,9 @@ set cmfb_layout::mos {
 # ---- rppd w 0.5 as series chains of equal segments NAME_1 .. NAME_n:
 #   segments, length of each, first end, last end, stem of the inner nodes
 set cmfb_layout::chains {
-    XRSP  4  48  outp  avg  rsp
-    XRSN  4  48  outn  avg  rsn
-    XRDG  2  65  ct1   ct2  rdg
+    XRSP  6  32    outp  avg  rsp
+    XRSN  6  32    outn  avg  rsn
+    XRDG  4  32.5  ct1   ct2  rdg
 }
 
 # ---- cap_cmim: side, top plate, bottom plate
@@ -53,10 +53,10 @@ set cmfb_layout::cmim {
 #   "-" is a dummy of its nearest device's finger; a transistor named n times
 #   is drawn as n units of nf / n fingers; a chain's name stands for its next
 #   segment, left to right; {abba A B n} is n units of each in ABBA order.
-#   The degeneration's halves flank the sense segments, so that the end
-#   segments of the two chains see a neighbour as the inner ones do.
+#   The degeneration's segments flank the sense segments, so that the end
+#   segments of the two chains see neighbours as the inner ones do.
 set cmfb_layout::rows {
-    resistors  rppd  vss  {XRDG {abba XRSP XRSN 4} XRDG}
+    resistors  rppd  vss  {XRDG XRDG {abba XRSP XRSN 6} XRDG XRDG}
     tails      nmos  vss  {- XMB {abba XMT1 XMT2 4} XMB -}
     sense      nmos  vss  {- {abba XMA XMB2 2} -}
     mirror     pmos  vdd  {- {abba XMPA XMPB 4} -}

@@ -26,24 +26,30 @@ XMT2  ct2  ibc  vss  vss  sg13_lv_nmos  w=16u   l=4u    ng=4
 *   two 20 uA half-tails, 4u fingers like the diode; long and large (WL
 *   64 um2, Vov near 0.2 V) because their mismatch reaches the input through
 *   the degeneration (design notes, output CM error with mismatch)
-XRDG_1  ct1    rdg_1  vss  rppd  w=0.5u  l=65u  b=0
-XRDG_2  rdg_1  ct2    vss  rppd  w=0.5u  l=65u  b=0
+XRDG_1  ct1    rdg_1  vss  rppd  w=0.5u  l=32.5u  b=0
+XRDG_2  rdg_1  rdg_2  vss  rppd  w=0.5u  l=32.5u  b=0
+XRDG_3  rdg_2  rdg_3  vss  rppd  w=0.5u  l=32.5u  b=0
+XRDG_4  rdg_3  ct2    vss  rppd  w=0.5u  l=32.5u  b=0
 *   68 kOhm degeneration: sets the loop gain so the CM loop crosses where the
-*   OTA's own CM impedance has fallen (design notes, CM loop margin). Two
-*   equal 65 um halves, which flank the sense segments in their row.
+*   OTA's own CM impedance has fallen (design notes, CM loop margin). Four
+*   equal 32.5 um segments, two at each end of the sense segments' row.
 
 * ---- sense and compare -----------------------------------------------------
-XRSP_1  outp   rsp_1  vss  rppd  w=0.5u  l=48u  b=0
-XRSP_2  rsp_1  rsp_2  vss  rppd  w=0.5u  l=48u  b=0
-XRSP_3  rsp_2  rsp_3  vss  rppd  w=0.5u  l=48u  b=0
-XRSP_4  rsp_3  avg    vss  rppd  w=0.5u  l=48u  b=0
-XRSN_1  outn   rsn_1  vss  rppd  w=0.5u  l=48u  b=0
-XRSN_2  rsn_1  rsn_2  vss  rppd  w=0.5u  l=48u  b=0
-XRSN_3  rsn_2  rsn_3  vss  rppd  w=0.5u  l=48u  b=0
-XRSN_4  rsn_3  avg    vss  rppd  w=0.5u  l=48u  b=0
+XRSP_1  outp   rsp_1  vss  rppd  w=0.5u  l=32u    b=0
+XRSP_2  rsp_1  rsp_2  vss  rppd  w=0.5u  l=32u    b=0
+XRSP_3  rsp_2  rsp_3  vss  rppd  w=0.5u  l=32u    b=0
+XRSP_4  rsp_3  rsp_4  vss  rppd  w=0.5u  l=32u    b=0
+XRSP_5  rsp_4  rsp_5  vss  rppd  w=0.5u  l=32u    b=0
+XRSP_6  rsp_5  avg    vss  rppd  w=0.5u  l=32u    b=0
+XRSN_1  outn   rsn_1  vss  rppd  w=0.5u  l=32u    b=0
+XRSN_2  rsn_1  rsn_2  vss  rppd  w=0.5u  l=32u    b=0
+XRSN_3  rsn_2  rsn_3  vss  rppd  w=0.5u  l=32u    b=0
+XRSN_4  rsn_3  rsn_4  vss  rppd  w=0.5u  l=32u    b=0
+XRSN_5  rsn_4  rsn_5  vss  rppd  w=0.5u  l=32u    b=0
+XRSN_6  rsn_5  avg    vss  rppd  w=0.5u  l=32u    b=0
 *   100 kOhm sense resistors: 50 x Rf, they take 1 % of the output current.
-*   Each is four equal 48 um segments in series, interleaved ABBA ABBA with
-*   the other's in one row so that a gradient along the row cancels.
+*   Each is six equal 32 um segments in series, interleaved ABBA with the
+*   other's in one row so that a gradient along the row cancels.
 XMA   da   avg  ct1  vss  sg13_lv_nmos  w=10u   l=0.5u  ng=2
 XMB2  cmc  vcm  ct2  vss  sg13_lv_nmos  w=10u   l=0.5u  ng=2
 *   sense pair, separate instances (matching sets the output CM error);
