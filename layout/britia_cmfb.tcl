@@ -90,6 +90,8 @@ namespace eval cmfb_layout {
     variable row_gap      0.35
     variable well_gap     1.2     ;# nwell edge to the next row's ring
     variable cap_gap      4.0     ;# holds the top plate's landing below its plate
+    variable guard_w      0.5     ;# the cell's guard ring
+    variable guard_keep   1.5     ;# guard ring to whatever it surrounds
 }
 
 # ============================================================================
@@ -420,13 +422,25 @@ proc cmfb_layout::to_strap {net x ya y side} {
     dict lappend ends [list $net $y] $x
 }
 
+# Outer x of a row's tap ring, left and right.
+proc cmfb_layout::ring_x {row} {
+    variable ring_w
+    variable ring_space
+    set first [lindex [dict get $row units] 0]
+    set last [lindex [dict get $row units] end]
+    if {[dict get $row kind] eq "rppd"} {
+        set margin [expr {0.25 + 1.0}]
+    } else {
+        set margin [expr {[cmfb_layout::span [lreplace $last 1 1]] / 2.0 + 0.15 + $ring_space}]
+    }
+    return [list [expr {[lindex $first 1] - $margin - $ring_w}] [expr {[lindex $last 1] + $margin + $ring_w}]]
+}
+
 # One row: units, their stubs to the straps, and the tap ring, tied at its
 # lower corners to the ring net's strap. A transistor unit's diffusion is
 # centred on yc; Metal1 runs down its strips to the Via1 band or the ring.
 proc cmfb_layout::draw_row {row} {
     variable ring_w
-    variable ring_space
-    variable res_pitch
     set kind [dict get $row kind]
     set ring [dict get $row ring]
     set y0 [dict get $row y0]
@@ -475,15 +489,7 @@ proc cmfb_layout::draw_row {row} {
     }
 
     # ring
-    set first [lindex [dict get $row units] 0]
-    set last [lindex [dict get $row units] end]
-    if {$kind eq "rppd"} {
-        set margin [expr {0.25 + 1.0}]
-    } else {
-        set margin [expr {[cmfb_layout::span [lreplace $last 1 1]] / 2.0 + 0.15 + $ring_space}]
-    }
-    set x1 [expr {[lindex $first 1] - $margin - $ring_w}]
-    set x2 [expr {[lindex $last 1] + $margin + $ring_w}]
+    lassign [cmfb_layout::ring_x $row] x1 x2
     cell_layout::tap_ring [expr {$kind eq "pmos" ? "pmos" : "nmos"}] $x1 $y0 $x2 $ytop $ring_w
     foreach x [list [expr {$x1 + $ring_w / 2.0}] [expr {$x2 - $ring_w / 2.0}]] {
         set y [expr {$y0 + $ring_w / 2.0}]
@@ -559,6 +565,45 @@ proc cmfb_layout::draw_cap {yc} {
     }
 }
 
+# ---- guard ring round the whole cell, tied to the vss trunk at both sides;
+#   it clears every row's ring, strap, trunk end and the MIM by guard_keep
+proc cmfb_layout::draw_guard {plan} {
+    variable guard_w
+    variable guard_keep
+    variable reach
+    variable strap_w
+    variable trunk_w
+    variable cmim
+    set xs {}
+    foreach row $plan {
+        lappend xs {*}[cmfb_layout::ring_x $row]
+    }
+    set ys [list [expr {[tcl::mathfunc::min {*}[dict values [dict get [lindex $plan 0] straps_below]]] - $strap_w / 2.0}] \
+        [expr {[dict get [lindex $plan end] ytop] + $strap_w}]]
+    foreach above [lmap row $plan {dict values [dict get $row straps_above]}] {
+        lappend ys {*}[lmap y $above {expr {$y + $strap_w / 2.0}}]
+    }
+    dict for {net list} $reach {
+        set x [cmfb_layout::trunk_x $net]
+        lappend xs [expr {$x - $trunk_w / 2.0}] [expr {$x + $trunk_w / 2.0}]
+        foreach y $list { lappend ys [expr {$y - 0.82}] [expr {$y + 0.82}] }
+    }
+    foreach {name side top bottom} $cmim {
+        set xc [expr {([cmfb_layout::trunk_x $top] + [cmfb_layout::trunk_x $bottom]) / 2.0}]
+        lappend xs [expr {$xc - $side / 2.0 - 0.6}] [expr {$xc + $side / 2.0 + 0.6}]
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - $guard_keep - $guard_w}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + $guard_keep + $guard_w}]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - $guard_keep - $guard_w}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + $guard_keep + $guard_w}]
+    cell_layout::tap_ring nmos $x1 $y1 $x2 $y2 $guard_w
+    set x [cmfb_layout::trunk_x vss]
+    foreach y [list [expr {$y1 + $guard_w / 2.0}] [expr {$y2 - $guard_w / 2.0}]] {
+        cell_layout::stack $x $y 1 3 $trunk_w
+        cmfb_layout::touch vss $y
+    }
+}
+
 proc cmfb_layout::draw_trunks {} {
     variable trunks
     variable trunk_w
@@ -606,6 +651,7 @@ proc cmfb_layout::draw {gds} {
     cmfb_layout::draw_straps
     set tails [lsearch -inline -index 1 [lmap r $plan {list [dict get $r yc] [dict get $r name]}] tails]
     cmfb_layout::draw_cap [lindex $tails 0]
+    cmfb_layout::draw_guard $plan
     cmfb_layout::draw_trunks
     cmfb_layout::label_trunks
 
