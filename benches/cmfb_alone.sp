@@ -7,14 +7,10 @@
 * from the bias cell as in the channel. One stiff source drives outp and
 * outn together through 0 V ammeters. cmc carries the gates of the OTA's two
 * cmc devices (britia_ota's XMCP and XMCN, 60u/0.5u), their drains on the
-* held outputs. The bias's other outputs sink into one node held at 0.5 V, inside
-* their 0.25 to 0.65 V range, so that their branches conduct as they do in
-* the channel.
-*
-* cmc_op is the channel's cmc at the corner's operating point, given by the
-* configuration's corner (runs/headroom.md). The output common mode is swept
-* and the offset is where cmc reaches cmc_op, less vcm: the output CM error
-* that this cell alone leaves in the closed channel.
+* held outputs. The bias's other outputs sink into one node held at 0.5 V,
+* inside their 0.25 to 0.65 V range, so that their branches conduct as they
+* do in the channel. cmc_op, the channel's cmc at the corner's operating
+* point (runs/headroom.md), comes with the configuration's corner.
 .include spice/britia_bias.spice
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
@@ -48,6 +44,7 @@ let hi = 0.6*$vh + 0.2
 set lo = "$&lo"
 set hi = "$&hi"
 dc vcmo $lo $hi 0.5m
+* offset: output common mode at which cmc reaches cmc_op, less vcm
 meas dc vout_at when v(cmc)=v(cref)
 meas dc vcm_at find v(vcm) when v(cmc)=v(cref)
 let offset_mv = 1000*(vout_at - vcm_at)
