@@ -638,3 +638,38 @@ clean), fp1_10 3.00 MHz (4.35), fz_10 69.0 MHz (165) and idd 1.577 mA
     line raised an error after every test had passed. Fix: the suite's own
     globals are named suite_failed and suite_counts, and the test uses
     another name.
+
+## Every leaf drawn
+
+96. **The 40 MHz mode could not be centred while its capacitors tracked
+    the others.** Cause: every mode's edge had been trimmed to 0.970 of
+    nominal at typ, but the OTA's small loop gain at 40 MHz lifts that
+    mode's edge most where the transistors are slow and the passives fast,
+    so its spread over the crossings ran from 0.788 to 1.257 (`make
+    crossed` of 2026-12-21 03:13 UTC) while the 10 and 20 MHz modes kept
+    about 3 % at both ends. Fix: the Cf banks became equal units of 0.24
+    pF, 9, 8 and 17 a side, so the modes close 9, 17 and 34 units. The
+    counts put the 40 MHz edge near 0.95 of nominal at typ and the other
+    two just under nominal; on the schematic britia_fb the crossings then
+    read 0.768 to 1.221 in the 40 MHz mode, 0.780 to 1.207 in the 10 MHz
+    and 0.776 to 1.213 in the 20 MHz mode (`tclsh scripts/corners.tcl -jobs
+    2 -config signoff/crossed/britia_crossed.toml -out runs/crossed zt` of
+    06:13 UTC). A first try with 8, 7 and 15 units of 0.27 pF centred the
+    40 MHz mode but left the 20 MHz mode 2.2 % from its top end.
+97. **Splitting the CMFB's sense pair into two fingers took 15 to 16 mV
+    from its half-tails.** Cause: at 20 uA two 5 um fingers need about 15
+    mV more Vgs than one 10 um finger (tt, 27 C, a single-device operating
+    point), which lowers ct1 and ct2, so cmfb_headroom fell from 174.7 to
+    166.1 mV at typ and from 99.5 to 83.4 mV at slow_hot, now on XMT1.
+    Fix: ng=2 is kept, because the common-centroid row needs two units of
+    each device, and the margin at slow_hot stays 33 mV above the row's 50
+    mV.
+98. **The CMFB's 192 um sense resistors drawn whole made a 69 um tower on
+    a 57 um cell.** Cause: unsplit resistor lengths. Fix: equal series
+    segments, 32 um for the sense resistors and 32.5 um for the
+    degeneration, interleaved in one row; the cell went from 6775 to 4936
+    um^2 before its guard ring.
+99. **The first runs of cmfb_alone ended in "no such vector".** Cause: a
+    vector made with `let` belongs to the current plot, so the next `op`
+    or `dc` hides it. Fix: values are carried across analyses in `set`
+    variables, or taken by `meas ... find ... when` on the same sweep.
