@@ -16,6 +16,12 @@
 * because its current then depends little on that Vds step (design notes).
 * A smaller RN would saturate MN1C but starve MN1 or MN2C, since at 1.14 V
 * the NMOS copy stack shares what the PMOS diode leaves.
+*
+* The cell is drawn (layout/britia_bias.tcl). MN1 and MN2 share one row in
+* ABBA order, and MP1 shares one with the five outputs, each output placed
+* beside one of MP1's fingers and every device centred on the row's axis.
+* The cascodes repeat that order in rows of their own. The divider's
+* segments lie in alternate strips, and XCV lies over the rows.
 .subckt britia_bias vdd vss iref ib1 ib2 ibff ibc ibd vcm
 
 * ---- NMOS input diode --------------------------------------------------------
@@ -60,31 +66,19 @@ XMO4C  ibc  pa   xo4 vdd sg13_lv_pmos w=64u l=0.2u ng=8
 XMO5   xo5  pb   vdd vdd sg13_lv_pmos w=64u l=2u   ng=8
 XMO5C  ibd  pa   xo5 vdd sg13_lv_pmos w=64u l=0.2u ng=8
 
-* ---- vcm = fcm x vdd -------------------------------------------------------
-* Two rppd strips of one width, 920 squares in all (239 kOhm, 5.0 uA at
-* 1.2 V); their lengths set the ratio. Change fcm here only.
-.param fcm=0.6 ltot=920
-XRT    vdd  vcm  vss rppd w=1u l={(1-fcm)*ltot*1u} b=0
-XRB    vcm  vss  vss rppd w=1u l={fcm*ltot*1u} b=0
+* ---- vcm = 0.6 vdd ---------------------------------------------------------
+* Five equal rppd segments of 184 squares, 920 in all (239 kOhm, 5.0 uA at
+* 1.2 V): two above vcm and three below, so vcm/vdd = 3/5 by count. The
+* drawn strips interleave bottom and top segments. Segments in place of two
+* strips set by a parameter, so that every strip is drawn alike and the
+* ratio holds to the match of like strips.
+XRT1   vdd  rt1  vss rppd w=1u l=184u b=0
+XRT2   rt1  vcm  vss rppd w=1u l=184u b=0
+XRB1   vcm  rb1  vss rppd w=1u l=184u b=0
+XRB2   rb1  rb2  vss rppd w=1u l=184u b=0
+XRB3   rb2  vss  vss rppd w=1u l=184u b=0
 * 2 pF: pole at 1.4 MHz with the divider's 57 kOhm, tau 0.11 us for start-up
-XCV    vcm  vss  cap_cmim w=36.5u l=36.5u
-
-* ---- wire estimates ----------------------------------------------------------
-* Stated parasitics of the schematic, to go when the cell is drawn: the
-* output lines to their consumers, Metal2 at minimum width, 0.1 fF/um (the
-* kit's extraction rules: 18 aF/um2 area and 35 aF/um fringe a side to
-* substrate, 41 aF/um to a neighbour at minimum space).
-Cwire_ib1   ib1   vss  20f
-*   200 um: along the OTA to its ib1 diode
-Cwire_ib2   ib2   vss  20f
-*   200 um: along the OTA to its ib2 diode (FF1 bias)
-Cwire_ibff  ibff  vss  20f
-*   200 um: along the OTA to its ibff diode (FF2 bias)
-Cwire_ibc   ibc   vss  10f
-*   100 um: to the CMFB's diode
-Cwire_ibd   ibd   vss  15f
-*   150 um: to the DAC's diode
-Cwire_vcm   vcm   vss  10f
-*   100 um: to the CMFB's reference gate
+* cap_cmim at most 30 um a side; m=2 units in parallel on vcm
+XCV    vcm  vss  cap_cmim w=25.8u l=25.8u m=2
 
 .ends britia_bias
