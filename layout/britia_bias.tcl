@@ -23,8 +23,8 @@ foreach {name target} {
 
 # ---- transistors: total w, l, fingers, drain, gate, source
 set bias_layout::mos {
-    XMN1   nmos  8      4    2   xn1   nb    vss
-    XMN2   nmos  8      4    2   xn2   nb    vss
+    XMN1   nmos  16     8    4   xn1   nb    vss
+    XMN2   nmos  16     8    4   xn2   nb    vss
     XMN1C  nmos  32     0.5  4   nb    iref  xn1
     XMN2C  nmos  32     0.5  4   pa    iref  xn2
     XMP1   pmos  64     2    8   xp1   pb    vdd
@@ -77,7 +77,7 @@ set bias_layout::rows {
     divider_4  rppd  vss  {XRT2}
     divider_5  rppd  vss  {XRB3}
     degeneration  rppd  vss  {XRN XRP}
-    nmirror    nmos  vss  {- {abba XMN1 XMN2 2} -}
+    nmirror    nmos  vss  {- {abba XMN1 XMN2 4} -}
     ncascode   nmos  vss  {- {abba XMN1C XMN2C 2} -}
     pcascode   pmos  vdd  {- {mirror XMO1C XMO2C XMO3C XMP1C XMO1C XMO2C XMP1C XMO4C XMO1C
                                      XMO2C XMO5C XMP1C XMO1C XMO2C XMP1C XMO3C XMO4C XMO5C} -}

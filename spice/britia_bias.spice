@@ -12,7 +12,7 @@
 * (MN1C by up to 108 mV, MP1C by up to 70 mV at ff, 1.14 V, 85 C). That is
 * harmless for the diodes themselves but lowers MN1's Vds below MN2's, so
 * the outputs run high: at most 1.1 % over their ratio at the crossings and
-* 0.65 % at the locked corners. MN1 is kept in moderate inversion (8u/4u)
+* 0.65 % at the locked corners. MN1 is kept in moderate inversion (W/L 2)
 * because its current then depends little on that Vds step (design notes).
 * A smaller RN would saturate MN1C but starve MN1 or MN2C, since at 1.14 V
 * the NMOS copy stack shares what the PMOS diode leaves.
@@ -25,15 +25,18 @@
 .subckt britia_bias vdd vss iref ib1 ib2 ibff ibc ibd vcm
 
 * ---- NMOS input diode --------------------------------------------------------
-* MN1 8u/4u: moderate inversion, Vgs - Vdsat wide enough for MN1C's Vdsat
+* MN1 16u/8u: moderate inversion, Vgs - Vdsat wide enough for MN1C's Vdsat;
+*   four times the area of 8u/4u, whose MN1:MN2 mismatch moved every output
+*   together by up to 2.5 % (bias_alone_ratio 3.41 % at slow_cold, signoff
+*   sim of the drawn cell, 2026-12-21 06:13 UTC)
 * MN1C 32u/0.5u: weak inversion, low Vdsat
 * RN 62 squares, 16.1 kOhm: 0.16 V at 10 uA
-XMN1   xn1  nb   vss vss sg13_lv_nmos w=8u  l=4u   ng=2
+XMN1   xn1  nb   vss vss sg13_lv_nmos w=16u l=8u   ng=4
 XMN1C  nb   iref xn1 vss sg13_lv_nmos w=32u l=0.5u ng=4
 XRN    iref nb   vss rppd w=1u l=62u b=0
 
 * copy into the PMOS diode, 1:1
-XMN2   xn2  nb   vss vss sg13_lv_nmos w=8u  l=4u   ng=2
+XMN2   xn2  nb   vss vss sg13_lv_nmos w=16u l=8u   ng=4
 XMN2C  pa   iref xn2 vss sg13_lv_nmos w=32u l=0.5u ng=4
 
 * ---- PMOS diode ------------------------------------------------------------
