@@ -33,10 +33,10 @@ OSDI := build/britia_ana.osdi
 RTL := rtl/britia_sar.sv rtl/britia_sar_cosim.v
 GDS := build/britia_ota.gds
 # cells drawn by layout/CELL.tcl, which writes the GDS named by CELL_GDS
-DRAWN := britia_dac britia_comp britia_cmfb
+DRAWN := britia_dac britia_comp britia_cmfb britia_bias
 DRAWN_GDS := $(DRAWN:%=build/%.gds)
 # cells whose extraction the channel's benches simulate reduced
-REDUCED := build/britia_ota_reduced.spice build/britia_dac_reduced.spice build/britia_cmfb_reduced.spice
+REDUCED := build/britia_ota_reduced.spice build/britia_dac_reduced.spice build/britia_cmfb_reduced.spice build/britia_bias_reduced.spice
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
