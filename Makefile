@@ -29,7 +29,7 @@ OSDI := build/britia_ana.osdi
 RTL := rtl/britia_sar.sv rtl/britia_sar_cosim.v
 GDS := build/britia_ota.gds
 # cells drawn by layout/CELL.tcl, which writes the GDS named by CELL_GDS
-DRAWN := britia_dac britia_comp
+DRAWN := britia_dac britia_comp britia_fb
 DRAWN_GDS := $(DRAWN:%=build/%.gds)
 # cells whose extraction the channel's benches simulate reduced
 REDUCED := build/britia_ota_reduced.spice build/britia_dac_reduced.spice

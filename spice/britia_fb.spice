@@ -8,7 +8,9 @@
 * on-resistance does not move with the signal. An off capacitor's
 * switch-side plate is tied to its own output by a small gate, so the
 * capacitor keeps no charge. Top plates face the outputs, so the bottom
-* plates' parasitics load the switch nodes and the summing nodes.
+* plates' parasitics load the switch nodes and the summing nodes. Drawn in
+* layout/britia_fb.tcl; the extraction carries the wiring, so the cell holds
+* devices only.
 .subckt britia_fb vdd vss inp inn outp outn bw1 bw0
 
 * ---- mode decoding -----------------------------------------------------------
@@ -73,24 +75,4 @@ XH2NP x2n   en2   outn  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XH4NN x4n   en4b  outn  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XH4NP x4n   en4   outn  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
-* ---- wire loads --------------------------------------------------------------
-* Estimates until the cell is drawn, then dropped: Metal3 at 0.2 um with a
-* neighbour each side, 0.14 fF/um from the kit's extraction figures (12
-* aF/um2 area, 31 aF/um fringe an edge, 38 aF/um to each neighbour), and the
-* MIM bottom plates on Metal5 (7.1 aF/um2, 28 aF/um of edge), which the
-* kit's cap_cmim model leaves out.
-CWIP  inp   vss   42f
-CWIN  inn   vss   42f
-*   summing node: 200 um from the OTA's input past Rf, the switches and
-*   the DAC (28 fF), and C1's bottom plate (14 fF)
-CWOP  outp  vss   42f
-CWON  outn  vss   42f
-*   output: 300 um past the OTA's output, the capacitors' top plates, the
-*   CMFB and the comparator
-CW2P  x2p   vss   18f
-CW2N  x2n   vss   18f
-CW4P  x4p   vss   29f
-CW4N  x4n   vss   29f
-*   switch nodes: 30 um each (4 fF) and the switched capacitor's bottom
-*   plate (14 and 25 fF)
 .ends britia_fb
