@@ -32,7 +32,7 @@ GDS := build/britia_ota.gds
 DRAWN := britia_dac britia_comp britia_fb
 DRAWN_GDS := $(DRAWN:%=build/%.gds)
 # cells whose extraction the channel's benches simulate reduced
-REDUCED := build/britia_ota_reduced.spice build/britia_dac_reduced.spice
+REDUCED := build/britia_ota_reduced.spice build/britia_dac_reduced.spice build/britia_fb_reduced.spice
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 

@@ -80,16 +80,18 @@ set fb_layout::cap_side 12.595
 #   the pair is P N the N unit sits one column right of its P unit, where
 #   it is N P one column left, so a bank with as many units in either kind
 #   of pair has one centroid on both sides. C1 and C4 have odd counts (9
-#   and 17 a side): the middle row crosses them between the two central
-#   pairs, two columns apart, which the rest of each bank balances. C4,
-#   whose switch sets the 10 MHz mode's margin, takes the central columns.
+#   and 17 a side): the bottom row crosses them between the two central
+#   pairs, two columns apart, which the rest of each bank balances. A
+#   column holds at most two banks, the smaller below, so that few plates
+#   lie over another net's bus. C4, whose switch sets the 10 MHz mode's
+#   margin, takes the central columns.
 set fb_layout::array {
-    -- -- 1N 1P 4P 4N 4N 4P 2P 2N -- --
+    2P 2N -- -- 4P 4N 4N 4P -- -- 2N 2P
+    2P 2N 1N 1P 4P 4N 4N 4P 4P 4N 2N 2P
+    2P 2N 1N 1P 4P 4N 4N 4P 4P 4N 2N 2P
+    2P 2N 1N 1P 4P 4N 4N 4P 4P 4N 2N 2P
     1P 1N 4N 4P 4P 4N 4N 4P 4P 4N 1N 1P
-    2P 2N 2N 2P 4P 4N 4N 4P 4P 4N 2N 2P
-    1P 1N 1N 1P 1P 4N 1N 4P 4P 4N 1N 1P
-    2P 2N 2N 2P 4P 4N 4N 4P 4P 4N 2N 2P
-    1P 1N 4N 4P 4P 4N 4N 4P 2P 2N 1N 1P
+    1P 1N 4N 4P 1P 4N 1N 4P 1P 1N 1N 1P
 }
 set fb_layout::columns 12
 
@@ -177,6 +179,9 @@ set fb_layout::named {x2p x2n x4p x4n en2 en2b en4 en4b}
 # ---- drawing rules (um)
 namespace eval fb_layout {
     variable gap          0.75    ;# strip to strip between units
+    variable switch_gap   1.8     ;# beside a switch, whose risers lie there
+    variable bus_rise     0.8     ;# a switch's drain bus to its source vias
+    variable riser_w      0.6     ;# Metal2 up from a switch's drain bus
     variable ring_w       0.3     ;# tap diffusion of an island
     variable ring_space   0.6     ;# outer fingers' diffusion to the ring
     variable guard_w      0.6     ;# the guard ring round the cell
@@ -188,8 +193,9 @@ namespace eval fb_layout {
     variable stub_w       0.3     ;# Metal2
     variable trunk_w      0.5
     variable cap_gap      1.0     ;# bottom plate to bottom plate
-    variable bus_w        3.0     ;# Metal4 under a column
-    variable bus_pitch    4.5     ;# buses side by side under a column
+    variable bus_w        2.5     ;# Metal3 under a column
+    variable bus_pitch    5.0     ;# buses side by side under a column
+    variable collector_gap 1.0    ;# keeps the collectors' couplings small
     variable top_w        6.0     ;# TopMetal1 strap over a column
     variable out_w        4.0     ;# TopMetal1 bus of an output
     variable out_keep     1.2     ;# output bus to the plates
@@ -367,14 +373,19 @@ proc fb_layout::plan_row {name} {
             error "an island is nmos, pmos or rppd, not \"$kind\""
         }
         set devs {}
-        set width [expr {-$gap}]
+        set width 0.0
+        set previous {}
         foreach u $order {
             set dev [fb_layout::device $u]
             if {[dict get $dev kind] ne $kind} {
                 error "$u is [dict get $dev kind], in a $kind island"
             }
             lappend devs $u $dev
-            set width [expr {$width + [fb_layout::span $dev] + $gap}]
+            if {$previous ne ""} {
+                set width [expr {$width + [fb_layout::unit_gap $previous $dev]}]
+            }
+            set width [expr {$width + [fb_layout::span $dev]}]
+            set previous $dev
         }
         set width [expr {$width + 2 * ([fb_layout::reach $kind] + $ring_space + $ring_w)}]
         lappend islands [list $kind $ring $devs $width]
@@ -402,7 +413,12 @@ proc fb_layout::plan_row {name} {
         }
         lappend rings [list $kind $ring $x [expr {$x + $width}]]
         set at [expr {$x + $ring_w + $ring_space + [fb_layout::reach $kind]}]
+        set before {}
         foreach {u dev} $devs {
+            if {$before ne ""} {
+                set at [expr {$at + [fb_layout::unit_gap $before $dev]}]
+            }
+            set before $dev
             set s [fb_layout::span $dev]
             set xc [fb_layout::snap [expr {$at + $s / 2.0}]]
             if {$kind eq "rppd"} {
@@ -418,12 +434,20 @@ proc fb_layout::plan_row {name} {
                 set g [dict get $dev g]
             }
             lappend units [list $u $xc $kind $nets $g]
-            set at [expr {$at + $s + $gap}]
+            set at [expr {$at + $s}]
         }
         set x [expr {$x + $width}]
         set previous $kind
     }
     return [list $units $rings]
+}
+
+# A switch (more than one finger) keeps switch_gap to its neighbours.
+proc fb_layout::unit_gap {a b} {
+    variable gap
+    variable switch_gap
+    if {[dict get $a nf] > 1 || [dict get $b nf] > 1} { return $switch_gap }
+    return $gap
 }
 
 proc fb_layout::island_space {a b} {
@@ -539,24 +563,21 @@ proc fb_layout::instance {name} {
     return ${name}_[incr used($name)]
 }
 
-proc fb_layout::stub {x ya yb} {
-    variable stub_w
-    fb_layout::rect m2 [expr {$x - $stub_w / 2.0}] [expr {min($ya, $yb)}] \
-        [expr {$x + $stub_w / 2.0}] [expr {max($ya, $yb)}]
-}
-
 # A Metal2 stub from y to a track, with its Via2 column, and the track's
 # extent noted.
-proc fb_layout::to_track {channel index net x y} {
+proc fb_layout::to_track {channel index net x y {width {}}} {
     variable ends
     variable track_y
     variable stub_w
+    if {$width eq ""} { set width $stub_w }
     lassign [dict get $track_y $channel $index] yt w
     set h [expr {$w / 2.0}]
-    fb_layout::stub $x $y [expr {$y < $yt ? $yt + $h : $yt - $h}]
-    fb_layout::rect via2 [expr {$x - 0.1}] [expr {$yt - max($h - 0.1, 0.1)}] \
-        [expr {$x + 0.1}] [expr {$yt + max($h - 0.1, 0.1)}]
-    dict lappend ends [list $channel $index $net] [expr {$x - $stub_w / 2.0}] [expr {$x + $stub_w / 2.0}]
+    set a [expr {$width / 2.0}]
+    set yend [expr {$y < $yt ? $yt + $h : $yt - $h}]
+    fb_layout::rect m2 [expr {$x - $a}] [expr {min($y, $yend)}] [expr {$x + $a}] [expr {max($y, $yend)}]
+    fb_layout::rect via2 [expr {$x - $a + 0.05}] [expr {$yt - max($h - 0.1, 0.1)}] \
+        [expr {$x + $a - 0.05}] [expr {$yt + max($h - 0.1, 0.1)}]
+    dict lappend ends [list $channel $index $net] [expr {$x - $a}] [expr {$x + $a}]
 }
 
 # y and width of every track of a channel whose lowest track edge is at y;
@@ -564,6 +585,8 @@ proc fb_layout::to_track {channel index net x y} {
 proc fb_layout::place_tracks {channel y} {
     variable track_y
     variable track_gap
+    variable collector_gap
+    if {$channel eq "collectors"} { set track_gap $collector_gap }
     set i 0
     foreach {nets serves} [fb_layout::channel $channel] {
         set w 0.0
@@ -584,9 +607,11 @@ proc fb_layout::row_heights {name y0} {
         set dev [fb_layout::device [lindex $unit 0]]
         set wmax [expr {max($wmax, double([dict get $dev w]) / [dict get $dev nf])}]
     }
+    variable bus_rise
     set ydb [expr {$y0 + $ring_w + 0.6}]
     set yv [expr {$ydb + $wmax + 0.445}]
-    return [list $ydb $yv [expr {$yv + 0.46 + $ring_w}] $wmax]
+    set yb [expr {$yv + $bus_rise}]
+    return [list $ydb $yv [expr {$yb + 0.46 + $ring_w}] $wmax $yb]
 }
 
 # One row between the channel below it (named after the row) and the one
@@ -596,7 +621,8 @@ proc fb_layout::row_heights {name y0} {
 proc fb_layout::draw_row {name y0 above} {
     variable ring_w
     lassign [fb_layout::plan_row $name] units rings
-    lassign [fb_layout::row_heights $name $y0] ydb yv ytop wmax
+    variable riser_w
+    lassign [fb_layout::row_heights $name $y0] ydb yv ytop wmax yb
 
     foreach unit $units {
         lassign $unit u xc kind nets g
@@ -624,13 +650,32 @@ proc fb_layout::draw_row {name y0 above} {
             conn_gates [expr {$nf > 1}] topc 0 botc 1 viasrc 0 viadrn 0]
         fb_layout::place $cell [fb_layout::instance $u] $xc [expr {$yc - 0.095}]
 
-        foreach {x net} [fb_layout::strips $unit] {
+        # A switch's drain strips (the summing node) end in a Metal2 bus
+        # over the device, which rises at both ends to its track; its source
+        # strips run on Metal1 past that bus and straight up. Alternate
+        # strips then never run side by side above the device.
+        set strips [fb_layout::strips $unit]
+        set drain [expr {$nf > 1 ? [dict get $dev d] : ""}]
+        foreach {x net} $strips {
             if {$net eq $ring} {
                 fb_layout::rect m1 [expr {$x - 0.13}] $yc [expr {$x + 0.13}] [expr {$ytop - $ring_w / 2.0}]
-            } else {
+            } elseif {$net eq $drain} {
                 fb_layout::rect m1 [expr {$x - 0.13}] $yc [expr {$x + 0.13}] [expr {$yv + 0.16}]
                 fb_layout::square via1 $x $yv 0.2
-                fb_layout::to_track $above [fb_layout::track_of $above $net below] $net $x [expr {$yv - 0.16}]
+            } else {
+                set y [expr {$drain eq "" ? $yv : $yb}]
+                fb_layout::rect m1 [expr {$x - 0.13}] $yc [expr {$x + 0.13}] [expr {$y + 0.16}]
+                fb_layout::square via1 $x $y 0.2
+                fb_layout::to_track $above [fb_layout::track_of $above $net below] $net $x [expr {$y - 0.16}]
+            }
+        }
+        if {$drain ne ""} {
+            set index [fb_layout::track_of $above $drain below]
+            set xa [expr {[lindex $strips 0] - 0.3 - $riser_w / 2.0}]
+            set xz [expr {[lindex $strips end-1] + 0.3 + $riser_w / 2.0}]
+            fb_layout::rect m2 [expr {$xa - $riser_w / 2.0}] [expr {$yv - 0.2}] [expr {$xz + $riser_w / 2.0}] [expr {$yv + 0.2}]
+            foreach x [list $xa $xz] {
+                fb_layout::to_track $above $index $drain $x [expr {$yv - 0.2}] $riser_w
             }
         }
         set xg [fb_layout::gate_x $unit]
@@ -707,8 +752,10 @@ proc fb_layout::drop {x y} {
 }
 
 # ---- capacitor array ----------------------------------------------------------
-#   Each unit's bottom plate lands on its net's Metal4 bus through a Via4
-#   array; the buses run down to the collectors. Top plates join along
+#   Each unit's bottom plate lands on its net's Metal3 bus through Via4 and
+#   Via3 arrays; the buses run down to the array's lower edge and on in
+#   Metal4 over the collectors to their own. Metal3 sees a third of Metal4's
+#   coupling to a plate of another net above it. Top plates join along
 #   their column on TopMetal1, P columns up to outp's bus above the array,
 #   N columns down to outn's bus below it. outp's bus comes down the left
 #   edge and outn's at the right, each to its collector.
@@ -741,8 +788,11 @@ proc fb_layout::draw_array {y0 collectors} {
         fb_layout::place $cell [fb_layout::instance XC[dict get $info bank][dict get $info side]] $x $y
         set net [dict get $info bottom]
         set xb [fb_layout::bus_x $column $net]
-        fb_layout::rect via4 [expr {$xb - $bus_w / 2.0 + 0.1}] [expr {$y - $cap_side / 2.0 + 0.5}] \
-            [expr {$xb + $bus_w / 2.0 - 0.1}] [expr {$y + $cap_side / 2.0 - 0.5}]
+        set ya [expr {$y - $cap_side / 2.0 + 0.5}]
+        set yz [expr {$y + $cap_side / 2.0 - 0.5}]
+        fb_layout::rect via4 [expr {$xb - $bus_w / 2.0 + 0.1}] $ya [expr {$xb + $bus_w / 2.0 - 0.1}] $yz
+        fb_layout::rect m4 [expr {$xb - $bus_w / 2.0}] [expr {$ya - 0.1}] [expr {$xb + $bus_w / 2.0}] [expr {$yz + 0.1}]
+        fb_layout::rect via3 [expr {$xb - $bus_w / 2.0 + 0.1}] $ya [expr {$xb + $bus_w / 2.0 - 0.1}] $yz
         set key [list $column $net]
         set yend [expr {$y + $cap_side / 2.0 - 0.5}]
         if {![dict exists $highest $key] || [dict get $highest $key] < $yend} {
@@ -757,7 +807,10 @@ proc fb_layout::draw_array {y0 collectors} {
         set xb [fb_layout::bus_x $column $net]
         set index [fb_layout::track_of $collectors $net below]
         lassign [dict get $track_y $collectors $index] yt w
-        fb_layout::rect m4 [expr {$xb - $bus_w / 2.0}] [expr {$yt - $w / 2.0}] [expr {$xb + $bus_w / 2.0}] $top
+        set yturn [expr {$ybottom - $out_keep / 2.0}]
+        fb_layout::rect m3 [expr {$xb - $bus_w / 2.0}] [expr {$yturn - 0.5}] [expr {$xb + $bus_w / 2.0}] [expr {$top + 0.1}]
+        fb_layout::rect via3 [expr {$xb - $bus_w / 2.0 + 0.1}] [expr {$yturn - 0.4}] [expr {$xb + $bus_w / 2.0 - 0.1}] [expr {$yturn + 0.4}]
+        fb_layout::rect m4 [expr {$xb - $bus_w / 2.0}] [expr {$yt - $w / 2.0}] [expr {$xb + $bus_w / 2.0}] [expr {$yturn + 0.5}]
         fb_layout::rect via3 [expr {$xb - $bus_w / 2.0 + 0.1}] [expr {$yt - $w / 2.0 + 0.1}] \
             [expr {$xb + $bus_w / 2.0 - 0.1}] [expr {$yt + $w / 2.0 - 0.1}]
         dict lappend ends [list $collectors $index $net] [expr {$xb - $bus_w / 2.0}] [expr {$xb + $bus_w / 2.0}]
