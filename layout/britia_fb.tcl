@@ -647,7 +647,7 @@ proc fb_layout::draw_row {name y0 above} {
         set l [dict get $dev l]
         set yc [expr {$ydb + $w / 2.0}]
         set cell [fb_layout::cell sg13_lv_$kind w $w l $l nf $nf guard 0 \
-            conn_gates [expr {$nf > 1}] topc 0 botc 1 viasrc 0 viadrn 0]
+            conn_gates [expr {$nf > 1}] topc 0 botc 1 viasrc 0 viadrn 0 diffcov [expr {$nf > 1 ? 40 : 100}]]
         fb_layout::place $cell [fb_layout::instance $u] $xc [expr {$yc - 0.095}]
 
         # A switch's drain strips (the summing node) end in a Metal2 bus

@@ -1,0 +1,82 @@
+* fb_alone: feedback time constant of britia_fb alone, against reference devices
+* ----------------------------------------------------------------------------
+* fb_alone.sp: britia_fb's Rf Cf in each mode, per side, at 1 MHz
+* ----------------------------------------------------------------------------
+* britia_fb as signoff simulates it (its extraction once drawn), the mode
+* pins through the register's buffers. Stiff sources hold each summing node
+* at 0.55 vdd (the channel's 0.545 to 0.559 vdd, runs/zt.md) and each output
+* at vcm, 0.6 vdd, which the CMFB holds in the channel. A summing node is
+* driven alone; the current that its output's source takes is the feedback
+* admittance, whose real part is 1/Rf and imaginary part w Cf. Loads to
+* ground and the other side's coupling then do not enter.
+*
+* The reference is one rppd of Rf's size and the mode's count of cap_cmim
+* units of the schematic's size, at the same levels. Both follow every
+* corner alike, so the ratio of the two time constants is the drawn cell's
+* own error (switches, hold gates and wiring) at any corner.
+.include benches/tb_lib.spice
+.param vsum={0.55*vdd} vout={0.6*vdd}
+.param unit=12.595u
+.param units={bw > 1.5 ? 9 : (bw > 0.5 ? 17 : 34)}
+Vdd vdd 0 {vdd}
+
+* mode pins through the register's buffers: bw = 0, 1, 2 for 10, 20, 40 MHz
+.param bw=0
+Vctl1 ctl1 0 {bw > 1.5 ? vdd : 0}
+Vctl0 ctl0 0 {(bw > 0.5 && bw < 1.5) ? vdd : 0}
+Xreg ctl1 ctl0 bw1 bw0 vdd tb_modereg
+
+Xfb vdd 0 inp inn outp outn bw1 bw0 britia_fb
+Vinp inp 0 dc {vsum} ac 1
+Vinn inn 0 dc {vsum} ac 0
+Voutp outp 0 {vout}
+Voutn outn 0 {vout}
+
+* reference: Rf and the mode's units
+XRR  rin rout 0 rppd w=2u l=15.2u b=0
+XCR  rout rin cap_cmim w={unit} l={unit} m={units}
+Vrin rin 0 dc {vsum} ac 1
+Vrout rout 0 {vout}
+
+.control
+ac lin 1 1e6 1e6
+let w = 2*pi*1e6
+
+* ---- reference ----------------------------------------------------------------
+let yr = i(vrout)/v(rin)
+let taur = imag(yr)/(real(yr)^2)/w
+
+* ---- P side: inp driven ------------------------------------------------------
+let yp = i(voutp)/v(inp)
+let rf_p_ohm = 1/real(yp)
+let cf_p_pf = 1e12*imag(yp)/w
+let taup = imag(yp)/(real(yp)^2)/w
+echo "rf_p_ohm = $&rf_p_ohm"
+echo "cf_p_pf = $&cf_p_pf"
+
+* ---- N side: inn driven ------------------------------------------------------
+alter @vinp[acmag] = 0
+alter @vinn[acmag] = 1
+ac lin 1 1e6 1e6
+let w = 2*pi*1e6
+let yn = i(voutn)/v(inn)
+let rf_n_ohm = 1/real(yn)
+let cf_n_pf = 1e12*imag(yn)/w
+let taun = imag(yn)/(real(yn)^2)/w
+echo "rf_n_ohm = $&rf_n_ohm"
+echo "cf_n_pf = $&cf_n_pf"
+
+* ---- against the reference, and P against N ----------------------------------
+let tau_p_err_pct = 100*(ac1.taup/ac1.taur - 1)
+let tau_n_err_pct = 100*(taun/ac1.taur - 1)
+echo "tau_p_err_pct = $&tau_p_err_pct"
+echo "tau_n_err_pct = $&tau_n_err_pct"
+let tau_err_pct = tau_p_err_pct
+if abs(tau_n_err_pct) > abs(tau_p_err_pct)
+  let tau_err_pct = tau_n_err_pct
+end
+echo "tau_err_pct = $&tau_err_pct"
+let pn_imbalance_pct = 100*(ac1.taup/taun - 1)
+echo "pn_imbalance_pct = $&pn_imbalance_pct"
+.endc
+.end
