@@ -172,6 +172,15 @@ set fb_layout::trunks {
     bw0    7.0   en4    8.2   en4b   9.4   vss   10.6
 }
 
+# ---- series resistance of the drawn wiring
+#   The extraction holds capacitance only. By the kit's sheet figures (Metal1
+#   0.11, Metal2 to Metal5 0.088, TopMetal1 0.018 Ohm/sq; 9 Ohm a via up to
+#   Via4) the wiring adds about 3.5 Ohm in series with the 4 pF branch's
+#   switch (its drain buses and risers 1.5, source vias, collector and
+#   column buses 2) and about 6 Ohm with the 2 pF branch's, whose units
+#   sit at the array's outer columns (collector 2.5 of it). Against the
+#   switches' 207 and 414 Ohm at slow_cold that is under 2 %.
+
 # ---- ports in the subcircuit's order, and the named inner nets
 set fb_layout::ports {vdd vss inp inn outp outn bw1 bw0}
 set fb_layout::named {x2p x2n x4p x4n en2 en2b en4 en4b}
@@ -544,15 +553,6 @@ proc fb_layout::track_of {channel net from} {
     error "channel $channel has no $net track reached from $from"
 }
 
-# ---- wiring resistance ------------------------------------------------------
-
-# Series resistance (Ohm) of a strap of length l and width w, sheet rs
-# (Ohm/sq); a load spread evenly along it sees a third of it.
-proc fb_layout::strap_ohm {length width sheet {spread 0}} {
-    if {$width <= 0 || $length < 0} { error "a strap needs a positive width and a length" }
-    set r [expr {$sheet * $length / $width}]
-    return [expr {$spread ? $r / 3.0 : $r}]
-}
 
 # ============================================================================
 #  Drawing (Magic)
