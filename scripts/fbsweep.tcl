@@ -337,8 +337,10 @@ proc fbsweep::main {argv} {
         set f [open $configpath w]
         puts -nonewline $f [config $tag $cellpath $deckpath]
         close $f
+        # Every cell runs as its schematic: the drawn britia_fb's extraction
+        # would otherwise stand in for the widths swept here.
         set cmd [list signoff sim $configpath loop cmloop zt fbsw --corner [join $corners ,] \
-            --at bw=[join $modes ,] --samples 0 -j $jobs]
+            --at bw=[join $modes ,] --samples 0 --schematic -j $jobs]
         puts "fbsweep.tcl: $width um: [join $cmd { }]"
         catch {exec {*}$cmd 2>@1} output
         set log [open $folder/$tag/signoff.log w]
@@ -359,7 +361,7 @@ proc fbsweep::main {argv} {
     set stamp [clock format $started -format "%Y-%m-%d %H:%M UTC" -gmt 1]
     set lines [list \
         "# britia_fb's switches over their width" "" \
-        "Made by `tclsh scripts/fbsweep.tcl [join $argv { }]` on $stamp ([format %.0f $minutes] min), each width by `signoff sim` of loop, cmloop, zt and the sweep's own fbsw deck at [join $corners {, }] in modes 10, 20 and 40 MHz. The edges are each corner's against typ, scaled to typ's trim at 0.970 of nominal. Generated file." "" \
+        "Made by `tclsh scripts/fbsweep.tcl [join $argv { }]` on $stamp ([format %.0f $minutes] min), each width by `signoff sim --schematic` of loop, cmloop, zt and the sweep's own fbsw deck at [join $corners {, }] in modes 10, 20 and 40 MHz. The edges are each corner's against typ, scaled to typ's trim at 0.970 of nominal. Generated file." "" \
         "| 4 pF gate N (um) | P (um) | loop pm (deg) | cm pm (deg) | edge 10 MHz | edge 20 MHz | edge 40 MHz | Ron 2 pF (Ohm) | Ron 4 pF (Ohm) | summing-node load (fF) | verdict |" \
         "|---|---|---|---|---|---|---|---|---|---|---|"]
     foreach cells $rows {
