@@ -10,13 +10,16 @@
 * admittance, whose real part is 1/Rf and imaginary part w Cf. Loads to
 * ground and the other side's coupling then do not enter.
 *
-* The reference is one rppd of Rf's size and the mode's count of cap_cmim
-* units of the schematic's size, at the same levels. Both follow every
-* corner alike, so the ratio of the two time constants is the drawn cell's
-* own error (switches, hold gates and wiring) at any corner.
+* The reference is the mode's target network at the same levels: one rppd
+* of Rf's size and 9, 17 or 34 cap_cmim units of 12.6 um, the units that
+* centred the modes on the schematic with its former wire estimates. Both
+* follow every corner alike, so the ratio of the two time constants is the
+* cell's own error at any corner. C1's units are drawn smaller than 12.6 um
+* to offset the drawn cell's switches and wiring, so the schematic alone
+* reads the 40 MHz mode low by the extras it lacks.
 .include benches/tb_lib.spice
 .param vsum={0.55*vdd} vout={0.6*vdd}
-.param unit=12.595u
+.param unit=12.6u
 .param units={bw > 1.5 ? 9 : (bw > 0.5 ? 17 : 34)}
 Vdd vdd 0 {vdd}
 
@@ -44,13 +47,13 @@ let w = 2*pi*1e6
 
 * ---- reference ----------------------------------------------------------------
 let yr = i(vrout)/v(rin)
-let taur = imag(yr)/(real(yr)^2)/w
+let taur = imag(yr)/real(yr)/w
 
 * ---- P side: inp driven ------------------------------------------------------
 let yp = i(voutp)/v(inp)
 let rf_p_ohm = 1/real(yp)
 let cf_p_pf = 1e12*imag(yp)/w
-let taup = imag(yp)/(real(yp)^2)/w
+let taup = imag(yp)/real(yp)/w
 echo "rf_p_ohm = $&rf_p_ohm"
 echo "cf_p_pf = $&cf_p_pf"
 
@@ -62,7 +65,7 @@ let w = 2*pi*1e6
 let yn = i(voutn)/v(inn)
 let rf_n_ohm = 1/real(yn)
 let cf_n_pf = 1e12*imag(yn)/w
-let taun = imag(yn)/(real(yn)^2)/w
+let taun = imag(yn)/real(yn)/w
 echo "rf_n_ohm = $&rf_n_ohm"
 echo "cf_n_pf = $&cf_n_pf"
 

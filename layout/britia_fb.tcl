@@ -65,9 +65,12 @@ set fb_layout::banks {
     4  17  {outp x4p}  {outn x4n}
 }
 
-# The unit's side, the one parameter of the 40 MHz mode's centring: every
-# unit, pitch and strap follows it.
-set fb_layout::cap_side 12.595
+# Unit sides (um). C2's and C4's units are the target network's 12.6 um,
+# which also sets the pitch. C1's units alone centre the drawn cell: they
+# are made smaller by the switches' off coupling and the wiring that the
+# 40 MHz mode's Cf gains (the generator draws to 10 nm).
+set fb_layout::cap_side 12.6
+set fb_layout::c1_side  12.30
 
 # ============================================================================
 #  Placement
@@ -118,6 +121,10 @@ set fb_layout::mirrored {
 
 # ---- Metal3 tracks below each row, bottom to top: nets side by side in a
 #   track, and which row reaches the track (below, above or both)
+#   The collectors' order was chosen by extraction: with N before P in the
+#   lower pairs and P before N in x4's, each side's summing node sees the
+#   same coupling to its own output and switch nodes within 0.11 % of the
+#   mode's Cf, where the plain P N order left the N side 8 fF heavier.
 set fb_layout::channels {
     decoder_n  {
         vss         above
@@ -151,12 +158,12 @@ set fb_layout::channels {
     }
     collectors  {
         {outp outn} below
+        x2n         below
+        x2p         below
+        inn         below
+        inp         below
         x4p         below
         x4n         below
-        inp         below
-        inn         below
-        x2p         below
-        x2n         below
     }
 }
 
@@ -325,6 +332,14 @@ proc fb_layout::pitch {} {
     variable cap_side
     variable cap_gap
     return [expr {$cap_side + 1.2 + $cap_gap}]
+}
+
+proc fb_layout::unit_side {bank} {
+    variable cap_side
+    variable c1_side
+    variable banks
+    if {$bank ni [lmap {n u p nn} $banks {set n}]} { error "unknown bank \"$bank\"" }
+    return [expr {$bank eq "1" ? $c1_side : $cap_side}]
 }
 
 proc fb_layout::column_x {column} {
@@ -776,25 +791,29 @@ proc fb_layout::draw_array {y0 collectors} {
     set nrows [expr {[llength $array] / $columns}]
     set ybottom [expr {$y0 + $out_w + $out_keep}]
     set ytop [expr {$ybottom + $nrows * $pitch - ($pitch - $plate)}]
-    set cell [fb_layout::cell cap_cmim w $cap_side l $cap_side]
+    set cells [dict create]
 
     set lowest [dict create]
     set highest [dict create]
     foreach slot $slots {
         lassign $slot label row column
         set info [fb_layout::bank $label]
+        set side [fb_layout::unit_side [dict get $info bank]]
+        if {![dict exists $cells $side]} {
+            dict set cells $side [fb_layout::cell cap_cmim w $side l $side]
+        }
         set x [fb_layout::column_x $column]
         set y [expr {$ybottom + $plate / 2.0 + $row * $pitch}]
-        fb_layout::place $cell [fb_layout::instance XC[dict get $info bank][dict get $info side]] $x $y
+        fb_layout::place [dict get $cells $side] [fb_layout::instance XC[dict get $info bank][dict get $info side]] $x $y
         set net [dict get $info bottom]
         set xb [fb_layout::bus_x $column $net]
-        set ya [expr {$y - $cap_side / 2.0 + 0.5}]
-        set yz [expr {$y + $cap_side / 2.0 - 0.5}]
+        set ya [expr {$y - $side / 2.0 + 0.5}]
+        set yz [expr {$y + $side / 2.0 - 0.5}]
         fb_layout::rect via4 [expr {$xb - $bus_w / 2.0 + 0.1}] $ya [expr {$xb + $bus_w / 2.0 - 0.1}] $yz
         fb_layout::rect m4 [expr {$xb - $bus_w / 2.0}] [expr {$ya - 0.1}] [expr {$xb + $bus_w / 2.0}] [expr {$yz + 0.1}]
         fb_layout::rect via3 [expr {$xb - $bus_w / 2.0 + 0.1}] $ya [expr {$xb + $bus_w / 2.0 - 0.1}] $yz
         set key [list $column $net]
-        set yend [expr {$y + $cap_side / 2.0 - 0.5}]
+        set yend [expr {$y + $side / 2.0 - 0.5}]
         if {![dict exists $highest $key] || [dict get $highest $key] < $yend} {
             dict set highest $key $yend
         }

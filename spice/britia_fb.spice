@@ -31,10 +31,14 @@ XB4P  en4b  en4   vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 * ---- P side ------------------------------------------------------------------
 XRFP  inp   outp  vss        rppd          w=2u    l=15.2u  b=0
 *   2 kOhm: 7.6 squares at 260 Ohm/sq plus the heads; 2 um for the 77 uA peak
-XC1P  outp  inp              cap_cmim      w=12.595u l=12.595u m=9
-XC2P  outp  x2p              cap_cmim      w=12.595u l=12.595u m=8
-XC4P  outp  x4p              cap_cmim      w=12.595u l=12.595u m=17
-*   units of 0.2400 pF: 9, 17 and 34 in the 40, 20 and 10 MHz modes, so
+XC1P  outp  inp              cap_cmim      w=12.3u   l=12.3u   m=9
+*   C1's units alone are smaller than the 12.6 um target, by the Cf that
+*   the drawn cell adds in the 40 MHz mode (the off switches' coupling
+*   across Cf through the hold gates, the MIM fringe, the wiring). The
+*   schematic without its wiring reads that mode low by as much.
+XC2P  outp  x2p              cap_cmim      w=12.6u   l=12.6u   m=8
+XC4P  outp  x4p              cap_cmim      w=12.6u   l=12.6u   m=17
+*   units of 0.24 pF: 9, 17 and 34 in the 40, 20 and 10 MHz modes, so
 *   the sides and the modes match by count. The counts put every mode's
 *   edge where its spread over the corners and crossings is centred on the
 *   +-25 % window: the 10 and 20 MHz edges just under nominal at typ, the
@@ -63,9 +67,9 @@ XH4PP x4p   en4   outp  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * ---- N side ------------------------------------------------------------------
 XRFN  inn   outn  vss        rppd          w=2u    l=15.2u  b=0
-XC1N  outn  inn              cap_cmim      w=12.595u l=12.595u m=9
-XC2N  outn  x2n              cap_cmim      w=12.595u l=12.595u m=8
-XC4N  outn  x4n              cap_cmim      w=12.595u l=12.595u m=17
+XC1N  outn  inn              cap_cmim      w=12.3u   l=12.3u   m=9
+XC2N  outn  x2n              cap_cmim      w=12.6u   l=12.6u   m=8
+XC4N  outn  x4n              cap_cmim      w=12.6u   l=12.6u   m=17
 XS2NN inn   en2   x2n   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4
 XS2NP inn   en2b  x2n   vdd  sg13_lv_pmos  w=80u   l=0.13u  ng=16
 XS4NN inn   en4   x4n   vss  sg13_lv_nmos  w=40u   l=0.13u  ng=8

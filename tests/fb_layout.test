@@ -192,14 +192,16 @@ test fb-layout-10 {every device of the schematic is placed exactly once, and wit
     set bad
 } -result {}
 
-test fb-layout-11 {the array's unit and counts are the schematic's, and the bench's reference} -body {
+test fb-layout-11 {the array's units and counts are the schematic's, and the bench's reference is C2's and C4's unit} -body {
     set sch [fb_test::schematic]
     set bad {}
     foreach {bank units p n} $fb_layout::banks {
         foreach name [list XC${bank}P XC${bank}N] {
             set words [dict get $sch $name]
             if {[fb_test::param $words m] != $units} { lappend bad "$name m" }
-            if {[string trimright [fb_test::param $words w] u] != $fb_layout::cap_side} { lappend bad "$name w" }
+            set side [fb_layout::unit_side $bank]
+            if {[string trimright [fb_test::param $words w] u] != $side} { lappend bad "$name w" }
+            if {[string trimright [fb_test::param $words l] u] != $side} { lappend bad "$name l" }
         }
     }
     set bench [fb_test::text benches/fb_alone.sp]
