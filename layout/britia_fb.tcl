@@ -212,7 +212,7 @@ namespace eval fb_layout {
     variable bus_w        2.5     ;# Metal3 under a column
     variable bus_pitch    5.0     ;# buses side by side under a column
     variable collector_gap 1.0    ;# keeps the collectors' couplings small
-    variable sum_gap      4.0     ;# inp's track to inn's, the loop's input
+    variable pair_gap     4.0     ;# a P collector to its N twin
     variable top_w        6.0     ;# TopMetal1 strap over a column
     variable out_w        4.0     ;# TopMetal1 bus of an output
     variable out_keep     1.2     ;# output bus to the plates
@@ -602,15 +602,15 @@ proc fb_layout::place_tracks {channel y} {
     variable track_y
     variable track_gap
     variable collector_gap
-    variable sum_gap
+    variable pair_gap
     set gap [expr {$channel eq "collectors" ? $collector_gap : $track_gap}]
     set i 0
     set previous {}
     foreach {nets serves} [fb_layout::channel $channel] {
         set w 0.0
         foreach net $nets { set w [expr {max($w, [fb_layout::track_width $net])}] }
-        if {[lsort [concat $previous $nets]] eq {inn inp}} {
-            set y [expr {$y + $sum_gap - $gap}]
+        if {[lsort [concat $previous $nets]] in {{inn inp} {x4n x4p} {x2n x2p}}} {
+            set y [expr {$y + $pair_gap - $gap}]
         }
         dict set track_y $channel $i [list [expr {$y + $w / 2.0}] $w]
         set y [expr {$y + $w + $gap}]
