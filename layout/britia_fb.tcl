@@ -70,7 +70,7 @@ set fb_layout::banks {
 # are made smaller by the switches' off coupling and the wiring that the
 # 40 MHz mode's Cf gains (the generator draws to 10 nm).
 set fb_layout::cap_side 12.6
-set fb_layout::c1_side  12.43
+set fb_layout::c1_side  12.42
 
 # ============================================================================
 #  Placement

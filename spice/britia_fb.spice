@@ -31,7 +31,7 @@ XB4P  en4b  en4   vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 * ---- P side ------------------------------------------------------------------
 XRFP  inp   outp  vss        rppd          w=2u    l=15.2u  b=0
 *   2 kOhm: 7.6 squares at 260 Ohm/sq plus the heads; 2 um for the 77 uA peak
-XC1P  outp  inp              cap_cmim      w=12.43u  l=12.43u   m=9
+XC1P  outp  inp              cap_cmim      w=12.42u  l=12.42u   m=9
 *   C1's units alone are smaller than the 12.6 um target, by the Cf that
 *   the drawn cell adds in the 40 MHz mode (the off switches' coupling
 *   across Cf through the hold gates, the MIM fringe, the wiring). The
@@ -67,7 +67,7 @@ XH4PP x4p   en4   outp  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * ---- N side ------------------------------------------------------------------
 XRFN  inn   outn  vss        rppd          w=2u    l=15.2u  b=0
-XC1N  outn  inn              cap_cmim      w=12.43u  l=12.43u   m=9
+XC1N  outn  inn              cap_cmim      w=12.42u  l=12.42u   m=9
 XC2N  outn  x2n              cap_cmim      w=12.6u   l=12.6u   m=8
 XC4N  outn  x4n              cap_cmim      w=12.6u   l=12.6u   m=17
 XS2NN inn   en2   x2n   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4
