@@ -123,8 +123,9 @@ set fb_layout::mirrored {
 #   track, and which row reaches the track (below, above or both)
 #   The collectors' order was chosen by extraction: with N before P in the
 #   lower pairs and P before N in x4's, each side's summing node sees the
-#   same coupling to its own output and switch nodes within 0.11 % of the
-#   mode's Cf, where the plain P N order left the N side 8 fF heavier.
+#   same coupling to its own output and switch nodes within about 0.13 %
+#   of the mode's Cf, where the plain P N order left the N side 8 fF
+#   heavier. Twins keep pair_gap, which cuts their cross coupling.
 set fb_layout::channels {
     decoder_n  {
         vss         above

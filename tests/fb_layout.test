@@ -144,6 +144,18 @@ test fb-layout-7 {a column's buses sit either side of its centre, one bus on it}
         [format %.3f [expr {[fb_layout::column_x 11] + [fb_layout::column_x 0]}]]
 } -result {{inp x2p} -2.500 2.500 0.000 0.000}
 
+test fb-layout-29 {C1's units take their own side, C2's and C4's the pitch's} -body {
+    list [expr {[fb_layout::unit_side 1] == $fb_layout::c1_side}] \
+        [expr {[fb_layout::unit_side 2] == $fb_layout::cap_side}] \
+        [expr {[fb_layout::unit_side 4] == $fb_layout::cap_side}] \
+        [expr {$fb_layout::c1_side < $fb_layout::cap_side}] \
+        [format %.2f [expr {[fb_layout::pitch] - $fb_layout::cap_side}]]
+} -result {1 1 1 1 2.20}
+
+test fb-layout-30 {a unit side of an unknown bank is an error} -body {
+    fb_layout::unit_side 3
+} -returnCodes error -result {unknown bank "3"}
+
 # ============================================================================
 #  Rows
 # ============================================================================
@@ -240,6 +252,53 @@ test fb-layout-14 {every net reached from a row has its track} -body {
     }
     set bad
 } -result {}
+
+# Edge-to-edge gaps of the collectors, bottom to top, as "lower upper gap".
+proc fb_test::collector_gaps {} {
+    set ::fb_layout::track_y [dict create]
+    fb_layout::place_tracks collectors 0.0
+    set tracks [fb_layout::channel collectors]
+    set out {}
+    for {set i 1} {$i < [llength $tracks] / 2} {incr i} {
+        lassign [dict get $::fb_layout::track_y collectors [expr {$i - 1}]] ya wa
+        lassign [dict get $::fb_layout::track_y collectors $i] yb wb
+        lappend out [list [lindex $tracks [expr {2 * $i - 2}]] [lindex $tracks [expr {2 * $i}]] \
+            [format %.2f [expr {($yb - $wb / 2.0) - ($ya + $wa / 2.0)}]]]
+    }
+    return $out
+}
+
+test fb-layout-31 {a P collector keeps pair_gap from its N twin, other neighbours collector_gap} -body {
+    set bad {}
+    foreach gap [fb_test::collector_gaps] {
+        lassign $gap a b g
+        set twins [expr {[lsort [list $a $b]] in {{inn inp} {x4n x4p} {x2n x2p}}}]
+        set want [expr {$twins ? $fb_layout::pair_gap : $fb_layout::collector_gap}]
+        if {abs($g - $want) > 1e-9} { lappend bad $gap }
+    }
+    list $bad [llength [fb_test::collector_gaps]]
+} -result {{} 6}
+
+test fb-layout-32 {collector gaps: a known answer with the twins swapped apart} -setup {
+    set saved $fb_layout::channels
+    dict set fb_layout::channels collectors {{outp outn} below x2n below inp below x2p below inn below}
+} -body {
+    fb_test::collector_gaps
+} -cleanup {
+    set fb_layout::channels $saved
+} -result {{{outp outn} x2n 1.00} {x2n inp 1.00} {inp x2p 1.00} {x2p inn 1.00}}
+
+test fb-layout-33 {a row's channels keep track_gap after the collectors are placed} -body {
+    set fb_layout::track_y [dict create]
+    fb_layout::place_tracks collectors 0.0
+    set top [fb_layout::place_tracks decoder_n 0.0]
+    set n [expr {[llength [fb_layout::channel decoder_n]] / 2}]
+    set width 0.0
+    foreach {nets serves} [fb_layout::channel decoder_n] {
+        set width [expr {$width + [fb_layout::track_width [lindex $nets 0]]}]
+    }
+    format %.2f [expr {($top - $width) / ($n - 1)}]
+} -result 0.30
 
 # ============================================================================
 #  Bad arguments
