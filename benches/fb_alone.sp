@@ -5,10 +5,12 @@
 * britia_fb as signoff simulates it (its extraction once drawn), the mode
 * pins through the register's buffers. Stiff sources hold each summing node
 * at 0.55 vdd (the channel's 0.545 to 0.559 vdd, runs/zt.md) and each output
-* at vcm, 0.6 vdd, which the CMFB holds in the channel. A summing node is
-* driven alone; the current that its output's source takes is the feedback
-* admittance, whose real part is 1/Rf and imaginary part w Cf. Loads to
-* ground and the other side's coupling then do not enter.
+* at vcm, 0.6 vdd, which the CMFB holds in the channel. The summing nodes
+* are driven in antiphase, as the channel drives them, and the current that
+* each output's source takes, over its own summing node's voltage, is that
+* side's feedback admittance: real part 1/Rf, imaginary part w Cf. Couplings
+* across the sides (inp to outn, x2n, x4n) count as they do in the channel;
+* loads to ground do not enter.
 *
 * The reference is the mode's target network at the same levels: one rppd
 * of Rf's size and 9, 17 or 34 cap_cmim units of 12.6 um, the units that
@@ -31,7 +33,7 @@ Xreg ctl1 ctl0 bw1 bw0 vdd tb_modereg
 
 Xfb vdd 0 inp inn outp outn bw1 bw0 britia_fb
 Vinp inp 0 dc {vsum} ac 1
-Vinn inn 0 dc {vsum} ac 0
+Vinn inn 0 dc {vsum} ac 1 180
 Voutp outp 0 {vout}
 Voutn outn 0 {vout}
 
@@ -49,19 +51,13 @@ let w = 2*pi*1e6
 let yr = i(vrout)/v(rin)
 let taur = imag(yr)/real(yr)/w
 
-* ---- P side: inp driven ------------------------------------------------------
+* ---- each side, both driven -------------------------------------------------
 let yp = i(voutp)/v(inp)
 let rf_p_ohm = 1/real(yp)
 let cf_p_pf = 1e12*imag(yp)/w
 let taup = imag(yp)/real(yp)/w
 echo "rf_p_ohm = $&rf_p_ohm"
 echo "cf_p_pf = $&cf_p_pf"
-
-* ---- N side: inn driven ------------------------------------------------------
-alter @vinp[acmag] = 0
-alter @vinn[acmag] = 1
-ac lin 1 1e6 1e6
-let w = 2*pi*1e6
 let yn = i(voutn)/v(inn)
 let rf_n_ohm = 1/real(yn)
 let cf_n_pf = 1e12*imag(yn)/w
@@ -70,8 +66,8 @@ echo "rf_n_ohm = $&rf_n_ohm"
 echo "cf_n_pf = $&cf_n_pf"
 
 * ---- against the reference, and P against N ----------------------------------
-let tau_p_err_pct = 100*(ac1.taup/ac1.taur - 1)
-let tau_n_err_pct = 100*(taun/ac1.taur - 1)
+let tau_p_err_pct = 100*(taup/taur - 1)
+let tau_n_err_pct = 100*(taun/taur - 1)
 echo "tau_p_err_pct = $&tau_p_err_pct"
 echo "tau_n_err_pct = $&tau_n_err_pct"
 let tau_err_pct = tau_p_err_pct
@@ -79,7 +75,7 @@ if abs(tau_n_err_pct) > abs(tau_p_err_pct)
   let tau_err_pct = tau_n_err_pct
 end
 echo "tau_err_pct = $&tau_err_pct"
-let pn_imbalance_pct = 100*(ac1.taup/taun - 1)
+let pn_imbalance_pct = 100*(taup/taun - 1)
 echo "pn_imbalance_pct = $&pn_imbalance_pct"
 .endc
 .end
