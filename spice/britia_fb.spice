@@ -8,7 +8,9 @@
 * on-resistance does not move with the signal. An off capacitor's
 * switch-side plate is tied to its own output by a small gate, so the
 * capacitor keeps no charge. Top plates face the outputs, so the bottom
-* plates' parasitics load the switch nodes and the summing nodes.
+* plates' parasitics load the switch nodes and the summing nodes. Drawn in
+* layout/britia_fb.tcl; the extraction carries the wiring, so the cell holds
+* devices only.
 .subckt britia_fb vdd vss inp inn outp outn bw1 bw0
 
 * ---- mode decoding -----------------------------------------------------------
@@ -29,10 +31,14 @@ XB4P  en4b  en4   vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 * ---- P side ------------------------------------------------------------------
 XRFP  inp   outp  vss        rppd          w=2u    l=15.2u  b=0
 *   2 kOhm: 7.6 squares at 260 Ohm/sq plus the heads; 2 um for the 77 uA peak
-XC1P  outp  inp              cap_cmim      w=12.595u l=12.595u m=9
-XC2P  outp  x2p              cap_cmim      w=12.595u l=12.595u m=8
-XC4P  outp  x4p              cap_cmim      w=12.595u l=12.595u m=17
-*   units of 0.2400 pF: 9, 17 and 34 in the 40, 20 and 10 MHz modes, so
+XC1P  outp  inp              cap_cmim      w=12.42u  l=12.42u   m=9
+*   C1's units alone are smaller than the 12.6 um target, by the Cf that
+*   the drawn cell adds in the 40 MHz mode (the off switches' coupling
+*   across Cf through the hold gates, the MIM fringe, the wiring). The
+*   schematic without its wiring reads that mode low by as much.
+XC2P  outp  x2p              cap_cmim      w=12.6u   l=12.6u   m=8
+XC4P  outp  x4p              cap_cmim      w=12.6u   l=12.6u   m=17
+*   units of 0.24 pF: 9, 17 and 34 in the 40, 20 and 10 MHz modes, so
 *   the sides and the modes match by count. The counts put every mode's
 *   edge where its spread over the corners and crossings is centred on the
 *   +-25 % window: the 10 and 20 MHz edges just under nominal at typ, the
@@ -61,9 +67,9 @@ XH4PP x4p   en4   outp  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
 * ---- N side ------------------------------------------------------------------
 XRFN  inn   outn  vss        rppd          w=2u    l=15.2u  b=0
-XC1N  outn  inn              cap_cmim      w=12.595u l=12.595u m=9
-XC2N  outn  x2n              cap_cmim      w=12.595u l=12.595u m=8
-XC4N  outn  x4n              cap_cmim      w=12.595u l=12.595u m=17
+XC1N  outn  inn              cap_cmim      w=12.42u  l=12.42u   m=9
+XC2N  outn  x2n              cap_cmim      w=12.6u   l=12.6u   m=8
+XC4N  outn  x4n              cap_cmim      w=12.6u   l=12.6u   m=17
 XS2NN inn   en2   x2n   vss  sg13_lv_nmos  w=20u   l=0.13u  ng=4
 XS2NP inn   en2b  x2n   vdd  sg13_lv_pmos  w=80u   l=0.13u  ng=16
 XS4NN inn   en4   x4n   vss  sg13_lv_nmos  w=40u   l=0.13u  ng=8
@@ -73,24 +79,4 @@ XH2NP x2n   en2   outn  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 XH4NN x4n   en4b  outn  vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1
 XH4NP x4n   en4   outn  vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1
 
-* ---- wire loads --------------------------------------------------------------
-* Estimates until the cell is drawn, then dropped: Metal3 at 0.2 um with a
-* neighbour each side, 0.14 fF/um from the kit's extraction figures (12
-* aF/um2 area, 31 aF/um fringe an edge, 38 aF/um to each neighbour), and the
-* MIM bottom plates on Metal5 (7.1 aF/um2, 28 aF/um of edge), which the
-* kit's cap_cmim model leaves out.
-CWIP  inp   vss   42f
-CWIN  inn   vss   42f
-*   summing node: 200 um from the OTA's input past Rf, the switches and
-*   the DAC (28 fF), and C1's bottom plate (14 fF)
-CWOP  outp  vss   42f
-CWON  outn  vss   42f
-*   output: 300 um past the OTA's output, the capacitors' top plates, the
-*   CMFB and the comparator
-CW2P  x2p   vss   18f
-CW2N  x2n   vss   18f
-CW4P  x4p   vss   29f
-CW4N  x4n   vss   29f
-*   switch nodes: 30 um each (4 fF) and the switched capacitor's bottom
-*   plate (14 and 25 fF)
 .ends britia_fb
