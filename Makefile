@@ -19,8 +19,9 @@
 #   make hd3sweep the model's HD3 against output amplitude at typ, runs/hd3_sweep.*
 #   make model    the Verilog-A model alone, build/britia_ana.osdi
 #   make layout   the drawn cells' GDS, build/CELL.gds (the layout faults' build)
-#   make extracted  the OTA's and the DAC's extractions reduced for the benches,
-#                 build/CELL_reduced.spice, and the comparator's, build/extracted/britia_comp.spice
+#   make extracted  the drawn cells' extractions reduced for the benches,
+#                 build/CELL_reduced.spice, and the comparator's as extracted,
+#                 build/extracted/britia_comp.spice
 #   make plot     the drawn cells' pictures, doc/CELL_layout.png
 #   make plots    the datasheet's curves from the benches, doc/*.png
 SHELL := /bin/bash
