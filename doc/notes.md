@@ -673,3 +673,57 @@ clean), fp1_10 3.00 MHz (4.35), fz_10 69.0 MHz (165) and idd 1.577 mA
     vector made with `let` belongs to the current plot, so the next `op`
     or `dc` hides it. Fix: values are carried across analyses in `set`
     variables, or taken by `meas ... find ... when` on the same sweep.
+100. **Alternating switch stubs coupled the summing node to the switch
+    nodes.** Cause: every finger's strip of the wide mode switches ran its
+    own Metal2 stub at 0.51 um pitch, so inp-x4p read 126 fF and inp-x2p
+    135 fF. While a switch is off, its hold gate ties the switch node to
+    the output, so that coupling adds straight to Cf. Fix: the
+    summing-node strips end in a Metal2 bus over the device that rises at
+    both device ends, the switch-node strips run straight up, and contacts
+    cover 40 % of each finger; inp-x4p fell to 47.5 fF.
+101. **Column buses under another net's plates.** Cause: Metal4 under a
+    Metal5 bottom plate couples at 67 aF/um^2, about 4 fF a plate crossed.
+    Fix: britia_fb's buses run in Metal3 (23 aF/um^2), and each column
+    holds at most two banks, the smaller group at the bottom.
+102. **A MIM side of 12.595 um is not on the grid.** Cause: the kit's
+    generator centres the unit, so a side in 5 nm steps puts its edges on
+    2.5 nm; Magic draws 12.6 um. Fix: MIM sides in 10 nm steps, and the
+    schematic says the drawn 12.6 um.
+103. **fbsweep would have swept the extraction, not its scaled schematic.**
+    Cause: with britia_fb's layout in the channel's configuration, the
+    sweep's own [[cell]] only adds a schematic, and signoff simulates the
+    extraction; a second [[cell]] entry is refused. Fix: fbsweep runs
+    `--schematic`, so every cell in the sweep is a schematic.
+104. **fb_alone counted Rf twice.** Cause: its time constant was
+    Im(Y)/(w Re(Y)^2), which is C R^2. Fix: Im(Y)/(w Re(Y)).
+105. **britia_fb's N side read 8 fF more Cf than its P side.** Cause: the
+    outn bus below the array lies over the N columns' buses, and the
+    collectors' P-before-N order put 4.2 fF more on inn-x2n than on
+    inp-x2p. Fix: the collectors run x2n, x2p, inn, inp, x4p, x4n (the
+    best of all 48 orders of adjacent pairs, each extracted), twins 4 um
+    apart; fb_pn_imbalance went from -0.4 % to within +-0.2 %.
+106. **The drawn feedback network lowered every mode's edge, the 40 MHz
+    mode's most.** Cause: with 12.6 um units throughout, the drawn cell
+    read +4.78, +2.38 and +0.93 % on Rf Cf in the 40, 20 and 10 MHz modes
+    (the off switches' coupling, about 83 fF a side with both off, and the
+    MIM fringe of about 2.2 fF a unit), and the 40 MHz mode's edge fell to
+    0.7467 of nominal at ff_hot_lv_wcs, outside its window. Fix: C1's
+    units alone shrink to 12.42 um, C2's and C4's stay 12.6 um; the
+    crossings then read 0.7670 to 1.2222 in the 40 MHz mode (tries at
+    12.30, 12.44, 12.43 and 12.42 um, `signoff sim
+    signoff/crossed/britia_crossed.toml zt` of 06:45 to 06:54 UTC).
+107. **fb_tau misses its own limit in the 40 MHz mode at fast_cold.**
+    Cause: the centred cell needs more Cf than the target network (9 units
+    of 12.6 um) in the 40 MHz mode, because the drawn summing nodes carry
+    more load than the schematic's estimates and so the loop lifts the edge
+    more; and C1's offset is MIM, which follows the cap corner, while the
+    extras it offsets are wiring, which the extraction gives once for every
+    corner. Tries: single-ended with 12.6 um units (+4.78 % at typ),
+    single-ended with C1 centred at 12.42 um (+1.76 % typ, +2.28 %
+    fast_cold), both summing nodes driven in antiphase as in the channel
+    (+1.10 % typ, +1.54 % fast_cold, limit 1.2 %). Fix: none yet. The
+    channel's own row holds 2.2 % to both ends of the window at the
+    crossings; the miss stands in signoff/pending. Cancelling the off
+    switches' coupling with cross-coupled wiring capacitance (inn to x2p
+    and x4p, inp to x2n and x4n), which follows no corner either, would let
+    C1 return to 12.6 um.
