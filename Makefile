@@ -38,11 +38,12 @@ DRAWN := britia_dac britia_comp britia_cmfb britia_bias britia_fb
 DRAWN_GDS := $(DRAWN:%=build/%.gds)
 # cells whose extraction the channel's benches simulate reduced
 REDUCED := build/britia_ota_reduced.spice build/britia_dac_reduced.spice build/britia_cmfb_reduced.spice build/britia_bias_reduced.spice build/britia_fb_reduced.spice
+COMP_EXTRACTED := build/extracted/britia_comp.spice
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all model test channel sweep corners crossed mismatch schematic views trimsweep iip3 hd3sweep layout extracted plot plots clean
-all: $(COSIM) $(OSDI) $(GDS) $(REDUCED) $(DRAWN_GDS)
+all: $(COSIM) $(OSDI) $(GDS) $(REDUCED) $(DRAWN_GDS) $(COMP_EXTRACTED)
 
 model: $(OSDI)
 
@@ -84,7 +85,6 @@ $(REDUCED): build/%_reduced.spice: build/%.gds layout/reduce.tcl spice/%.spice
 	tclsh layout/reduce.tcl build/extracted/$*.spice $@
 
 # the comparator's extraction, for its symmetry check (tests/symmetry.test)
-COMP_EXTRACTED := build/extracted/britia_comp.spice
 $(COMP_EXTRACTED): build/britia_comp.gds spice/britia_comp.spice
 	$(SIGNOFF) extract signoff/britia_comp.toml britia_comp > build/extract-comp.log 2>&1 || { cat build/extract-comp.log; exit 1; }
 
