@@ -727,3 +727,15 @@ clean), fp1_10 3.00 MHz (4.35), fz_10 69.0 MHz (165) and idd 1.577 mA
     switches' coupling with cross-coupled wiring capacitance (inn to x2p
     and x4p, inp to x2n and x4n), which follows no corner either, would let
     C1 return to 12.6 um.
+108. **The bias copies moved together with the NMOS input pair's
+    mismatch.** Cause: MN1 and MN2 at 8u/4u (32 um^2 each) in moderate
+    inversion; their mismatch shifted all five outputs alike, and
+    bias_alone_ratio reached 3.41 % at slow_cold and 3.00 % at fast_cold
+    (`signoff sim signoff/britia_bias.toml bias_alone` of 2026-12-21 06:13
+    UTC). Fix: MN1 and MN2 at 16u/8u, four times the area at the same W/L,
+    drawn as eight ABBA units; the worst fell to 1.55 % (`signoff run
+    signoff/britia_bias.toml` of 06:18 UTC). MN1's own margin at typ fell
+    from 75.9 to 63.9 mV with the longer channel (bias bench, 06:14 UTC).
+109. **XCV was too large for one MIM.** Cause: the kit's cap_cmim generator
+    takes at most 30 um a side, so 36.5 um could not be drawn as one
+    device. Fix: two units of 25.8 um (1331 against 1332 um^2).
