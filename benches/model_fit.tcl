@@ -63,40 +63,20 @@ proc fit::ota {freqs responses weights {limit 0.2}} {
     }
     if {[llength $points] < 8} { error "[llength $points] weighted points are too few for four parameters" }
 
-    set start [start $points]
-    set q [lmap key {a0 fp1 fp2 fz} { expr {log([dict get $start $key])} }]
-    set cost [cost $points $q]
-    set lambda 1e-3
-    set converged 0
-    for {set iteration 1} {$iteration <= 200} {incr iteration} {
-        lassign [normal $points $q] matrix gradient
-        set improved 0
-        while {$lambda < 1e12} {
-            set damped $matrix
-            for {set i 0} {$i < 4} {incr i} {
-                set diagonal [lindex $matrix $i $i]
-                lset damped $i $i [expr {$diagonal * (1 + $lambda) + 1e-30}]
-            }
-            set step [solve $damped [lmap g $gradient { expr {-$g} }]]
-            set trial [lmap value $q delta $step { expr {$value + $delta} }]
-            # a step that overflows counts as no improvement
-            if {[catch {cost $points $trial} trial_cost]} { set trial_cost Inf }
-            if {$trial_cost < $cost} {
-                set improved 1
-                break
-            }
-            set lambda [expr {$lambda * 4}]
+    # Levenberg-Marquardt from two starts, the better end kept: the linear
+    # start can land near a shallow minimum far from the response
+    set best {}
+    set failures {}
+    foreach guess [list [start $points] [magnitude_start $points]] {
+        set q [lmap key {a0 fp1 fp2 fz} { expr {log([dict get $guess $key])} }]
+        if {[catch {descend $points $q} found]} {
+            lappend failures $found
+            continue
         }
-        if {!$improved} { set converged 1; break }
-        set drop [expr {($cost - $trial_cost) / $cost}]
-        set q $trial
-        set cost $trial_cost
-        set lambda [expr {max($lambda / 3, 1e-9)}]
-        set largest 0.0
-        foreach delta $step { set largest [expr {max($largest, abs($delta))}] }
-        if {$largest < 1e-9 || $drop < 1e-13} { set converged 1; break }
+        if {![llength $best] || [lindex $found 1] < [lindex $best 1]} { set best $found }
     }
-    if {!$converged} { error "the response fit did not converge in 200 iterations" }
+    if {![llength $best]} { error [lindex $failures 0] }
+    lassign $best q cost iteration
 
     lassign [lmap value $q { expr {exp($value)} }] a0 fp1 fp2 fz
     if {$fp1 > $fp2} { lassign [list $fp2 $fp1] fp1 fp2 }
@@ -128,6 +108,44 @@ proc fit::ota {freqs responses weights {limit 0.2}} {
     dict set result rms_db [expr {sqrt($sum / $total)}]
     dict set result iterations $iteration
     return $result
+}
+
+# Levenberg-Marquardt descent of the cost from the parameters' logarithms Q.
+# Returns {q cost iterations}.
+proc fit::descend {points q} {
+    set cost [cost $points $q]
+    set lambda 1e-3
+    set converged 0
+    for {set iteration 1} {$iteration <= 2000} {incr iteration} {
+        lassign [normal $points $q] matrix gradient
+        set improved 0
+        while {$lambda < 1e12} {
+            set damped $matrix
+            for {set i 0} {$i < 4} {incr i} {
+                set diagonal [lindex $matrix $i $i]
+                lset damped $i $i [expr {$diagonal * (1 + $lambda) + 1e-30}]
+            }
+            set step [solve $damped [lmap g $gradient { expr {-$g} }]]
+            set trial [lmap value $q delta $step { expr {$value + $delta} }]
+            # a step that overflows counts as no improvement
+            if {[catch {cost $points $trial} trial_cost]} { set trial_cost Inf }
+            if {$trial_cost < $cost} {
+                set improved 1
+                break
+            }
+            set lambda [expr {$lambda * 4}]
+        }
+        if {!$improved} { set converged 1; break }
+        set drop [expr {($cost - $trial_cost) / $cost}]
+        set q $trial
+        set cost $trial_cost
+        set lambda [expr {max($lambda / 3, 1e-9)}]
+        set largest 0.0
+        foreach delta $step { set largest [expr {max($largest, abs($delta))}] }
+        if {$largest < 1e-9 || $drop < 1e-13} { set converged 1; break }
+    }
+    if {!$converged} { error "the response fit did not converge in 2000 iterations" }
+    return [list $q $cost $iteration]
 }
 
 # Starting point by Sanathanan and Koerner's iteration on the linear form

@@ -18,8 +18,13 @@ namespace eval views {}
 # ---- reading ------------------------------------------------------------------
 
 # One row line: a dict name, verdict, value, unit, limit, where, count, low,
-# high; an error when LINE is not a row line as signoff prints it.
+# high; for a row that signoff could not measure, name, verdict "not
+# measured" and its reason. An error when LINE is not a row line as signoff
+# prints it.
 proc views::row {line} {
+    if {[regexp {^\s*row (\S+), not measured: (.+)$} $line -> name reason]} {
+        return [dict create name $name verdict "not measured" reason [string trim $reason]]
+    }
     set pattern {^\s*row (\S+), (met|missed) on the [^:]+: (\S+) ?([^(]*?) \(([^)]*)\) at ([^;]+); (\d+) values? from (\S+) to ([^,\s]+)}
     if {![regexp $pattern $line -> name verdict value unit limit where count low high]} {
         error "not a row line: $line"
@@ -63,6 +68,9 @@ proc views::folder {folder} {
 # ---- the table ------------------------------------------------------------------
 
 proc views::cell {row} {
+    if {[dict get $row verdict] eq "not measured"} {
+        return "not measured: [dict get $row reason]"
+    }
     set text "[dict get $row value] ([dict get $row where])"
     if {[dict get $row verdict] eq "missed"} {
         append text ", missed"
@@ -71,6 +79,9 @@ proc views::cell {row} {
 }
 
 proc views::range {row} {
+    if {[dict get $row verdict] eq "not measured"} {
+        return -
+    }
     return "[dict get $row low] to [dict get $row high]"
 }
 
@@ -91,8 +102,14 @@ proc views::table {pairs} {
             }
             set s [dict get $schematic $name]
             set e [dict get $extracted $name]
-            set unit [dict get $e unit]
-            set limit "[dict get $e limit][expr {$unit eq {} ? {} : " $unit"}]"
+            set limit -
+            foreach view [list $e $s] {
+                if {[dict exists $view limit]} {
+                    set unit [dict get $view unit]
+                    set limit "[dict get $view limit][expr {$unit eq {} ? {} : " $unit"}]"
+                    break
+                }
+            }
             lappend lines "| $name | $limit | [cell $s] | [cell $e] | [range $s] | [range $e] |"
         }
     }

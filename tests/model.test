@@ -60,6 +60,18 @@ test model-4 {a known response comes back within 1e-4, weighted or not} -body {
     list [within $plain $known 1e-4] [within $weighted $known 1e-4] [expr {[dict get $weighted rms_db] < 1e-4}]
 } -result {{1 1 1 1} {1 1 1 1} 1}
 
+# The OTA's loaded open loop in the 10 MHz mode with every cell as its
+# schematic at slow_hot (benches/model.tcl's open_10.txt from `signoff sim
+# signoff/britia.toml model --corner slow_hot --samples 0 --schematic` of
+# 2026-12-21 07:33 UTC), where the linear start led the descent to a
+# shallow minimum with a0 near 3 and an rms error of 0.63.
+test model-4b {a response whose linear start misleads still fits from the second start} -body {
+    set response [fit::response [file join $cases model_open_10_shallow.txt] h]
+    set freqs [dict get $response freqs]
+    set fit [fit::ota $freqs [dict get $response responses] [fit::weights $freqs [model::bands 10]]]
+    list [expr {[dict get $fit a0] > 190 && [dict get $fit a0] < 210}] [expr {[dict get $fit rms_error] < 0.1}]
+} -result {1 1}
+
 test model-5 {a response twice as large doubles a0 and moves nothing else} -body {
     set freqs [grid]
     set result [fit::ota $freqs [synthetic $known 2.0] [fit::weights $freqs $bands]]

@@ -23,6 +23,11 @@ test views-3 {a row of samples keeps its place} -body {
     dict get [views::row {    row resid_offset, met on the schematic: 4.86 mV (at most 20) at typ sample 7; 96 values from 0.01 to 4.86}] where
 } -result {typ sample 7}
 
+test views-3b {a row signoff could not measure keeps its reason, and shows it in the table} -body {
+    set row [views::row {    row model_zt, not measured: 1 of 4 runs gave no value: at slow_hot, the command of bench model exited with 1}]
+    list [dict get $row verdict] [views::cell $row] [views::range $row]
+} -result {{not measured} {not measured: 1 of 4 runs gave no value: at slow_hot, the command of bench model exited with 1} -}
+
 test views-4 {a line that is not a row line fails} -body {
     views::row {    row loop_pm, met: somewhere}
 } -returnCodes error -match glob -result {not a row line:*}

@@ -30,11 +30,11 @@ logic) cancels the output offset. The Q channel is a copy.
 | block | file | what it is |
 |---|---|---|
 | britia_ota | spice/britia_ota.spice, layout/britia_ota.tcl | dual-feedforward two-stage OTA, no Miller capacitor: cascoded NMOS stage 1 with a local CMFB, a level shift to the PMOS stage 2 whose NMOS load is feedforward path 1, and a current-reuse inverter behind cap_cmim as feedforward path 2 (Yun et al., "A 2.4/5 GHz dual-band low-noise and highly linear receiver with a new power-efficient feedforward OPAMP for WiFi-6", section II, Version 4); drawn in Magic from the kit's device generators |
-| britia_cmfb | spice/britia_cmfb.spice | global CMFB of the outputs, driving the OTA's PMOS cmc devices |
-| britia_bias | spice/britia_bias.spice | cascode mirrors from the bench's 10 uA reference, and vcm = 0.6 vdd |
+| britia_cmfb | spice/britia_cmfb.spice, layout/britia_cmfb.tcl | global CMFB of the outputs, driving the OTA's PMOS cmc devices; drawn in Magic, its sense pair in common centroid and its resistors interleaved |
+| britia_bias | spice/britia_bias.spice, layout/britia_bias.tcl | cascode mirrors from the bench's 10 uA reference, and vcm = 0.6 vdd from five equal rppd segments; drawn in Magic, every mirror's devices centred on one axis |
 | britia_dac | spice/britia_dac.spice, layout/britia_dac.tcl | 6-bit binary-weighted sinking current-steering DAC on the summing nodes, Iu = 0.77 uA; drawn in Magic, its units, diode and vhi mirror in one common-centroid array |
 | britia_comp | spice/britia_comp.spice, layout/britia_comp.tcl | StrongARM comparator with an SR latch; drawn in Magic, its halves mirrored about one axis |
-| britia_fb | spice/britia_fb.spice | the feedback network of both sides: Rf, a fixed 2 pF, a 2 pF and a 4 pF switched by transmission gates on the summing-node side, hold gates for an off capacitor, and the gates that decode bw1 bw0 |
+| britia_fb | spice/britia_fb.spice, layout/britia_fb.tcl | the feedback network of both sides: Rf, a fixed 2 pF, a 2 pF and a 4 pF switched by transmission gates on the summing-node side, hold gates for an off capacitor, and the gates that decode bw1 bw0; drawn in Magic, the two sides' capacitor units interleaved in one array |
 | britia_ana | spice/britia_ana.spice | the channel: the five blocks and britia_fb |
 | britia_sar | rtl/britia_sar.sv | the trim logic, run in ngspice through d_cosim and Verilator (wrapper rtl/britia_sar_cosim.v) |
 

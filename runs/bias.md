@@ -1,15 +1,15 @@
 # bias over the corners
 
-Made by `tclsh scripts/corners.tcl -jobs 8 ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup model channel trim modes` on 2026-12-21 02:38 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup model channel trim modes --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 8`.
+Made by `tclsh scripts/corners.tcl -jobs 3 ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup model channel trim modes` on 2026-12-21 07:33 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup model channel trim modes --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 3 --out build/corners/runs`.
 Generated file; failures are recorded, not dropped.
 
 | run | iref_v | outcm_v | ib1_ua | ib2_ua | ibff_ua | ibc_ua | ibd_ua | ib_err_pct | bias_margin_mv | out_margin_mv | mn1c_margin_mv | mp1c_margin_mv | dvn_mv | dvp_mv | vcm_ratio | vin_cm | failure |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0.534 | 0.71183 | 23.931 | 20.087 | 10.043 | 10.044 | 10.041 | 0.4395 | 75.921 | 349.6 | -2.771 | 68.409 | 10.619 | 5.9734 | 0.59994 | 0.66311 |  |
-| slow_cold | 0.60059 | 0.67431 | 23.853 | 20.012 | 10.005 | 10.007 | 10.004 | 0.6117 | 84.749 | 286.21 | 99.333 | 174.77 | 0.17409 | 2.6364 | 0.59994 | 0.6215 |  |
-| slow_hot | 0.57768 | 0.67504 | 23.91 | 20.047 | 10.023 | 10.024 | 10.021 | 0.3731 | 51.171 | 188.69 | -30.508 | 38.475 | 6.1536 | 5.0139 | 0.59995 | 0.62116 |  |
-| fast_cold | 0.49389 | 0.74839 | 23.927 | 20.128 | 10.064 | 10.065 | 10.062 | 0.6477 | 73.736 | 517.55 | 34.974 | 102.83 | 12.423 | 7.0022 | 0.59993 | 0.70469 |  |
+| typ | 0.52078 | 0.7117 | 23.922 | 20.08 | 10.04 | 10.04 | 10.038 | 0.4042 | 63.901 | 349.73 | -4.059 | 68.459 | 11.203 | 5.9729 | 0.6 | 0.663 |  |
+| slow_cold | 0.5831 | 0.67422 | 23.859 | 20.017 | 10.008 | 10.009 | 10.006 | 0.5879 | 68.953 | 286.13 | 97.689 | 174.73 | 0.92259 | 2.6364 | 0.6 | 0.6214 |  |
+| slow_hot | 0.56066 | 0.67489 | 23.911 | 20.047 | 10.023 | 10.024 | 10.021 | 0.3702 | 60.628 | 188.68 | -32.175 | 38.47 | 7.2167 | 5.014 | 0.6 | 0.62101 |  |
+| fast_cold | 0.48384 | 0.74829 | 23.911 | 20.116 | 10.057 | 10.058 | 10.056 | 0.5827 | 64.966 | 517.75 | 34.021 | 102.91 | 12.718 | 7.0012 | 0.6 | 0.70461 |  |
 
 The rows on this bench, as signoff printed them:
 
-    row bias_ratio, met on the schematic: 0.6477 % (at most 3) at fast_cold; 4 values from 0.3731 to 0.6477
+    row bias_ratio, met: 0.5879 % (at most 3) at slow_cold; 4 values from 0.3702 to 0.5879

@@ -1,16 +1,16 @@
 # modes over the corners
 
-Made by `tclsh scripts/corners.tcl -jobs 8 ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup model channel trim modes` on 2026-12-21 02:38 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup model channel trim modes --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 8`.
+Made by `tclsh scripts/corners.tcl -jobs 3 ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup model channel trim modes` on 2026-12-21 07:33 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup model channel trim modes --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 3 --out build/corners/runs`.
 Generated file; failures are recorded, not dropped.
 
 | run | dlow | dmin | cmax | tdone | done_us | off10_mv | off40_mv | off20_mv | off10b_mv | settle1_us | settle2_us | settle3_us | kick_mv | vout_vpp | mode_settle_us | mode_offset_mv | failure |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 0 | 1 | 0 | 1.7532e-6 | 1.3532 | 1.5282 | 1.5282 | 1.5282 | 1.5282 | 0.003 | 0.037 | 0.073 | 135.13 | 0.59991 | 0.073 | 1.5282 |  |
-| slow_cold | 0 | 1 | 0 | 1.7532e-6 | 1.3532 | 1.6618 | 1.6618 | 1.6618 | 1.6618 | 0.004 | 0.047 | 0.092 | 132.91 | 0.59993 | 0.092 | 1.6618 |  |
-| slow_hot | 0 | 1 | 0 | 1.7532e-6 | 1.3532 | 1.6846 | 1.6846 | 1.6846 | 1.6846 | 0.004 | 0.046 | 0.09 | 132.68 | 0.59988 | 0.09 | 1.6846 |  |
-| fast_cold | 0 | 1 | 0 | 1.7532e-6 | 1.3532 | 1.3746 | 1.3746 | 1.3746 | 1.3746 | 0.002 | 0.03 | 0.059 | 136.73 | 0.59992 | 0.059 | 1.3746 |  |
+| typ | 0 | 1 | 0 | 1.7532e-6 | 1.3532 | 1.5277 | 1.5277 | 1.5277 | 1.5277 | 0.01 | 0.038 | 0.075 | 143.98 | 0.59991 | 0.075 | 1.5277 |  |
+| slow_cold | 0 | 1 | 0 | 1.7532e-6 | 1.3532 | 1.6622 | 1.6622 | 1.6622 | 1.6622 | 0.005 | 0.048 | 0.093 | 138.93 | 0.59993 | 0.093 | 1.6622 |  |
+| slow_hot | 0 | 1 | 0 | 1.7532e-6 | 1.3532 | 1.6846 | 1.6846 | 1.6846 | 1.6846 | 0.01 | 0.047 | 0.092 | 139.42 | 0.59988 | 0.092 | 1.6846 |  |
+| fast_cold | 0 | 1 | 0 | 1.7532e-6 | 1.3532 | 1.3737 | 1.3737 | 1.3737 | 1.3737 | 0.01 | 0.03 | 0.06 | 147.39 | 0.59992 | 0.06 | 1.3737 |  |
 
 The rows on this bench, as signoff printed them:
 
-    row mode_settle, met on the schematic: 0.092 us (at most 1) at slow_cold; 4 values from 0.059 to 0.092
-    row mode_offset, met on the schematic: 1.68458 mV (at most 20) at slow_hot; 4 values from 1.3746 to 1.6846
+    row mode_settle, met: 0.093 us (at most 1) at slow_cold; 4 values from 0.06 to 0.093
+    row mode_offset, met: 1.68463 mV (at most 20) at slow_hot; 4 values from 1.3737 to 1.6846

@@ -1,0 +1,15 @@
+# bias over the corners
+
+Made by `tclsh scripts/corners.tcl -jobs 3 -schematic -out runs/schematic ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup model channel trim modes` on 2026-12-21 07:23 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup model channel trim modes --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 3 --out build/corners/runs_schematic --schematic`.
+Generated file; failures are recorded, not dropped.
+
+| run | iref_v | outcm_v | ib1_ua | ib2_ua | ibff_ua | ibc_ua | ibd_ua | ib_err_pct | bias_margin_mv | out_margin_mv | mn1c_margin_mv | mp1c_margin_mv | dvn_mv | dvp_mv | vcm_ratio | vin_cm | failure |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 0.52078 | 0.7117 | 23.922 | 20.08 | 10.04 | 10.04 | 10.038 | 0.4034 | 63.901 | 349.73 | -4.059 | 68.459 | 11.203 | 5.9729 | 0.6 | 0.663 |  |
+| slow_cold | 0.5831 | 0.67422 | 23.859 | 20.017 | 10.008 | 10.009 | 10.006 | 0.5881 | 68.953 | 286.12 | 97.689 | 174.73 | 0.9226 | 2.6364 | 0.6 | 0.6214 |  |
+| slow_hot | 0.56066 | 0.67489 | 23.911 | 20.047 | 10.023 | 10.024 | 10.021 | 0.3705 | 60.628 | 188.67 | -32.175 | 38.471 | 7.2168 | 5.014 | 0.6 | 0.62101 |  |
+| fast_cold | 0.48384 | 0.74829 | 23.911 | 20.115 | 10.057 | 10.058 | 10.055 | 0.581 | 64.966 | 517.75 | 34.021 | 102.91 | 12.718 | 7.0012 | 0.6 | 0.70461 |  |
+
+The rows on this bench, as signoff printed them:
+
+    row bias_ratio, met on the schematic: 0.5881 % (at most 3) at slow_cold; 4 values from 0.3705 to 0.5881

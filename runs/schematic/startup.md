@@ -1,0 +1,15 @@
+# startup over the corners
+
+Made by `tclsh scripts/corners.tcl -jobs 3 -schematic -out runs/schematic ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup model channel trim modes` on 2026-12-21 07:23 UTC, which ran `signoff sim signoff/britia.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup model channel trim modes --corner typ,slow_cold,slow_hot,fast_cold --samples 0 -j 3 --out build/corners/runs_schematic --schematic`.
+Generated file; failures are recorded, not dropped.
+
+| run | vin_cm | start_us | failure |
+|---|---|---|---|
+| typ ccm_scale=10 | 0.663 | 2.208 |  |
+| slow_cold ccm_scale=10 | 0.62139 | 2.544 |  |
+| slow_hot ccm_scale=10 | 0.621 | 2.388 |  |
+| fast_cold ccm_scale=10 | 0.70461 | 2.036 |  |
+
+The rows on this bench, as signoff printed them:
+
+    row startup_ccm10, met on the schematic: 2.544 us (at most 3) at slow_cold ccm_scale=10; 4 values from 2.036 to 2.544
