@@ -739,3 +739,18 @@ clean), fp1_10 3.00 MHz (4.35), fz_10 69.0 MHz (165) and idd 1.577 mA
 109. **XCV was too large for one MIM.** Cause: the kit's cap_cmim generator
     takes at most 30 um a side, so 36.5 um could not be drawn as one
     device. Fix: two units of 25.8 um (1331 against 1332 um^2).
+110. **The output common mode dipped 38 mV on the fast supply ramp at
+    slow_cold once the CMFB was drawn.** Cause: the sense pair split into
+    two fingers for its common-centroid row (note 97). Swapping one change
+    at a time on the schematics at slow_cold (`signoff sim
+    signoff/britia.toml railstart --corner slow_cold --schematic`, 07:40
+    to 07:50 UTC): the drawn CMFB 41.2 mV, the CMFB before drawing 2.6
+    mV, the sense pair back to one finger 2.7 mV, the mirror back to three
+    fingers 43.3 mV, the resistors unsplit 39.6 mV, the bias's MN1 and MN2
+    back to 8u/4u 36.1 mV, the pair at 20u in two fingers 27.7 mV. With
+    the pair's higher Vgs the CMFB takes hold later on a fast ramp at the
+    slow, cold corner, so the outputs first rise above vcm and then fall
+    back. The other corners and the crossings stay under 5 mV. Fix: none;
+    railstart_fast_fall keeps 11.6 mV of its 50 mV (`make corners` of
+    07:33 UTC), and the one-finger pair cannot be drawn in common
+    centroid.
