@@ -13,6 +13,8 @@
 #   make mismatch the trim and headroom over 8 mismatch samples a corner, in runs/mismatch/
 #   make schematic  corners and mismatch again with every drawn cell from its
 #                 schematic, in runs/schematic/
+#   make cells    each drawn cell's own bench over its corners and 8 samples,
+#                 extracted in runs/cells/ and schematic in runs/cells/schematic/
 #   make views    each row's schematic and extracted figures, runs/views.md
 #   make trimsweep  the trim on the model over offsets across and beyond the reach, in runs/
 #   make iip3     the model's two-tone IIP3 at every corner, runs/iip3.csv and .md
@@ -42,7 +44,7 @@ COMP_EXTRACTED := build/extracted/britia_comp.spice
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all model test channel sweep corners crossed mismatch schematic views trimsweep iip3 hd3sweep layout extracted plot plots clean
+.PHONY: all model test channel sweep corners crossed mismatch schematic cells views trimsweep iip3 hd3sweep layout extracted plot plots clean
 all: $(COSIM) $(OSDI) $(GDS) $(REDUCED) $(DRAWN_GDS) $(COMP_EXTRACTED)
 
 model: $(OSDI)
@@ -135,6 +137,15 @@ mismatch: all
 schematic: all
 	tclsh scripts/corners.tcl -jobs $(JOBS) -schematic -out runs/schematic $(SHORT) model channel trim modes
 	tclsh scripts/corners.tcl -jobs $(JOBS) -schematic -samples 8 -out runs/schematic/mismatch trim headroom
+
+OWN_BENCHES := ota:ota_alone dac:dac_alone comp:comp_alone cmfb:cmfb_alone bias:bias_alone fb:fb_alone
+
+cells: all
+	@set -e; for pair in $(OWN_BENCHES); do \
+	  cell=$${pair%%:*}; bench=$${pair##*:}; \
+	  tclsh scripts/corners.tcl -jobs $(JOBS) -samples 8 -config signoff/britia_$$cell.toml -out runs/cells $$bench; \
+	  tclsh scripts/corners.tcl -jobs $(JOBS) -samples 8 -schematic -config signoff/britia_$$cell.toml -out runs/cells/schematic $$bench; \
+	done
 
 views:
 	tclsh scripts/views.tcl

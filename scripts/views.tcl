@@ -11,7 +11,7 @@
 # worst value and range in both views. A row line that can't be read, or a
 # row found in one view and not the other, fails the script; nothing is
 # dropped. Default: runs runs/schematic runs/mismatch runs/schematic/mismatch
-# into runs/views.md.
+# runs/cells runs/cells/schematic into runs/views.md.
 
 namespace eval views {}
 
@@ -25,7 +25,7 @@ proc views::row {line} {
     if {[regexp {^\s*row (\S+), not measured: (.+)$} $line -> name reason]} {
         return [dict create name $name verdict "not measured" reason [string trim $reason]]
     }
-    set pattern {^\s*row (\S+), (met|missed) on the [^:]+: (\S+) ?([^(]*?) \(([^)]*)\) at ([^;]+); (\d+) values? from (\S+) to ([^,\s]+)}
+    set pattern {^\s*row (\S+), (met|missed)(?: on the [^:]+)?: (\S+) ?([^(]*?) \(([^)]*)\) at ([^;]+); (\d+) values? from (\S+) to ([^,\s]+)}
     if {![regexp $pattern $line -> name verdict value unit limit where count low high]} {
         error "not a row line: $line"
     }
@@ -85,11 +85,13 @@ proc views::range {row} {
     return "[dict get $row low] to [dict get $row high]"
 }
 
-# Lines of the table for pairs {extracted schematic} of row dicts.
+# Lines of the table for pairs {extracted schematic} of row dicts. A row
+# that an earlier pair holds is left to it.
 proc views::table {pairs} {
     set lines [list \
         "| row | limit | schematic, worst (where) | extracted, worst (where) | schematic range | extracted range |" \
         "|---|---|---|---|---|---|"]
+    set seen {}
     foreach {extracted schematic} $pairs {
         foreach name [lsort [dict keys $extracted]] {
             if {![dict exists $schematic $name]} {
@@ -100,6 +102,10 @@ proc views::table {pairs} {
             if {![dict exists $extracted $name]} {
                 error "row $name has no extracted run"
             }
+            if {$name in $seen} {
+                continue
+            }
+            lappend seen $name
             set s [dict get $schematic $name]
             set e [dict get $extracted $name]
             set limit -
@@ -128,7 +134,7 @@ proc views::main {argv} {
         }
     }
     if {![llength $folders]} {
-        set folders {runs runs/schematic runs/mismatch runs/schematic/mismatch}
+        set folders {runs runs/schematic runs/mismatch runs/schematic/mismatch runs/cells runs/cells/schematic}
     }
     if {[llength $folders] % 2} {
         puts stderr "usage: views.tcl ?-out FILE? EXTRACTED SCHEMATIC ?EXTRACTED SCHEMATIC ...?"
@@ -142,11 +148,12 @@ proc views::main {argv} {
             foreach dir [list $extracted $schematic] {
                 foreach path [lsort [glob -directory $dir *.md]] {
                     set f [open $path]
-                    gets $f
-                    gets $f
-                    gets $f line
+                    set text [read $f]
                     close $f
-                    if {[regexp {on (\d{4}-\d\d-\d\d \d\d:\d\d UTC)} $line -> stamp]} {
+                    if {![regexp -line {^\s*row \S+, } $text]} {
+                        continue
+                    }
+                    if {[regexp {on (\d{4}-\d\d-\d\d \d\d:\d\d UTC)} $text -> stamp]} {
                         dict lappend sources "$dir, $stamp" [file rootname [file tail $path]]
                     }
                 }

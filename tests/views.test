@@ -19,6 +19,10 @@ test views-2 {a missed row keeps its verdict and its range without the count out
     list [dict get $row verdict] [dict get $row high] [views::cell $row]
 } -result {missed 35.727 {24.8091 (slow_hot bw=2), missed}}
 
+test views-2b {a row line without a view in its verdict reads alike} -body {
+    dict get [views::row {    row bias_ratio, met: 0.5879 % (at most 3) at slow_cold; 4 values from 0.3702 to 0.5879}] value
+} -result 0.5879
+
 test views-3 {a row of samples keeps its place} -body {
     dict get [views::row {    row resid_offset, met on the schematic: 4.86 mV (at most 20) at typ sample 7; 96 values from 0.01 to 4.86}] where
 } -result {typ sample 7}
@@ -46,6 +50,12 @@ test views-7 {a row with no schematic run fails, in either order} -body {
     list [catch {views::table [list [views::folder $cases/extracted] [views::folder $cases/lacking]]} one] $one \
          [catch {views::table [list [views::folder $cases/lacking] [views::folder $cases/extracted]]} two] $two
 } -result {1 {row ota_gain_modes has no schematic run} 1 {row ota_gain_modes has no extracted run}}
+
+test views-7b {a row that an earlier pair holds is not repeated} -body {
+    set e [views::folder $cases/extracted]
+    set s [views::folder $cases/schematic]
+    llength [lsearch -all [views::table [list $e $s $e $s]] "| loop_pm *"]
+} -result 1
 
 test views-8 {a folder with no tables fails} -setup {
     set empty [makeDirectory views_empty]

@@ -200,18 +200,22 @@ met or not built.
 
 ## Layout
 
-Three cells are drawn in Magic from the kit's device generators, each by a
-short Tcl script (`layout/CELL.tcl`, with the drawing procedures they share
-in `layout/common.tcl`), and each has its own configuration of kind analog
-that holds it to zero DRC errors, an LVS match, one row of its own at the
-four corners and a planted layout slip that LVS must catch. Only vss taps
-the substrate, and every row of devices sits in its own guard ring.
+Every leaf of the channel is drawn in Magic from the kit's device
+generators, each by a short Tcl script (`layout/CELL.tcl`, with the drawing
+procedures they share in `layout/common.tcl`), and each has its own
+configuration of kind analog that holds it to zero DRC errors, an LVS
+match, rows of its own at the four corners and a planted layout slip that
+LVS must catch. Only vss taps the substrate, and every row of devices sits
+in its own guard ring. The cells, 97,300 um2 in all, are listed below.
 
-| cell | size | area | own row | planted slip |
+| cell | size | area | own rows | planted slip |
 |---|---|---|---|---|
-| britia_ota | 63.4 um x 331.8 um | 21037 um2 | gain at 10 MHz with the schematic cells around it, >= 30 dB | a cascode's source on the other side's net |
-| britia_dac | 123 um x 147 um | 18120 um2 | step at the major carry (31 to 32) against the mean step, 8 samples a corner, within +-0.5 LSB | bit 0's unit on bit 1's node |
+| britia_ota | 63.4 um x 331.8 um | 21037 um2 | gain at 10 MHz with the other cells' schematics around it, >= 30 dB | a cascode's source on the other side's net |
+| britia_dac | 123.8 um x 146.3 um | 18120 um2 | step at the major carry (31 to 32) against the mean step, 8 samples a corner, within +-0.5 LSB | bit 0's unit on bit 1's node |
 | britia_comp | 31.3 um x 54.2 um | 1698 um2 | input-referred threshold after a 1 and after a 0, 8 samples a corner, <= 5 mV | the latch's NMOS gates on their own drains |
+| britia_cmfb | 67.0 um x 83.5 um | 5594 um2 | output common mode at which cmc reaches its channel value, less vcm, 8 samples a corner, within +-30 mV | both sense devices on one half-tail |
+| britia_bias | 192.4 um x 93.8 um | 18037 um2 | each copy against its ratio, <= 3 %, and vcm against 0.6 vdd, <= 0.5 %, 8 samples a corner | an ibff copy's gate on the cascode line |
+| britia_fb | 193.1 um x 170.0 um | 32829 um2 | each mode's Rf Cf against its target network, within +-1.2 % (missed, see "Open items"), and the two sides' imbalance, within +-0.5 % | a hold gate on the wrong phase |
 
 The OTA core keeps the input pair, the cascodes, the level-shift sinks, the
 loads and gm2 each in a row of their own, in ABBA order with dummies at the
@@ -238,17 +242,41 @@ buffers are mirrored about one axis, with clkc's track between sn's and
 rn's and supply shields outside them, so that the two halves carry equal
 capacitance (sn and rn within 0.03 %).
 
-The channel's benches simulate the three extractions, capacitance only: the
-OTA's and the DAC's reduced by `layout/reduce.tcl` (parallel fingers as m
-copies, shorted dummies out), the comparator's as Magic writes it. Sizes, areas
-and the rows come from `.ci/run` on a clean clone of 92c40a2 (2026-12-21 04:40 to 05:05 UTC, empty HOME, 1498 s on 8 cores); the node capacitances from `tclsh
-layout/symmetry.tcl` on the extractions that `make` builds.
+The CMFB stacks four rows: the sense and degeneration resistors as equal
+rppd segments with the two sense strings interleaved between the
+degeneration's, the half-tails interdigitated with the ibc diode at the
+ends, the sense pair in ABBA order and the mirror in ABBA order, each
+between dummies, with XCC over the tails. The bias cell holds MN1 and MN2
+in one ABBA row, MP1 and the five output copies in one row of 36 units in
+which every device's centroid lies on the axis and every copy sits beside
+one of MP1's fingers, the cascodes in rows of the same order, and the vcm
+divider as five equal strips, bottom and top segments alternating, so the
+3/5 ratio holds to the match of like strips. The feedback network draws
+both sides mirrored about one axis: the capacitor units in one array of 12
+x 6 whose columns run P N N P, every bank's P and N centroids equal, the
+mode switches in one row below with Rf at its ends, and the decoding gates
+two rows lower, apart from the summing nodes. C1's nine units are 12.42 um
+a side where C2's and C4's are 12.6 um, to offset the coupling that the
+off switches put across Cf in the 40 MHz mode (design notes 106).
+
+The channel's benches simulate every extraction, capacitance only: the
+comparator's as Magic writes it, the others reduced by `layout/reduce.tcl`
+(parallel fingers as m copies, shorted dummies out). Sizes and areas are
+the GDS bounding boxes that `make layout` writes; the node capacitances
+come from `tclsh layout/symmetry.tcl` on the extractions that `make`
+builds.
 
 ![The OTA core as drawn](doc/britia_ota_layout.png)
 
 ![The offset DAC as drawn](doc/britia_dac_layout.png)
 
 ![The comparator as drawn](doc/britia_comp_layout.png)
+
+![The CMFB as drawn](doc/britia_cmfb_layout.png)
+
+![The bias cell as drawn](doc/britia_bias_layout.png)
+
+![The feedback network as drawn](doc/britia_fb_layout.png)
 
 ## Trim logic
 
