@@ -289,9 +289,15 @@ run that covers it. A run names a bench of the sign-off configuration
      - the 40 MHz mode's edge sits 0.4 % inside its window at one crossing
        (1.2458 at ss_hot_lv_bcs)
      - medium
-     - next issue, which draws britia_fb: the 40 MHz mode centred on its own
-       spread
-     - next issue
+     - britia_fb's banks made of equal cap_cmim units, 9, 8 and 17 a side,
+       so that each mode's edge is centred on its own spread (design note
+       96); with the cell drawn, C1's nine units shrunk to 12.42 um to
+       offset the off switches' coupling (design note 106)
+     - zt (row bandwidth) at the crossings, every leaf extracted, `make
+       crossed` of 2026-12-21: 0.767 to 1.222 in the 40 MHz mode, 0.774 to
+       1.212 in the 20 MHz and 0.778 to 1.205 in the 10 MHz mode, at least
+       2.2 % to both ends; before, `make crossed` of 03:13 UTC and the
+       schematic run of 06:13 UTC in runs/crossed/zt.md's history
    * - R3-2
      - mode_settle is read with no signal, where its row says receiving
      - low
@@ -312,8 +318,16 @@ run that covers it. A run names a bench of the sign-off configuration
      - loop_pm in the 10 MHz mode keeps 2.9 deg, set by the switches' Ron
        zero near the crossover
      - note
-     - next issue, which draws britia_fb with short switch nodes
-     - next issue
+     - britia_fb drawn with its switch nodes on Metal3 buses, the switches'
+       source and drain strips on wide buses (about 3.5 and 6 Ohm of wiring
+       against 207 and 414 Ohm of switch), the summing-node strips kept
+       apart from the switch-node strips (design notes 100 and 101). The
+       drawing still costs 1.7 deg: the extraction loads the summing nodes
+       and the outputs beyond the former estimates. Margin 0.7 deg, within
+       2 % of the limit (a finding, not a miss)
+     - loop (row loop_pm): 55.7 deg at slow_cold extracted against 57.4 deg
+       on the schematic, `make corners` and `make schematic` of 2026-12-21
+       (runs/views.md)
    * - R3-5
      - half of CI's time is one bench
      - medium

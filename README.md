@@ -340,10 +340,13 @@ runs the model and the transistors in the same closed channel and prints
 zt_err_db, the error on closed-loop transimpedance at 5 MHz in the 10 MHz
 mode (row model_zt, at most 0.5 dB), and the larger error at the nominal
 edges of the other two modes, 19.9 and 39.8 MHz (the project's row
-model_zt_modes, at most 0.5 dB). `make corners` of 2026-12-21 02:38 UTC
-(runs/model.md, with every fitted parameter) gives 0.0049, 0.0026, 0.0023
-and 0.0071 dB at 5 MHz and 0.036, 0.027, 0.036 and 0.035 dB at the edges,
-at typ, slow_cold, slow_hot and fast_cold. `make iip3` and `make hd3sweep`
+model_zt_modes, at most 0.5 dB). `make corners` of 2026-12-21 07:33 UTC
+(runs/model.md, with every fitted parameter) gives 0.0055, 0.0024, 0.0029
+and 0.0076 dB at 5 MHz and 0.073, 0.066, 0.077 and 0.068 dB at the edges,
+at typ, slow_cold, slow_hot and fast_cold. The OTA's fit starts twice, from
+the linear fit and from the magnitude alone, and keeps the better end: on
+the schematics at slow_hot the linear start alone ended near a shallow
+minimum (design notes 111). `make iip3` and `make hd3sweep`
 record the model's two-tone IIP3 at every corner and its HD3 against
 amplitude at typ in the 10 MHz mode (runs/iip3.md, runs/hd3_sweep.md).
 
@@ -354,9 +357,9 @@ The design's views are listed below.
 | view | file | made by |
 |---|---|---|
 | SPICE, every cell (britia_fb included) | spice/*.spice | hand-written |
-| OTA core and offset DAC, extracted | build/britia_ota_reduced.spice, build/britia_dac_reduced.spice | `make extracted` (Magic through `signoff extract`, then layout/reduce.tcl) |
+| OTA core, DAC, CMFB, bias and feedback network, extracted | build/CELL_reduced.spice | `make extracted` (Magic through `signoff extract`, then layout/reduce.tcl) |
 | comparator, extracted | build/extracted/britia_comp.spice | `make extracted` (Magic through `signoff extract`) |
-| OTA core, DAC and comparator, GDS | build/britia_ota.gds, build/britia_dac.gds, build/britia_comp.gds | `make layout` |
+| every cell's GDS | build/CELL.gds | `make layout` |
 | Verilog-A model | model/britia_ana.va, build/britia_ana.osdi | `make model` (OpenVAF) |
 | trim logic, RTL | rtl/britia_sar.sv | hand-written |
 | trim logic, d_cosim library | build/britia_sar_cosim.so | `make` (Verilator through ngspice's vlnggen) |

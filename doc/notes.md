@@ -754,3 +754,13 @@ clean), fp1_10 3.00 MHz (4.35), fz_10 69.0 MHz (165) and idd 1.577 mA
     railstart_fast_fall keeps 11.6 mV of its 50 mV (`make corners` of
     07:33 UTC), and the one-finger pair cannot be drawn in common
     centroid.
+111. **The model's OTA fit ended in a shallow minimum on the schematics.**
+    Cause: at slow_hot in the 10 MHz mode, with every cell as its
+    schematic, the linear (Sanathanan-Koerner) start gave a0 near 3, and
+    the descent stopped at an rms error of 0.63 (first as "did not converge
+    in 200 iterations"; `signoff sim signoff/britia.toml model --corner
+    slow_hot --schematic` of 2026-12-21 07:33 UTC). Fix: the descent runs
+    from the linear start and from the magnitude start and keeps the lower
+    cost, with up to 2000 iterations; the same response now fits with a0
+    199.3 and an rms error of 0.083 (tests/model.test, case model-4b). The
+    extracted corners fit to the same parameters as before.

@@ -1,6 +1,6 @@
 # Two-tone in-band IIP3 of the channel's model
 
-Made by `tclsh scripts/iip3.tcl` (make iip3) on 2026-12-21 03:37 UTC. Generated file; failures are recorded, not dropped.
+Made by `tclsh scripts/iip3.tcl` (make iip3) on 2026-12-21 08:35 UTC. Generated file; failures are recorded, not dropped.
 
 Each corner's model takes the parameters that the model bench printed at that corner
 (`signoff sim signoff/britia.toml model --corner C --samples 0`), so the figures come from
@@ -22,7 +22,7 @@ The intercepts per corner are listed below.
 
 | corner | IIP3 (uA peak per tone) | IIP3 (dBm-equivalent) | from step (uA) | fundamental slope | IM3 slope | a3 (1/V^2) |
 |---|---|---|---|---|---|---|
-| typ | 7328 | 17.3 | 2.48 | 1.000 | 2.997 | 0.1116 |
-| slow_cold | 17122 | 24.7 | 2.48 | 1.000 | 2.963 | 0.02217 |
-| slow_hot | 5133 | 14.2 | 2.47 | 1.000 | 3.001 | 0.1516 |
-| fast_cold | 10308 | 20.3 | 2.48 | 1.000 | 3.000 | 0.08813 |
+| typ | 7314 | 17.3 | 2.48 | 1.000 | 2.997 | 0.112 |
+| slow_cold | 16109 | 24.1 | 2.48 | 1.000 | 2.962 | 0.02511 |
+| slow_hot | 5131 | 14.2 | 2.47 | 1.000 | 3.001 | 0.1518 |
+| fast_cold | 10273 | 20.2 | 2.48 | 1.000 | 3.000 | 0.0887 |

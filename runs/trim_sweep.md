@@ -1,6 +1,6 @@
 # Trim over offsets on the model
 
-Made by `make trimsweep` (`tclsh scripts/trimsweep.tcl`) on 2026-12-21 03:39 UTC, in 204 s: the trim logic through d_cosim around the Verilog-A model with the logic bench's fixed typical parameters in the 10 MHz mode, one trim for each offset (the model's vos) from -130.0 to 130.0 mV in steps of 0.25 mV. Generated file; failures are recorded, not dropped.
+Made by `make trimsweep` (`tclsh scripts/trimsweep.tcl`) on 2026-12-21 08:37 UTC, in 214 s: the trim logic through d_cosim around the Verilog-A model with the logic bench's fixed typical parameters in the 10 MHz mode, one trim for each offset (the model's vos) from -130.0 to 130.0 mV in steps of 0.25 mV. Generated file; failures are recorded, not dropped.
 
 The sweep's figures are these.
 
