@@ -16,6 +16,12 @@ foreach {name target} {
 } {
     interp alias {} bias_layout::$name {} cell_layout::$target
 }
+interp alias {} bias_layout::instance {} cell_layout::instance ::bias_layout
+interp alias {} bias_layout::touch {} cell_layout::touch ::bias_layout
+interp alias {} bias_layout::stub {} cell_layout::stub ::bias_layout
+interp alias {} bias_layout::to_strap {} cell_layout::to_strap ::bias_layout
+interp alias {} bias_layout::trunk_x {} cell_layout::trunk_x ::bias_layout
+interp alias {} bias_layout::draw_trunks {} cell_layout::draw_trunks ::bias_layout
 
 # ============================================================================
 #  Devices (spice/britia_bias.spice)
@@ -441,15 +447,6 @@ proc bias_layout::plan {} {
     return $out
 }
 
-# x of each trunk, centred on the axis.
-proc bias_layout::trunk_x {net} {
-    variable trunks
-    variable trunk_pitch
-    set i [lsearch -exact $trunks $net]
-    if {$i < 0} { error "no $net trunk" }
-    return [expr {($i - ([llength $trunks] - 1) / 2.0) * $trunk_pitch}]
-}
-
 # ============================================================================
 #  Drawing (Magic)
 # ============================================================================
@@ -465,33 +462,6 @@ proc bias_layout::rect {layer x1 y1 x2 y2} {
         lassign $extent a b c d
         set extent [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
     }
-}
-
-proc bias_layout::instance {name} {
-    variable used
-    return ${name}_[incr used($name)]
-}
-
-# ---- straps and what each trunk must reach
-proc bias_layout::touch {net y} {
-    variable reach
-    dict lappend reach $net $y
-}
-
-proc bias_layout::stub {x ya yb} {
-    variable stub_w
-    bias_layout::rect m2 [expr {$x - $stub_w / 2.0}] [expr {min($ya, $yb)}] \
-        [expr {$x + $stub_w / 2.0}] [expr {max($ya, $yb)}]
-}
-
-# A stub from ya to the strap of its net at y, noted for the strap's extent.
-proc bias_layout::to_strap {net x ya y side} {
-    variable ends
-    variable strap_w
-    set yb [expr {$y + ($side eq "below" ? -1 : 1) * $strap_w / 2.0}]
-    bias_layout::stub $x $ya $yb
-    bias_layout::square via2 $x $y 0.2
-    dict lappend ends [list $net $y] $x
 }
 
 # ---- tap ring: ptap, or ntap in its nwell
@@ -661,21 +631,6 @@ proc bias_layout::draw_guard {} {
     foreach y [list [expr {$y1 + $ring_w / 2.0}] [expr {$y2 - $ring_w / 2.0}]] {
         bias_layout::stack $x $y 1 3 $trunk_w
         bias_layout::touch vss $y
-    }
-}
-
-proc bias_layout::draw_trunks {} {
-    variable trunks
-    variable trunk_w
-    variable reach
-    foreach net $trunks {
-        if {![dict exists $reach $net]} {
-            error "the $net trunk reaches nothing"
-        }
-        set ys [dict get $reach $net]
-        set x [bias_layout::trunk_x $net]
-        bias_layout::rect m4 [expr {$x - $trunk_w / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] \
-            [expr {$x + $trunk_w / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
     }
 }
 

@@ -16,6 +16,12 @@ foreach {name target} {
 } {
     interp alias {} cmfb_layout::$name {} cell_layout::$target
 }
+interp alias {} cmfb_layout::instance {} cell_layout::instance ::cmfb_layout
+interp alias {} cmfb_layout::touch {} cell_layout::touch ::cmfb_layout
+interp alias {} cmfb_layout::stub {} cell_layout::stub ::cmfb_layout
+interp alias {} cmfb_layout::to_strap {} cell_layout::to_strap ::cmfb_layout
+interp alias {} cmfb_layout::trunk_x {} cell_layout::trunk_x ::cmfb_layout
+interp alias {} cmfb_layout::draw_trunks {} cell_layout::draw_trunks ::cmfb_layout
 
 # ============================================================================
 #  Devices (spice/britia_cmfb.spice)
@@ -383,44 +389,9 @@ proc cmfb_layout::plan {} {
     return $out
 }
 
-# x of each trunk, centred on the axis.
-proc cmfb_layout::trunk_x {net} {
-    variable trunks
-    variable trunk_pitch
-    set i [lsearch -exact $trunks $net]
-    if {$i < 0} { error "no $net trunk" }
-    return [expr {($i - ([llength $trunks] - 1) / 2.0) * $trunk_pitch}]
-}
-
 # ============================================================================
 #  Drawing (Magic)
 # ============================================================================
-
-proc cmfb_layout::instance {name} {
-    variable used
-    return ${name}_[incr used($name)]
-}
-
-proc cmfb_layout::touch {net y} {
-    variable reach
-    dict lappend reach $net $y
-}
-
-proc cmfb_layout::stub {x ya yb} {
-    variable stub_w
-    cmfb_layout::rect m2 [expr {$x - $stub_w / 2.0}] [expr {min($ya, $yb)}] \
-        [expr {$x + $stub_w / 2.0}] [expr {max($ya, $yb)}]
-}
-
-# A stub from ya to the strap of its net at y, noted for the strap's extent.
-proc cmfb_layout::to_strap {net x ya y side} {
-    variable ends
-    variable strap_w
-    set yb [expr {$y + ($side eq "below" ? -1 : 1) * $strap_w / 2.0}]
-    cmfb_layout::stub $x $ya $yb
-    cmfb_layout::square via2 $x $y 0.2
-    dict lappend ends [list $net $y] $x
-}
 
 # Outer x of a row's tap ring, left and right.
 proc cmfb_layout::ring_x {row} {
@@ -601,21 +572,6 @@ proc cmfb_layout::draw_guard {plan} {
     foreach y [list [expr {$y1 + $guard_w / 2.0}] [expr {$y2 - $guard_w / 2.0}]] {
         cell_layout::stack $x $y 1 3 $trunk_w
         cmfb_layout::touch vss $y
-    }
-}
-
-proc cmfb_layout::draw_trunks {} {
-    variable trunks
-    variable trunk_w
-    variable reach
-    foreach net $trunks {
-        if {![dict exists $reach $net]} {
-            error "the $net trunk reaches nothing"
-        }
-        set ys [dict get $reach $net]
-        set x [cmfb_layout::trunk_x $net]
-        cmfb_layout::rect m4 [expr {$x - $trunk_w / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] \
-            [expr {$x + $trunk_w / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
     }
 }
 

@@ -16,6 +16,12 @@ foreach {name target} {
 } {
     interp alias {} dac_layout::$name {} cell_layout::$target
 }
+interp alias {} dac_layout::instance {} cell_layout::instance ::dac_layout
+interp alias {} dac_layout::touch {} cell_layout::touch ::dac_layout
+interp alias {} dac_layout::stub {} cell_layout::stub ::dac_layout
+interp alias {} dac_layout::to_strap {} cell_layout::to_strap ::dac_layout
+interp alias {} dac_layout::trunk_x {} cell_layout::trunk_x ::dac_layout
+interp alias {} dac_layout::draw_trunks {} cell_layout::draw_trunks ::dac_layout
 
 # ============================================================================
 #  Devices (spice/britia_dac.spice)
@@ -492,45 +498,9 @@ proc dac_layout::positions {label} {
     return $found
 }
 
-# x of each trunk, centred on the axis.
-proc dac_layout::trunk_x {net} {
-    variable trunks
-    variable trunk_pitch
-    set i [lsearch -exact $trunks $net]
-    if {$i < 0} { error "no $net trunk" }
-    return [expr {($i - ([llength $trunks] - 1) / 2.0) * $trunk_pitch}]
-}
-
 # ============================================================================
 #  Drawing (Magic)
 # ============================================================================
-
-proc dac_layout::instance {name} {
-    variable used
-    return ${name}_[incr used($name)]
-}
-
-# ---- straps and what each trunk must reach
-proc dac_layout::touch {net y} {
-    variable reach
-    dict lappend reach $net $y
-}
-
-proc dac_layout::stub {x ya yb} {
-    variable stub_w
-    dac_layout::rect m2 [expr {$x - $stub_w / 2.0}] [expr {min($ya, $yb)}] \
-        [expr {$x + $stub_w / 2.0}] [expr {max($ya, $yb)}]
-}
-
-# A stub from ya to the strap of its net at y, noted for the strap's extent.
-proc dac_layout::to_strap {net x ya y side} {
-    variable ends
-    variable strap_w
-    set yb [expr {$y + ($side eq "below" ? -1 : 1) * $strap_w / 2.0}]
-    dac_layout::stub $x $ya $yb
-    dac_layout::square via2 $x $y 0.2
-    dict lappend ends [list $net $y] $x
-}
 
 # ---- tap ring
 proc dac_layout::ring {kind x1 y1 x2 y2} {
@@ -690,21 +660,6 @@ proc dac_layout::draw_caps {yc} {
             dac_layout::square via4 $x $yl 0.4
             dac_layout::touch $top $yl
         }
-    }
-}
-
-proc dac_layout::draw_trunks {} {
-    variable trunks
-    variable trunk_w
-    variable reach
-    foreach net $trunks {
-        if {![dict exists $reach $net]} {
-            error "the $net trunk reaches nothing"
-        }
-        set ys [dict get $reach $net]
-        set x [dac_layout::trunk_x $net]
-        dac_layout::rect m4 [expr {$x - $trunk_w / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] \
-            [expr {$x + $trunk_w / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
     }
 }
 

@@ -114,6 +114,61 @@ proc cell_layout::tap_ring {kind x1 y1 x2 y2 w} {
     }
 }
 
+# ---- trunks and straps ------------------------------------------------------
+# Shared by the cells that run one Metal4 trunk a net down the middle and
+# Metal3 straps along their rows. Each takes the cell's namespace, whose
+# variables (used, reach, ends, trunks, trunk_pitch, trunk_w, stub_w,
+# strap_w) it reads and writes.
+
+# A fresh instance name for a placed unit of NAME.
+proc cell_layout::instance {ns name} {
+    namespace upvar $ns used used
+    return ${name}_[incr used($name)]
+}
+
+# Note that NET's trunk must reach y.
+proc cell_layout::touch {ns net y} {
+    namespace upvar $ns reach reach
+    dict lappend reach $net $y
+}
+
+proc cell_layout::stub {ns x ya yb} {
+    namespace upvar $ns stub_w stub_w
+    rect m2 [expr {$x - $stub_w / 2.0}] [expr {min($ya, $yb)}] \
+        [expr {$x + $stub_w / 2.0}] [expr {max($ya, $yb)}]
+}
+
+# A stub from ya to the strap of its net at y, noted for the strap's extent.
+proc cell_layout::to_strap {ns net x ya y side} {
+    namespace upvar $ns ends ends strap_w strap_w
+    set yb [expr {$y + ($side eq "below" ? -1 : 1) * $strap_w / 2.0}]
+    stub $ns $x $ya $yb
+    square via2 $x $y 0.2
+    dict lappend ends [list $net $y] $x
+}
+
+# x of each trunk, centred on the axis.
+proc cell_layout::trunk_x {ns net} {
+    namespace upvar $ns trunks trunks trunk_pitch trunk_pitch
+    set i [lsearch -exact $trunks $net]
+    if {$i < 0} { error "no $net trunk" }
+    return [expr {($i - ([llength $trunks] - 1) / 2.0) * $trunk_pitch}]
+}
+
+# Each trunk from the lowest to the highest y that it must reach.
+proc cell_layout::draw_trunks {ns} {
+    namespace upvar $ns trunks trunks trunk_w trunk_w reach reach
+    foreach net $trunks {
+        if {![dict exists $reach $net]} {
+            error "the $net trunk reaches nothing"
+        }
+        set ys [dict get $reach $net]
+        set x [trunk_x $ns $net]
+        rect m4 [expr {$x - $trunk_w / 2.0}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] \
+            [expr {$x + $trunk_w / 2.0}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    }
+}
+
 # ---- batch run --------------------------------------------------------------
 # In Magic, draw the cell into the GDS that the environment variable names
 # and quit; sourced by tclsh, do nothing.
