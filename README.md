@@ -56,15 +56,13 @@ Each mode's edge is trimmed at typ to 0.970 of nominal, which centres the
 The datasheet (`doc/datasheet.md`) states every figure with its limit,
 margin, source and run, and shows the main curves.
 
-The OTA core, the offset DAC and the comparator are drawn, and every bench
-simulates their extracted layouts (capacitance only; the OTA's and the
-DAC's netlists reduced as the Makefile says). The CMFB, bias and feedback
-network are schematics with stated wire-load estimates, and the Verilog-A
-model is fitted to the channel at each corner (see "Verilog-A model"
-below). The figures below come from `make corners` of 2026-12-21 02:38 UTC
-(tables in `runs/`, one for each bench, nominal devices) and, in the last
-column, from `make crossed` of 03:13 UTC the same day (`runs/crossed/`, the
-worst of the 13 crossings, every mode).
+Every cell is drawn, and every bench simulates the extracted layouts
+(capacitance only; the netlists reduced as the Makefile says), and the
+Verilog-A model is fitted to the channel at each corner (see "Verilog-A
+model" below). The figures below come from `make corners` of 2026-12-21
+07:33 UTC (tables in `runs/`, one for each bench, nominal devices) and, in
+the last column, from `make crossed` of 09:18 UTC the same day
+(`runs/crossed/`, the worst of the 13 crossings, every mode).
 Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -40 C, rppd and
 cap_cmim +10 %), slow_hot (ss, 1.14 V, 85 C, +10 %), fast_cold (ff, 1.26 V,
 -40 C, -10 %). The crossings pair fs, sf, ff and ss devices with the other
@@ -82,28 +80,27 @@ The specification's rows, in the 10 MHz mode, each on the extracted cells:
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|---|
-| OTA open-loop gain at 10 MHz (ol_gain) | >= 30 dB | 38.6 | 40.0 | 36.5 | 40.7 | 35.8 (sf_hot_lv_bcs) |
-| loop phase margin (loop_pm) | >= 55 deg | 61.1 | 57.6 | 61.6 | 59.5 | 58.1 (fs_cold_lv_wcs) |
-| CM loop phase margin, broken at cmc (cm_pm) | >= 55 deg | 67.0 | 63.7 | 66.0 | 68.7 | 64.8 (sf_cold_lv_wcs) |
-| HD3, 600 mVpp diff., 1.9 MHz (hd3) | <= -50 dBc | -85.6 | -101.5 | -81.2 | -89.7 | -72.4 (ff_hot_lv_bcs) |
-| input noise current at 5 MHz, worst of codes 0/32/63 (noise) | <= 8 pA/rtHz | 4.32 | 3.65 | 4.86 | 3.74 | 5.22 (ss_hot_lv_bcs) |
+| OTA open-loop gain at 10 MHz (ol_gain) | >= 30 dB | 38.5 | 39.9 | 36.5 | 40.7 | 35.8 (sf_hot_lv_bcs) |
+| loop phase margin (loop_pm) | >= 55 deg | 59.8 | 55.7 | 60.1 | 58.3 | 56.5 (fs_cold_lv_wcs) |
+| CM loop phase margin, broken at cmc (cm_pm) | >= 55 deg | 67.6 | 64.3 | 66.5 | 69.3 | 65.4 (sf_cold_lv_wcs) |
+| HD3, 600 mVpp diff., 1.9 MHz (hd3) | <= -50 dBc | -85.6 | -100.3 | -81.1 | -89.7 | -72.4 (ff_hot_lv_bcs) |
+| input noise current at 5 MHz, worst of codes 0/32/63 (noise) | <= 8 pA/rtHz | 4.32 | 3.65 | 4.87 | 3.74 | 5.22 (ss_hot_lv_bcs) |
 | supply power (power, judged at typ) | <= 3.6 mW at typ | 2.10 | 1.85 | 1.92 | 2.30 | - |
 | whole channel, 1 MHz tone after trim (channel_zt) | 70.5 to 73.5 dBOhm | 71.96 | 72.69 | 72.83 | 71.01 | - |
-| start-up after a 1 us ramp, Ccm 40 pF (startup) | <= 3 us | 0.68 | 0.80 | 0.80 | 0.57 | - |
+| start-up after a 1 us ramp, Ccm 40 pF (startup) | <= 3 us | 0.68 | 0.79 | 0.80 | 0.57 | - |
 | DAC reach (dac_span) | >= 80 mV | 96.3 | 104.7 | 106.2 | 86.6 | 86.4 (ss_cold_hv_bcs) |
-| Verilog-A model against the transistors, Zt at 5 MHz (model_zt) | <= 0.5 dB | 0.005 | 0.003 | 0.002 | 0.007 | - |
-| trim, residual offset, nominal devices | <= 20 mV | 1.77 | 1.73 | 1.82 | 1.70 | - |
-| trim time, nominal devices | <= 2.5 us | 1.353 | 1.354 | 1.354 | 1.353 | - |
-| stretch: OTA gain at 10 MHz (ol_gain_stretch) | >= 36 dB | 38.6 | 40.0 | 36.5 | 40.7 | 35.8 (sf_hot_lv_bcs) |
+| Verilog-A model against the transistors, Zt at 5 MHz (model_zt) | <= 0.5 dB | 0.006 | 0.002 | 0.003 | 0.008 | - |
+| trim, residual offset, nominal devices | <= 20 mV | 1.76 | 1.74 | 1.82 | 1.68 | - |
+| trim time, nominal devices | <= 2.5 us | 1.353 | 1.353 | 1.353 | 1.353 | - |
+| stretch: OTA gain at 10 MHz (ol_gain_stretch) | >= 36 dB | 38.5 | 39.9 | 36.5 | 40.7 | 35.8 (sf_hot_lv_bcs) |
 
-The stretch gain is met at every locked corner and missed by 0.19 dB at one
-crossing (sf_hot_lv_bcs), which the row does not name. The mode switches'
-capacitance on the summing nodes took about 6 degrees of loop margin in the
-10 MHz mode (design notes 70). Against the corner run before the DAC and
-comparator were drawn and the OTA's halves rewired (2026-12-20 20:29 UTC),
-the gain at slow_hot fell by 0.14 dB, the loop margin at slow_cold by 0.3
-degrees, and the comparator's delay in the channel rose from 5.5 to 8.7 ns
-at slow_hot with its drawn wiring.
+The loop margin at slow_cold is 0.7 degrees, within 2 % of its limit:
+drawing the feedback network took 1.7 degrees from the schematic's 57.4
+(runs/views.md). The extraction loads the summing nodes and the outputs
+beyond the former estimates, and the switches' on-resistance zero near the
+240 MHz crossover leaves little room. The stretch gain is met at every
+locked corner and missed at two crossings, which the row does not name:
+35.79 dB at sf_hot_lv_bcs and 35.99 dB at ff_hot_lv_bcs.
 
 The project's own rows hold the reviews' margins, loops and start-up checks.
 The headroom and local-loop rows run in all three modes, and the worst mode
@@ -111,88 +108,89 @@ is shown, at the corners and at the crossings (same runs):
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|---|
-| OTA signal-path Vds - Vdsat at the channel's point (ota_headroom) | >= 50 mV | 97 | 86 | 94 | 102 | 57 (ff_hot_lv_wcs, ML1N) |
-| CMFB signal-path Vds - Vdsat at the channel's point (cmfb_headroom) | >= 50 mV | 175 | 107 | 99 | 245 | 86 (fs_hot_lv_wcs, XMB2) |
-| output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 149 | 154 | 104 | 198 | 97 (ff_hot_lv_bcs) |
+| OTA signal-path Vds - Vdsat at the channel's point (ota_headroom) | >= 50 mV | 97 | 86 | 94 | 102 | 57 (ff_hot_lv_wcs) |
+| CMFB signal-path Vds - Vdsat at the channel's point (cmfb_headroom) | >= 50 mV | 166 | 92 | 83 | 246 | 84 (ss_hot_lv_bcs) |
+| output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 149 | 154 | 105 | 198 | 97 (ff_hot_lv_bcs) |
 | stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 105 | 105 | 105 | 104 | 98 (ss_hot_lv_bcs) |
-| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.1 | 67.4 | 68.7 | 63.1 | 62.4 (ss_cold_hv_bcs) |
-| start-up after a 1 us ramp, Ccm 400 pF (startup_ccm10) | <= 3 us | 2.20 | 2.54 | 2.39 | 2.03 | 2.61 (ff_cold_hv_wcs) |
-| output CM error after the rail starts (railstart_cm) | <= 50 mV | 8.1 | 9.6 | 8.9 | 7.5 | 9.7 (sf_cold_lv_wcs) |
+| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.0 | 67.4 | 68.7 | 63.1 | 62.3 (ss_cold_hv_bcs) |
+| start-up after a 1 us ramp, Ccm 400 pF (startup_ccm10) | <= 3 us | 2.22 | 2.56 | 2.40 | 2.05 | 2.62 (ff_cold_hv_wcs) |
+| output CM error after the rail starts (railstart_cm) | <= 50 mV | 8.3 | 9.8 | 9.1 | 7.7 | 9.9 (sf_cold_lv_wcs) |
 | differential output after the rail starts (railstart_diff) | <= 100 mV | 1.5 | 1.7 | 1.7 | 1.4 | 1.7 (fs_hot_lv_wcs) |
 | CM ripple, vdd 0.9 to 1.14 V on a 1 ms ramp (railstart_cm_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
 | differential ripple, same window (railstart_diff_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 | < 0.001 | < 0.001 |
-| CM fall after vdd passes 0.9 V on a 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.79 | 0.50 | 0.61 | 0.92 | 1.24 (ss_hot_lv_bcs) |
-| bias mirror ratio error (bias_ratio) | <= 3 % | 0.44 | 0.61 | 0.37 | 0.65 | 1.08 (ff_hot_lv_wcs) |
+| CM fall after vdd passes 0.9 V on a 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.82 | 38.4 | 0.64 | 0.95 | **71.2 (ss_cold_hv_bcs), missed** |
+| bias mirror ratio error (bias_ratio) | <= 3 % | 0.40 | 0.59 | 0.37 | 0.58 | 0.95 (ff_hot_lv_wcs) |
 | DAC unit and switch Vds - Vdsat (dac_headroom) | >= 50 mV | 127 | 101 | 62 | 158 | 53 (ff_hot_lv_wcs) |
 | comparator delay, 1 mV of either sign (comp_delay) | <= 25 ns | 5.9 | 6.2 | 8.7 | 3.9 | 8.7 (ss_hot_lv_bcs) |
 | whole channel at typical (channel_typ) | 70.5 to 73.5 dBOhm | 71.96 | - | - | - | - |
+
+The output common mode's fall on the fast supply ramp grew from under 1 mV
+to 38 mV at slow_cold and to 71 mV at the crossing ss_cold_hv_bcs when the
+CMFB was drawn. Its sense pair went to two fingers for its common-centroid
+row, and on a fast ramp at the slow, cold corners the CMFB then takes hold
+late: the outputs overshoot vcm by about 35 mV near vdd = 0.9 V and fall
+back (design notes 110). The miss at the crossing stands in
+`signoff/pending`.
 
 The bandwidth modes' rows (the project's own; HD3 with the tone at 0.19 of
 the mode, 3.8 and 7.6 MHz):
 
 | row | limit | mode | typ | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|---|---|
-| closed-loop -3 dB edge against nominal (bandwidth) | 0.75 to 1.25 | 10 | 0.970 | 0.780 | 0.788 | 1.209 | 0.793, 1.208 |
-| | | 20 | 0.970 | 0.773 | 0.787 | 1.211 | 0.792, 1.211 |
-| | | 40 | 0.974 | 0.799 | 0.798 | 1.210 | 0.788, **1.257 (ss_hot_lv_bcs), missed** |
-| loop phase margin (loop_pm_modes) | >= 55 deg | 20 | 62.2 | 60.4 | 62.8 | 60.6 | 59.5 (fs_cold_hv_bcs) |
-| | | 40 | 64.4 | 65.3 | 66.3 | 61.8 | 61.6 (fs_cold_hv_bcs) |
-| CM loop phase margin (cm_pm_modes) | >= 55 deg | 20 | 72.0 | 69.7 | 71.5 | 73.1 | 69.7 (ss_cold_hv_bcs) |
-| | | 40 | 74.8 | 73.4 | 74.8 | 75.6 | 72.4 (ss_cold_hv_bcs) |
-| HD3 at 600 mVpp (hd3_modes) | <= -50 dBc | 20 | -80.1 | -83.5 | -76.5 | -83.4 | -70.1 (ff_hot_lv_bcs) |
-| | | 40 | -76.5 | -76.9 | -72.0 | -79.4 | -68.9 (ff_hot_lv_bcs) |
+| closed-loop -3 dB edge against nominal (bandwidth) | 0.75 to 1.25 | 10 | 0.967 | 0.778 | 0.787 | 1.204 | 0.792, 1.203 |
+| | | 20 | 0.969 | 0.774 | 0.788 | 1.206 | 0.793, 1.206 |
+| | | 40 | 0.946 | 0.778 | 0.778 | 1.171 | 0.767, 1.222 |
+| loop phase margin (loop_pm_modes) | >= 55 deg | 20 | 60.5 | 58.3 | 61.0 | 58.8 | 57.6 (fs_cold_lv_wcs) |
+| | | 40 | 62.1 | 63.0 | 64.0 | 59.5 | 59.2 (fs_cold_hv_bcs) |
+| CM loop phase margin (cm_pm_modes) | >= 55 deg | 20 | 72.5 | 70.2 | 72.0 | 73.6 | 70.2 (ss_cold_hv_bcs) |
+| | | 40 | 75.2 | 73.7 | 75.1 | 75.9 | 72.7 (ss_cold_hv_bcs) |
+| HD3 at 600 mVpp (hd3_modes) | <= -50 dBc | 20 | -79.2 | -83.8 | -75.8 | -82.5 | -70.0 (ff_hot_lv_bcs) |
+| | | 40 | -75.1 | -76.2 | -71.4 | -77.5 | -68.3 (ff_hot_lv_bcs) |
 | input noise current at 5 MHz (noise_modes) | <= 8 pA/rtHz | 20 | 4.27 | 3.58 | 4.78 | 3.70 | 5.16 (ss_hot_lv_bcs) |
 | | | 40 | 4.25 | 3.56 | 4.76 | 3.69 | 5.15 (ss_hot_lv_bcs) |
 | supply power (power_modes, judged at typ) | <= 3.6 mW at typ | 20 | 2.12 | - | - | - | - |
 | | | 40 | 2.10 | - | - | - | - |
-| settling after a mode step while receiving, 2 mV (mode_settle) | <= 1 us | all | 0.073 | 0.092 | 0.090 | 0.059 | not run |
+| settling after a mode step while receiving, 2 mV (mode_settle) | <= 1 us | all | 0.075 | 0.093 | 0.092 | 0.060 | not run |
 | offset in each mode after the trim, tone present (mode_offset) | <= 20 mV | all | 1.53 | 1.66 | 1.68 | 1.37 | not run |
-| Verilog-A model at the 19.9 and 39.8 MHz edges (model_zt_modes) | <= 0.5 dB | 20, 40 | 0.036 | 0.027 | 0.036 | 0.035 | - |
-| stretch: OTA gain at the mode's edge (ota_gain_modes) | >= 30 dB | 20 | 33.3 | 34.4 | 31.1 | 35.7 | 30.9 (ss_hot_lv_bcs) |
-| | | 40 | 27.1 | 28.2 | 24.8 | 29.6 | 24.6 (ss_hot_lv_bcs) |
+| Verilog-A model at the 19.9 and 39.8 MHz edges (model_zt_modes) | <= 0.5 dB | 20, 40 | 0.073 | 0.066 | 0.077 | 0.068 | - |
+| stretch: OTA gain at the mode's edge (ota_gain_modes) | >= 30 dB | 20 | 33.2 | 34.3 | 31.0 | 35.6 | 30.8 (ss_hot_lv_bcs) |
+| | | 40 | 26.8 | 27.9 | 24.5 | 29.4 | 24.3 (ss_hot_lv_bcs) |
 
-The 40 MHz mode's edge leaves its window at one crossing, ss_hot_lv_bcs
-(1.257 against 1.25), where the review of the modes had found 1.246 with the
-DAC and comparator as schematics. The drawn cells' extraction moved it
-there: with the DAC and comparator as schematics (without their former wire
-estimates) and the OTA as now drawn, the same crossing reads 1.249 (`signoff
-sim` of the crossed configuration, 03:18 UTC). The four locked corners hold,
-and the miss stands in `signoff/pending` until the 40 MHz mode is centred on
-its own spread.
+Every mode's edge keeps at least 2.2 % to both ends of its window at the
+four corners and the 13 crossings: the 40 MHz mode reads 0.767 at
+ff_hot_lv_wcs and 1.222 at ss_hot_lv_bcs. That mode's edge is set near
+0.95 of nominal at typ and the other two just under nominal, because the
+OTA's small loop gain at 40 MHz lifts that mode's edge most where the
+transistors are slow and the passives fast (design notes 96 and 106).
 
 The modes bench receives a 1 MHz tone at 600 mVpp differential through
 every mode step. A capacitor switched in at the tone's peak has no voltage
-across it where it should hold the output signal, so the output jumps by
-133 to 137 mV and settles within 2 mV in 59 to 92 ns; settling is read
-against the window's own last tone period, so the tone is not taken for an
-error. The offset is the same in every mode to 0.001 mV. The hold gates
-keep an off capacitor free of charge while no signal is present. The stretch
-gain at the mode's edge is missed in the 40 MHz mode (signoff/pending).
+across it where it should hold the output signal, so the output jumps and
+settles within 2 mV in 60 to 93 ns; settling is read against the window's
+own last tone period, so the tone is not taken for an error. The offset is
+the same in every mode to 0.001 mV. The hold gates keep an off capacitor
+free of charge while no signal is present. The stretch gain at the mode's
+edge is missed in the 40 MHz mode (signoff/pending).
 
-With mismatch (`tclsh scripts/corners.tcl -jobs 8 -samples 8 -out
-runs/mismatch trim headroom` of 2026-12-21 03:30 UTC, tables in
+With mismatch (`make mismatch` of 2026-12-21 08:14 UTC, tables in
 `runs/mismatch/`: 8 fixed seeds at each corner, each sample trimmed three
 times, as drawn and with +40 mV and -40 mV planted):
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| residual offset after trim, worst of 8 samples x 3 trims (resid_offset) | <= 20 mV | 4.86 | 4.56 | 4.40 | 3.93 |
-| trim time, worst (trim_time) | <= 2.5 us | 1.353 | 1.354 | 1.354 | 1.354 |
-| output offset before trim, the 8 samples (printed beside resid_offset) | - | -3.43 to +0.70 mV | -4.43 to -0.16 | -3.79 to +1.14 | -3.35 to +0.27 |
-| input-referred offset sigma before trim (offset_sigma_stretch, stretch) | <= 4 mV | 0.45 | 0.47 | 0.47 | 0.44 |
+| residual offset after trim, worst of 8 samples x 3 trims (resid_offset) | <= 20 mV | 5.85 | 5.13 | 6.23 | 5.48 |
+| trim time, worst (trim_time) | <= 2.5 us | 1.354 | 1.354 | 1.354 | 1.354 |
+| output offset before trim, the 8 samples (printed beside resid_offset) | - | -3.41 to +1.22 mV | -3.88 to +0.56 | -3.81 to +1.74 | -3.03 to +0.69 |
+| input-referred offset sigma before trim (offset_sigma_stretch, stretch) | <= 4 mV | 0.48 | 0.50 | 0.52 | 0.45 |
 
 The same run holds the headroom bench with mismatch, as a record: the OTA's
-signal path keeps at least 73.9 mV (slow_cold, sample 7), the CMFB's
-88.9 mV (slow_hot, sample 7) and the output devices 86.0 mV at 600 mVpp
-(slow_hot, sample 6). The DAC's extraction is simulated with one device a
-bit, whose single mismatch draw the kit scales to the bit's summed current.
-The offsets before trim differ from the run made before the OTA's halves
-were rewired and the DAC and comparator drawn (sigma 0.76 to 0.79 mV then):
-with another list of devices the fixed seeds give other draws (the bias
-cell, listed ahead of the changed cells, kept its draws to the last digit in
-a two-sample check of 03:35 UTC), and eight samples estimate a sigma only to
-about +-30 %; the same seeds serve every corner, so all four moved
-together.
+signal path keeps at least 72.8 mV (slow_cold, sample 2), the CMFB's
+72.1 mV (slow_hot, sample 3) and the output devices 89.2 mV at 600 mVpp
+(slow_hot, sample 5). The extracted netlists list other devices than the
+schematics (fingers merged, dummies out), so the fixed seeds draw other
+samples in each view; eight samples estimate a sigma only to about +-30 %.
+Every row on the schematics beside the same row on the extractions is in
+`runs/views.md` (made by `make views`) and the datasheet's section 4.5.
 
 `make test` leaves the whole sign-off table in
 build/signoff/britia/spec/table.md; see "Open items" below for what is not

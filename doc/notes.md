@@ -750,10 +750,10 @@ clean), fp1_10 3.00 MHz (4.35), fz_10 69.0 MHz (165) and idd 1.577 mA
     back to 8u/4u 36.1 mV, the pair at 20u in two fingers 27.7 mV. With
     the pair's higher Vgs the CMFB takes hold later on a fast ramp at the
     slow, cold corner, so the outputs first rise above vcm and then fall
-    back. The other corners and the crossings stay under 5 mV. Fix: none;
-    railstart_fast_fall keeps 11.6 mV of its 50 mV (`make corners` of
-    07:33 UTC), and the one-finger pair cannot be drawn in common
-    centroid.
+    back. Fix: none at the corners; railstart_fast_fall keeps 11.6 mV of
+    its 50 mV at slow_cold (`make corners` of 07:33 UTC), and the
+    one-finger pair cannot be drawn in common centroid. The crossings are
+    note 112.
 111. **The model's OTA fit ended in a shallow minimum on the schematics.**
     Cause: at slow_hot in the 10 MHz mode, with every cell as its
     schematic, the linear (Sanathanan-Koerner) start gave a0 near 3, and
@@ -764,3 +764,18 @@ clean), fp1_10 3.00 MHz (4.35), fz_10 69.0 MHz (165) and idd 1.577 mA
     cost, with up to 2000 iterations; the same response now fits with a0
     199.3 and an rms error of 0.083 (tests/model.test, case model-4b). The
     extracted corners fit to the same parameters as before.
+112. **The CM fall on the fast ramp exceeds its row at one crossing.**
+    Cause: at ss_cold_hv_bcs the drawn channel's output common mode
+    overshoots vcm by about 35 mV as vdd passes 0.9 V and falls back by
+    71.2 mV (`make crossed` of 2026-12-21 09:18 UTC; the other crossings
+    read under 5 mV). The CMFB wakes late on a fast ramp at the slow, cold
+    corners while cmc's pull-ups are fully on. On the fast ramp alone at
+    that crossing, with britia_cmfb's schematic in the drawn channel
+    (ngspice on the crossing's deck, 09:24 to 09:26 UTC): as drawn 49.7
+    mV, sense pair in one finger 47.7, the pair at 20u in two fingers 55.1,
+    at l = 0.35 um 64.1, XCC at 5 um a side 33.9, at 20 um 139.0, XCC to
+    vss 50.9. The wiring adds about 21 mV, and XCC, which holds cmc to
+    vdd, sets most of the overshoot. Fix: none yet; the miss stands in
+    signoff/pending. A smaller XCC with a check of the supply-step rows,
+    or a start-up path that lets the CMFB hold cmc before the pull-ups
+    lift the outputs, is the next try.

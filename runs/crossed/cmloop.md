@@ -1,63 +1,63 @@
 # cmloop over the corners
 
-Made by `tclsh scripts/corners.tcl -jobs 8 -config signoff/crossed/britia_crossed.toml -out runs/crossed ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup` on 2026-12-21 03:13 UTC, which ran `signoff sim signoff/crossed/britia_crossed.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup --corner typ,slow_cold,slow_hot,fast_cold,ss_hot_lv_bcs,ff_hot_lv_wcs,ff_hot_lv_bcs,fs_hot_lv_wcs,fs_hot_lv_bcs,sf_hot_lv_wcs,sf_hot_lv_bcs,fs_cold_lv_wcs,sf_cold_lv_wcs,ss_cold_hv_bcs,ff_cold_hv_wcs,fs_cold_hv_bcs,sf_cold_hv_bcs --samples 0 -j 8`.
+Made by `tclsh scripts/corners.tcl -jobs 2 -config signoff/crossed/britia_crossed.toml -out runs/crossed ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup` on 2026-12-21 09:18 UTC, which ran `signoff sim signoff/crossed/britia_crossed.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup --corner typ,slow_cold,slow_hot,fast_cold,ss_hot_lv_bcs,ff_hot_lv_wcs,ff_hot_lv_bcs,fs_hot_lv_wcs,fs_hot_lv_bcs,sf_hot_lv_wcs,sf_hot_lv_bcs,fs_cold_lv_wcs,sf_cold_lv_wcs,ss_cold_hv_bcs,ff_cold_hv_wcs,fs_cold_hv_bcs,sf_cold_hv_bcs --samples 0 -j 2 --out build/corners/runs_crossed`.
 Generated file; failures are recorded, not dropped.
 
 | run | vin_cm | pm_deg | ugf_mhz | failure |
 |---|---|---|---|---|
-| typ | 0.66311 | 66.993 | 4.024 |  |
-| slow_cold | 0.6215 | 63.717 | 4.2454 |  |
-| slow_hot | 0.62116 | 65.963 | 3.6879 |  |
-| fast_cold | 0.70469 | 68.723 | 4.4563 |  |
-| ss_hot_lv_bcs | 0.63178 | 67.677 | 4.2985 |  |
-| ff_hot_lv_wcs | 0.62261 | 70.356 | 3.3205 |  |
-| ff_hot_lv_bcs | 0.63342 | 71.916 | 3.8586 |  |
-| fs_hot_lv_wcs | 0.62187 | 68.273 | 3.4693 |  |
-| fs_hot_lv_bcs | 0.63259 | 69.969 | 4.0385 |  |
-| sf_hot_lv_wcs | 0.62167 | 67.407 | 3.5569 |  |
-| sf_hot_lv_bcs | 0.63238 | 69.075 | 4.1422 |  |
-| fs_cold_lv_wcs | 0.6218 | 65.703 | 4.0163 |  |
-| sf_cold_lv_wcs | 0.62135 | 64.839 | 4.115 |  |
-| ss_cold_hv_bcs | 0.70425 | 64.859 | 4.9044 |  |
-| ff_cold_hv_wcs | 0.69412 | 67.087 | 3.8115 |  |
-| fs_cold_hv_bcs | 0.70458 | 67.013 | 4.6367 |  |
-| sf_cold_hv_bcs | 0.70422 | 66.224 | 4.736 |  |
-| typ bw=1 | 0.66311 | 72.001 | 4.1205 |  |
-| typ bw=2 | 0.66311 | 74.838 | 4.143 |  |
-| slow_cold bw=1 | 0.6215 | 69.745 | 4.4162 |  |
-| slow_cold bw=2 | 0.6215 | 73.41 | 4.4662 |  |
-| slow_hot bw=1 | 0.62116 | 71.535 | 3.7991 |  |
-| slow_hot bw=2 | 0.62116 | 74.781 | 3.8283 |  |
-| fast_cold bw=1 | 0.70469 | 73.13 | 4.5418 |  |
-| fast_cold bw=2 | 0.70469 | 75.578 | 4.5602 |  |
-| ss_hot_lv_bcs bw=1 | 0.63178 | 72.004 | 4.3744 |  |
-| ss_hot_lv_bcs bw=2 | 0.63178 | 74.381 | 4.3912 |  |
-| ff_hot_lv_wcs bw=1 | 0.62261 | 75.418 | 3.4053 |  |
-| ff_hot_lv_wcs bw=2 | 0.62261 | 78.32 | 3.4256 |  |
-| ff_hot_lv_bcs bw=1 | 0.63343 | 75.814 | 3.9162 |  |
-| ff_hot_lv_bcs bw=2 | 0.63343 | 77.936 | 3.928 |  |
-| fs_hot_lv_wcs bw=1 | 0.62187 | 73.557 | 3.5631 |  |
-| fs_hot_lv_wcs bw=2 | 0.62187 | 76.608 | 3.5866 |  |
-| fs_hot_lv_bcs bw=1 | 0.63259 | 74.058 | 4.1031 |  |
-| fs_hot_lv_bcs bw=2 | 0.63259 | 76.29 | 4.1166 |  |
-| sf_hot_lv_wcs bw=1 | 0.62167 | 72.805 | 3.6577 |  |
-| sf_hot_lv_wcs bw=2 | 0.62168 | 75.918 | 3.6824 |  |
-| sf_hot_lv_bcs bw=1 | 0.63238 | 73.232 | 4.2097 |  |
-| sf_hot_lv_bcs bw=2 | 0.63238 | 75.513 | 4.2241 |  |
-| fs_cold_lv_wcs bw=1 | 0.6218 | 71.534 | 4.1599 |  |
-| fs_cold_lv_wcs bw=2 | 0.6218 | 75.015 | 4.1983 |  |
-| sf_cold_lv_wcs bw=1 | 0.62135 | 70.789 | 4.2643 |  |
-| sf_cold_lv_wcs bw=2 | 0.62135 | 74.363 | 4.3051 |  |
-| ss_cold_hv_bcs bw=1 | 0.70425 | 69.674 | 5.0111 |  |
-| ss_cold_hv_bcs bw=2 | 0.70425 | 72.393 | 5.0367 |  |
-| ff_cold_hv_wcs bw=1 | 0.69412 | 72.715 | 3.9338 |  |
-| ff_cold_hv_wcs bw=2 | 0.69413 | 76.039 | 3.9643 |  |
-| fs_cold_hv_bcs bw=1 | 0.70458 | 71.582 | 4.7293 |  |
-| fs_cold_hv_bcs bw=2 | 0.70458 | 74.141 | 4.7503 |  |
-| sf_cold_hv_bcs bw=1 | 0.70422 | 70.897 | 4.8346 |  |
-| sf_cold_hv_bcs bw=2 | 0.70422 | 73.507 | 4.8565 |  |
+| typ | 0.663 | 67.572 | 3.9625 |  |
+| slow_cold | 0.6214 | 64.278 | 4.1904 |  |
+| slow_hot | 0.62101 | 66.524 | 3.6391 |  |
+| fast_cold | 0.70461 | 69.286 | 4.3863 |  |
+| ss_hot_lv_bcs | 0.63165 | 68.226 | 4.2306 |  |
+| ff_hot_lv_wcs | 0.62248 | 70.927 | 3.2714 |  |
+| ff_hot_lv_bcs | 0.6333 | 72.469 | 3.7921 |  |
+| fs_hot_lv_wcs | 0.62176 | 68.827 | 3.4173 |  |
+| fs_hot_lv_bcs | 0.63248 | 70.509 | 3.9685 |  |
+| sf_hot_lv_wcs | 0.62151 | 67.987 | 3.5083 |  |
+| sf_hot_lv_bcs | 0.63223 | 69.647 | 4.0758 |  |
+| fs_cold_lv_wcs | 0.6217 | 66.266 | 3.9611 |  |
+| sf_cold_lv_wcs | 0.62123 | 65.383 | 4.0626 |  |
+| ss_cold_hv_bcs | 0.70419 | 65.433 | 4.8281 |  |
+| ff_cold_hv_wcs | 0.69402 | 67.634 | 3.7597 |  |
+| fs_cold_hv_bcs | 0.70452 | 67.588 | 4.5617 |  |
+| sf_cold_hv_bcs | 0.70414 | 66.799 | 4.6645 |  |
+| typ bw=1 | 0.663 | 72.501 | 4.0546 |  |
+| typ bw=2 | 0.663 | 75.194 | 4.0758 |  |
+| slow_cold bw=1 | 0.6214 | 70.233 | 4.3554 |  |
+| slow_cold bw=2 | 0.6214 | 73.724 | 4.4028 |  |
+| slow_hot bw=1 | 0.62101 | 72.013 | 3.7449 |  |
+| slow_hot bw=2 | 0.62101 | 75.093 | 3.7717 |  |
+| fast_cold bw=1 | 0.70461 | 73.603 | 4.4666 |  |
+| fast_cold bw=2 | 0.70461 | 75.928 | 4.4839 |  |
+| ss_hot_lv_bcs bw=1 | 0.63165 | 72.472 | 4.3032 |  |
+| ss_hot_lv_bcs bw=2 | 0.63165 | 74.722 | 4.3188 |  |
+| ff_hot_lv_wcs bw=1 | 0.62248 | 75.9 | 3.3513 |  |
+| ff_hot_lv_wcs bw=2 | 0.62248 | 78.658 | 3.3703 |  |
+| ff_hot_lv_bcs bw=1 | 0.6333 | 76.292 | 3.8468 |  |
+| ff_hot_lv_bcs bw=2 | 0.6333 | 78.3 | 3.8577 |  |
+| fs_hot_lv_wcs bw=1 | 0.62176 | 74.036 | 3.5069 |  |
+| fs_hot_lv_wcs bw=2 | 0.62176 | 76.923 | 3.5281 |  |
+| fs_hot_lv_bcs bw=1 | 0.63248 | 74.514 | 4.0295 |  |
+| fs_hot_lv_bcs bw=2 | 0.63248 | 76.623 | 4.042 |  |
+| sf_hot_lv_wcs bw=1 | 0.62151 | 73.299 | 3.6039 |  |
+| sf_hot_lv_wcs bw=2 | 0.62151 | 76.259 | 3.6272 |  |
+| sf_hot_lv_bcs bw=1 | 0.63223 | 73.727 | 4.1401 |  |
+| sf_hot_lv_bcs bw=2 | 0.63223 | 75.884 | 4.1534 |  |
+| fs_cold_lv_wcs bw=1 | 0.6217 | 72.03 | 4.0994 |  |
+| fs_cold_lv_wcs bw=2 | 0.6217 | 75.344 | 4.1357 |  |
+| sf_cold_lv_wcs bw=1 | 0.62123 | 71.264 | 4.2055 |  |
+| sf_cold_lv_wcs bw=2 | 0.62123 | 74.665 | 4.2436 |  |
+| ss_cold_hv_bcs bw=1 | 0.70419 | 70.172 | 4.9309 |  |
+| ss_cold_hv_bcs bw=2 | 0.70419 | 72.741 | 4.954 |  |
+| ff_cold_hv_wcs bw=1 | 0.69402 | 73.211 | 3.878 |  |
+| ff_cold_hv_wcs bw=2 | 0.69402 | 76.381 | 3.907 |  |
+| fs_cold_hv_bcs bw=1 | 0.70452 | 72.085 | 4.6507 |  |
+| fs_cold_hv_bcs bw=2 | 0.70452 | 74.506 | 4.6699 |  |
+| sf_cold_hv_bcs bw=1 | 0.70414 | 71.374 | 4.7573 |  |
+| sf_cold_hv_bcs bw=2 | 0.70414 | 73.851 | 4.7779 |  |
 
 The rows on this bench, as signoff printed them:
 
-    row cm_pm, met on the schematic: 63.7172 deg (at least 55) at slow_cold; 17 values from 63.717 to 71.916
-    row cm_pm_modes, met on the schematic: 69.6743 deg (at least 55) at ss_cold_hv_bcs bw=1; 34 values from 69.674 to 78.32
+    row cm_pm, met: 64.2782 deg (at least 55) at slow_cold; 17 values from 64.278 to 72.469
+    row cm_pm_modes, met: 70.1718 deg (at least 55) at ss_cold_hv_bcs bw=1; 34 values from 70.172 to 78.658

@@ -1,63 +1,63 @@
 # noise over the corners
 
-Made by `tclsh scripts/corners.tcl -jobs 8 -config signoff/crossed/britia_crossed.toml -out runs/crossed ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup` on 2026-12-21 03:13 UTC, which ran `signoff sim signoff/crossed/britia_crossed.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup --corner typ,slow_cold,slow_hot,fast_cold,ss_hot_lv_bcs,ff_hot_lv_wcs,ff_hot_lv_bcs,fs_hot_lv_wcs,fs_hot_lv_bcs,sf_hot_lv_wcs,sf_hot_lv_bcs,fs_cold_lv_wcs,sf_cold_lv_wcs,ss_cold_hv_bcs,ff_cold_hv_wcs,fs_cold_hv_bcs,sf_cold_hv_bcs --samples 0 -j 8`.
+Made by `tclsh scripts/corners.tcl -jobs 2 -config signoff/crossed/britia_crossed.toml -out runs/crossed ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup` on 2026-12-21 09:18 UTC, which ran `signoff sim signoff/crossed/britia_crossed.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup --corner typ,slow_cold,slow_hot,fast_cold,ss_hot_lv_bcs,ff_hot_lv_wcs,ff_hot_lv_bcs,fs_hot_lv_wcs,fs_hot_lv_bcs,sf_hot_lv_wcs,sf_hot_lv_bcs,fs_cold_lv_wcs,sf_cold_lv_wcs,ss_cold_hv_bcs,ff_cold_hv_wcs,fs_cold_hv_bcs,sf_cold_hv_bcs --samples 0 -j 2 --out build/corners/runs_crossed`.
 Generated file; failures are recorded, not dropped.
 
 | run | in_pa_c0 | vin_cm | zt_dbohm | in_pa_c32 | in_pa_c63 | in_pa | failure |
 |---|---|---|---|---|---|---|---|
-| typ | 4.3193 | 0.66311 | 70.972 | 4.239 | 4.3176 | 4.3193 |  |
-| slow_cold | 3.6479 | 0.6215 | 71.248 | 3.5527 | 3.6461 | 3.6479 |  |
-| slow_hot | 4.8623 | 0.62116 | 71.417 | 4.816 | 4.8618 | 4.8623 |  |
-| fast_cold | 3.7361 | 0.70469 | 70.351 | 3.5954 | 3.7326 | 3.7361 |  |
-| ss_hot_lv_bcs | 5.2184 | 0.63178 | 70.449 | 5.152 | 5.2171 | 5.2184 |  |
-| ff_hot_lv_wcs | 4.6583 | 0.62261 | 71.425 | 4.6066 | 4.6592 | 4.6592 |  |
-| ff_hot_lv_bcs | 5.0189 | 0.63342 | 70.445 | 4.9484 | 5.0185 | 5.0189 |  |
-| fs_hot_lv_wcs | 4.7268 | 0.62187 | 71.432 | 4.6802 | 4.7264 | 4.7268 |  |
-| fs_hot_lv_bcs | 5.0794 | 0.63259 | 70.457 | 5.0126 | 5.078 | 5.0794 |  |
-| sf_hot_lv_wcs | 4.798 | 0.62167 | 71.427 | 4.7489 | 4.7983 | 4.7983 |  |
-| sf_hot_lv_bcs | 5.1609 | 0.63238 | 70.449 | 5.0922 | 5.16 | 5.1609 |  |
-| fs_cold_lv_wcs | 3.5452 | 0.6218 | 71.308 | 3.4474 | 3.5433 | 3.5452 |  |
-| sf_cold_lv_wcs | 3.5888 | 0.62135 | 71.328 | 3.4922 | 3.587 | 3.5888 |  |
-| ss_cold_hv_bcs | 3.8725 | 0.70425 | 70.34 | 3.7337 | 3.8693 | 3.8725 |  |
-| ff_cold_hv_wcs | 3.4669 | 0.69412 | 71.347 | 3.3666 | 3.4648 | 3.4669 |  |
-| fs_cold_hv_bcs | 3.7814 | 0.70458 | 70.348 | 3.6412 | 3.778 | 3.7814 |  |
-| sf_cold_hv_bcs | 3.8297 | 0.70422 | 70.35 | 3.6907 | 3.8264 | 3.8297 |  |
-| typ bw=1 | 4.2674 | 0.66311 | 71.721 | 4.1861 | 4.2659 | 4.2674 |  |
-| typ bw=2 | 4.2507 | 0.66311 | 71.933 | 4.1689 | 4.2493 | 4.2507 |  |
-| slow_cold bw=1 | 3.5832 | 0.6215 | 72.314 | 3.4864 | 3.5817 | 3.5832 |  |
-| slow_cold bw=2 | 3.5601 | 0.6215 | 72.651 | 3.4626 | 3.5587 | 3.5601 |  |
-| slow_hot bw=1 | 4.7818 | 0.62116 | 72.472 | 4.7346 | 4.7814 | 4.7818 |  |
-| slow_hot bw=2 | 4.7564 | 0.62116 | 72.789 | 4.7087 | 4.756 | 4.7564 |  |
-| fast_cold bw=1 | 3.7041 | 0.70469 | 70.859 | 3.562 | 3.7009 | 3.7041 |  |
-| fast_cold bw=2 | 3.6934 | 0.70469 | 70.997 | 3.5507 | 3.6904 | 3.6934 |  |
-| ss_hot_lv_bcs bw=1 | 5.1635 | 0.63178 | 70.985 | 5.0963 | 5.1623 | 5.1635 |  |
-| ss_hot_lv_bcs bw=2 | 5.1453 | 0.63178 | 71.135 | 5.0776 | 5.1441 | 5.1453 |  |
-| ff_hot_lv_wcs bw=1 | 4.585 | 0.62261 | 72.463 | 4.532 | 4.5857 | 4.5857 |  |
-| ff_hot_lv_wcs bw=2 | 4.5626 | 0.62261 | 72.768 | 4.5091 | 4.5633 | 4.5633 |  |
-| ff_hot_lv_bcs bw=1 | 4.9683 | 0.63343 | 70.97 | 4.8967 | 4.9678 | 4.9683 |  |
-| ff_hot_lv_bcs bw=2 | 4.9519 | 0.63343 | 71.113 | 4.8799 | 4.9515 | 4.9519 |  |
-| fs_hot_lv_wcs bw=1 | 4.652 | 0.62187 | 72.477 | 4.6044 | 4.6517 | 4.652 |  |
-| fs_hot_lv_wcs bw=2 | 4.6288 | 0.62187 | 72.787 | 4.5808 | 4.6285 | 4.6288 |  |
-| fs_hot_lv_bcs bw=1 | 5.0279 | 0.63259 | 70.987 | 4.9601 | 5.0266 | 5.0279 |  |
-| fs_hot_lv_bcs bw=2 | 5.011 | 0.63259 | 71.132 | 4.9429 | 5.0098 | 5.011 |  |
-| sf_hot_lv_wcs bw=1 | 4.7217 | 0.62167 | 72.468 | 4.6715 | 4.7219 | 4.7219 |  |
-| sf_hot_lv_wcs bw=2 | 4.6984 | 0.62168 | 72.775 | 4.6477 | 4.6986 | 4.6986 |  |
-| sf_hot_lv_bcs bw=1 | 5.1084 | 0.63238 | 70.976 | 5.0388 | 5.1076 | 5.1084 |  |
-| sf_hot_lv_bcs bw=2 | 5.0915 | 0.63238 | 71.12 | 5.0214 | 5.0907 | 5.0915 |  |
-| fs_cold_lv_wcs bw=1 | 3.4922 | 0.6218 | 72.339 | 3.3931 | 3.4905 | 3.4922 |  |
-| fs_cold_lv_wcs bw=2 | 3.4745 | 0.6218 | 72.65 | 3.3748 | 3.4729 | 3.4745 |  |
-| sf_cold_lv_wcs bw=1 | 3.5376 | 0.62135 | 72.345 | 3.4396 | 3.536 | 3.5376 |  |
-| sf_cold_lv_wcs bw=2 | 3.521 | 0.62135 | 72.647 | 3.4225 | 3.5196 | 3.521 |  |
-| ss_cold_hv_bcs bw=1 | 3.8365 | 0.70425 | 70.859 | 3.6963 | 3.8337 | 3.8365 |  |
-| ss_cold_hv_bcs bw=2 | 3.8242 | 0.70425 | 71.002 | 3.6833 | 3.8214 | 3.8242 |  |
-| ff_cold_hv_wcs bw=1 | 3.4209 | 0.69412 | 72.353 | 3.3193 | 3.419 | 3.4209 |  |
-| ff_cold_hv_wcs bw=2 | 3.4063 | 0.69413 | 72.648 | 3.3042 | 3.4046 | 3.4063 |  |
-| fs_cold_hv_bcs bw=1 | 3.748 | 0.70458 | 70.861 | 3.6064 | 3.745 | 3.748 |  |
-| fs_cold_hv_bcs bw=2 | 3.7367 | 0.70458 | 71.002 | 3.5945 | 3.7338 | 3.7367 |  |
-| sf_cold_hv_bcs bw=1 | 3.7961 | 0.70422 | 70.859 | 3.6556 | 3.7931 | 3.7961 |  |
-| sf_cold_hv_bcs bw=2 | 3.7848 | 0.70422 | 70.998 | 3.6437 | 3.782 | 3.7848 |  |
+| typ | 4.3207 | 0.663 | 70.966 | 4.2425 | 4.3202 | 4.3207 |  |
+| slow_cold | 3.6497 | 0.6214 | 71.242 | 3.5568 | 3.6494 | 3.6497 |  |
+| slow_hot | 4.8658 | 0.62101 | 71.413 | 4.8208 | 4.8661 | 4.8661 |  |
+| fast_cold | 3.7356 | 0.70461 | 70.346 | 3.5977 | 3.7336 | 3.7356 |  |
+| ss_hot_lv_bcs | 5.2211 | 0.63165 | 70.443 | 5.1563 | 5.2206 | 5.2211 |  |
+| ff_hot_lv_wcs | 4.662 | 0.62248 | 71.422 | 4.6113 | 4.6634 | 4.6634 |  |
+| ff_hot_lv_bcs | 5.0217 | 0.6333 | 70.44 | 4.9526 | 5.0221 | 5.0221 |  |
+| fs_hot_lv_wcs | 4.7302 | 0.62176 | 71.428 | 4.6849 | 4.7306 | 4.7306 |  |
+| fs_hot_lv_bcs | 5.082 | 0.63248 | 70.451 | 5.0168 | 5.0815 | 5.082 |  |
+| sf_hot_lv_wcs | 4.8012 | 0.62151 | 71.424 | 4.7532 | 4.8022 | 4.8022 |  |
+| sf_hot_lv_bcs | 5.1634 | 0.63223 | 70.444 | 5.0962 | 5.1634 | 5.1634 |  |
+| fs_cold_lv_wcs | 3.5459 | 0.6217 | 71.303 | 3.4506 | 3.5455 | 3.5459 |  |
+| sf_cold_lv_wcs | 3.5895 | 0.62123 | 71.324 | 3.495 | 3.5891 | 3.5895 |  |
+| ss_cold_hv_bcs | 3.8723 | 0.70419 | 70.334 | 3.7364 | 3.8704 | 3.8723 |  |
+| ff_cold_hv_wcs | 3.4669 | 0.69402 | 71.343 | 3.369 | 3.4665 | 3.4669 |  |
+| fs_cold_hv_bcs | 3.7809 | 0.70452 | 70.342 | 3.6437 | 3.779 | 3.7809 |  |
+| sf_cold_hv_bcs | 3.8294 | 0.70414 | 70.344 | 3.6931 | 3.8275 | 3.8294 |  |
+| typ bw=1 | 4.2675 | 0.663 | 71.718 | 4.1878 | 4.2665 | 4.2675 |  |
+| typ bw=2 | 4.2509 | 0.663 | 71.926 | 4.1705 | 4.2495 | 4.2509 |  |
+| slow_cold bw=1 | 3.5827 | 0.6214 | 72.314 | 3.4876 | 3.5818 | 3.5827 |  |
+| slow_cold bw=2 | 3.5597 | 0.6214 | 72.644 | 3.4635 | 3.5583 | 3.5597 |  |
+| slow_hot bw=1 | 4.7827 | 0.62101 | 72.471 | 4.7365 | 4.7827 | 4.7827 |  |
+| slow_hot bw=2 | 4.7572 | 0.62101 | 72.781 | 4.7104 | 4.7569 | 4.7572 |  |
+| fast_cold bw=1 | 3.7031 | 0.70461 | 70.857 | 3.5634 | 3.7005 | 3.7031 |  |
+| fast_cold bw=2 | 3.6926 | 0.70461 | 70.992 | 3.552 | 3.6896 | 3.6926 |  |
+| ss_hot_lv_bcs bw=1 | 5.164 | 0.63165 | 70.983 | 5.0981 | 5.1633 | 5.164 |  |
+| ss_hot_lv_bcs bw=2 | 5.1457 | 0.63165 | 71.13 | 5.0792 | 5.1446 | 5.1457 |  |
+| ff_hot_lv_wcs bw=1 | 4.5867 | 0.62248 | 72.462 | 4.5347 | 4.5879 | 4.5879 |  |
+| ff_hot_lv_wcs bw=2 | 4.5645 | 0.62248 | 72.76 | 4.5118 | 4.5652 | 4.5652 |  |
+| ff_hot_lv_bcs bw=1 | 4.9696 | 0.6333 | 70.968 | 4.8993 | 4.9697 | 4.9697 |  |
+| ff_hot_lv_bcs bw=2 | 4.9532 | 0.6333 | 71.108 | 4.8823 | 4.9529 | 4.9532 |  |
+| fs_hot_lv_wcs bw=1 | 4.6533 | 0.62176 | 72.476 | 4.6068 | 4.6534 | 4.6534 |  |
+| fs_hot_lv_wcs bw=2 | 4.6301 | 0.62176 | 72.779 | 4.583 | 4.6298 | 4.6301 |  |
+| fs_hot_lv_bcs bw=1 | 5.0287 | 0.63248 | 70.984 | 4.9624 | 5.028 | 5.0287 |  |
+| fs_hot_lv_bcs bw=2 | 5.0118 | 0.63248 | 71.127 | 4.9449 | 5.0107 | 5.0118 |  |
+| sf_hot_lv_wcs bw=1 | 4.7228 | 0.62151 | 72.466 | 4.6735 | 4.7235 | 4.7235 |  |
+| sf_hot_lv_wcs bw=2 | 4.6997 | 0.62151 | 72.767 | 4.6496 | 4.6999 | 4.6999 |  |
+| sf_hot_lv_bcs bw=1 | 5.1093 | 0.63223 | 70.974 | 5.0409 | 5.109 | 5.1093 |  |
+| sf_hot_lv_bcs bw=2 | 5.0923 | 0.63223 | 71.115 | 5.0233 | 5.0917 | 5.0923 |  |
+| fs_cold_lv_wcs bw=1 | 3.4916 | 0.6217 | 72.338 | 3.3943 | 3.4905 | 3.4916 |  |
+| fs_cold_lv_wcs bw=2 | 3.4741 | 0.6217 | 72.643 | 3.3759 | 3.4725 | 3.4741 |  |
+| sf_cold_lv_wcs bw=1 | 3.5372 | 0.62123 | 72.344 | 3.4408 | 3.5362 | 3.5372 |  |
+| sf_cold_lv_wcs bw=2 | 3.5209 | 0.62123 | 72.64 | 3.4236 | 3.5194 | 3.5209 |  |
+| ss_cold_hv_bcs bw=1 | 3.8354 | 0.70419 | 70.856 | 3.6976 | 3.833 | 3.8354 |  |
+| ss_cold_hv_bcs bw=2 | 3.823 | 0.70419 | 70.998 | 3.6844 | 3.8204 | 3.823 |  |
+| ff_cold_hv_wcs bw=1 | 3.4203 | 0.69402 | 72.352 | 3.3206 | 3.4191 | 3.4203 |  |
+| ff_cold_hv_wcs bw=2 | 3.406 | 0.69402 | 72.64 | 3.3055 | 3.4043 | 3.406 |  |
+| fs_cold_hv_bcs bw=1 | 3.7468 | 0.70452 | 70.858 | 3.6078 | 3.7444 | 3.7468 |  |
+| fs_cold_hv_bcs bw=2 | 3.7356 | 0.70452 | 70.997 | 3.5957 | 3.7328 | 3.7356 |  |
+| sf_cold_hv_bcs bw=1 | 3.7951 | 0.70414 | 70.857 | 3.6569 | 3.7927 | 3.7951 |  |
+| sf_cold_hv_bcs bw=2 | 3.784 | 0.70414 | 70.993 | 3.645 | 3.7812 | 3.784 |  |
 
 The rows on this bench, as signoff printed them:
 
-    row noise, met on the schematic: 5.21843 pA/rtHz (at most 8) at ss_hot_lv_bcs; 17 values from 3.4669 to 5.2184
-    row noise_modes, met on the schematic: 5.16352 pA/rtHz (at most 8) at ss_hot_lv_bcs bw=1; 34 values from 3.4063 to 5.1635
+    row noise, met: 5.22108 pA/rtHz (at most 8) at ss_hot_lv_bcs; 17 values from 3.4669 to 5.2211
+    row noise_modes, met: 5.16403 pA/rtHz (at most 8) at ss_hot_lv_bcs bw=1; 34 values from 3.406 to 5.164

@@ -1,62 +1,62 @@
 # s1loop over the corners
 
-Made by `tclsh scripts/corners.tcl -jobs 8 -config signoff/crossed/britia_crossed.toml -out runs/crossed ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup` on 2026-12-21 03:13 UTC, which ran `signoff sim signoff/crossed/britia_crossed.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup --corner typ,slow_cold,slow_hot,fast_cold,ss_hot_lv_bcs,ff_hot_lv_wcs,ff_hot_lv_bcs,fs_hot_lv_wcs,fs_hot_lv_bcs,sf_hot_lv_wcs,sf_hot_lv_bcs,fs_cold_lv_wcs,sf_cold_lv_wcs,ss_cold_hv_bcs,ff_cold_hv_wcs,fs_cold_hv_bcs,sf_cold_hv_bcs --samples 0 -j 8`.
+Made by `tclsh scripts/corners.tcl -jobs 2 -config signoff/crossed/britia_crossed.toml -out runs/crossed ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup` on 2026-12-21 09:18 UTC, which ran `signoff sim signoff/crossed/britia_crossed.toml ota_ol loop cmloop s1loop ff2loop headroom hd3 noise span railstart bias dac comp zt startup --corner typ,slow_cold,slow_hot,fast_cold,ss_hot_lv_bcs,ff_hot_lv_wcs,ff_hot_lv_bcs,fs_hot_lv_wcs,fs_hot_lv_bcs,sf_hot_lv_wcs,sf_hot_lv_bcs,fs_cold_lv_wcs,sf_cold_lv_wcs,ss_cold_hv_bcs,ff_cold_hv_wcs,fs_cold_hv_bcs,sf_cold_hv_bcs --samples 0 -j 2 --out build/corners/runs_crossed`.
 Generated file; failures are recorded, not dropped.
 
 | run | vin_cm | pm_deg | ugf_mhz | failure |
 |---|---|---|---|---|
-| typ bw=0 | 0.66311 | 105.13 | 26.24 |  |
-| typ bw=1 | 0.66311 | 105.34 | 25.33 |  |
-| typ bw=2 | 0.66311 | 104.5 | 24.56 |  |
-| slow_cold bw=0 | 0.6215 | 104.96 | 31.91 |  |
-| slow_cold bw=1 | 0.6215 | 105.54 | 31.07 |  |
-| slow_cold bw=2 | 0.6215 | 105.6 | 29.95 |  |
-| slow_hot bw=0 | 0.62116 | 105.01 | 26.37 |  |
-| slow_hot bw=1 | 0.62116 | 105.58 | 25.52 |  |
-| slow_hot bw=2 | 0.62116 | 105.18 | 24.56 |  |
-| fast_cold bw=0 | 0.70469 | 105.18 | 26.04 |  |
-| fast_cold bw=1 | 0.70469 | 104.95 | 25.17 |  |
-| fast_cold bw=2 | 0.70469 | 103.88 | 24.65 |  |
-| ss_hot_lv_bcs bw=0 | 0.63178 | 98.977 | 22.87 |  |
-| ss_hot_lv_bcs bw=1 | 0.63178 | 98.612 | 22.19 |  |
-| ss_hot_lv_bcs bw=2 | 0.63178 | 97.562 | 21.8 |  |
-| ff_hot_lv_wcs bw=0 | 0.62261 | 115.27 | 22.26 |  |
-| ff_hot_lv_wcs bw=1 | 0.62261 | 115.67 | 21.25 |  |
-| ff_hot_lv_wcs bw=2 | 0.62261 | 114.9 | 20.41 |  |
-| ff_hot_lv_bcs bw=0 | 0.63342 | 107.7 | 19.31 |  |
-| ff_hot_lv_bcs bw=1 | 0.63343 | 107.03 | 18.68 |  |
-| ff_hot_lv_bcs bw=2 | 0.63343 | 105.95 | 18.44 |  |
-| fs_hot_lv_wcs bw=0 | 0.62187 | 107.64 | 26.3 |  |
-| fs_hot_lv_wcs bw=1 | 0.62187 | 108.23 | 25.38 |  |
-| fs_hot_lv_wcs bw=2 | 0.62187 | 107.78 | 24.37 |  |
-| fs_hot_lv_bcs bw=0 | 0.63259 | 101.58 | 22.64 |  |
-| fs_hot_lv_bcs bw=1 | 0.63259 | 101.17 | 21.92 |  |
-| fs_hot_lv_bcs bw=2 | 0.63259 | 100.07 | 21.53 |  |
-| sf_hot_lv_wcs bw=0 | 0.62167 | 110.52 | 23.77 |  |
-| sf_hot_lv_wcs bw=1 | 0.62168 | 111.02 | 22.84 |  |
-| sf_hot_lv_wcs bw=2 | 0.62168 | 110.39 | 21.96 |  |
-| sf_hot_lv_bcs bw=0 | 0.63238 | 103.7 | 20.61 |  |
-| sf_hot_lv_bcs bw=1 | 0.63238 | 103.16 | 19.97 |  |
-| sf_hot_lv_bcs bw=2 | 0.63238 | 102.08 | 19.67 |  |
-| fs_cold_lv_wcs bw=0 | 0.6218 | 106.76 | 32.31 |  |
-| fs_cold_lv_wcs bw=1 | 0.6218 | 107.39 | 31.4 |  |
-| fs_cold_lv_wcs bw=2 | 0.6218 | 107.34 | 30.19 |  |
-| sf_cold_lv_wcs bw=0 | 0.62134 | 107.2 | 30.31 |  |
-| sf_cold_lv_wcs bw=1 | 0.62135 | 107.82 | 29.4 |  |
-| sf_cold_lv_wcs bw=2 | 0.62135 | 107.61 | 28.27 |  |
-| ss_cold_hv_bcs bw=0 | 0.70425 | 101.18 | 27.79 |  |
-| ss_cold_hv_bcs bw=1 | 0.70425 | 101.04 | 26.95 |  |
-| ss_cold_hv_bcs bw=2 | 0.70425 | 100.05 | 26.37 |  |
-| ff_cold_hv_wcs bw=0 | 0.69412 | 110.01 | 30.95 |  |
-| ff_cold_hv_wcs bw=1 | 0.69413 | 110.68 | 29.94 |  |
-| ff_cold_hv_wcs bw=2 | 0.69413 | 110.45 | 28.7 |  |
-| fs_cold_hv_bcs bw=0 | 0.70458 | 102.94 | 27.87 |  |
-| fs_cold_hv_bcs bw=1 | 0.70458 | 102.8 | 26.98 |  |
-| fs_cold_hv_bcs bw=2 | 0.70458 | 101.78 | 26.37 |  |
-| sf_cold_hv_bcs bw=0 | 0.70422 | 103.11 | 26.2 |  |
-| sf_cold_hv_bcs bw=1 | 0.70422 | 102.89 | 25.37 |  |
-| sf_cold_hv_bcs bw=2 | 0.70422 | 101.85 | 24.86 |  |
+| typ bw=0 | 0.663 | 105.15 | 26.32 |  |
+| typ bw=1 | 0.663 | 105.4 | 25.41 |  |
+| typ bw=2 | 0.663 | 104.66 | 24.65 |  |
+| slow_cold bw=0 | 0.6214 | 104.98 | 31.97 |  |
+| slow_cold bw=1 | 0.6214 | 105.58 | 31.14 |  |
+| slow_cold bw=2 | 0.6214 | 105.71 | 30.07 |  |
+| slow_hot bw=0 | 0.62101 | 105.02 | 26.45 |  |
+| slow_hot bw=1 | 0.62101 | 105.61 | 25.6 |  |
+| slow_hot bw=2 | 0.62101 | 105.31 | 24.67 |  |
+| fast_cold bw=0 | 0.70461 | 105.23 | 26.12 |  |
+| fast_cold bw=1 | 0.70461 | 105.03 | 25.24 |  |
+| fast_cold bw=2 | 0.70461 | 104.06 | 24.71 |  |
+| ss_hot_lv_bcs bw=0 | 0.63165 | 99.029 | 22.96 |  |
+| ss_hot_lv_bcs bw=1 | 0.63165 | 98.717 | 22.27 |  |
+| ss_hot_lv_bcs bw=2 | 0.63165 | 97.751 | 21.87 |  |
+| ff_hot_lv_wcs bw=0 | 0.62248 | 115.29 | 22.33 |  |
+| ff_hot_lv_wcs bw=1 | 0.62248 | 115.72 | 21.33 |  |
+| ff_hot_lv_wcs bw=2 | 0.62248 | 115.04 | 20.49 |  |
+| ff_hot_lv_bcs bw=0 | 0.6333 | 107.79 | 19.38 |  |
+| ff_hot_lv_bcs bw=1 | 0.6333 | 107.16 | 18.74 |  |
+| ff_hot_lv_bcs bw=2 | 0.6333 | 106.14 | 18.48 |  |
+| fs_hot_lv_wcs bw=0 | 0.62176 | 107.65 | 26.38 |  |
+| fs_hot_lv_wcs bw=1 | 0.62176 | 108.26 | 25.46 |  |
+| fs_hot_lv_wcs bw=2 | 0.62176 | 107.9 | 24.48 |  |
+| fs_hot_lv_bcs bw=0 | 0.63248 | 101.63 | 22.72 |  |
+| fs_hot_lv_bcs bw=1 | 0.63248 | 101.27 | 21.99 |  |
+| fs_hot_lv_bcs bw=2 | 0.63248 | 100.25 | 21.59 |  |
+| sf_hot_lv_wcs bw=0 | 0.62151 | 110.53 | 23.85 |  |
+| sf_hot_lv_wcs bw=1 | 0.62151 | 111.06 | 22.92 |  |
+| sf_hot_lv_wcs bw=2 | 0.62151 | 110.53 | 22.05 |  |
+| sf_hot_lv_bcs bw=0 | 0.63223 | 103.77 | 20.69 |  |
+| sf_hot_lv_bcs bw=1 | 0.63223 | 103.28 | 20.03 |  |
+| sf_hot_lv_bcs bw=2 | 0.63223 | 102.27 | 19.72 |  |
+| fs_cold_lv_wcs bw=0 | 0.6217 | 106.78 | 32.38 |  |
+| fs_cold_lv_wcs bw=1 | 0.6217 | 107.43 | 31.47 |  |
+| fs_cold_lv_wcs bw=2 | 0.6217 | 107.44 | 30.31 |  |
+| sf_cold_lv_wcs bw=0 | 0.62123 | 107.21 | 30.38 |  |
+| sf_cold_lv_wcs bw=1 | 0.62123 | 107.85 | 29.47 |  |
+| sf_cold_lv_wcs bw=2 | 0.62123 | 107.71 | 28.38 |  |
+| ss_cold_hv_bcs bw=0 | 0.70419 | 101.22 | 27.87 |  |
+| ss_cold_hv_bcs bw=1 | 0.70419 | 101.12 | 27.03 |  |
+| ss_cold_hv_bcs bw=2 | 0.70419 | 100.23 | 26.44 |  |
+| ff_cold_hv_wcs bw=0 | 0.69402 | 110.02 | 31.03 |  |
+| ff_cold_hv_wcs bw=1 | 0.69402 | 110.7 | 30.02 |  |
+| ff_cold_hv_wcs bw=2 | 0.69402 | 110.55 | 28.82 |  |
+| fs_cold_hv_bcs bw=0 | 0.70452 | 102.98 | 27.95 |  |
+| fs_cold_hv_bcs bw=1 | 0.70452 | 102.88 | 27.05 |  |
+| fs_cold_hv_bcs bw=2 | 0.70452 | 101.95 | 26.45 |  |
+| sf_cold_hv_bcs bw=0 | 0.70414 | 103.16 | 26.27 |  |
+| sf_cold_hv_bcs bw=1 | 0.70414 | 102.98 | 25.43 |  |
+| sf_cold_hv_bcs bw=2 | 0.70414 | 102.03 | 24.92 |  |
 
 The rows on this bench, as signoff printed them:
 
-    row s1_cm_pm, met on the schematic: 97.562 deg (at least 55) at ss_hot_lv_bcs bw=2; 51 values from 97.562 to 115.67
+    row s1_cm_pm, met: 97.751 deg (at least 55) at ss_hot_lv_bcs bw=2; 51 values from 97.751 to 115.72
