@@ -202,71 +202,62 @@ estimate from .noise of the channel at rest.
 
 The project adds rows for the margins and loops that the specification
 names only by their purpose. Their figures come from the same run of `make
-corners`, and the last column from `make crossed` of 2026-12-21 03:13 UTC
+corners`, and the last column from `make crossed` of 2026-12-21 09:18 UTC
 (the worst of the 13 crossings in section 4.3). The headroom and local-loop
 rows (ota_headroom, cmfb_headroom, out_headroom, s1_cm_pm, ff2_pm) run in
 all three modes and show the worst mode, at the corners and the crossings.
 
 | row | limit | typ | worst (corner) | worst crossing |
 |---|---|---|---|---|
-| OTA signal-path Vds - Vdsat at the channel's point (ota_headroom) | >= 50 mV | 97 | 86 (slow_cold) | 57 (ff_hot_lv_wcs, ML1N) |
-| CMFB signal-path Vds - Vdsat at the channel's point (cmfb_headroom) | >= 50 mV | 175 | 99 (slow_hot) | 86 (fs_hot_lv_wcs, XMB2) |
-| output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 149 | 104 (slow_hot) | 97 (ff_hot_lv_bcs) |
+| OTA signal-path Vds - Vdsat at the channel's point (ota_headroom) | >= 50 mV | 97 | 86 (slow_cold) | 57 (ff_hot_lv_wcs) |
+| CMFB signal-path Vds - Vdsat at the channel's point (cmfb_headroom) | >= 50 mV | 166 | 83 (slow_hot) | 84 (ss_hot_lv_bcs) |
+| output devices' Vds - Vdsat at 600 mVpp (out_headroom) | >= 50 mV | 149 | 105 (slow_hot) | 97 (ff_hot_lv_bcs) |
 | stage-1 local CMFB loop phase margin (s1_cm_pm) | >= 55 deg | 105 | 104 (fast_cold, 40 MHz mode) | 98 (ss_hot_lv_bcs) |
-| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.1 | 63.1 (fast_cold) | 62.4 (ss_cold_hv_bcs) |
-| start-up after a 1 us ramp, Ccm 400 pF (startup_ccm10) | <= 3 us | 2.20 | 2.54 (slow_cold) | 2.61 (ff_cold_hv_wcs) |
-| output CM error after starts from the rails and a ramp (railstart_cm) | <= 50 mV | 8.1 | 9.6 (slow_cold) | 9.7 (sf_cold_lv_wcs) |
+| FF2 self-bias loop phase margin (ff2_pm) | >= 55 deg | 66.0 | 63.1 (fast_cold) | 62.3 (ss_cold_hv_bcs) |
+| start-up after a 1 us ramp, Ccm 400 pF (startup_ccm10) | <= 3 us | 2.22 | 2.56 (slow_cold) | 2.62 (ff_cold_hv_wcs) |
+| output CM error after starts from the rails and a ramp (railstart_cm) | <= 50 mV | 8.3 | 9.8 (slow_cold) | 9.9 (sf_cold_lv_wcs) |
 | differential output after the same starts (railstart_diff) | <= 100 mV | 1.5 | 1.7 (slow_hot) | 1.7 (fs_hot_lv_wcs) |
 | CM ripple while vdd passes 0.9 to 1.14 V, 1 ms ramp (railstart_cm_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 |
 | differential ripple, same window (railstart_diff_ripple) | <= 10 mV | < 0.001 | < 0.001 | < 0.001 |
-| CM fall after vdd passes 0.9 V, 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.79 | 0.92 (fast_cold) | 1.24 (ss_hot_lv_bcs) |
-| bias mirror ratio error (bias_ratio) | <= 3 % | 0.44 | 0.65 (fast_cold) | 1.08 (ff_hot_lv_wcs) |
+| CM fall after vdd passes 0.9 V, 1 us ramp (railstart_fast_fall) | <= 50 mV | 0.82 | 38.4 (slow_cold) | 71.2 (ss_cold_hv_bcs), missed |
+| bias mirror ratio error (bias_ratio) | <= 3 % | 0.40 | 0.59 (slow_cold) | 0.95 (ff_hot_lv_wcs) |
 | DAC unit and switch Vds - Vdsat (dac_headroom) | >= 50 mV | 127 | 62 (slow_hot) | 53 (ff_hot_lv_wcs) |
 | comparator delay, 1 mV of either sign (comp_delay) | <= 25 ns | 5.9 | 8.7 (slow_hot) | 8.7 (ss_hot_lv_bcs) |
 | whole channel at typ (channel_typ) | 70.5 to 73.5 dBOhm | 71.96 | typ only | - |
-| OTA alone, gain at 10 MHz, drawn core (ota_alone_gain) | >= 30 dB | 38.57 | 36.52 (slow_hot) | - |
-| DAC alone, carry step against the mean step, 8 samples (dac_carry_dnl) | +-0.5 LSB | 0.27 | 0.32 (slow_cold, sample 2) | - |
-| comparator alone, threshold after a 1 and a 0, 8 samples (comp_offset) | <= 5 mV | 1.52 | 1.68 (slow_hot, sample 1) | - |
 
-The last three rows belong to the drawn cells' own configurations
-(`signoff/britia_ota.toml`, `britia_dac.toml`, `britia_comp.toml`). The
-OTA-alone row holds the extracted core with the schematics of britia_bias,
-britia_cmfb, britia_dac at reset code and britia_comp around it, loaded by
-britia_fb in the 10 MHz mode. The DAC-alone row sinks from summing nodes
-held at their channel level, its diode fed by britia_bias's schematic, and
-takes the step from code 31 to 32 against full scale over 63 for each of 8
-mismatch samples at each corner. The comparator-alone row bisects the
-threshold to 0.08 mV at 0.6 vdd after a previous decision of each sign,
-with clkc from a strobe gate's output stage and q and qb on the logic's
-inputs, 8 samples at each corner. Their figures come from `.ci/run` on a clean clone of 92c40a2 (2026-12-21 04:40 to 05:05 UTC, empty HOME, 1498 s on 8 cores). With 8 fixed mismatch seeds at each corner (the mismatch
-run above), the OTA's signal path keeps at least 73.9 mV (slow_cold, sample 7), the CMFB's 88.9 mV (slow_hot, sample 7) and the output devices 86.0 mV at 600 mVpp (slow_hot, sample 6). These runs are records, not rows.
+The output common mode's fall on the fast supply ramp came with the drawn
+CMFB: on a fast ramp at the slow, cold corners the CMFB takes hold late, so
+the outputs overshoot vcm near vdd = 0.9 V and fall back (design notes 110
+and 112). The row holds at the four corners and is missed at one crossing,
+which `signoff/pending` lists. With 8 fixed mismatch seeds at each corner
+(`make mismatch`), the OTA's signal path keeps at least 72.8 mV (slow_cold,
+sample 2), the CMFB's 72.1 mV (slow_hot, sample 3) and the output devices
+89.2 mV at 600 mVpp (slow_hot, sample 5). These runs are records, not
+rows. The drawn cells' own rows are in section 8.
 
 ### 4.3 Crossed corners
 
 The crossed corners pair fs, sf, ff and ss devices with the other end of
 supply or temperature and the passives at the opposite extreme
 (`signoff/crossed/britia_crossed.toml`, 13 crossings). They were run once
-by `make crossed` of 2026-12-21 03:13 UTC on the short benches in every
-mode, with the OTA, the DAC and the comparator extracted. Every row of
-those benches held but one: the bandwidth row in the 40 MHz mode reads
-1.257 x nominal at ss_hot_lv_bcs, outside its 0.75 to 1.25 window
-(1.249 there with the DAC and comparator as schematics, 1.246 before the
-OTA's halves were rewired). The miss is listed in signoff/pending until the
-40 MHz mode is centred on its own spread. The stretch gain at 10 MHz was
-missed by 0.19 dB at sf_hot_lv_bcs (35.82 dB), a crossing that the row does
-not name. The margins that shrink most are listed below.
+by `make crossed` of 2026-12-21 09:18 UTC on the short benches in every
+mode, with every cell extracted. Every row of those benches held but one:
+railstart_fast_fall reads 71.2 mV at ss_cold_hv_bcs (section 4.2). The
+stretch gain at 10 MHz was missed at sf_hot_lv_bcs (35.79 dB) and
+ff_hot_lv_bcs (35.99 dB), crossings that the row does not name. The
+margins that shrink most are listed below.
 
 | figure | worst crossing | value |
 |---|---|---|
-| bandwidth against nominal, 40 MHz mode | ss_hot_lv_bcs | 1.257 (missed) |
-| bandwidth against nominal, 40 MHz mode, low end | ff_hot_lv_wcs | 0.788 |
-| OTA open-loop gain at 10 MHz | sf_hot_lv_bcs | 35.82 dB |
+| bandwidth against nominal, 40 MHz mode, high end | ss_hot_lv_bcs | 1.222 |
+| bandwidth against nominal, 40 MHz mode, low end | ff_hot_lv_wcs | 0.767 |
+| OTA open-loop gain at 10 MHz | sf_hot_lv_bcs | 35.79 dB |
 | HD3 at 600 mVpp, 10 MHz mode | ff_hot_lv_bcs | -72.4 dBc |
-| HD3 at 600 mVpp, 40 MHz mode | ff_hot_lv_bcs | -68.9 dBc |
+| HD3 at 600 mVpp, 40 MHz mode | ff_hot_lv_bcs | -68.3 dBc |
 | OTA signal-path headroom | ff_hot_lv_wcs | 57 mV |
 | DAC headroom | ff_hot_lv_wcs | 53 mV |
-| loop phase margin, 10 MHz mode | fs_cold_lv_wcs | 58.1 deg |
-| comparator delay | ss_hot_lv_bcs | 8.7 ns |
+| loop phase margin, 10 MHz mode | fs_cold_lv_wcs | 56.5 deg |
+| CM fall on the fast ramp | ss_cold_hv_bcs | 71.2 mV (missed) |
 
 The channel, trim, modes and model benches were not run at the crossings,
 nor the drawn cells' own rows.
@@ -275,35 +266,39 @@ nor the drawn cells' own rows.
 
 The modes are judged by the project's own rows at the four corners, by the
 same run of `make corners` (a row's `at` runs the bench in each mode) and
-`make crossed` (section 4.3). The 10 MHz mode's rows are those of section 4.1. HD3 is
-read with the tone at 0.19 of the mode (3.8 and 7.6 MHz). The edge is the
-closed-loop -3 dB frequency against the mode's nominal 1/(2 pi Rf Cf); each
-mode's edge is trimmed at typ to 0.970 of nominal, so the passives' spread
-(x0.819 at slow_hot to x1.242 at fast_cold) falls inside the +-25 % window.
+`make crossed` (section 4.3). The 10 MHz mode's rows are those of section
+4.1. HD3 is read with the tone at 0.19 of the mode (3.8 and 7.6 MHz). The
+edge is the closed-loop -3 dB frequency against the mode's nominal 1/(2 pi
+Rf Cf). The capacitor counts (9, 17 and 34 units a side) centre each mode's
+spread over the corners and crossings on the +-25 % window: the 10 and 20
+MHz edges sit just under nominal at typ and the 40 MHz edge near 0.95,
+because the OTA's small loop gain at 40 MHz lifts that mode's edge most
+where the transistors are slow and the passives fast. Every mode keeps at
+least 2.2 % to both ends of its window.
 
 | row | limit | mode | typ | slow_cold | slow_hot | fast_cold | worst crossing |
 |---|---|---|---|---|---|---|---|
-| closed-loop edge against nominal (bandwidth) | 0.75 to 1.25 | 10 | 0.970 | 0.780 | 0.788 | 1.209 | 0.793, 1.208 |
-| | | 20 | 0.970 | 0.773 | 0.787 | 1.211 | 0.792, 1.211 |
-| | | 40 | 0.974 | 0.799 | 0.798 | 1.210 | 0.788, 1.257 (missed) |
-| closed-loop edge | - | 10 | 9.65 MHz | 7.76 | 7.84 | 12.03 | - |
-| | | 20 | 19.31 MHz | 15.37 | 15.66 | 24.09 | - |
-| | | 40 | 38.77 MHz | 31.79 | 31.74 | 48.16 | - |
-| loop phase margin (loop_pm_modes) | >= 55 deg | 20 | 62.2 | 60.4 | 62.8 | 60.6 | 59.5 |
-| | | 40 | 64.4 | 65.3 | 66.3 | 61.8 | 61.6 |
-| CM loop phase margin (cm_pm_modes) | >= 55 deg | 20 | 72.0 | 69.7 | 71.5 | 73.1 | 69.7 |
-| | | 40 | 74.8 | 73.4 | 74.8 | 75.6 | 72.4 |
-| HD3 at 600 mVpp (hd3_modes) | <= -50 dBc | 20 | -80.1 | -83.5 | -76.5 | -83.4 | -70.1 |
-| | | 40 | -76.5 | -76.9 | -72.0 | -79.4 | -68.9 |
+| closed-loop edge against nominal (bandwidth) | 0.75 to 1.25 | 10 | 0.967 | 0.778 | 0.787 | 1.204 | 0.792, 1.203 |
+| | | 20 | 0.969 | 0.774 | 0.788 | 1.206 | 0.793, 1.206 |
+| | | 40 | 0.946 | 0.778 | 0.778 | 1.171 | 0.767, 1.222 |
+| closed-loop edge | - | 10 | 9.62 MHz | 7.74 | 7.83 | 11.98 | - |
+| | | 20 | 19.28 MHz | 15.39 | 15.67 | 23.98 | - |
+| | | 40 | 37.66 MHz | 30.96 | 30.94 | 46.57 | - |
+| loop phase margin (loop_pm_modes) | >= 55 deg | 20 | 60.5 | 58.3 | 61.0 | 58.8 | 57.6 |
+| | | 40 | 62.1 | 63.0 | 64.0 | 59.5 | 59.2 |
+| CM loop phase margin (cm_pm_modes) | >= 55 deg | 20 | 72.5 | 70.2 | 72.0 | 73.6 | 70.2 |
+| | | 40 | 75.2 | 73.7 | 75.1 | 75.9 | 72.7 |
+| HD3 at 600 mVpp (hd3_modes) | <= -50 dBc | 20 | -79.2 | -83.8 | -75.8 | -82.5 | -70.0 |
+| | | 40 | -75.1 | -76.2 | -71.4 | -77.5 | -68.3 |
 | input noise current at 5 MHz (noise_modes) | <= 8 pA/rtHz | 20 | 4.27 | 3.58 | 4.78 | 3.70 | 5.16 |
 | | | 40 | 4.25 | 3.56 | 4.76 | 3.69 | 5.15 |
 | supply power (power_modes, judged at typ) | <= 3.6 mW | 20 | 2.12 | 1.85 | 1.92 | 2.34 | - |
 | | | 40 | 2.10 | 1.85 | 1.92 | 2.34 | - |
-| settling within 2 mV after a mode step, tone present (mode_settle) | <= 1 us | all | 0.073 | 0.092 | 0.090 | 0.059 | not run |
+| settling within 2 mV after a mode step, tone present (mode_settle) | <= 1 us | all | 0.075 | 0.093 | 0.092 | 0.060 | not run |
 | offset in each mode after the trim, tone present (mode_offset) | <= 20 mV | all | 1.53 | 1.66 | 1.68 | 1.37 | not run |
-| model at the 19.9 and 39.8 MHz edges (model_zt_modes) | <= 0.5 dB | 20, 40 | 0.036 | 0.027 | 0.036 | 0.035 | not run |
-| stretch: OTA gain at the mode's edge (ota_gain_modes) | >= 30 dB | 20 | 33.3 | 34.4 | 31.1 | 35.7 | 30.9 |
-| | | 40 | 27.1 | 28.2 | 24.8 | 29.6 | 24.6 |
+| model at the 19.9 and 39.8 MHz edges (model_zt_modes) | <= 0.5 dB | 20, 40 | 0.073 | 0.066 | 0.077 | 0.068 | not run |
+| stretch: OTA gain at the mode's edge (ota_gain_modes) | >= 30 dB | 20 | 33.2 | 34.3 | 31.0 | 35.6 | 30.8 |
+| | | 40 | 26.8 | 27.9 | 24.5 | 29.4 | 24.3 |
 
 The power row reads the hd3 bench's two tone periods at 600 mVpp, whose
 channel draws what the trimmed one does (the DAC steers a constant current
@@ -315,25 +310,24 @@ logic with the source's Ccm at 40 pF and no signal, then the channel
 receives a 1 MHz tone at 600 mVpp differential while the register's buffers
 step the mode 10, 40, 20 and 10 MHz on the tone's peaks, clkc low. A
 capacitor switched in at the tone's peak has no voltage across it where it
-should hold the output signal, so the output jumps by 133 to 137 mV and
-settles within 2 mV in 59 to 92 ns. The settling error is read against the
-same phase of the window's own last whole tone period, so the tone itself
-is never taken for an error, and the offset is each window's mean over that
-period; it is the same in every mode to 0.001 mV. The hold gates keep an
-off capacitor free of charge while no signal is present. The bench loses
-both figures when the trim did not finish or a window did not settle. The
-stretch gain at the mode's edge is missed in the 40 MHz mode and is listed
-in signoff/pending. It would need about 1.8 times the transconductance of
-stage 2 and both feedforward paths, since the OTA's bias does not change
-with the mode.
+should hold the output signal, so the output jumps and settles within 2 mV
+in 60 to 93 ns. The settling error is read against the same phase of the
+window's own last whole tone period, so the tone itself is never taken for
+an error, and the offset is each window's mean over that period; it is the
+same in every mode to 0.001 mV. The hold gates keep an off capacitor free
+of charge while no signal is present. The bench loses both figures when the
+trim did not finish or a window did not settle. The stretch gain at the
+mode's edge is missed in the 40 MHz mode and is listed in signoff/pending.
+It would need about 1.8 times the transconductance of stage 2 and both
+feedforward paths, since the OTA's bias does not change with the mode.
 
 Switches of equal NMOS and PMOS width put the 20 MHz mode's edge at
 slow_cold below the window after the trim, since the NMOS has little gate
 drive at the summing nodes' 0.62 to 0.70 V (design notes 69). The sweep of
 `tclsh scripts/fbsweep.tcl -ratio 1,4 20 40 60 80` of 2026-12-20 18:42 UTC
-(`runs/fbsweep.md`) chose PMOS-heavy gates, 40/160 um on the 4 pF branch and
-20/80 um on the 2 pF branch, which keep the loop margin at 58.4 degrees or
-more at every corner and mode in that sweep.
+(`runs/fbsweep.md`, britia_fb's former capacitors) chose PMOS-heavy gates,
+40/160 um on the 4 pF branch and 20/80 um on the 2 pF branch, which kept the
+loop margin at 58.4 degrees or more at every corner and mode in that sweep.
 
 ### 4.5 Schematic and extracted figures
 

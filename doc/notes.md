@@ -779,3 +779,12 @@ clean), fp1_10 3.00 MHz (4.35), fz_10 69.0 MHz (165) and idd 1.577 mA
     signoff/pending. A smaller XCC with a check of the supply-step rows,
     or a start-up path that lets the CMFB hold cmc before the pull-ups
     lift the outputs, is the next try.
+113. **The planted fault fb_enables_swapped stopped being judged once
+    britia_fb was drawn.** Cause: its patch exchanged the enables in the
+    schematic only, and signoff refused the unpatched extraction as no
+    extraction of the patched cell, so no run gave a value (`.ci/run` on a
+    clean clone of 1131673, 2026-12-21 09:31 UTC). Fix: the patch makes the
+    same slip in the layout script's device table, and the fault's build
+    extracts again (`make extracted`); the 20 MHz mode's edge then reads
+    0.632 of nominal at typ and the row bandwidth fails (`signoff sim` on
+    a patched copy, 09:36 UTC).
