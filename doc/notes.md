@@ -787,4 +787,4 @@ clean), fp1_10 3.00 MHz (4.35), fz_10 69.0 MHz (165) and idd 1.577 mA
     same slip in the layout script's device table, and the fault's build
     extracts again (`make extracted`); the 20 MHz mode's edge then reads
     0.632 of nominal at typ and the row bandwidth fails (`signoff sim` on
-    a patched copy, 09:36 UTC).
+    a patched copy, 09:32 UTC).
