@@ -456,24 +456,35 @@ whole channel for 9.1 us, of which only the waits that the trim time's
 ## Open items
 
 `signoff/pending` lists every row that is not met or whose part is not built
-yet. Besides findings in files the project can't touch, it holds two
-figures. The stretch row ota_gain_modes is missed in the 40 MHz mode (24.8
-dB at slow_hot against 30 dB); it gates nothing, and raising it would take a
-faster OTA and a redrawn core. The project's row bandwidth, met at the four
-corners, is missed at one crossing in the 40 MHz mode (1.257 against 1.25 at
-ss_hot_lv_bcs); centring that mode on its own spread, with britia_fb drawn,
-is the fix. Seven planted faults are in place: the DAC's MSB pair with its
-drains exchanged in the schematic and the layout script alike (caught by
-dac_span), the ib1 mirror of britia_bias drawn without its m=2, which
-halves stage 1's current and moves the model's a0, poles and zero (caught
-by bias_ratio), britia_fb's two decoded enables exchanged, so the 20 MHz
-mode closes the 4 pF branch (caught by bandwidth), a cascode's source drawn
-on the other side's net in the OTA core, bit 0's unit drawn on bit 1's node
-in the DAC, and the comparator's latch NMOS gates drawn on their own drains
-(each caught by LVS), and the trim logic's reset synchroniser reversed
-(caught by logic_bench). The channel, trim, modes and model benches and the
-drawn cells' own rows have not been run at the crossed corners. britia_fb,
-the CMFB and the bias are not drawn yet.
+yet. Besides findings in files the project can't touch, it holds these.
+The drawn feedback network's own row fb_tau is missed in the 40 MHz mode
+(+1.54 % at fast_cold against +-1.2 %), so `signoff/britia_fb.toml` ends
+SIGNOFF OPEN: C1's units are sized to centre the channel's edge, and that
+offset is MIM, which follows the cap corner, while the extras it offsets are
+wiring (design notes 107). The project's row railstart_fast_fall, met at
+the four corners, is missed at one crossing (71.2 mV at ss_cold_hv_bcs),
+where the drawn CMFB wakes late on a fast supply ramp (design notes 112).
+The stretch row ota_gain_modes is missed in the 40 MHz mode (24.5 dB at
+slow_hot against 30 dB); it gates nothing, and raising it would take a
+faster OTA and a redrawn core. The CPU seconds of `make test` sit at the
+10,000 budget (section "Sign-off"). Two figures lie within 2 % of their
+limits: loop_pm at slow_cold (55.7 against 55 degrees) and the stretch gain
+at slow_hot (36.48 against 36 dB).
+
+Ten planted faults are in place. On the channel: the DAC's MSB pair with
+its drains exchanged (caught by dac_span), the ib1 mirror of britia_bias
+drawn as one copy, which halves stage 1's current and moves the model's
+a0, poles and zero (caught by bias_ratio), and britia_fb's two decoded
+enables exchanged, so the 20 MHz mode closes the 4 pF branch (caught by
+bandwidth), each made in the schematic and the layout script alike and
+extracted again; and the trim logic's reset synchroniser reversed (caught
+by logic_bench). On the drawn cells, each caught by LVS: a cascode's source
+on the other side's net in the OTA core, bit 0's unit on bit 1's node in
+the DAC, the comparator's latch NMOS gates on their own drains, both sense
+devices of the CMFB on one half-tail, an ibff copy's gate on the cascode
+line in the bias cell, and a hold gate of britia_fb on the wrong phase. The
+channel, trim, modes and model benches and the drawn cells' own rows have
+not been run at the crossed corners.
 
 ## Layout of the project
 
