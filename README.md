@@ -12,7 +12,7 @@ setting the pole. At power-up a successive-approximation loop
 logic) cancels the output offset. The Q channel is a copy.
 
 ```
-     britia_fb: Cf 8, 4 or 2 pF cap_cmim (bw1 bw0), switches at inp/inn
+     britia_fb: Cf 8.1, 4.0 or 2.1 pF cap_cmim (bw1 bw0), switches at inp/inn
           +------||-------------+
           +--/\/\/\ Rf 2k rppd -+
           |                     |        0.5 pF next stage
@@ -42,14 +42,21 @@ The mode pins bw1 and bw0 (britia_ana's last two pins, static 0/vdd levels
 from the chip's registers) choose the bandwidth as the table below shows.
 The OTA's bias is the same in every mode, and the trim runs in any mode.
 
-| bw1 bw0 | mode | Cf per side | nominal edge 1/(2 pi Rf Cf) |
+| bw1 bw0 | mode | Cf per side, drawn | nominal edge 1/(2 pi Rf Cf) |
 |---|---|---|---|
-| 0 0 | 10 MHz | 8 pF | 9.95 MHz |
-| 0 1 | 20 MHz | 4 pF | 19.89 MHz |
-| 1 x | 40 MHz | 2 pF | 39.79 MHz |
+| 0 0 | 10 MHz | 8.1 pF: C1, C2 and C4 | 9.95 MHz (8 pF) |
+| 0 1 | 20 MHz | 4.0 pF: C1 and C2 | 19.89 MHz (4 pF) |
+| 1 x | 40 MHz | 2.1 pF: C1 | 39.79 MHz (2 pF) |
 
-Each mode's edge is trimmed at typ to 0.970 of nominal, which centres the
-+-25 % window over the corners.
+C1 is nine cap_cmim units of 12.42 um a side, C2 and C4 eight and
+seventeen of 12.6 um, and each side's units are interleaved with the
+other's. The counts centre each mode's edge on its spread over the corners
+and crossings: the 10 and 20 MHz edges sit at 0.967 and 0.969 of nominal at
+typ and the 40 MHz edge at 0.946, since the OTA's small loop gain at 40 MHz
+lifts that mode's edge most where the transistors are slow and the passives
+fast. C1's units are smaller than the others to offset the coupling that
+the off switches put across Cf in the 40 MHz mode (design notes 96 and
+106).
 
 ## Results
 

@@ -41,7 +41,7 @@ where the loop holds the voltage still, and a small hold gate ties an off
 capacitor's switch-side plate to its own output.
 
 ```
-     britia_fb: Cf 8, 4 or 2 pF cap_cmim (bw1 bw0), switches at inp/inn
+     britia_fb: Cf 8.1, 4.0 or 2.1 pF cap_cmim (bw1 bw0), switches at inp/inn
           +------||-------------+
           +--/\/\/\ Rf 2k rppd -+
           |                     |        0.5 pF next stage
