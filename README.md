@@ -400,8 +400,9 @@ need and then the model alone, into `runs/`.
 The project needs the machine's `signoff` command; it is the project's
 sign-off, run whole by `make test` (and so by `.ci/run`) on every
 configuration in `signoff/`: `britia.toml` (the channel, kind models) and
-`britia_ota.toml`, `britia_dac.toml` and `britia_comp.toml` (the drawn
-cells, kind analog). Its last line is the verdict: only `SIGNOFF PASS` is
+one configuration of kind analog for each drawn cell (`britia_ota.toml`,
+`britia_dac.toml`, `britia_comp.toml`, `britia_cmfb.toml`,
+`britia_bias.toml`, `britia_fb.toml`). Its last line is the verdict: only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that all that failed is listed in
 `signoff/pending`, which `make test` prints. CI also needs ngspice,
 Verilator, Magic, KLayout's Python module, Icarus Verilog, and OpenROAD with
@@ -413,10 +414,12 @@ summary line of such a run judges every row at the corners given, even a
 row that `signoff run` judges at typ alone (power, power_modes); the
 verdict of `signoff run` is the one that counts.
 
-`.ci/run` on a clean clone of 92c40a2 (2026-12-21 04:40 to 05:05 UTC, empty HOME, 1498 s on 8 cores) ended SIGNOFF PASS on all four configurations: 41 of 41 spec items and
-4 of 4 faults on the channel; DRC, LVS, pex, 2 of 2 spec items (the row and
-its corners) and 1 of 1 fault on each drawn cell; tcltest 344 passed.
-`make test` prints each bench's seconds after each configuration
+`.ci/run` on a clean clone of 8764e7b (2026-12-21 09:33 to 10:03 UTC,
+empty HOME, 1844 s on 8 cores) ended SIGNOFF PASS on the channel (41 of 41
+spec items, 4 of 4 faults) and on five of the six drawn cells (DRC, LVS,
+pex, their rows and 1 of 1 fault each), and SIGNOFF OPEN on britia_fb,
+whose row fb_tau stands in `signoff/pending`; tcltest 449 passed. `make
+test` prints each bench's seconds after each configuration
 (`scripts/benchtime.tcl`: the wall time of each run folder, from the first
 file signoff writes in it to the last write of its logs, one ngspice thread
 a run, so on a core for each of the 8 workers the run's CPU seconds). That
@@ -424,41 +427,40 @@ run's figures are listed below.
 
 | configuration | bench | runs | seconds |
 |---|---|---|---|
-| britia | trim | 32 | 5190 |
-| | railstart | 4 | 798 |
-| | channel | 4 | 470 |
-| | modes | 4 | 394 |
-| | hd3 | 12 | 390 |
-| | headroom | 12 | 323 |
-| | noise | 12 | 299 |
-| | model | 4 | 280 |
-| | startup | 4 | 183 |
-| | ff2loop | 12 | 162 |
-| | comp | 4 | 157 |
-| | cmloop | 12 | 129 |
-| | flow | 1 | 126 |
-| | loop | 12 | 123 |
-| | s1loop | 12 | 109 |
-| | ota_ol, zt, span, dac, bias, logic, reset | 38 | 287 |
-| | the four faults' reruns | 21 | 131 |
-| britia_comp | comp_alone | 32 | 618 |
-| britia_dac | dac_alone | 32 | 225 |
-| britia_ota | ota_alone | 4 | 65 |
-| all | | | 10459 |
+| britia | trim | 32 | 5678 |
+| | railstart | 4 | 1055 |
+| | hd3 | 12 | 571 |
+| | channel | 4 | 549 |
+| | modes | 4 | 525 |
+| | headroom | 12 | 346 |
+| | noise | 12 | 288 |
+| | model | 4 | 246 |
+| | ff2loop | 12 | 227 |
+| | startup | 4 | 217 |
+| | comp | 4 | 193 |
+| | flow | 1 | 148 |
+| | loop | 12 | 147 |
+| | cmloop | 12 | 137 |
+| | s1loop | 12 | 122 |
+| | ota_ol, zt, span, dac, bias, logic, reset | 38 | 300 |
+| | the four faults' reruns | 21 | 138 |
+| britia_comp | comp_alone | 32 | 801 |
+| britia_dac | dac_alone | 32 | 272 |
+| britia_cmfb | cmfb_alone | 32 | 104 |
+| britia_ota | ota_alone | 4 | 74 |
+| britia_bias | bias_alone | 32 | 63 |
+| britia_fb | fb_alone | 12 | 18 |
+| all | | | 12219 |
 
-A second `.ci/run` on a clean clone of afae5f9 (comments and documents
-changed only; 2026-12-21 05:14 to 05:36 UTC, empty HOME, 1325 s on 8
-cores) ended SIGNOFF PASS on all four configurations again, with 9043 s of
-runs (trim 4325 s, railstart 639 s, comp_alone 610 s). The same benches
-thus measured 10459 s and 9043 s on one machine, so these wall seconds move
-by about 15 % between runs. The first sum is about 5 % over the 10,000
-CPU seconds that the whole of `make test` should stay within on a machine
-of 2 cores, the second 10 % under it (the builds,
-tcltest and the drawn cells' DRC and LVS add about two minutes more); it is
-listed in `signoff/pending`. The trim bench is more than half of it: its 32
-runs (8 samples at each corner, three trims a sample) each simulate the
-whole channel for 9.1 us, of which only the waits that the trim time's
-2.5 us limit requires are not decided.
+The sum is about 22 % over the 10,000 CPU seconds that the whole of `make
+test` should stay within on a machine of 2 cores, and the wall time is 44 s
+over the 30 minutes aimed at on 8 cores; both stand in `signoff/pending`.
+The earlier runs with three leaves drawn summed 10459 and 9043 s, so these
+wall seconds move by about 15 % between runs on one machine. The trim bench
+is about half of it: its 32 runs (8 samples at each corner, three trims a
+sample) each simulate the whole channel for 9.1 us, of which each trim's
+decisions take 1.35 us and the rest is the window that the trim time's 2.5
+us limit asks for.
 
 ## Open items
 

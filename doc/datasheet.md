@@ -566,7 +566,8 @@ derate. The strobe clkc is timed as a generated clock on its port.
 
 The figures below come from `signoff sim signoff/britia.toml logic reset
 flow --corner typ --samples 0` of 2026-12-20 and, for the logic bench's 17
-cases, from `.ci/run` on a clean clone of 92c40a2 (2026-12-21 04:40 to 05:05 UTC, empty HOME, 1498 s on 8 cores).
+cases, from `.ci/run` on a clean clone of 8764e7b (2026-12-21 09:33 to
+10:03 UTC, empty HOME, 1844 s on 8 cores).
 
 | figure | value |
 |---|---|
