@@ -458,9 +458,9 @@ over the 30 minutes aimed at on 8 cores; both stand in `signoff/pending`.
 The earlier runs with three leaves drawn summed 10459 and 9043 s, so these
 wall seconds move by about 15 % between runs on one machine. The trim bench
 is about half of it: its 32 runs (8 samples at each corner, three trims a
-sample) each simulate the whole channel for 9.1 us, of which each trim's
-decisions take 1.35 us and the rest is the window that the trim time's 2.5
-us limit asks for.
+sample) each simulate the whole channel for 9.1 us. Shortening each trim's
+window from 2.8 to 1.8 us saved only 11 % (the decisions, not the waits,
+take the time), so the windows stay as long as the trim time's limit asks.
 
 ## Open items
 
