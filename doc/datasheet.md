@@ -192,10 +192,7 @@ The loop margin at slow_cold lies within 2 % of its limit: drawing
 britia_fb took 1.7 degrees from the schematic's 57.4 (section 4.5). The
 extraction loads the summing nodes and the outputs more than the wire
 estimates did, and the switches' on-resistance zero near the 240 MHz
-crossover leaves little room there (design notes 106 and 107); removing
-every wiring capacitance of inp and inn from the reduced netlist gave back
-0.6 degrees and of outp and outn 1.0 degree, in a copy that is no part of
-the design. ngspice has no periodic noise analysis, so the noise row is an
+crossover leaves little room there (design notes 106 and 107). ngspice has no periodic noise analysis, so the noise row is an
 estimate from .noise of the channel at rest.
 
 ### 4.2 Margins, loops and start-up
