@@ -501,11 +501,14 @@ not been run at the crossed corners.
 procedures, the extraction's reduction and symmetry check and the GDS
 helpers, `benches/` ngspice decks and Tcl command benches (and their
 fixtures tb_lib.spice and tb_sar.spice), `rtl/` SystemVerilog, `scripts/`
-Tcl sweeps and the bench timing, `tests/` tcltest (`tests/cases/` the
+Tcl sweeps, the bench timing and the two-view table, `tests/` tcltest (`tests/cases/` the
 project's own inputs, `tests/faults/` planted patches), `signoff/` the
 configurations, the locked limits and the pending list (`signoff/crossed/`
 the crossed corners, run outside CI), `doc/` the datasheet, the design
 review record, the design notes, the layouts' pictures and the curves,
-`runs/` recorded corner tables (`runs/modes/` holds the mode rows as the
-switches were first sized, 2026-12-20 19:07 UTC, before the passive source,
-for the design notes that cite them).
+`runs/` recorded corner tables (`runs/crossed/`, `runs/mismatch/`,
+`runs/schematic/` every row with every cell from its schematic,
+`runs/cells/` the drawn cells' own benches, `runs/views.md` the two views
+side by side; `runs/modes/` holds the mode rows as the switches were first
+sized, 2026-12-20 19:07 UTC, before the passive source, for the design
+notes that cite them).
