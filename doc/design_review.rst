@@ -320,7 +320,8 @@ run that covers it. A run names a bench of the sign-off configuration
      - note
      - britia_fb drawn with its switch nodes on Metal3 buses, the switches'
        source and drain strips on wide buses (about 3.5 and 6 Ohm of wiring
-       against 207 and 414 Ohm of switch), the summing-node strips kept
+       by the sheet-resistance estimate in layout/britia_fb.tcl, against
+       207 and 416 Ohm of switch), the summing-node strips kept
        apart from the switch-node strips (design notes 100 and 101). The
        drawing still costs 1.7 deg: the extraction loads the summing nodes
        and the outputs beyond the former estimates. Margin 0.7 deg, within

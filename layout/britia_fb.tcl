@@ -187,7 +187,7 @@ set fb_layout::trunks {
 #   switch (its drain buses and risers 1.5, source vias, collector and
 #   column buses 2) and about 6 Ohm with the 2 pF branch's, whose units
 #   sit at the array's outer columns (collector 2.5 of it). Against the
-#   switches' 207 and 414 Ohm at slow_cold that is under 2 %.
+#   switches' 207 and 416 Ohm at slow_cold (runs/fbsweep.md) that is under 2 %.
 
 # ---- ports in the subcircuit's order, and the named inner nets
 set fb_layout::ports {vdd vss inp inn outp outn bw1 bw0}

@@ -38,8 +38,8 @@ XC1P  outp  inp              cap_cmim      w=12.42u  l=12.42u   m=9
 *   schematic without its wiring reads that mode low by as much.
 XC2P  outp  x2p              cap_cmim      w=12.6u   l=12.6u   m=8
 XC4P  outp  x4p              cap_cmim      w=12.6u   l=12.6u   m=17
-*   units of 0.24 pF: 9, 17 and 34 in the 40, 20 and 10 MHz modes, so
-*   the sides and the modes match by count. The counts put every mode's
+*   units of 0.240 pF (C1's 0.233 pF): 9, 17 and 34 in the 40, 20 and 10
+*   MHz modes, so the two sides match by count. The counts put every mode's
 *   edge where its spread over the corners and crossings is centred on the
 *   +-25 % window: the 10 and 20 MHz edges just under nominal at typ, the
 *   40 MHz edge near 0.95, because the OTA's small loop gain at 40 MHz lifts

@@ -52,7 +52,8 @@ C1 is nine cap_cmim units of 12.42 um a side, C2 and C4 eight and
 seventeen of 12.6 um, and each side's units are interleaved with the
 other's. The counts centre each mode's edge on its spread over the corners
 and crossings: the 10 and 20 MHz edges sit at 0.967 and 0.969 of nominal at
-typ and the 40 MHz edge at 0.946, since the OTA's small loop gain at 40 MHz
+typ and the 40 MHz edge at 0.946 (`make corners` of 2026-12-21 07:33 UTC),
+since the OTA's small loop gain at 40 MHz
 lifts that mode's edge most where the transistors are slow and the passives
 fast. C1's units are smaller than the others to offset the coupling that
 the off switches put across Cf in the 40 MHz mode (design notes 96 and

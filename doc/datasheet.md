@@ -657,11 +657,15 @@ capacitor units form one 12 x 6 array whose columns run P N N P, every
 bank's P and N centroids equal; the mode switches sit in one row below it
 with Rf at its ends, and the decoding gates two rows lower, apart from the
 summing nodes. The switch nodes' buses run in Metal3, away from the other
-net's plates, and the wiring adds about 3.5 Ohm to the 4 pF branch and 6
-Ohm to the 2 pF branch by the kit's sheet resistances, against the
-switches' 207 and 414 Ohm at slow_cold. While a switch is off its hold gate
-ties the switch node to the output, so the switch's source-drain coupling
-(47.5 fF on the 4 pF branch, 35 fF on the 2 pF branch) adds to Cf. C1's
+net's plates. By the kit's sheet resistances the wiring adds about 3.5 Ohm
+to the 4 pF branch and 6 Ohm to the 2 pF branch (an estimate stated in
+`layout/britia_fb.tcl`, since the extraction holds capacitance only),
+against the switches' 207 and 416 Ohm at slow_cold (`runs/fbsweep.md`).
+While a switch is off its hold gate ties the switch node to the output, so
+the coupling between the summing node and the switch node adds to Cf: 57.3
+and 49.7 fF on the P and N 4 pF branches and 27.0 and 28.8 fF on the 2 pF
+branches, summed from the coupling capacitors of the extraction that
+`make` builds (`build/extracted/britia_fb.spice`). C1's
 nine units are therefore 12.42 um a side against C2's and C4's 12.6 um, which
 centres the 40 MHz mode's edge at the crossings (design notes 106). The
 cell's own Rf Cf row is missed in the 40 MHz mode, where the centred cell
