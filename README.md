@@ -453,7 +453,11 @@ run's figures are listed below.
 | britia_fb | fb_alone | 12 | 18 |
 | all | | | 12219 |
 
-The sum is about 22 % over the 10,000 CPU seconds that the whole of `make
+A last `.ci/run` on a clean clone of c76d2a9 (documents and comments
+changed only; 2026-12-21 10:12 to 10:40 UTC) ended alike in 1665 s with
+11038 s of runs (trim 5465 s); that clone sat where no locked limits are
+at hand, so signoff marked its lock check not applicable, while the run of
+8764e7b compared them and passed. The first sum is about 22 % over the 10,000 CPU seconds that the whole of `make
 test` should stay within on a machine of 2 cores, and the wall time is 44 s
 over the 30 minutes aimed at on 8 cores; both stand in `signoff/pending`.
 The earlier runs with three leaves drawn summed 10459 and 9043 s, so these
